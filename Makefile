@@ -8,18 +8,11 @@ WRAPPERS := startup_sequencer handover_sequencer
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist schematics rtl tests signoff startup restart record-restart clean
+.PHONY: all netlist rtl tests signoff startup restart record-restart clean
 
 all: netlist rtl bench/handover/initial_state.spice
 
 netlist: $(NETLISTS)
-
-# the leaf schematics are written by their generators, which hold the device sizes
-schematics:
-	python3 design/generator/bridge_cells.py
-	python3 design/generator/comparator_cells.py
-	python3 design/generator/phase_gen_cell.py
-	python3 design/generator/pierce_cells.py
 
 # xschem comments out the top .subckt, so it is restored for plain ngspice runs
 build/netlist/%.spice: design/%.sch

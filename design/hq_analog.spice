@@ -1,8 +1,8 @@
 * hq_analog: the drawn core, the buffers and the other analog blocks
 
-.subckt hq_analog VDDB VDD VSS XP XN IBIAS CLK CMP_CLK_EN POL RUN HOLD PARK STEP_EN
-+ S0 S1 S2 S3 S4 S5 S6 PRE_EN PIERCE_EN SLICER_EN CONNECT SHORT L0 L1 L2 L3
-+ DEC SENSE CLK_OUT
+.subckt hq_analog VDDB VDD VSS XP XN IBIAS CLK ARM FORCE LEVEL RUN HOLD PARK STEP_EN
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 PRE_EN PIERCE_EN SLICER_EN CONNECT SHORT L0 L1 L2 L3
++ POL CLK_OUT
 
 * core
 xcore VDDB VDDB VDDB VDD VSS XPC XNC B1 B2 B3 CLKC IB_PRE PRE_EN S0 S1 S2 S3 S4 S5 S6
@@ -15,13 +15,14 @@ xcb1 B1 VSS cap_cmim w=302.5u l=302.5u m=1
 xcb2 B2 VSS cap_cmim w=302.5u l=302.5u m=1
 xcb3 B3 VSS cap_cmim w=302.5u l=302.5u m=1
 
-* comparator clock gate
-xgate CLKC CLK CMP_CLK_EN VDD VSS sg13g2_lgcp_1
+* comparator clock gate, open while sensing and armed
+xgate CLKC CLK LATCH_EN VDD VSS sg13g2_lgcp_1
 
-* phase generator
+* phase generator with the drive flip-flop
 xphase VDD VSS POL RUN HOLD PARK STEP_EN
 + PU_P PDF_P PDS_P C1_P C2_P C3_P D1_P D2_P D3_P
-+ PU_N PDF_N PDS_N C1_N C2_N C3_N D1_N D2_N D3_N SENSE hq_phase_gen
++ PU_N PDF_N PDS_N C1_N C2_N C3_N D1_N D2_N D3_N LATCH_EN DEC CLKC ARM FORCE LEVEL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 S0 S1 S2 S3 S4 S5 S6 hq_phase_gen
 
 * bias
 xbias VDD VSS IBIAS IB_PRE IB_PIERCE IB_SLICER hq_bias
@@ -65,4 +66,13 @@ xcd2n D2_N VSS cparasitic C=15f
 xcd3n D3_N VSS cparasitic C=15f
 * comparator clock, about 150 um
 xcclk CLKC VSS cparasitic C=20f
+* decision to the drive flip-flop and code to the bank, about 100 um each
+xcdec DEC VSS cparasitic C=15f
+xcs0 S0 VSS cparasitic C=15f
+xcs1 S1 VSS cparasitic C=15f
+xcs2 S2 VSS cparasitic C=15f
+xcs3 S3 VSS cparasitic C=15f
+xcs4 S4 VSS cparasitic C=15f
+xcs5 S5 VSS cparasitic C=15f
+xcs6 S6 VSS cparasitic C=15f
 .ends hq_analog

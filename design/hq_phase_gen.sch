@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -580 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -600 -560 0 0 {name=p3 lab=POL}
+C {opin.sym} -600 -560 0 0 {name=p3 lab=POL}
 C {ipin.sym} -600 -540 0 0 {name=p4 lab=RUN}
 C {ipin.sym} -600 -520 0 0 {name=p5 lab=HOLD}
 C {ipin.sym} -600 -500 0 0 {name=p6 lab=PARK}
@@ -29,7 +29,26 @@ C {opin.sym} -600 -180 0 0 {name=p22 lab=C3_N}
 C {opin.sym} -600 -160 0 0 {name=p23 lab=D1_N}
 C {opin.sym} -600 -140 0 0 {name=p24 lab=D2_N}
 C {opin.sym} -600 -120 0 0 {name=p25 lab=D3_N}
-C {opin.sym} -600 -100 0 0 {name=p26 lab=SENSE}
+C {opin.sym} -600 -100 0 0 {name=p26 lab=LATCH_EN}
+C {ipin.sym} -600 -80 0 0 {name=p27 lab=DEC}
+C {ipin.sym} -600 -60 0 0 {name=p28 lab=CLKC}
+C {ipin.sym} -600 -40 0 0 {name=p29 lab=ARM}
+C {ipin.sym} -600 -20 0 0 {name=p30 lab=FORCE}
+C {ipin.sym} -600 0 0 0 {name=p31 lab=LEVEL}
+C {ipin.sym} -600 20 0 0 {name=p32 lab=CODE0}
+C {ipin.sym} -600 40 0 0 {name=p33 lab=CODE1}
+C {ipin.sym} -600 60 0 0 {name=p34 lab=CODE2}
+C {ipin.sym} -600 80 0 0 {name=p35 lab=CODE3}
+C {ipin.sym} -600 100 0 0 {name=p36 lab=CODE4}
+C {ipin.sym} -600 120 0 0 {name=p37 lab=CODE5}
+C {ipin.sym} -600 140 0 0 {name=p38 lab=CODE6}
+C {opin.sym} -600 160 0 0 {name=p39 lab=S0}
+C {opin.sym} -600 180 0 0 {name=p40 lab=S1}
+C {opin.sym} -600 200 0 0 {name=p41 lab=S2}
+C {opin.sym} -600 220 0 0 {name=p42 lab=S3}
+C {opin.sym} -600 240 0 0 {name=p43 lab=S4}
+C {opin.sym} -600 260 0 0 {name=p44 lab=S5}
+C {opin.sym} -600 280 0 0 {name=p45 lab=S6}
 T {delay line} -20 -650 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 -560 0 1 {name=l1 lab=POL}
@@ -112,13 +131,13 @@ C {lab_pin.sym} 1220 -380 0 0 {name=l52 lab=D4N}
 T {each slow tap is restored by a kit inverter before it drives the next stage,} -20 -250 0 0 0.15 0.15 {}
 T {so the step delay does not depend on the edge rate} -20 -235 0 0 0.15 0.15 {}
 T {late copies} -20 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M9 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M9 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l53 lab=D0LN}
 C {lab_pin.sym} -20 -120 0 1 {name=l54 lab=D0}
 C {lab_pin.sym} 20 -150 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l56 lab=VDD}
 T {gap above 80 ps at ff} 30 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l57 lab=D0LN}
 C {lab_pin.sym} -20 0 0 1 {name=l58 lab=D0}
 C {lab_pin.sym} 20 30 0 0 {name=l59 lab=VSS}
@@ -127,13 +146,13 @@ T {gap above 80 ps at ff} 30 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 110 -60 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 70 -60 0 1 {name=l61 lab=D0LN}
 C {lab_pin.sym} 150 -60 0 0 {name=l62 lab=D0L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -120 0 0 {name=M11 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -120 0 0 {name=M11 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -90 0 0 {name=l63 lab=D1LN}
 C {lab_pin.sym} 300 -120 0 1 {name=l64 lab=D1}
 C {lab_pin.sym} 340 -150 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 340 -120 0 0 {name=l66 lab=VDD}
 T {gap above 80 ps at ff} 350 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M12 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l67 lab=D1LN}
 C {lab_pin.sym} 300 0 0 1 {name=l68 lab=D1}
 C {lab_pin.sym} 340 30 0 0 {name=l69 lab=VSS}
@@ -142,13 +161,13 @@ T {gap above 80 ps at ff} 350 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 430 -60 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 390 -60 0 1 {name=l71 lab=D1LN}
 C {lab_pin.sym} 470 -60 0 0 {name=l72 lab=D1L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -120 0 0 {name=M13 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -120 0 0 {name=M13 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -90 0 0 {name=l73 lab=D2LN}
 C {lab_pin.sym} 620 -120 0 1 {name=l74 lab=D2}
 C {lab_pin.sym} 660 -150 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 660 -120 0 0 {name=l76 lab=VDD}
 T {gap above 80 ps at ff} 670 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M14 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l77 lab=D2LN}
 C {lab_pin.sym} 620 0 0 1 {name=l78 lab=D2}
 C {lab_pin.sym} 660 30 0 0 {name=l79 lab=VSS}
@@ -157,13 +176,13 @@ T {gap above 80 ps at ff} 670 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 -60 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 710 -60 0 1 {name=l81 lab=D2LN}
 C {lab_pin.sym} 790 -60 0 0 {name=l82 lab=D2L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -120 0 0 {name=M15 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -120 0 0 {name=M15 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -90 0 0 {name=l83 lab=D3LN}
 C {lab_pin.sym} 940 -120 0 1 {name=l84 lab=D3}
 C {lab_pin.sym} 980 -150 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 980 -120 0 0 {name=l86 lab=VDD}
 T {gap above 80 ps at ff} 990 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M16 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l87 lab=D3LN}
 C {lab_pin.sym} 940 0 0 1 {name=l88 lab=D3}
 C {lab_pin.sym} 980 30 0 0 {name=l89 lab=VSS}
@@ -404,3 +423,94 @@ C {sg13g2_pr/cap_cpara.sym} 2800 -110 0 0 {name=C20 model=cparasitic C=4f spicep
 C {lab_pin.sym} 2800 -140 0 0 {name=l243 lab=RN}
 C {lab_pin.sym} 2800 -80 0 0 {name=l244 lab=VSS}
 T {fan-out along the gate row, 30 um} 2830 -74 0 0 0.15 0.15 {}
+T {drive flip-flop} -20 920 0 0 0.2 0.2 {}
+T {force sets pol to the sequencer's level, which wins over a racing toggle} -20 940 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1000 0 0 {name=xf1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1000 0 1 {name=l301 lab=LEVEL}
+C {lab_pin.sym} 40 1000 0 0 {name=l302 lab=LEVELB}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 200 1000 0 0 {name=xf2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 980 0 1 {name=l303 lab=FORCE}
+C {lab_pin.sym} 140 1020 0 1 {name=l304 lab=LEVEL}
+C {lab_pin.sym} 260 1000 0 0 {name=l305 lab=SETB}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 200 1120 0 0 {name=xf3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 1100 0 1 {name=l306 lab=FORCE}
+C {lab_pin.sym} 140 1140 0 1 {name=l307 lab=LEVELB}
+C {lab_pin.sym} 260 1120 0 0 {name=l308 lab=CLRB}
+C {sg13g2_stdcells/sg13g2_sdfbbp_1.sym} 500 1060 0 0 {name=xf4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 410 1010 0 1 {name=l309 lab=TOGGLE}
+C {lab_pin.sym} 410 1030 0 1 {name=l310 lab=POLB}
+C {lab_pin.sym} 410 1050 0 1 {name=l311 lab=CLRB}
+C {lab_pin.sym} 410 1070 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 410 1090 0 1 {name=l313 lab=VSS}
+C {lab_pin.sym} 410 1110 0 1 {name=l314 lab=SETB}
+C {lab_pin.sym} 590 1010 0 0 {name=l315 lab=POL}
+C {lab_pin.sym} 590 1030 0 0 {name=l316 lab=POLB}
+T {a decision toggles pol only while armed} -20 1190 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 200 1260 0 0 {name=xf5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 1240 0 1 {name=l317 lab=ARMED}
+C {lab_pin.sym} 140 1280 0 1 {name=l318 lab=DEC}
+C {lab_pin.sym} 260 1260 0 0 {name=l319 lab=TOGGLE}
+T {arming} -20 1370 0 0 0.2 0.2 {}
+T {armed is set only by a fresh evaluation that finds vsn above the reference, never by the first one} -20 1390 0 0 0.15 0.15 {}
+T {after sense rises, so blanking residue and the decision held while the clock was stopped are ignored} -20 1405 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 200 1450 0 0 {name=xf6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 1430 0 1 {name=l320 lab=SENSE}
+C {lab_pin.sym} 140 1470 0 1 {name=l321 lab=ARM}
+C {lab_pin.sym} 260 1450 0 0 {name=l322 lab=LATCH_EN}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1550 0 0 {name=xf7 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1550 0 1 {name=l323 lab=CLKC}
+C {lab_pin.sym} 40 1550 0 0 {name=l324 lab=SAMPLE}
+T {samples the decision 1 ns into each evaluation} 60 1560 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 1650 0 0 {name=xf8 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 1650 0 1 {name=l325 lab=DEC}
+C {lab_pin.sym} 40 1650 0 0 {name=l326 lab=DECB}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 500 1450 0 0 {name=xf9 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 410 1430 0 1 {name=l327 lab=SAMPLE}
+C {lab_pin.sym} 410 1450 0 1 {name=l328 lab=VDD}
+C {lab_pin.sym} 410 1470 0 1 {name=l329 lab=LATCH_EN}
+C {lab_pin.sym} 590 1430 0 0 {name=l330 lab=SEEN}
+C {lab_pin.sym} 590 1450 0 0 {name=l331 lab=SEENB}
+C {sg13g2_stdcells/sg13g2_a21o_1.sym} 500 1650 0 0 {name=xf10 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 420 1610 0 1 {name=l332 lab=SEEN}
+C {lab_pin.sym} 420 1650 0 1 {name=l333 lab=DECB}
+C {lab_pin.sym} 420 1690 0 1 {name=l334 lab=ARMED}
+C {lab_pin.sym} 580 1650 0 0 {name=l335 lab=ARM_NEXT}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 800 1650 0 0 {name=xf11 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 710 1630 0 1 {name=l336 lab=SAMPLE}
+C {lab_pin.sym} 710 1650 0 1 {name=l337 lab=ARM_NEXT}
+C {lab_pin.sym} 710 1670 0 1 {name=l338 lab=LATCH_EN}
+C {lab_pin.sym} 890 1630 0 0 {name=l339 lab=ARMED}
+C {lab_pin.sym} 890 1650 0 0 {name=l340 lab=ARMEDB}
+T {code latch} 1080 920 0 0 0.2 0.2 {}
+T {open only while sense is low, so the bank never switches inside a sensing window} 1080 940 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1000 0 0 {name=xf12 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1020 0 1 {name=l341 lab=CODE0}
+C {lab_pin.sym} 1110 980 0 1 {name=l342 lab=SENSEB}
+C {lab_pin.sym} 1290 980 0 0 {name=l343 lab=S0}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1130 0 0 {name=xf13 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1150 0 1 {name=l344 lab=CODE1}
+C {lab_pin.sym} 1110 1110 0 1 {name=l345 lab=SENSEB}
+C {lab_pin.sym} 1290 1110 0 0 {name=l346 lab=S1}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1260 0 0 {name=xf14 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1280 0 1 {name=l347 lab=CODE2}
+C {lab_pin.sym} 1110 1240 0 1 {name=l348 lab=SENSEB}
+C {lab_pin.sym} 1290 1240 0 0 {name=l349 lab=S2}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1390 0 0 {name=xf15 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1410 0 1 {name=l350 lab=CODE3}
+C {lab_pin.sym} 1110 1370 0 1 {name=l351 lab=SENSEB}
+C {lab_pin.sym} 1290 1370 0 0 {name=l352 lab=S3}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1520 0 0 {name=xf16 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1540 0 1 {name=l353 lab=CODE4}
+C {lab_pin.sym} 1110 1500 0 1 {name=l354 lab=SENSEB}
+C {lab_pin.sym} 1290 1500 0 0 {name=l355 lab=S4}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1650 0 0 {name=xf17 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1670 0 1 {name=l356 lab=CODE5}
+C {lab_pin.sym} 1110 1630 0 1 {name=l357 lab=SENSEB}
+C {lab_pin.sym} 1290 1630 0 0 {name=l358 lab=S5}
+C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 1780 0 0 {name=xf18 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1110 1800 0 1 {name=l359 lab=CODE6}
+C {lab_pin.sym} 1110 1760 0 1 {name=l360 lab=SENSEB}
+C {lab_pin.sym} 1290 1760 0 0 {name=l361 lab=S6}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 1950 0 0 {name=xf19 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 960 1950 0 1 {name=l362 lab=SENSE}
+C {lab_pin.sym} 1040 1950 0 0 {name=l363 lab=SENSEB}

@@ -6,25 +6,29 @@ module hq_sequencer #(
   // charge the sense switch injects at each transition drains within one clock
   parameter int FORCED_HALVES  = 32,
   parameter int PREBIAS_CYCLES = 16,
-  parameter int TIMEOUT_CLOCKS = 12,
+  // counted from the synchronised pol edge, so a missed half period is forced after the latest
+  // self-timed toggle and before the next crossing
+  parameter int TIMEOUT_CLOCKS = 8,
+  // the synchronised edge of cycle ncyc comes about two clocks after pol, so six more clocks
+  // reach the instant of the transition that is not run
+  parameter int WAIT_CLOCKS    = 6,
   parameter int PARK_CLOCKS    = 4,
-  // 49 clocks from the last decision left the pins with the least differential offset at tt,
-  // about 2 ns after the motional current peak because the connect switches and the load
-  // banks shift the phase of the current through SHORT
+  // short opens near the motional current peak; the current through short passes the connect
+  // switches and the load banks, which shift its phase from the motional current
   parameter int SHORT_CLOCKS   = 49
 ) (
   input  logic       clk,
   input  logic       en,
-  input  logic       dec,
-  input  logic       sense,
+  input  logic       pol,
   input  logic [8:0] ncyc,
-  output logic       pol,
+  output logic       arm,
+  output logic       force_pol,
+  output logic       level,
   output logic       run,
   output logic       hold,
   output logic       park,
   output logic [6:0] code,
   output logic       pre_en,
-  output logic       cmp_clk_en,
   output logic       pierce_en,
   output logic       slicer_en,
   output logic       connect,
@@ -32,20 +36,20 @@ module hq_sequencer #(
 );
 
   typedef enum logic [2:0] {
-    OFF, SETTLE, FORCED, SELF, PARKED, SHORTED, DONE
+    OFF, SETTLE, FORCED, SELF, WAIT, PARKED, SHORTED, DONE
   } state_t;
 
   state_t     state;
   logic [1:0] reset_sync;
-  logic [1:0] sense_sync;
+  logic [1:0] pol_sync;
+  logic       pol_seen;
   logic       reset_n;
   logic [5:0] count;
   logic [2:0] pattern;
   logic [5:0] forced_left;
-  logic       armed;
-  logic       toggle;
+  logic       edge_seen;
   logic       rising;
-  logic       handover;
+  logic       last_cycle;
   logic       cycle_clk;
   logic [8:0] cycle;
   logic       prebias;
@@ -57,27 +61,23 @@ module hq_sequencer #(
 
   assign reset_n = reset_sync[1];
 
+  // pol comes from the drive flip-flop, asynchronous to clk
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) sense_sync <= '0;
-    else          sense_sync <= {sense_sync[0], sense};
+    if (!reset_n) begin
+      pol_sync <= '0;
+      pol_seen <= 1'b0;
+    end else begin
+      pol_sync <= {pol_sync[0], pol};
+      pol_seen <= pol_sync[1];
+    end
 
-  // half-period timing
+  assign edge_seen  = pol_sync[1] != pol_seen;
+  assign rising     = pol_sync[1] && !pol_seen;
+  assign last_cycle = rising && (cycle + 9'd1 >= ncyc);
+
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   logic [3:0] forced_length;
   assign forced_length = (pattern == 3'd4) ? 4'd7 : 4'd8;
-
-  always_comb begin
-    toggle = 1'b0;
-    case (state)
-      SETTLE: toggle = (count == SETTLE_CLOCKS - 1);
-      FORCED: toggle = (count == {2'b0, forced_length} - 1);
-      SELF:   toggle = (armed && dec) || (count == TIMEOUT_CLOCKS - 1);
-      default: toggle = 1'b0;
-    endcase
-  end
-
-  assign rising   = toggle && !pol;
-  assign handover = (state == SELF) && rising && (cycle >= ncyc);
 
   // fast domain
   always_ff @(posedge clk or negedge reset_n)
@@ -86,50 +86,65 @@ module hq_sequencer #(
       count       <= '0;
       pattern     <= '0;
       forced_left <= '0;
-      armed       <= 1'b0;
-      pol         <= 1'b0;
+      arm         <= 1'b0;
+      force_pol   <= 1'b1;
+      level       <= 1'b0;
     end else begin
-      count <= count + 6'd1;
+      count     <= count + 6'd1;
+      force_pol <= 1'b0;
       case (state)
         OFF: begin
           state <= SETTLE;
           count <= '0;
         end
         SETTLE:
-          if (toggle) begin
+          if (count == SETTLE_CLOCKS - 1) begin
             state       <= FORCED;
             count       <= '0;
-            pol         <= 1'b1;
+            force_pol   <= 1'b1;
+            level       <= 1'b1;
             forced_left <= 6'(FORCED_HALVES);
           end
         FORCED:
-          if (toggle) begin
+          if (count == {2'b0, forced_length} - 1) begin
             count       <= '0;
-            pol         <= !pol;
+            force_pol   <= 1'b1;
+            level       <= !level;
             pattern     <= (pattern == 3'd4) ? 3'd0 : pattern + 3'd1;
             forced_left <= forced_left - 6'd1;
-            if (forced_left == 6'd1) state <= SELF;
+            if (forced_left == 6'd1) begin
+              state <= SELF;
+              arm   <= 1'b1;
+            end
           end
         SELF:
-          if (handover) begin
+          if (last_cycle) begin
+            state <= WAIT;
+            count <= '0;
+            arm   <= 1'b0;
+          end else if (edge_seen) begin
+            count <= '0;
+          end else if (count == TIMEOUT_CLOCKS - 1) begin
+            force_pol <= 1'b1;
+            level     <= !pol_sync[1];
+          end
+        WAIT:
+          if (count == WAIT_CLOCKS - 1) begin
             state <= PARKED;
             count <= '0;
-          end else if (toggle) begin
-            count <= '0;
-            armed <= 1'b0;
-            pol   <= !pol;
-          end else if (sense_sync[1] && !dec) begin
-            armed <= 1'b1;
           end
         PARKED:
-          if (count == PARK_CLOCKS - 1) state <= SHORTED;
+          if (count == PARK_CLOCKS - 1) begin
+            state <= SHORTED;
+            count <= '0;
+          end
         SHORTED:
           if (count == SHORT_CLOCKS - 1) state <= DONE;
         default: count <= count;
       endcase
     end
 
-  // drive-cycle domain, clocked once per rising pol edge
+  // drive-cycle domain, clocked once per synchronised rising pol edge
   hq_clock_gate cycle_gate (
     .clk       (clk),
     .enable    (rising && (state != OFF)),
@@ -152,12 +167,10 @@ module hq_sequencer #(
 
   // outputs
   assign hold       = (state == OFF) || (state == SETTLE);
-  assign run        = (state == FORCED) || (state == SELF);
+  assign run        = (state == FORCED) || (state == SELF) || (state == WAIT);
   assign park       = (state == PARKED);
   assign connect    = (state == PARKED) || (state == SHORTED) || (state == DONE);
   assign pre_en     = (state == SETTLE) || run;
-  // the latch idles through forced cycles and the first two clocks of each transition
-  assign cmp_clk_en = (state == SELF) && (count >= 6'd2);
   assign pierce_en  = prebias;
   assign slicer_en  = prebias;
   assign short_core = (prebias && run) || park || (state == SHORTED);

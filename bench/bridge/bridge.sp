@@ -14,34 +14,38 @@ vddpd vddpd 0 {vddb}
 vddbd vddbd 0 {vddb}
 vddsd vddsd 0 {vddb}
 
-* toggles at the series resonance, from the bench through a kit inverter
-vpol polsrc 0 pulse({vdd} 0 5n 50p 50p 15.59n 31.29n)
-xpol pol polsrc vdd 0 sg13g2_inv_1
+* toggles at the series resonance, from the bench through a kit inverter into the drive
+* flip-flop's force inputs
+vlevel levelsrc 0 pulse({vdd} 0 5n 50p 50p 15.59n 31.29n)
+xlevel level levelsrc vdd 0 sg13g2_inv_1
 
 * sense code, stepped on each rising pol
-apolin [pol] [dpol] bridge_to_logic
+apolin [level] [dpol] bridge_to_logic
 .model bridge_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 acode [dpol] [dc6 dc5 dc4 dc3 dc2 dc1 dc0] bridge_code_cosim
 acodeout [dc6 dc5 dc4 dc3 dc2 dc1 dc0] [ac6 ac5 ac4 ac3 ac2 ac1 ac0] bridge_from_logic
 .model bridge_from_logic dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=50p t_fall=50p
-xbc6 s6 ac6 vdd 0 sg13g2_buf_1
-xbc5 s5 ac5 vdd 0 sg13g2_buf_1
-xbc4 s4 ac4 vdd 0 sg13g2_buf_1
-xbc3 s3 ac3 vdd 0 sg13g2_buf_1
-xbc2 s2 ac2 vdd 0 sg13g2_buf_1
-xbc1 s1 ac1 vdd 0 sg13g2_buf_1
-xbc0 s0 ac0 vdd 0 sg13g2_buf_1
+xbc6 code6 ac6 vdd 0 sg13g2_buf_1
+xbc5 code5 ac5 vdd 0 sg13g2_buf_1
+xbc4 code4 ac4 vdd 0 sg13g2_buf_1
+xbc3 code3 ac3 vdd 0 sg13g2_buf_1
+xbc2 code2 ac2 vdd 0 sg13g2_buf_1
+xbc1 code1 ac1 vdd 0 sg13g2_buf_1
+xbc0 code0 ac0 vdd 0 sg13g2_buf_1
 
 * static inputs
 rrun vdd run 1k
 rhold hold 0 1k
 rpark park 0 1k
 rstep vdd step_on 1k
+rforce vdd force 1k
+rlow low 0 1k
 
 * four-step run
 xphs vdd 0 pol run hold park step_on
 + pup_s pdfp_s pdsp_s c1p_s c2p_s c3p_s d1p_s d2p_s d3p_s
-+ pun_s pdfn_s pdsn_s c1n_s c2n_s c3n_s d1n_s d2n_s d3n_s sense_s hq_phase_gen
++ pun_s pdfn_s pdsn_s c1n_s c2n_s c3n_s d1n_s d2n_s d3n_s latch_s low low low force level
++ code0 code1 code2 code3 code4 code5 code6 s0 s1 s2 s3 s4 s5 s6 hq_phase_gen
 xlegps vddbs vddps vddss 0 xps vsns b1s b2s b3s pup_s pdfp_s pdsp_s c1p_s c2p_s c3p_s d1p_s d2p_s d3p_s hq_bridge_leg
 xlegns vddbs vddps vddss 0 xns vsns b1s b2s b3s pun_s pdfn_s pdsn_s c1n_s c2n_s c3n_s d1n_s d2n_s d3n_s hq_bridge_leg
 xbanks vddbs 0 vsns s0 s1 s2 s3 s4 s5 s6 hq_sense_bank
@@ -56,7 +60,7 @@ vims ms3 xns 0
 c0s xps xns 1.5p
 cpps xps 0 2p
 cpns xns 0 2p
-csens sense_s 0 5f
+csens latch_s 0 5f
 
 * direct run, steps skipped: the common switches share the four-step run's timing, and the
 * stepwise inputs are held low, as the phase generator holds them with step_en low

@@ -8,38 +8,40 @@
 + NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0 CLK_OUT PROBE
 
 * analog to logic
-aintoseq [CLK EN DEC SENSE NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0]
-+ [dclk den ddec dsense dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] hq_to_logic
+aintoseq [CLK EN POL NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0]
++ [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] hq_to_logic
 .model hq_to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
 * sequencer
-aseq [dclk den ddec dsense dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
-+ [dpol drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dcke dpie dsli dcon dsho dprobe] hq_sequencer_cosim
+aseq [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
++ [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dprobe]
++ hq_sequencer_cosim
 
 * logic to analog, 50 ps edges into kit buffers
-afromseq [dpol drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dcke dpie dsli dcon dsho dprobe]
-+ [apol arun ahold apark ac6 ac5 ac4 ac3 ac2 ac1 ac0 apre acke apie asli acon asho PROBE] hq_from_logic
+afromseq [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dprobe]
++ [aarm aforce alevel arun ahold apark ac6 ac5 ac4 ac3 ac2 ac1 ac0 apre apie asli acon asho PROBE] hq_from_logic
 .model hq_from_logic dac_bridge out_low=0 out_high=1.2 out_undef=0 input_load=1f t_rise=50p t_fall=50p
-xbpol POL apol VDD VSS sg13g2_buf_1
+xbarm ARM aarm VDD VSS sg13g2_buf_1
+xbforce FORCE aforce VDD VSS sg13g2_buf_1
+xblevel LEVEL alevel VDD VSS sg13g2_buf_1
 xbrun RUN arun VDD VSS sg13g2_buf_1
 xbhold HOLD ahold VDD VSS sg13g2_buf_1
 xbpark PARK apark VDD VSS sg13g2_buf_1
-xbc6 S6 ac6 VDD VSS sg13g2_buf_1
-xbc5 S5 ac5 VDD VSS sg13g2_buf_1
-xbc4 S4 ac4 VDD VSS sg13g2_buf_1
-xbc3 S3 ac3 VDD VSS sg13g2_buf_1
-xbc2 S2 ac2 VDD VSS sg13g2_buf_1
-xbc1 S1 ac1 VDD VSS sg13g2_buf_1
-xbc0 S0 ac0 VDD VSS sg13g2_buf_1
+xbc6 CODE6 ac6 VDD VSS sg13g2_buf_1
+xbc5 CODE5 ac5 VDD VSS sg13g2_buf_1
+xbc4 CODE4 ac4 VDD VSS sg13g2_buf_1
+xbc3 CODE3 ac3 VDD VSS sg13g2_buf_1
+xbc2 CODE2 ac2 VDD VSS sg13g2_buf_1
+xbc1 CODE1 ac1 VDD VSS sg13g2_buf_1
+xbc0 CODE0 ac0 VDD VSS sg13g2_buf_1
 xbpre PRE_EN apre VDD VSS sg13g2_buf_1
-xbcke CMP_CLK_EN acke VDD VSS sg13g2_buf_1
 xbpie PIERCE_EN apie VDD VSS sg13g2_buf_1
 xbsli SLICER_EN asli VDD VSS sg13g2_buf_1
 xbcon CONNECT acon VDD VSS sg13g2_buf_1
 xbsho SHORT asho VDD VSS sg13g2_buf_1
 
 * analog
-xana VDDB VDD VSS XP XN IBIAS CLK CMP_CLK_EN POL RUN HOLD PARK STEP_EN
-+ S0 S1 S2 S3 S4 S5 S6 PRE_EN PIERCE_EN SLICER_EN CONNECT SHORT LOAD0 LOAD1 LOAD2 LOAD3
-+ DEC SENSE CLK_OUT hq_analog
+xana VDDB VDD VSS XP XN IBIAS CLK ARM FORCE LEVEL RUN HOLD PARK STEP_EN
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 PRE_EN PIERCE_EN SLICER_EN CONNECT SHORT LOAD0 LOAD1 LOAD2 LOAD3
++ POL CLK_OUT hq_analog
 .ends hoist_quartz

@@ -5,20 +5,23 @@ hoist-quartz phase generator
 
 vdd vdd 0 {vdd}
 
-* polarity every 15.6 ns and the mode lines, each through a kit buffer
-vpol polsrc 0 pulse(0 {vdd} 15.6n 50p 50p 15.55n 31.2n)
+* polarity forced every 15.6 ns and the mode lines, each through a kit buffer
+vlevel levelsrc 0 pulse(0 {vdd} 15.6n 50p 50p 15.55n 31.2n)
 vrun runsrc 0 pwl(0 {vdd} 100n {vdd} 100.05n 0)
 vstep stepsrc 0 pwl(0 {vdd} 70n {vdd} 70.05n 0)
 vpark parksrc 0 pwl(0 0 100n 0 100.05n {vdd} 140n {vdd} 140.05n 0)
 vhold holdsrc 0 pwl(0 0 140n 0 140.05n {vdd} 170n {vdd} 170.05n 0)
-xbpol pol polsrc vdd 0 sg13g2_buf_1
+xblevel level levelsrc vdd 0 sg13g2_buf_1
+vhigh high 0 {vdd}
+rlow low 0 1k
 xbrun run runsrc vdd 0 sg13g2_buf_1
 xbstep step_en stepsrc vdd 0 sg13g2_buf_1
 xbpark park parksrc vdd 0 sg13g2_buf_1
 xbhold hold holdsrc vdd 0 sg13g2_buf_1
 
 xdut vdd 0 pol run hold park step_en pu_p pdf_p pds_p c1_p c2_p c3_p d1_p d2_p d3_p
-+ pu_n pdf_n pds_n c1_n c2_n c3_n d1_n d2_n d3_n sense hq_phase_gen
++ pu_n pdf_n pds_n c1_n c2_n c3_n d1_n d2_n d3_n latch_en low low low high level
++ low low low low low low low s0 s1 s2 s3 s4 s5 s6 hq_phase_gen
 
 * gate driver inputs
 c1 pu_p 0 10f
@@ -39,7 +42,7 @@ c15 c3_n 0 10f
 c16 d1_n 0 10f
 c17 d2_n 0 10f
 c18 d3_n 0 10f
-c19 sense 0 10f
+c19 latch_en 0 10f
 
 .options method=gear reltol=1e-4
 .tran 20p 190n
@@ -126,8 +129,8 @@ c19 sense 0 10f
 .meas tran open_max_v max par('max(max(max(max(v(pu_p),v(pdf_p)),max(v(pds_p),v(c1_p))),max(max(v(c2_p),v(c3_p)),max(v(d1_p),max(v(d2_p),v(d3_p))))),max(max(max(v(pu_n),v(pdf_n)),max(v(pds_n),v(c1_n))),max(max(v(c2_n),v(c3_n)),max(v(d1_n),max(v(d2_n),v(d3_n))))))') from=172n to=190n
 
 * sense: low through the steps, high while pds holds a pin
-.meas tran sense_steps_max_v max v(sense) from=47.6n to=49.5n
-.meas tran sense_floor_min_v min v(sense) from=51n to=62n
+.meas tran sense_steps_max_v max v(xdut.sense) from=47.6n to=49.5n
+.meas tran sense_floor_min_v min v(xdut.sense) from=51n to=62n
 
 .meas tran supply_ua avg par('-i(vdd)*1e6') from=31.2n to=93.6n
 

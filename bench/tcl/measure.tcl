@@ -132,6 +132,23 @@ proc measure::crossings {times values level direction {start -1e99}} {
     return $found
 }
 
+# delay from the latest reference time before each event to the event
+proc measure::lags {references events} {
+    set result {}
+    foreach event $events {
+        set latest {}
+        foreach reference $references {
+            if {$reference > $event} break
+            set latest $reference
+        }
+        if {$latest eq {}} {
+            error "no reference time before the event at $event"
+        }
+        lappend result [expr {$event - $latest}]
+    }
+    return $result
+}
+
 proc measure::differences {edges} {
     set result {}
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {

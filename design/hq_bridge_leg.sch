@@ -43,12 +43,12 @@ C {lab_pin.sym} 580 -490 0 1 {name=l11 lab=PIN}
 C {lab_pin.sym} 580 -520 0 1 {name=l12 lab=VDDP}
 T {35 ohm at vgs = -vdd} 605 -510 0 0 0.2 0.2 {}
 T {fast pull-down} 740 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -590 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -590 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -620 0 1 {name=l13 lab=VDDB}
 C {lab_pin.sym} 780 -590 0 0 {name=l14 lab=PDF}
 C {lab_pin.sym} 820 -560 0 1 {name=l15 lab=pdf_1}
 C {lab_pin.sym} 820 -590 0 1 {name=l16 lab=VDDB}
-T {input load under 5 ff} 845 -580 0 0 0.2 0.2 {}
+T {weak, holds the pin 0.6 ns into sensing} 845 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -450 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -480 0 1 {name=l17 lab=pdf_1}
 C {lab_pin.sym} 780 -450 0 0 {name=l18 lab=PDF}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 940 -590 0 0 {name=l22 lab=pdf_1}
 C {lab_pin.sym} 980 -560 0 1 {name=l23 lab=pdf_gate}
 C {lab_pin.sym} 980 -590 0 1 {name=l24 lab=VDDB}
 T {drives pull-down gate} 1005 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -450 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -450 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -480 0 1 {name=l25 lab=pdf_gate}
 C {lab_pin.sym} 940 -450 0 0 {name=l26 lab=pdf_1}
 C {lab_pin.sym} 980 -420 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 980 -450 0 1 {name=l28 lab=VSS}
-T {drives pull-down gate} 1005 -440 0 0 0.2 0.2 {}
+T {slow release, channel charge to vss} 1005 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -520 0 0 {name=M8 l=0.13u w=21u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -550 0 1 {name=l29 lab=PIN}
 C {lab_pin.sym} 1180 -520 0 0 {name=l30 lab=pdf_gate}
@@ -74,40 +74,40 @@ C {lab_pin.sym} 1220 -490 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1220 -520 0 1 {name=l32 lab=VSS}
 T {35 ohm at vgs = vdd} 1245 -510 0 0 0.2 0.2 {}
 T {sense pull-down} 1380 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -590 0 0 {name=M9 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -590 0 0 {name=M9 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 -620 0 1 {name=l33 lab=VDDB}
 C {lab_pin.sym} 1420 -590 0 0 {name=l34 lab=PDS}
 C {lab_pin.sym} 1460 -560 0 1 {name=l35 lab=pds_1}
 C {lab_pin.sym} 1460 -590 0 1 {name=l36 lab=VDDB}
 T {input load under 10 ff} 1485 -580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -450 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -450 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -480 0 1 {name=l37 lab=pds_1}
 C {lab_pin.sym} 1420 -450 0 0 {name=l38 lab=PDS}
 C {lab_pin.sym} 1460 -420 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1460 -450 0 1 {name=l40 lab=VSS}
 T {first of two stages} 1485 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -590 0 0 {name=M11 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -590 0 0 {name=M11 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -620 0 1 {name=l41 lab=VDDB}
 C {lab_pin.sym} 1580 -590 0 0 {name=l42 lab=pds_1}
 C {lab_pin.sym} 1620 -560 0 1 {name=l43 lab=pds_gate}
 C {lab_pin.sym} 1620 -590 0 1 {name=l44 lab=VDDB}
-T {wide nmos, quick release} 1645 -580 0 0 0.2 0.2 {}
+T {switch fully on while the pin is held} 1645 -580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -450 0 0 {name=M12 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -480 0 1 {name=l45 lab=pds_gate}
 C {lab_pin.sym} 1580 -450 0 0 {name=l46 lab=pds_1}
 C {lab_pin.sym} 1620 -420 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1620 -450 0 1 {name=l48 lab=VSS}
 T {wide nmos, quick release} 1645 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -520 0 0 {name=M13 l=0.13u w=288u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 -520 0 0 {name=M13 l=0.13u w=192u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 -550 0 1 {name=l49 lab=PIN}
 C {lab_pin.sym} 1820 -520 0 0 {name=l50 lab=pds_gate}
 C {lab_pin.sym} 1860 -490 0 1 {name=l51 lab=VSN}
 C {lab_pin.sym} 1860 -520 0 1 {name=l52 lab=VSS}
-T {few ohm, part of sense code} 1885 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 -520 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+T {channel charge against 3 ohm of the code} 1885 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 -520 0 0 {name=C1 model=cparasitic C=7f spiceprefix=X}
 C {lab_pin.sym} 2000 -550 0 1 {name=l53 lab=pds_gate}
 C {lab_pin.sym} 2000 -490 0 1 {name=l54 lab=VSS}
-T {gate bus along the switch, 60 um} 2025 -525 0 0 0.2 0.2 {}
+T {gate bus along the switch, 40 um} 2025 -525 0 0 0.2 0.2 {}
 T {the stepwise gates rise to about twice vdd above vss on the upper buffers.} -60 -220 0 0 0.2 0.2 {}
 T {only the cascode and the bootstrap devices see more than vdd across them.} -60 -195 0 0 0.2 0.2 {}
 T {c1 switch, B1 to pin} -60 -60 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l10 lab=S1}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=VSS}
 T {scaled with segment} 345 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 640 -300 0 0 {name=R3 w=0.5u l=33.87u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 640 -300 0 0 {name=R3 w=0.5u l=33.74u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -330 0 1 {name=l13 lab=VSN}
 C {lab_pin.sym} 640 -270 0 1 {name=l14 lab=segment_2}
 T {600 ohm segment} 665 -305 0 0 0.2 0.2 {}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 600 0 0 0 {name=l16 lab=S2}
 C {lab_pin.sym} 640 30 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 640 0 0 1 {name=l18 lab=VSS}
 T {scaled with segment} 665 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 960 -300 0 0 {name=R4 w=0.5u l=16.36u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 960 -300 0 0 {name=R4 w=0.5u l=16.18u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -330 0 1 {name=l19 lab=VSN}
 C {lab_pin.sym} 960 -270 0 1 {name=l20 lab=segment_3}
 T {300 ohm segment} 985 -305 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1260 490 0 0 {name=l38 lab=select_4}
 C {lab_pin.sym} 1300 520 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 1300 490 0 1 {name=l40 lab=VSS}
 T {drives wide switch} 1325 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1280 -300 0 0 {name=R5 w=1u l=16.06u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1280 -300 0 0 {name=R5 w=1u l=15.64u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -330 0 1 {name=l41 lab=VSN}
 C {lab_pin.sym} 1280 -270 0 1 {name=l42 lab=segment_4}
 T {150 ohm segment} 1305 -305 0 0 0.2 0.2 {}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1580 490 0 0 {name=l60 lab=select_5}
 C {lab_pin.sym} 1620 520 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1620 490 0 1 {name=l62 lab=VSS}
 T {drives wide switch} 1645 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 -300 0 0 {name=R6 w=2u l=15.91u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 -300 0 0 {name=R6 w=2u l=15.03u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l63 lab=VSN}
 C {lab_pin.sym} 1600 -270 0 1 {name=l64 lab=segment_5}
 T {75 ohm segment} 1625 -305 0 0 0.2 0.2 {}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1900 490 0 0 {name=l82 lab=select_6}
 C {lab_pin.sym} 1940 520 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 1940 490 0 1 {name=l84 lab=VSS}
 T {drives wide switch} 1965 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1920 -300 0 0 {name=R7 w=4u l=15.83u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1920 -300 0 0 {name=R7 w=4u l=14.63u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -330 0 1 {name=l85 lab=VSN}
 C {lab_pin.sym} 1920 -270 0 1 {name=l86 lab=segment_6}
 T {37.5 ohm segment} 1945 -305 0 0 0.2 0.2 {}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1920 -30 0 1 {name=l87 lab=segment_6}
 C {lab_pin.sym} 1880 0 0 0 {name=l88 lab=switch_6}
 C {lab_pin.sym} 1920 30 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 1920 0 0 1 {name=l90 lab=VSS}
-T {7 ohm of the 36 ohm segment} 1945 10 0 0 0.2 0.2 {}
+T {7 ohm of the 34 ohm segment} 1945 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -300 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 2400 -330 0 1 {name=l91 lab=VSN}
 C {lab_pin.sym} 2400 -270 0 1 {name=l92 lab=VSS}

@@ -14,6 +14,7 @@ hoist-quartz bridge leg and sense bank
 .param rbuf=1e12
 .param iinj_p=0
 .param iinj_n=0
+.param overlap=0.7n
 .param vb1={vddb/4} vb2={vddb/2} vb3={3*vddb/4}
 
 * control states for the operating points, 1 = asserted at the leg input
@@ -62,7 +63,7 @@ vpu_p pu_p_drive 0 DC {vdd*(1-pu_p)} PULSE({vdd} 0 {start+2.1n-25p} {edge} {edge
 vd3_p d3_p_drive 0 DC {vdd} PULSE({vdd} 0 {start+half-25p} {edge} {edge} {0.62n-edge} {period})
 vd2_p d2_p_drive 0 DC {vdd} PULSE({vdd} 0 {start+half+0.7n-25p} {edge} {edge} {0.62n-edge} {period})
 vd1_p d1_p_drive 0 DC {vdd} PULSE({vdd} 0 {start+half+1.4n-25p} {edge} {edge} {0.62n-edge} {period})
-vpdf_p pdf_p_drive 0 DC {vdd*(1-pdf_p)} PULSE({vdd} 0 {start+half+2.1n-25p} {edge} {edge} {1.4n-edge} {period})
+vpdf_p pdf_p_drive 0 DC {vdd*(1-pdf_p)} PULSE({vdd} 0 {start+half+2.1n-25p} {edge} {edge} {0.7n+overlap-edge} {period})
 vpds_p pds_p_drive 0 DC {vdd*(1-pds_p)} PULSE(0 {vdd} {start-0.1n-25p} {edge} {edge} {half+2.9n-edge} {period})
 
 vc1_n c1_n_drive 0 DC {vdd} PULSE({vdd} 0 {start+half-25p} {edge} {edge} {0.62n-edge} {period})
@@ -72,7 +73,7 @@ vpu_n pu_n_drive 0 DC {vdd*(1-pu_n)} PULSE(0 {vdd} {start-0.1n-25p} {edge} {edge
 vd3_n d3_n_drive 0 DC {vdd} PULSE({vdd} 0 {start-25p} {edge} {edge} {0.62n-edge} {period})
 vd2_n d2_n_drive 0 DC {vdd} PULSE({vdd} 0 {start+0.7n-25p} {edge} {edge} {0.62n-edge} {period})
 vd1_n d1_n_drive 0 DC {vdd} PULSE({vdd} 0 {start+1.4n-25p} {edge} {edge} {0.62n-edge} {period})
-vpdf_n pdf_n_drive 0 DC {vdd*(1-pdf_n)} PULSE({vdd} 0 {start+2.1n-25p} {edge} {edge} {1.4n-edge} {period})
+vpdf_n pdf_n_drive 0 DC {vdd*(1-pdf_n)} PULSE({vdd} 0 {start+2.1n-25p} {edge} {edge} {0.7n+overlap-edge} {period})
 vpds_n pds_n_drive 0 DC {vdd*(1-pds_n)} PULSE({vdd} 0 {start+2.8n-25p} {edge} {edge} {half-2.9n-edge} {period})
 
 * sense code, s6 is the msb
@@ -176,8 +177,48 @@ echo "step_d1 = $&step_d1"
 echo "step85_min = $&step85_min"
 echo "energy_pj = $&energy_pj"
 
-* operating points with the buffers tied to their levels
+* sense switch kick on xn, pdf released 60 ps after pds as the phase generator does
 alterparam rbuf=1
+alterparam overlap=60p
+foreach n 16 4
+  foreach im 100u 50u 0
+    alterparam code=$n
+    alterparam iinj_n=$im
+    reset
+    save v(vdd) v(vsn) v(pds_n) i(lm)
+    tran 5p 14n 0 5p
+    let im = $im
+    let mid = v(vdd)[0]/2
+    meas tran t_close when v(pds_n)=$&mid rise=1
+    let t_late = t_close + 1n
+    let t_window = t_close + 3n
+    meas tran kick max v(vsn) from=$&t_close to=$&t_window
+    meas tran v_late find v(vsn) at=$&t_late
+    meas tran i_late find i(lm) at=$&t_late
+    meas tran v_end find v(vsn) at=13.9n
+    meas tran i_end find i(lm) at=13.9n
+    if im > 75u
+      let r_bank = v_end/(im + i_end)
+      set r_bank = "$&r_bank"
+    end
+    let error_mv = 1e3*(v_late - $r_bank*(im + i_late))
+    let kick_mv = 1e3*kick
+    if im > 75u
+      echo "error_1ns_100ua_mv_$n = $&error_mv"
+    end
+    if im > 25u & im < 75u
+      echo "error_1ns_50ua_mv_$n = $&error_mv"
+    end
+    if im < 25u
+      echo "kick_mv_$n = $&kick_mv"
+      echo "kick_1ns_mv_$n = $&error_mv"
+    end
+  end
+end
+alterparam iinj_n=0
+alterparam overlap=0.7n
+
+* operating points with the buffers tied to their levels
 alterparam iinj_p=100u
 set worst = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 64

@@ -13,8 +13,11 @@ xlegn VDDB VDDP VDDS VSS XN VSN B1 B2 B3 PU_N PDF_N PDS_N C1_N C2_N C3_N D1_N D2
 * sense bank
 xbank VDDB VSS VSN S0 S1 S2 S3 S4 S5 S6 hq_sense_bank
 
-* reference is a separate vss line from the bank's ground point, so the bank current drops nothing on it
+* reference is a separate vss line from the bank's ground point, so the bank current drops nothing on it.
+* its 4 pf matches what the pin adds to vsn, so the latch kickback that the preamplifier passes back
+* to its inputs is common mode; with the wire alone the reference moved 3 mV with each clock
 xrref REF VSS VSS rppd w=1u l=1u m=1 b=0
+xcrefd REF VSS cap_cmim w=52u l=52u m=1
 
 * comparator, decision when vsn falls below the reference
 xpre VDD VSS REF VSN PREP PREN IB_PRE PRE_EN hq_preamp

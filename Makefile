@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlist rtl tests signoff startup restart record-restart clean
 
-all: netlist rtl bench/handover/initial_state.spice
+all: netlist build/netlist/hq_core.spice rtl bench/handover/initial_state.spice
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,10 @@ build/netlist/%.spice: design/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.raw.spice $<
 	sed -e 's/^\*+/+/' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
+
+# the drawn core's schematic for its own configuration: the core level with the leaf cells below it
+build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.spice build/netlist/hq_sense_bank.spice build/netlist/hq_preamp.spice build/netlist/hq_latch.spice
+	cat $^ > $@
 
 rtl: $(addprefix build/rtl/,$(addsuffix .vvp,$(WRAPPERS))) build/rtl/bridge_code.vvp
 

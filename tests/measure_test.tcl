@@ -73,6 +73,18 @@ near period_from_rises [lindex [measure::differences $rises] 0] $period 1e-13
 near rise_after_start [lindex [measure::crossings $times $values 0 rise 20e-9] 0] [expr {$first_rise + $period}] 1e-13
 fails crossing_direction {measure::crossings $times $values 0 up} "*rise or fall*"
 
+# lag of each event behind the latest reference, with a sine and its delayed square
+set lag [expr {50.0 / 360 * $period}]
+lassign [sampled [list t "expr {sin($omega * \$t - 0.3)}"] 0 [expr {3 * $period}] $step] times values
+set zeros [measure::crossings $times $values 0 rise]
+lassign [sampled [list t "expr {sin($omega * (\$t - $lag) - 0.3) > 0 ? 1.0 : -1.0}"] 0 [expr {3 * $period}] $step] times square
+set edges [measure::crossings $times $square 0 rise $step]
+near lag_of_delayed_edges [measure::worst [measure::lags $zeros $edges]] $lag [expr {2 * $step}]
+near lag_count [llength [measure::lags $zeros $edges]] 3 0
+near lag_picks_latest [lindex [measure::lags {1e-9 3e-9 9e-9} {4e-9}] 0] 1e-9 1e-18
+near lag_unordered_events [measure::worst [measure::lags {1e-9 3e-9} {5e-9 3.5e-9}]] 2e-9 1e-18
+fails lag_event_first {measure::lags {5e-9} {4e-9}} "*no reference*"
+
 # ten valid periods
 set edges {0.0}
 set t 0.0

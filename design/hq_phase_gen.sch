@@ -50,10 +50,10 @@ C {opin.sym} -600 240 0 0 {name=p43 lab=S4}
 C {opin.sym} -600 260 0 0 {name=p44 lab=S5}
 C {opin.sym} -600 280 0 0 {name=p45 lab=S6}
 T {delay line} -20 -650 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 0 -560 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -40 -560 0 1 {name=l1 lab=POL}
 C {lab_pin.sym} 40 -560 0 0 {name=l2 lab=D0N}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 120 -560 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 120 -560 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 80 -560 0 1 {name=l3 lab=D0N}
 C {lab_pin.sym} 160 -560 0 0 {name=l4 lab=D0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -440 0 0 {name=M1 l=1.65u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -131,13 +131,13 @@ C {lab_pin.sym} 1220 -380 0 0 {name=l52 lab=D4N}
 T {each slow tap is restored by a kit inverter before it drives the next stage,} -20 -250 0 0 0.15 0.15 {}
 T {so the step delay does not depend on the edge rate} -20 -235 0 0 0.15 0.15 {}
 T {late copies} -20 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M9 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M9 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=l53 lab=D0LN}
 C {lab_pin.sym} -20 -120 0 1 {name=l54 lab=D0}
 C {lab_pin.sym} 20 -150 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 -120 0 0 {name=l56 lab=VDD}
 T {gap above 80 ps at ff} 30 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M10 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l57 lab=D0LN}
 C {lab_pin.sym} -20 0 0 1 {name=l58 lab=D0}
 C {lab_pin.sym} 20 30 0 0 {name=l59 lab=VSS}
@@ -146,13 +146,13 @@ T {gap above 80 ps at ff} 30 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 110 -60 0 0 {name=x11 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 70 -60 0 1 {name=l61 lab=D0LN}
 C {lab_pin.sym} 150 -60 0 0 {name=l62 lab=D0L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -120 0 0 {name=M11 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -120 0 0 {name=M11 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -90 0 0 {name=l63 lab=D1LN}
 C {lab_pin.sym} 300 -120 0 1 {name=l64 lab=D1}
 C {lab_pin.sym} 340 -150 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 340 -120 0 0 {name=l66 lab=VDD}
 T {gap above 80 ps at ff} 350 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M12 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l67 lab=D1LN}
 C {lab_pin.sym} 300 0 0 1 {name=l68 lab=D1}
 C {lab_pin.sym} 340 30 0 0 {name=l69 lab=VSS}
@@ -161,13 +161,13 @@ T {gap above 80 ps at ff} 350 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 430 -60 0 0 {name=x12 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 390 -60 0 1 {name=l71 lab=D1LN}
 C {lab_pin.sym} 470 -60 0 0 {name=l72 lab=D1L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -120 0 0 {name=M13 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -120 0 0 {name=M13 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -90 0 0 {name=l73 lab=D2LN}
 C {lab_pin.sym} 620 -120 0 1 {name=l74 lab=D2}
 C {lab_pin.sym} 660 -150 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 660 -120 0 0 {name=l76 lab=VDD}
 T {gap above 80 ps at ff} 670 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M14 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l77 lab=D2LN}
 C {lab_pin.sym} 620 0 0 1 {name=l78 lab=D2}
 C {lab_pin.sym} 660 30 0 0 {name=l79 lab=VSS}
@@ -176,13 +176,13 @@ T {gap above 80 ps at ff} 670 36 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 750 -60 0 0 {name=x13 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 710 -60 0 1 {name=l81 lab=D2LN}
 C {lab_pin.sym} 790 -60 0 0 {name=l82 lab=D2L}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -120 0 0 {name=M15 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -120 0 0 {name=M15 l=0.25u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -90 0 0 {name=l83 lab=D3LN}
 C {lab_pin.sym} 940 -120 0 1 {name=l84 lab=D3}
 C {lab_pin.sym} 980 -150 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 980 -120 0 0 {name=l86 lab=VDD}
 T {gap above 80 ps at ff} 990 -84 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M16 l=0.25u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l87 lab=D3LN}
 C {lab_pin.sym} 940 0 0 1 {name=l88 lab=D3}
 C {lab_pin.sym} 980 30 0 0 {name=l89 lab=VSS}
@@ -266,29 +266,29 @@ C {lab_pin.sym} 1690 -210 0 1 {name=l144 lab=D0L}
 C {lab_pin.sym} 1690 -170 0 1 {name=l145 lab=D1N}
 C {lab_pin.sym} 1690 -130 0 1 {name=l146 lab=GSN}
 C {lab_pin.sym} 1810 -170 0 0 {name=l147 lab=D3_P}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 -40 0 0 {name=x38 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 -40 0 0 {name=x38 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 -80 0 1 {name=l148 lab=D1LN}
 C {lab_pin.sym} 1440 -40 0 1 {name=l149 lab=D2}
 C {lab_pin.sym} 1440 0 0 1 {name=l150 lab=GSN}
 C {lab_pin.sym} 1560 -40 0 0 {name=l151 lab=STEP2A}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 -40 0 0 {name=x39 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 -40 0 0 {name=x39 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 -80 0 1 {name=l152 lab=D1L}
 C {lab_pin.sym} 1690 -40 0 1 {name=l153 lab=D2N}
 C {lab_pin.sym} 1690 0 0 1 {name=l154 lab=GSN}
 C {lab_pin.sym} 1810 -40 0 0 {name=l155 lab=STEP2B}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 2050 -560 0 0 {name=x40 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 2050 -560 0 0 {name=x40 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1990 -580 0 1 {name=l156 lab=STEP2A}
 C {lab_pin.sym} 1990 -540 0 1 {name=l157 lab=PARK0}
 C {lab_pin.sym} 2110 -560 0 0 {name=l158 lab=C2_P}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 2050 -430 0 0 {name=x41 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 2050 -430 0 0 {name=x41 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1990 -450 0 1 {name=l159 lab=STEP2A}
 C {lab_pin.sym} 1990 -410 0 1 {name=l160 lab=PARK0}
 C {lab_pin.sym} 2110 -430 0 0 {name=l161 lab=D2_N}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 2050 -300 0 0 {name=x42 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 2050 -300 0 0 {name=x42 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1990 -320 0 1 {name=l162 lab=STEP2B}
 C {lab_pin.sym} 1990 -280 0 1 {name=l163 lab=PARK1}
 C {lab_pin.sym} 2110 -300 0 0 {name=l164 lab=C2_N}
-C {sg13g2_stdcells/sg13g2_or2_1.sym} 2050 -170 0 0 {name=x43 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_or2_2.sym} 2050 -170 0 0 {name=x43 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1990 -190 0 1 {name=l165 lab=STEP2B}
 C {lab_pin.sym} 1990 -150 0 1 {name=l166 lab=PARK1}
 C {lab_pin.sym} 2110 -170 0 0 {name=l167 lab=D2_P}
@@ -514,3 +514,5 @@ C {lab_pin.sym} 1290 1760 0 0 {name=l361 lab=S6}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 1950 0 0 {name=xf19 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 960 1950 0 1 {name=l362 lab=SENSE}
 C {lab_pin.sym} 1040 1950 0 0 {name=l363 lab=SENSEB}
+T {d0 drives the first step, its late copy and the rail gates} 100 -600 0 0 0.15 0.15 {}
+T {b2 step gates doubled: the or2 after the nor3 is the longest path to the middle of the transition} 1480 -690 0 0 0.15 0.15 {}

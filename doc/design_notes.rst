@@ -93,6 +93,17 @@ Whole-circuit runs too slow
    trapezoidal integration with reltol 2e-3, abstol 0.1 nA and vntol 10 uV instead of gear at
    reltol 1e-3, which took the same profile from about 60 s to 25 s of CPU.
 
+Sparse solver slow on the whole circuit (open)
+   A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse
+   solver and 74 s with KLU (1152 time points and about 5500 iterations either way), so every
+   configuration now solves with KLU. Without the clock the same profile takes 649 points and
+   1663 iterations. Of the difference, the bench clock's edges cost about 470 points (each
+   PULSE corner is a breakpoint) and the latch's evaluations about 1800 iterations. A bench
+   clock shaped by tanh, which sets no breakpoints, saved the points but not the iterations
+   (70 s against 74 s), and looser abstol and vntol changed nothing, so neither was kept. The
+   latch clock runs only while ARM and SENSE are both high, which keeps it off through the
+   forced cycles. The whole start-up still needs about an hour of CPU.
+
 
 Start-up loop
 -------------
@@ -108,17 +119,39 @@ Self-timed loop stalled at 12 uA
    charge drains in under 1 ns. A smaller sense switch, or the fast pull-down held a step
    longer, would also cure it at low codes.
 
-Self-timed loop lags by about 100 degrees (open)
-   With 16 forced cycles the current reaches 58.5 uA and the loop then toggles on decisions,
-   with no timeouts, but each POL edge comes 6 to 8.4 ns after the current's zero crossing
-   (tt, 1.1 us debug run of the start-up testbench). With the transition that is about 100
-   degrees, so the drive takes energy out and the current falls to 36.5 uA by cycle 33. The
-   expected lag is one comparator sample (up to 2 ns), 0.4 ns of latch delay and one clock
-   in the sequencer, so the comparator decides 3 to 5 ns late. Two 1.1 us trial runs at tt,
-   one with the fast pull-down held a step longer and one with the sense switch a third as
-   wide, gave the same mean lag (7.1 ns), so the kick of the sense switch is not the cause.
-   The decision crosses two clock edges (latch, then sequencer) before POL moves, and that
-   pipeline is the next thing to shorten. Not fixed yet.
+Self-timed loop lags by about 100 degrees
+   With 16 forced cycles the current reached 58.5 uA and the loop then toggled on decisions,
+   but each POL edge came 6 to 8.4 ns after the current's zero crossing (tt, 1.1 us debug run
+   of the start-up testbench), because the decision crossed two clock edges (latch, then
+   sequencer) before POL moved. The toggle now lives in the phase generator: DEC clocks a drive
+   flip-flop through the ARMED latch, and the sequencer only arms, forces and counts through a
+   synchroniser. The loop testbench at tt then gave 0.4 ns from DEC to POL and a mean lag of
+   80 degrees, worst 122 degrees.
+
+Reference node kicked by the latch
+   The latch's reset and evaluate edges swing the preamplifier outputs by about 250 mV, and the
+   preamplifier's gate-drain capacitance carries that back to its inputs. VSN has the pin
+   behind it, but the reference had only its 260 ohm resistor and 25 fF of wire, so it moved by
+   -3 to +2 mV with each clock and the preamplifier passed that on as a clock-synchronous
+   offset (loop testbench at tt, inner nodes saved). A 4 pF cap_cmim on the reference, about
+   what the pin adds to VSN, brought the swing to 0.8 mV.
+
+Decisions come 1 to 5 ns after the crossing (open)
+   With the reference quiet the comparator still decides 1 to 5 ns after the current's zero
+   crossing in the loop testbench at tt. A static step at the comparator alone is decided
+   from 1 mV, so the cause is the preamplifier's output pole (17.7 kohm with about 65 fF,
+   1.15 ns) added to the sampling. At 0.1 mA and code 32 the sense signal moves 1.5 mV/ns, so
+   the preamplifier reports the crossing about 1.5 ns late and the sample can cost a whole
+   clock more. The preamplifier already draws its 45 uA budget, so a faster one needs a
+   smaller output capacitance (a cascode, or a shorter input pair, which costs offset).
+
+Phase generator late to the B2 step
+   POL reached the B2 switch's gate 1.25 ns after its edge at tt and 1.71 ns at ss_cold,
+   because D0 drives the first step, its late copy and the rail gates from a minimum inverter,
+   and the B2 gates pass a NOR3 and an OR2 in series. D0 now comes from an inv_4 and the B2
+   gates are nor3_2 and or2_2, which gives 1.13 ns and 1.50 ns (phase generator testbench).
+   Gap inverters at L = 0.13 um saved only 11 ps at tt and left 78 ps of non-overlap at
+   ff_hot, so they stay at 0.25 um (149 ps at ff_hot).
 
 Handover
 --------

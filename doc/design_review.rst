@@ -127,17 +127,18 @@ it. A status of *open* means the covering work is not built yet, and the item st
    * - R4
      - A 9-clock timeout fires before the first self-timed decision and reverses it.
      - serious
-     - The timeout is 12 clocks, and a toggle from either source clears the arming, so only one
-       toggle happens per half period.
-     - startup (timeout toggles after cycle 4)
-     - covered: one timeout in 16 self-timed cycles of the tt debug run
+     - The timeout fires 8 clocks after the synchronised POL edge and only forces POL to the
+       level the sequence expects, and every transition clears ARMED, so only one toggle happens
+       per half period (findings 12 and 13).
+     - startup (timeout toggles after cycle 4), loop
+     - covered
    * - R5
      - With one configuration of kind models, a faulty layout of the core would pass every row.
      - serious
      - A configuration of kind analog for hq_core, with the decision delay on the extracted
-       netlist, comes with the layout.
-     - layout of hq_core
-     - open
+       netlist. It stands with no layout until the core is drawn.
+     - signoff/hq_core.toml
+     - open: the layout is not drawn
    * - R6
      - Forced cycles cannot overwrite a crystal that still rings, so closely spaced wakes build
        up its current.
@@ -145,3 +146,65 @@ it. A status of *open* means the covering work is not built yet, and the item st
      - Not yet fixed. The restart testbench restarts after 100 ns off.
      - restart (recorded)
      - open
+
+A review of the revised toggle path added cases 12 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 12
+     - DEC holds its last value while the latch clock is stopped, so arming from "SENSE high
+       and DEC low" after a FORCE would see the previous window and toggle on residue about one
+       start in four.
+     - serious
+     - Two kit flip-flops beside the drive flip-flop, sampled after each evaluation and held
+       clear while SENSE or ARM is low: the first marks that one evaluation has passed, the
+       second sets ARMED only on a later evaluation that finds VSN above the reference.
+     - loop, started from a FORCE edge, every corner
+     - covered
+   * - 13
+     - A timeout 12 clocks after the synchronised edge drove the missed half period's polarity
+       into the next one, which then never armed.
+     - serious
+     - The timeout is 8 clocks from the synchronised edge, and FORCE sets POL to the expected
+       level instead of toggling it.
+     - loop with one decision suppressed at tt and ss_cold
+     - open: the loop testbench has no suppressed-decision case yet
+   * - 14
+     - The code register stepped 1.4 to 2.5 ns after SENSE rose, so the bank switched inside
+       the sensing window and its channel charge could toggle the bridge.
+     - serious
+     - The code reaches the bank through kit latches in the phase generator that are open only
+       while SENSE is low.
+     - loop across the code step from 31 to 32
+     - open: the loop testbench holds code 32 throughout
+   * - 15
+     - SHORT opens on the 2 ns grid up to 11.5 degrees off the Im peak, and the 50 kohm bias
+       loop keeps 60% of the resulting offset after 100 ns.
+     - serious
+     - About 5 kohm of feedback for the first 300 ns after SHORT opens, and a row on the offset
+       with the CLK phase swept.
+     - handover with four CLK phases
+     - open (handover-phase in signoff/pending)
+   * - 16
+     - The lag budget of 38 degrees left out the sense-node pole and gave the phase generator
+       too little time.
+     - minor
+     - Budget 45 to 50 degrees at tt and 61 to 67 at ss_cold, held by two rows of the loop
+       testbench.
+     - loop_lag_typical, loop_lag
+     - rows in place, not met
+   * - 17
+     - ARMED set 3.4 to 5.4 ns after the POL edge of cycle NCYC, before the sequencer could
+       react, so the transition after NCYC ran into PARK.
+     - minor
+     - ARM low clears ARMED, and ARM drops on the synchronised edge of cycle NCYC.
+     - handover, startup (drive cycles)
+     - covered

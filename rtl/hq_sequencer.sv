@@ -15,7 +15,7 @@ module hq_sequencer #(
   parameter int PARK_CLOCKS    = 4,
   // short opens near the motional current peak; the current through short passes the connect
   // switches and the load banks, which shift its phase from the motional current
-  parameter int SHORT_CLOCKS   = 52
+  parameter int SHORT_CLOCKS   = 53
 ) (
   input  logic       clk,
   input  logic       en,

@@ -9,7 +9,7 @@ ren ensrc en 1k
 
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park)
-tran 100p 2.4u
+tran 100p 3.0u
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -116,89 +116,33 @@ C {lab_pin.sym} 20 20 0 1 {name=l55 lab=VDDS}
 C {lab_pin.sym} -20 50 0 0 {name=l56 lab=C1}
 C {lab_pin.sym} 20 80 0 1 {name=l57 lab=c1_off}
 C {lab_pin.sym} 20 50 0 1 {name=l58 lab=VDDS}
-T {drives link kick, input under 10 ff} 45 60 0 0 0.2 0.2 {}
+T {first of two stages} 45 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 190 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 160 0 1 {name=l59 lab=c1_off}
 C {lab_pin.sym} -20 190 0 0 {name=l60 lab=C1}
 C {lab_pin.sym} 20 220 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 20 190 0 1 {name=l62 lab=VSS}
-T {drives link kick, input under 10 ff} 45 200 0 0 0.2 0.2 {}
+T {first of two stages} 45 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=M16 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l63 lab=VDDS}
 C {lab_pin.sym} -20 360 0 0 {name=l64 lab=c1_off}
 C {lab_pin.sym} 20 390 0 1 {name=l65 lab=c1_on}
 C {lab_pin.sym} 20 360 0 1 {name=l66 lab=VDDS}
-T {precharges gate through cascode} 45 370 0 0 0.2 0.2 {}
+T {drives switch gate} 45 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l67 lab=c1_on}
 C {lab_pin.sym} -20 500 0 0 {name=l68 lab=c1_off}
 C {lab_pin.sym} 20 530 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l70 lab=VSS}
 T {discharges gate at turn-off} 45 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 50 0 0 {name=M18 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 50 0 0 {name=M18 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 20 0 1 {name=l71 lab=B1}
-C {lab_pin.sym} 220 50 0 0 {name=l72 lab=c1_gate}
+C {lab_pin.sym} 220 50 0 0 {name=l72 lab=c1_on}
 C {lab_pin.sym} 260 80 0 1 {name=l73 lab=PIN}
 C {lab_pin.sym} 260 50 0 1 {name=l74 lab=VSS}
-T {35 ohm at vgs near vdd} 285 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 50 0 0 {name=C2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 20 0 1 {name=l75 lab=c1_top}
-C {lab_pin.sym} 480 80 0 1 {name=l76 lab=c1_bottom}
-T {holds vgs near vdd at 2 vdd gate} 505 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 50 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 20 0 1 {name=l77 lab=c1_off}
-C {lab_pin.sym} 720 80 0 1 {name=l78 lab=c1_link}
-T {three times link node load} 745 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 200 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 170 0 1 {name=l79 lab=c1_top}
-C {lab_pin.sym} 220 200 0 0 {name=l80 lab=c1_gate}
-C {lab_pin.sym} 260 230 0 1 {name=l81 lab=VDDS}
-C {lab_pin.sym} 260 200 0 1 {name=l82 lab=c1_top}
-T {recharge within 25 ns} 285 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 350 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 320 0 1 {name=l83 lab=c1_top}
-C {lab_pin.sym} 220 350 0 0 {name=l84 lab=c1_link}
-C {lab_pin.sym} 260 380 0 1 {name=l85 lab=c1_gate}
-C {lab_pin.sym} 260 350 0 1 {name=l86 lab=c1_top}
-T {moves gate charge in 50 ps} 285 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 350 0 0 {name=M21 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 320 0 1 {name=l87 lab=c1_top}
-C {lab_pin.sym} 460 350 0 0 {name=l88 lab=c1_gate}
-C {lab_pin.sym} 500 380 0 1 {name=l89 lab=c1_link}
-C {lab_pin.sym} 500 350 0 1 {name=l90 lab=c1_top}
-T {weak, must not undo the kick} 525 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 500 0 0 {name=M22 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 470 0 1 {name=l91 lab=c1_bottom}
-C {lab_pin.sym} 220 500 0 0 {name=l92 lab=c1_gate}
-C {lab_pin.sym} 260 530 0 1 {name=l93 lab=PIN}
-C {lab_pin.sym} 260 500 0 1 {name=l94 lab=VSS}
-T {bottom plate follows lower side} 285 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 360 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 330 0 1 {name=l95 lab=VDDS}
-C {lab_pin.sym} 940 360 0 0 {name=l96 lab=c1_on}
-C {lab_pin.sym} 980 390 0 1 {name=l97 lab=c1_reset}
-C {lab_pin.sym} 980 360 0 1 {name=l98 lab=VDDS}
-T {holds bottom until gate is up} 1005 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 500 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 470 0 1 {name=l99 lab=c1_reset}
-C {lab_pin.sym} 940 500 0 0 {name=l100 lab=c1_on}
-C {lab_pin.sym} 980 530 0 1 {name=l101 lab=VSS}
-C {lab_pin.sym} 980 500 0 1 {name=l102 lab=VSS}
-T {holds bottom until gate is up} 1005 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 500 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 470 0 1 {name=l103 lab=c1_bottom}
-C {lab_pin.sym} 460 500 0 0 {name=l104 lab=c1_reset}
-C {lab_pin.sym} 500 530 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 500 500 0 1 {name=l106 lab=VSS}
-T {bottom plate reset} 525 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 200 0 0 {name=M26 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 170 0 1 {name=l107 lab=c1_gate}
-C {lab_pin.sym} 700 200 0 0 {name=l108 lab=VDDS}
-C {lab_pin.sym} 740 230 0 1 {name=l109 lab=c1_on}
-C {lab_pin.sym} 740 200 0 1 {name=l110 lab=VSS}
-T {cascode, gate swings to 2 vdd} 765 210 0 0 0.2 0.2 {}
+T {plain nmos, B1 stays low enough} 285 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 720 350 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 320 0 1 {name=l111 lab=c1_gate}
+C {lab_pin.sym} 720 320 0 1 {name=l111 lab=c1_on}
 C {lab_pin.sym} 720 380 0 1 {name=l112 lab=VSS}
 T {gate wire, 15 um} 745 345 0 0 0.2 0.2 {}
 T {d1 switch, pin to B1} -60 640 0 0 0.2 0.2 {}
@@ -207,89 +151,33 @@ C {lab_pin.sym} 20 720 0 1 {name=l113 lab=VDDS}
 C {lab_pin.sym} -20 750 0 0 {name=l114 lab=D1}
 C {lab_pin.sym} 20 780 0 1 {name=l115 lab=d1_off}
 C {lab_pin.sym} 20 750 0 1 {name=l116 lab=VDDS}
-T {drives link kick, input under 10 ff} 45 760 0 0 0.2 0.2 {}
+T {first of two stages} 45 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 890 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 860 0 1 {name=l117 lab=d1_off}
 C {lab_pin.sym} -20 890 0 0 {name=l118 lab=D1}
 C {lab_pin.sym} 20 920 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 20 890 0 1 {name=l120 lab=VSS}
-T {drives link kick, input under 10 ff} 45 900 0 0 0.2 0.2 {}
+T {first of two stages} 45 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=M29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=VDDS}
 C {lab_pin.sym} -20 1060 0 0 {name=l122 lab=d1_off}
 C {lab_pin.sym} 20 1090 0 1 {name=l123 lab=d1_on}
 C {lab_pin.sym} 20 1060 0 1 {name=l124 lab=VDDS}
-T {precharges gate through cascode} 45 1070 0 0 0.2 0.2 {}
+T {drives switch gate} 45 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l125 lab=d1_on}
 C {lab_pin.sym} -20 1200 0 0 {name=l126 lab=d1_off}
 C {lab_pin.sym} 20 1230 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 20 1200 0 1 {name=l128 lab=VSS}
 T {discharges gate at turn-off} 45 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 750 0 0 {name=M31 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 750 0 0 {name=M31 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 720 0 1 {name=l129 lab=PIN}
-C {lab_pin.sym} 220 750 0 0 {name=l130 lab=d1_gate}
+C {lab_pin.sym} 220 750 0 0 {name=l130 lab=d1_on}
 C {lab_pin.sym} 260 780 0 1 {name=l131 lab=B1}
 C {lab_pin.sym} 260 750 0 1 {name=l132 lab=VSS}
-T {35 ohm at vgs near vdd} 285 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 750 0 0 {name=C5 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 720 0 1 {name=l133 lab=d1_top}
-C {lab_pin.sym} 480 780 0 1 {name=l134 lab=d1_bottom}
-T {holds vgs near vdd at 2 vdd gate} 505 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 750 0 0 {name=C6 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 720 720 0 1 {name=l135 lab=d1_off}
-C {lab_pin.sym} 720 780 0 1 {name=l136 lab=d1_link}
-T {three times link node load} 745 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 900 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 870 0 1 {name=l137 lab=d1_top}
-C {lab_pin.sym} 220 900 0 0 {name=l138 lab=d1_gate}
-C {lab_pin.sym} 260 930 0 1 {name=l139 lab=VDDS}
-C {lab_pin.sym} 260 900 0 1 {name=l140 lab=d1_top}
-T {recharge within 25 ns} 285 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 1050 0 0 {name=M33 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 1020 0 1 {name=l141 lab=d1_top}
-C {lab_pin.sym} 220 1050 0 0 {name=l142 lab=d1_link}
-C {lab_pin.sym} 260 1080 0 1 {name=l143 lab=d1_gate}
-C {lab_pin.sym} 260 1050 0 1 {name=l144 lab=d1_top}
-T {moves gate charge in 50 ps} 285 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1050 0 0 {name=M34 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 1020 0 1 {name=l145 lab=d1_top}
-C {lab_pin.sym} 460 1050 0 0 {name=l146 lab=d1_gate}
-C {lab_pin.sym} 500 1080 0 1 {name=l147 lab=d1_link}
-C {lab_pin.sym} 500 1050 0 1 {name=l148 lab=d1_top}
-T {weak, must not undo the kick} 525 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1200 0 0 {name=M35 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 1170 0 1 {name=l149 lab=d1_bottom}
-C {lab_pin.sym} 220 1200 0 0 {name=l150 lab=d1_gate}
-C {lab_pin.sym} 260 1230 0 1 {name=l151 lab=B1}
-C {lab_pin.sym} 260 1200 0 1 {name=l152 lab=VSS}
-T {bottom plate follows lower side} 285 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1060 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1030 0 1 {name=l153 lab=VDDS}
-C {lab_pin.sym} 940 1060 0 0 {name=l154 lab=d1_on}
-C {lab_pin.sym} 980 1090 0 1 {name=l155 lab=d1_reset}
-C {lab_pin.sym} 980 1060 0 1 {name=l156 lab=VDDS}
-T {holds bottom until gate is up} 1005 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1170 0 1 {name=l157 lab=d1_reset}
-C {lab_pin.sym} 940 1200 0 0 {name=l158 lab=d1_on}
-C {lab_pin.sym} 980 1230 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 980 1200 0 1 {name=l160 lab=VSS}
-T {holds bottom until gate is up} 1005 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1200 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 1 {name=l161 lab=d1_bottom}
-C {lab_pin.sym} 460 1200 0 0 {name=l162 lab=d1_reset}
-C {lab_pin.sym} 500 1230 0 1 {name=l163 lab=VSS}
-C {lab_pin.sym} 500 1200 0 1 {name=l164 lab=VSS}
-T {bottom plate reset} 525 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 900 0 0 {name=M39 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 870 0 1 {name=l165 lab=d1_gate}
-C {lab_pin.sym} 700 900 0 0 {name=l166 lab=VDDS}
-C {lab_pin.sym} 740 930 0 1 {name=l167 lab=d1_on}
-C {lab_pin.sym} 740 900 0 1 {name=l168 lab=VSS}
-T {cascode, gate swings to 2 vdd} 765 910 0 0 0.2 0.2 {}
+T {plain nmos, B1 stays low enough} 285 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 720 1050 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 1020 0 1 {name=l169 lab=d1_gate}
+C {lab_pin.sym} 720 1020 0 1 {name=l169 lab=d1_on}
 C {lab_pin.sym} 720 1080 0 1 {name=l170 lab=VSS}
 T {gate wire, 15 um} 745 1045 0 0 0.2 0.2 {}
 T {c2 switch, B2 to pin} 1240 -60 0 0 0.2 0.2 {}
@@ -317,16 +205,16 @@ C {lab_pin.sym} 1280 500 0 0 {name=l184 lab=c2_off}
 C {lab_pin.sym} 1320 530 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 1320 500 0 1 {name=l186 lab=VSS}
 T {discharges gate at turn-off} 1345 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 50 0 0 {name=M44 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 50 0 0 {name=M44 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 20 0 1 {name=l187 lab=B2}
 C {lab_pin.sym} 1520 50 0 0 {name=l188 lab=c2_gate}
 C {lab_pin.sym} 1560 80 0 1 {name=l189 lab=PIN}
 C {lab_pin.sym} 1560 50 0 1 {name=l190 lab=VSS}
-T {35 ohm at vgs near vdd} 1585 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1780 50 0 0 {name=C8 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {26 ohm at vgs near vdd} 1585 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 50 0 0 {name=C8 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 20 0 1 {name=l191 lab=c2_top}
 C {lab_pin.sym} 1780 80 0 1 {name=l192 lab=c2_bottom}
-T {holds vgs near vdd at 2 vdd gate} 1805 45 0 0 0.2 0.2 {}
+T {seven times gate and wiring} 1805 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 50 0 0 {name=C9 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 20 0 1 {name=l193 lab=c2_off}
 C {lab_pin.sym} 2020 80 0 1 {name=l194 lab=c2_link}
@@ -383,6 +271,12 @@ C {sg13g2_pr/cap_cpara.sym} 2020 350 0 0 {name=C10 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 2020 320 0 1 {name=l227 lab=c2_gate}
 C {lab_pin.sym} 2020 380 0 1 {name=l228 lab=VSS}
 T {gate wire, 15 um} 2045 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 500 0 0 {name=M92 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 470 0 1 {name=l413 lab=c2_bottom}
+C {lab_pin.sym} 2000 500 0 0 {name=l414 lab=c2_on}
+C {lab_pin.sym} 2040 530 0 1 {name=l415 lab=PIN}
+C {lab_pin.sym} 2040 500 0 1 {name=l416 lab=VSS}
+T {bottom plate to lower side before gate is up} 2065 510 0 0 0.2 0.2 {}
 T {d2 switch, pin to B2} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 750 0 0 {name=M53 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 720 0 1 {name=l229 lab=VDDS}
@@ -408,16 +302,16 @@ C {lab_pin.sym} 1280 1200 0 0 {name=l242 lab=d2_off}
 C {lab_pin.sym} 1320 1230 0 1 {name=l243 lab=VSS}
 C {lab_pin.sym} 1320 1200 0 1 {name=l244 lab=VSS}
 T {discharges gate at turn-off} 1345 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 750 0 0 {name=M57 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 750 0 0 {name=M57 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 720 0 1 {name=l245 lab=PIN}
 C {lab_pin.sym} 1520 750 0 0 {name=l246 lab=d2_gate}
 C {lab_pin.sym} 1560 780 0 1 {name=l247 lab=B2}
 C {lab_pin.sym} 1560 750 0 1 {name=l248 lab=VSS}
-T {35 ohm at vgs near vdd} 1585 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1780 750 0 0 {name=C11 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {26 ohm at vgs near vdd} 1585 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 750 0 0 {name=C11 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 1780 720 0 1 {name=l249 lab=d2_top}
 C {lab_pin.sym} 1780 780 0 1 {name=l250 lab=d2_bottom}
-T {holds vgs near vdd at 2 vdd gate} 1805 745 0 0 0.2 0.2 {}
+T {seven times gate and wiring} 1805 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 750 0 0 {name=C12 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 720 0 1 {name=l251 lab=d2_off}
 C {lab_pin.sym} 2020 780 0 1 {name=l252 lab=d2_link}
@@ -474,6 +368,12 @@ C {sg13g2_pr/cap_cpara.sym} 2020 1050 0 0 {name=C13 model=cparasitic C=2f spicep
 C {lab_pin.sym} 2020 1020 0 1 {name=l285 lab=d2_gate}
 C {lab_pin.sym} 2020 1080 0 1 {name=l286 lab=VSS}
 T {gate wire, 15 um} 2045 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 1200 0 0 {name=M93 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 1170 0 1 {name=l417 lab=d2_bottom}
+C {lab_pin.sym} 2000 1200 0 0 {name=l418 lab=d2_on}
+C {lab_pin.sym} 2040 1230 0 1 {name=l419 lab=B2}
+C {lab_pin.sym} 2040 1200 0 1 {name=l420 lab=VSS}
+T {bottom plate to lower side before gate is up} 2065 1210 0 0 0.2 0.2 {}
 T {c3 switch, B3 to pin} 2540 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 50 0 0 {name=M66 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 20 0 1 {name=l287 lab=VDDS}
@@ -499,16 +399,16 @@ C {lab_pin.sym} 2580 500 0 0 {name=l300 lab=c3_off}
 C {lab_pin.sym} 2620 530 0 1 {name=l301 lab=VSS}
 C {lab_pin.sym} 2620 500 0 1 {name=l302 lab=VSS}
 T {discharges gate at turn-off} 2645 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 50 0 0 {name=M70 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 50 0 0 {name=M70 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 20 0 1 {name=l303 lab=B3}
 C {lab_pin.sym} 2820 50 0 0 {name=l304 lab=c3_gate}
 C {lab_pin.sym} 2860 80 0 1 {name=l305 lab=PIN}
 C {lab_pin.sym} 2860 50 0 1 {name=l306 lab=VSS}
-T {35 ohm at vgs near vdd} 2885 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3080 50 0 0 {name=C14 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {26 ohm at vgs near vdd} 2885 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3080 50 0 0 {name=C14 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3080 20 0 1 {name=l307 lab=c3_top}
 C {lab_pin.sym} 3080 80 0 1 {name=l308 lab=c3_bottom}
-T {holds vgs near vdd at 2 vdd gate} 3105 45 0 0 0.2 0.2 {}
+T {seven times gate and wiring} 3105 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3320 50 0 0 {name=C15 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 20 0 1 {name=l309 lab=c3_off}
 C {lab_pin.sym} 3320 80 0 1 {name=l310 lab=c3_link}
@@ -565,6 +465,12 @@ C {sg13g2_pr/cap_cpara.sym} 3320 350 0 0 {name=C16 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 3320 320 0 1 {name=l343 lab=c3_gate}
 C {lab_pin.sym} 3320 380 0 1 {name=l344 lab=VSS}
 T {gate wire, 15 um} 3345 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 500 0 0 {name=M94 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 470 0 1 {name=l421 lab=c3_bottom}
+C {lab_pin.sym} 3300 500 0 0 {name=l422 lab=c3_on}
+C {lab_pin.sym} 3340 530 0 1 {name=l423 lab=PIN}
+C {lab_pin.sym} 3340 500 0 1 {name=l424 lab=VSS}
+T {bottom plate to lower side before gate is up} 3365 510 0 0 0.2 0.2 {}
 T {d3 switch, pin to B3} 2540 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 750 0 0 {name=M79 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 720 0 1 {name=l345 lab=VDDS}
@@ -590,16 +496,16 @@ C {lab_pin.sym} 2580 1200 0 0 {name=l358 lab=d3_off}
 C {lab_pin.sym} 2620 1230 0 1 {name=l359 lab=VSS}
 C {lab_pin.sym} 2620 1200 0 1 {name=l360 lab=VSS}
 T {discharges gate at turn-off} 2645 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 750 0 0 {name=M83 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 750 0 0 {name=M83 l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 720 0 1 {name=l361 lab=PIN}
 C {lab_pin.sym} 2820 750 0 0 {name=l362 lab=d3_gate}
 C {lab_pin.sym} 2860 780 0 1 {name=l363 lab=B3}
 C {lab_pin.sym} 2860 750 0 1 {name=l364 lab=VSS}
-T {35 ohm at vgs near vdd} 2885 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3080 750 0 0 {name=C17 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {26 ohm at vgs near vdd} 2885 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3080 750 0 0 {name=C17 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
 C {lab_pin.sym} 3080 720 0 1 {name=l365 lab=d3_top}
 C {lab_pin.sym} 3080 780 0 1 {name=l366 lab=d3_bottom}
-T {holds vgs near vdd at 2 vdd gate} 3105 745 0 0 0.2 0.2 {}
+T {seven times gate and wiring} 3105 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3320 750 0 0 {name=C18 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 720 0 1 {name=l367 lab=d3_off}
 C {lab_pin.sym} 3320 780 0 1 {name=l368 lab=d3_link}
@@ -656,6 +562,12 @@ C {sg13g2_pr/cap_cpara.sym} 3320 1050 0 0 {name=C19 model=cparasitic C=2f spicep
 C {lab_pin.sym} 3320 1020 0 1 {name=l401 lab=d3_gate}
 C {lab_pin.sym} 3320 1080 0 1 {name=l402 lab=VSS}
 T {gate wire, 15 um} 3345 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 1200 0 0 {name=M95 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3340 1170 0 1 {name=l425 lab=d3_bottom}
+C {lab_pin.sym} 3300 1200 0 0 {name=l426 lab=d3_on}
+C {lab_pin.sym} 3340 1230 0 1 {name=l427 lab=B3}
+C {lab_pin.sym} 3340 1200 0 1 {name=l428 lab=VSS}
+T {bottom plate to lower side before gate is up} 3365 1210 0 0 0.2 0.2 {}
 T {wire loads} 4000 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 4000 -520 0 0 {name=C20 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 4000 -550 0 1 {name=l403 lab=PIN}

@@ -77,6 +77,9 @@ cpnd xnd 0 2p
 
 .ic v(b1s)=0 v(b2s)=0 v(b3s)=0 v(b1d)=0 v(b2d)=0 v(b3d)=0
 
+* gear integration, trapezoidal stopped on a step edge of the pin at cycle 47
+.options method=gear
+
 .control
 save time v(pol) v(b1s) v(b2s) v(b3s) v(xps) v(xns) i(vims) v(xpd) v(xnd) i(vimd)
 + i(vddps) i(vddbs) i(vddss) i(vddpd) i(vddbd) i(vddsd) v(vddps)

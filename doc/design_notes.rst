@@ -29,6 +29,79 @@ Sense codes 6% low
    The switch resistances came out lower than planned. The resistors were lengthened to centre
    the error, which is now within 3% at tt.
 
+Sense switch kicked VSN by its channel charge
+   The fast pull-down's driver was quicker than the sense switch's, so the pull-down let go
+   before the 288 um sense switch had closed. The switch's channel charge then landed on the
+   floating pin and VSN and drained through the bank, and at code 16 VSN was still 29 mV high
+   1 ns after PDS (tt, no motional current). The switch is now 192 um (3.2 ohm) with a driver
+   twice as strong, and the pull-down is released through a weak 0.5/0.5 um PMOS about 0.6 ns
+   after PDS, so the charge drains through the pull-down. The rsil segments of the bank were
+   shortened to re-centre the codes around the larger switch resistance.
+
+Sense node slower than 1 ns with current flowing (open)
+   When the pull-down lets go, the pin and VSN start from VSS and rise to Im times Rsense with
+   the sense-node pole (about 0.7 ns at code 16 and 3 ns at code 4). That pole alone leaves a
+   quarter of Im times Rsense at 1 ns, so at code 16 VSN is 1.5 mV short at 50 uA and 4.3 mV
+   short at 100 uA while the kick itself is down to 1.2 mV. No size of the sense switch reaches 1 mV there,
+   because the pole is set by the pad, C0 and the code. The lag budget already counts this pole.
+
+Stepwise switches starved of gate drive
+   The bootstrap capacitor was only 1.6 times the gate and wiring it drove, and at turn-on the
+   bottom plate was released before its follower conducted, because the follower's gate is the
+   boosted gate itself. The plate then floated below VSS and took the boost with it. At ss_cold
+   the gate came up only as the 0.62 ns window closed, and the buffers never charged (energy
+   ratio 0.998). B1 now uses a plain 48 um NMOS driven from VDDS. B2 and B3 use 40 um switches
+   with an 18 um square capacitor (0.49 pF, about seven times the load), and a 3 um NMOS on the
+   on level ties each bottom plate to the lower terminal before the gate is up.
+
+Stepwise switches slow at ss_cold (open)
+   The B3 switches still take about 0.45 ns from their enable to a full gate at ss_cold, and
+   with B3 near 0.8 V they keep only about 0.15 V of overdrive. B3 ends below B2 at cycle 40 and
+   the energy ratio misses the specification's 0.7 there. An earlier bootstrap enable from the
+   phase generator, or a faster reset release on the bottom plate, is the next step.
+
+Bootstrap capacitance above the 0.15 pF budget (open)
+   Each B2 and B3 switch carries about 60 fF of gate and 0.49 pF of bootstrap capacitance. The
+   charge drawn each cycle follows the gate load rather than the capacitor, because the top
+   plate only tops up what it shared with the gate, so the stepwise energy term stays small.
+   The capacitor still costs area, and the kit model has no bottom-plate parasitic, so the term
+   will grow once the cell is drawn.
+
+Off leakage into the sensing pin and VSN (open)
+   At ff_hot 3.4 uA leaks into the sensing pin and VSN (4.1 uA with every buffer at VDDB),
+   against 200 nA. About half comes through the other leg's off sense switch, which holds its
+   pin at VDDB across 192 um, and half through the sensing leg's off stepwise switches. Both
+   paths sit at VGS = 0, so only longer channels or a smaller total width can close the gap.
+
+Bridge testbench stopped at cycle 47
+   With the new switches the four-step run stopped at tt with "timestep too small" on XP at
+   1.477 us. The testbench now uses gear integration, which takes about 30 minutes of CPU per
+   corner instead of 14.
+
+Figures of this cut, on the schematic:
+
+=========================================  ========  ============  ===========
+Figure                                     Corner    Testbench     Value
+=========================================  ========  ============  ===========
+Kick peak, code 16 / code 4                tt        bridge_leg    64 / 85 mV
+Kick 1 ns after PDS, code 16 / code 4      tt        bridge_leg    1.2 / 3.7 mV
+VSN minus Im Rsense at 1 ns, code 16       tt        bridge_leg    -1.5 mV (50 uA), -4.3 mV (100 uA)
+VSN minus Im Rsense at 1 ns, code 4        tt        bridge_leg    -16 mV (50 uA), -36 mV (100 uA)
+Sense code error, codes 1 to 64            tt        bridge_leg    2.8%
+Sense switch resistance                    tt        bridge_leg    3.2 ohm
+Step settling at 0.6 ns, worst step        tt        bridge_leg    0.84 (D3)
+Energy ratio                               tt        bridge        0.685
+Energy ratio                               ff_hot    bridge        0.661
+Energy ratio                               ss_cold   bridge        0.884
+B1, B2, B3 at cycle 40                     tt        bridge        0.073, 0.267, 0.568 V
+B1, B2, B3 at cycle 40                     ff_hot    bridge        0.059, 0.268, 0.678 V
+B1, B2, B3 at cycle 40                     ss_cold   bridge        0.102, 0.302, 0.212 V
+Off leakage into pin and VSN               ff_hot    bridge_leg    3.4 uA (4.1 uA, buffers at VDDB)
+=========================================  ========  ============  ===========
+
+The ss_cold bridge run was made with trapezoidal integration, before the change above, and the
+ss_hot bridge run was not made for this cut.
+
 Pierce core, slicer and bias
 ----------------------------
 

@@ -19,7 +19,8 @@ cpadp xp 0 2p
 cpadn xn 0 2p
 
 * clock and bias
-vclk clksrc 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
+* a smooth clock source sets no simulator breakpoints; its edges take about 60 ps
+bclk clksrc 0 v={vdd / 2} * (1 + tanh(12 * sin(3.141592653589793e9 * (time - 0.525e-9))))
 rclk clksrc clk 50
 ibias vdd ibias 10u
 rbias vdd ibias 10meg

@@ -27,7 +27,8 @@ cpadn xn 0 2p
 iinit xp mid1 pwl(0 {im_start} 10p 0)
 
 * clock and bias
-vclk clksrc 0 pulse(0 {vdd} 0.5n 50p 50p 950p 2n)
+* a smooth clock source sets no simulator breakpoints; its edges take about 60 ps
+bclk clksrc 0 v={vdd / 2} * (1 + tanh(12 * sin(3.141592653589793e9 * (time - 0.525e-9))))
 rclk clksrc clk 50
 ibias vdd ibias 10u
 rbias vdd ibias 10meg

@@ -99,8 +99,8 @@ B1, B2, B3 at cycle 40                     ss_cold   bridge        0.102, 0.302,
 Off leakage into pin and VSN               ff_hot    bridge_leg    3.4 uA (4.1 uA, buffers at VDDB)
 =========================================  ========  ============  ===========
 
-The ss_cold bridge run was made with trapezoidal integration, before the change above, and the
-ss_hot bridge run was not made for this cut.
+The ss_cold bridge run above was made with trapezoidal integration, before the change above.
+The CI run with gear gives 0.680 at tt, 0.848 at ss_cold, 0.690 at ss_hot and 0.663 at ff_hot.
 
 Pierce core, slicer and bias
 ----------------------------
@@ -171,11 +171,12 @@ Sparse solver slow on the whole circuit (open)
    solver and 74 s with KLU (1152 time points and about 5500 iterations either way), so every
    configuration now solves with KLU. Without the clock the same profile takes 649 points and
    1663 iterations. Of the difference, the bench clock's edges cost about 470 points (each
-   PULSE corner is a breakpoint) and the latch's evaluations about 1800 iterations. A bench
-   clock shaped by tanh, which sets no breakpoints, saved the points but not the iterations
-   (70 s against 74 s), and looser abstol and vntol changed nothing, so neither was kept. The
-   latch clock runs only while ARM and SENSE are both high, which keeps it off through the
-   forced cycles. The whole start-up still needs about an hour of CPU.
+   PULSE corner is a breakpoint) and the latch's evaluations about 1800 iterations. The bench
+   clock is now shaped by tanh, which sets no breakpoints: the profile kept 681 points and
+   70 s, and the whole loop testbench at tt fell from 7.6 to 4.7 minutes (the second figure
+   with less load on the machine). Looser abstol and vntol changed nothing. The latch clock
+   runs only while ARM and SENSE are both high, which keeps it off through the forced cycles.
+   The whole start-up with the pulse clock had not finished after 85 minutes of CPU.
 
 
 Start-up loop
@@ -225,6 +226,19 @@ Phase generator late to the B2 step
    gates are nor3_2 and or2_2, which gives 1.13 ns and 1.50 ns (phase generator testbench).
    Gap inverters at L = 0.13 um saved only 11 ps at tt and left 78 ps of non-overlap at
    ff_hot, so they stay at 0.25 um (149 ps at ff_hot).
+
+First self-timed decision missed
+   In the loop testbench at tt the first self-timed decision after the forced edge came 9.6 ns
+   after its crossing, and with the tanh bench clock the next one was missed altogether, so
+   the pins crossed 243 degrees late before the loop settled. The forced edge leaves SENSE,
+   and with it the two evaluations that arm the flip-flop, late in the first half period. In
+   the start-up the sequencer's timeout covers such a miss. Open.
+
+Start-up stopped by a time step too small (open)
+   With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
+   small" on XP under trapezoidal integration (CI run), as the bridge testbench had at cycle
+   47. The bridge testbench moved to gear, which doubles its run time, and the start-up,
+   already near two hours, was not rerun with gear.
 
 Handover
 --------

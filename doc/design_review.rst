@@ -143,9 +143,10 @@ it. A status of *open* means the covering work is not built yet, and the item st
      - Forced cycles cannot overwrite a crystal that still rings, so closely spaced wakes build
        up its current.
      - serious
-     - Not yet fixed. The restart testbench restarts after 100 ns off.
-     - restart (recorded)
-     - open
+     - Not yet fixed for a crystal at full amplitude. A restart 100 ns after EN falls at cycle
+       18 adds to the old oscillation and gives a valid clock 1.99 us after EN rises again.
+     - restart (recorded in bench/restart/restart_tt.log)
+     - open at full amplitude (ringing-restart)
 
 A review of the revised toggle path added cases 12 to 17.
 

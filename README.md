@@ -6,7 +6,10 @@ wake. An H-bridge injects energy into the crystal at the zero crossings of its o
 current, which a clocked comparator senses on a binary sense resistor bank. Each pin transition
 goes in four steps through three 137 pF buffer capacitors held near a quarter, a half and three
 quarters of the supply, so most of the pin charge is recycled. After a programmed number of
-drive cycles a current-starved CMOS Pierce core takes over. The technique follows "Energy
+drive cycles a current-starved CMOS Pierce core takes over. A decision of the comparator clocks
+a drive flip-flop in the phase generator directly, and the SystemVerilog sequencer only arms
+that flip-flop, forces the first sixteen drive cycles from CLK and counts cycles through a
+synchroniser. The technique follows "Energy
 Efficient Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State
 Circuits, 2021), Sections II and III. The macro uses sg13_lv devices only, at 1.08 to 1.32 V and
 -40 to 125 C.
@@ -17,68 +20,75 @@ Circuits, 2021), Sections II and III. The macro uses sg13_lv devices only, at 1.
    XP ---+---+--------------------------+----------+------------ XP
          |   hq_bridge_leg (P)          |  hq_pierce, SHORT        |
          |   pull-up, fast pull-down,   |                          |
-         |   sense pull-down, 6 bootstrapped stepwise switches     |
+         |   sense pull-down, 6 stepwise switches (B2, B3 booted)  |
          |        |  |  |                            hq_load_bank |
          |       137 pF x3 (B1, B2, B3)              hq_load_bank |
    XN ---+-- hq_bridge_leg (N) ---------+----------+------------ XN
               | sense pull-downs                           |
              VSN -- hq_sense_bank 37.5 ohm .. 2.4 kohm     hq_slicer -> CLK_OUT
               |
-   hq_preamp -> hq_latch (CLK 500 MHz, gated) -> DEC -> hq_sequencer -> POL -> hq_phase_gen -> legs
+   hq_preamp -> hq_latch (CLK 500 MHz, gated) -> DEC -> drive flip-flop (hq_phase_gen) -> POL -> legs
+                                                          ^ ARM, FORCE, LEVEL, code      | POL
+                                                          hq_sequencer (synchronised) <--+
 ```
 
 ## Results
 
 Every figure below is from transistors, simulated on the schematic netlists (no layout is drawn
-yet), in the `signoff` testbench named beside it. The handover, bridge, pierce, slicer, offset and
-cmp_delay figures come from one `signoff run` of the design at the commit that set SHORT to 49
-clocks; the start-up and restart figures from `signoff sim` runs named in the same rows. A row in
-`signoff/pending` is not met yet, and its reason is given there.
+yet). Unless the row names another run, it comes from the CI run (`bash .ci/run` on a clean
+clone) of the commit "Shape the bench clock without breakpoints, give the start-up 110 minutes,
+list the loop rows and open items". A row in `signoff/pending` is not met yet, and its reason is
+given there.
 
-| Figure | Specification's limit | Result | Run |
+| Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
 | Clock valid from EN, model, every corner | 5 us | the model is not built | model |
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | not met: the self-timed loop lags by about 100 degrees and the current falls after the forced cycles (see the design notes) | startup, tt (1.1 us debug run) |
-| Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.003 (tt), 1.001 (ss_hot), 0.996 (ff_hot), no figure at ss_cold | handover |
-| Clock valid through the handover, from EN (own row) | 5 us | 4.01 (tt), 4.20 (ss_hot), 4.10 (ff_hot), none by 4.33 us at ss_cold | handover |
-| Im at end of run over Im at release (own row) | 1 or more | 1.019 (tt), 1.013 (ss_hot), 1.009 (ff_hot) | handover |
-| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.773 (tt), 0.998 (ss_cold), 0.777 (ss_hot), 0.684 (ff_hot) | bridge |
-| B1, B2, B3 at cycle 40 | reported | 0.145, 0.329, 0.433 V (tt) | bridge, tt |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | no figure: the run stopped at 2.08 us with a time step too small on XP | startup, tt |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 243 (tt, mean 79), 174 (ss_cold, mean 107); no figure at ss_hot and ff_hot | loop |
+| Im gained per drive cycle at 0.1 mA | reported | 1.34 uA (tt), -0.52 uA (ss_cold) | loop |
+| Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.008 (ss_hot), 1.005 (ff_hot); no figure at ss_cold | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 3.88 us (ff_hot); none by the end of the run at ss_cold | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.010 (ff_hot) | handover |
+| Pin DC error in the first period after release | reported | 3.9 (tt), 12 (ss_cold), 118 (ss_hot), 22 mV (ff_hot) | handover |
+| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.680 (tt), 0.848 (ss_cold), 0.690 (ss_hot), 0.663 (ff_hot) | bridge |
+| B1, B2, B3 at cycle 40 | reported | 0.065, 0.262, 0.576 V (tt) | bridge |
 | Energy from EN to handover | 4 nJ (stretch 3 nJ), tt | the model is not built | model |
-| Pierce supply current | 120 uA at tt | 98.3 uA | pierce, tt |
+| Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
-| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.85 (ss_cold), 3.4 mV (ff_hot), 23 of 30 samples undecided at ss_hot | offset |
+| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.84 (ss_cold), 3.43 mV (ff_hot, 25 samples); 23 of 30 samples undecided at ss_hot | offset |
 | Decision delay at 5 mV | 1.0 ns, extracted | 0.72 ns (ss_cold, schematic; the core is not drawn yet) | cmp_delay |
 | Decision delay at 0.5 mV | reported | 1.06 ns (ss_cold) | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
+| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 145 uA at handover | restart, tt (`make restart`, recorded in bench/restart/restart_tt.log) |
 
-The bridge testbench splits its energy at tt as follows (nJ over 64 cycles).
+The bridge testbench splits its energy as follows at ss_hot and ss_cold (nJ over 64 cycles, four
+steps); bench/bridge prints the same terms at every corner.
 
-| Term | Four steps | Direct |
+| Term | ss_hot | ss_cold |
 |---|---|---|
-| Pins | 0.600 | 0.991 |
-| Crystal | 0.176 | 0.180 |
-| Common gates and sense bank | 0.116 | 0.122 |
-| Stepwise gates and bootstraps | 0.108 | 0.000 |
-| Total | 1.000 | 1.294 |
+| Pins | 0.369 | 0.550 |
+| Crystal | 0.136 | 0.141 |
+| Common gates and sense bank | 0.072 | 0.073 |
+| Stepwise gates and bootstraps | 0.097 | 0.080 |
+| Total | 0.674 | 0.844 |
 
 ### Run time
 
-CPU time of one run on one core of this machine. The whole start-up misses its 30-minute budget.
+CPU time of one run on one core of this machine, from the CI run above unless noted. The whole
+start-up misses its 30-minute budget by far.
 
 | Testbench | Simulated | CPU time |
 |---|---|---|
-| startup, tt | 4.5 us | about 75 min (one run that ended without handover, under load from three other runs) |
-| handover, tt | 1.4 us | 11.7 min |
-| bridge, tt | 2.04 us, two runs side by side | 14 min |
-| restart, tt | 2.4 us | about 37 min (under load from other runs) |
+| startup, tt | stopped at 2.08 us of 4.5 us | about 50 min, so the whole run needs nearly two hours |
+| handover, each corner | 1.4 us | about 20 min |
+| bridge, each corner (gear) | 2.04 us, two runs side by side | about 35 to 45 min |
+| loop, tt | 0.36 us | 4.7 min (signoff sim, lightly loaded) |
+| restart, tt | 3.0 us | 49 min (signoff sim, loaded) |
 | pierce, slicer, cmp_delay | | under 1 min each |
 | offset | one seed | 10 to 25 s |
 
-CI's wall time has not been measured yet. In the one whole sign-off run made here (five jobs at
-a time, sharing the machine with other runs) every testbench but the start-up finished within
-40 minutes. The start-up alone needs about 75 minutes of CPU, so CI takes about 80 minutes,
-over the 60 minutes it is allowed. Both misses stand in `signoff/pending` as run-time.
+The CI run took 56 minutes of wall time on 8 cores, and only because the start-up stopped early.
+Both misses stand in `signoff/pending` as run-time.
 
 ## Running it
 
@@ -102,7 +112,8 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | design/ | leaf cells as xschem schematics, hq_core.spice and hq_analog.spice above them |
 | rtl/ | hq_sequencer.sv and its clock gate |
+| bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
-| signoff/ | hoist_quartz.toml, the locked limits copy and the pending list |
+| signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
 | tests/ | known-answer tests, cases/, fixtures/ and planted faults in faults/ |
 | doc/ | design review, design notes and plots |

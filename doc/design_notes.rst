@@ -252,16 +252,16 @@ Slicer periods drift after SHORT opens
    costs 5 ohm of negative resistance at ss_hot, and the drift then dies out in about five
    cycles.
 
+SHORT opened at the current peak left a large offset
+   Opening SHORT 48 clocks after the last decision, at the peak of the motional current, left
+   112 mV of differential offset, against 4 mV at 49 clocks. The current through SHORT passes
+   the connect switches and the load banks, which shift its phase by about 27 degrees from the
+   motional current. The count was then 49, and its spread over corners and clock phase is an
+   open item.
+
 SHORT count moved with the new sequencer
    The sequencer now parks the pins half a period after the synchronised edge of cycle NCYC
    instead of at the decision that would have started the next cycle. The old count then
    opened SHORT 4.3 ns before the current peak and left 232 mV of differential offset (handover
    testbench at tt). At 52 clocks the offset was 125 mV and at 53 clocks 0.4 mV, with the first
    valid slicer period 288 ns after handover, so the count is 53.
-
-SHORT opened at the current peak left a large offset
-   Opening SHORT 48 clocks after the last decision, at the peak of the motional current, left
-   112 mV of differential offset, against 4 mV at 49 clocks. The current through SHORT passes
-   the connect switches and the load banks, which shift its phase by about 27 degrees from the
-   motional current. The count stays at 49, and its spread over corners and clock phase is an
-   open item.

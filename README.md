@@ -43,7 +43,8 @@ given there.
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
 | Clock valid from EN, model, every corner | 5 us | the model is not built | model |
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | no figure: the run stopped at 2.08 us with a time step too small on XP | startup, tt |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | no figure: the run stopped at 2.08 us (cycle 65) with a time step too small on XP | startup, tt |
+| Im at cycles 8, 16, 32 and 64 of the start-up | reported | 31, 60, 87 and 143 uA, one timeout | startup, tt (up to the stop) |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 243 (tt, mean 79), 174 (ss_cold, mean 107); no figure at ss_hot and ff_hot | loop |
 | Im gained per drive cycle at 0.1 mA | reported | 1.34 uA (tt), -0.52 uA (ss_cold) | loop |
 | Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.008 (ss_hot), 1.005 (ff_hot); no figure at ss_cold | handover |

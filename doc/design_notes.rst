@@ -237,8 +237,10 @@ First self-timed decision missed
 Start-up stopped by a time step too small (open)
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
    small" on XP under trapezoidal integration (CI run), as the bridge testbench had at cycle
-   47. The bridge testbench moved to gear, which doubles its run time, and the start-up,
-   already near two hours, was not rerun with gear.
+   47. Up to the stop the loop worked: Im grew from 60 uA at cycle 16 to 143 uA at cycle 64,
+   about 1.75 uA per self-timed cycle, with one timeout. The bridge testbench moved to gear,
+   which doubles its run time, and the start-up, already near two hours, was not rerun with
+   gear to the end.
 
 Handover
 --------

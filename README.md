@@ -9,10 +9,9 @@ quarters of the supply, so most of the pin charge is recycled. After a programme
 drive cycles a current-starved CMOS Pierce core takes over. A decision of the comparator clocks
 a drive flip-flop in the phase generator directly, and the SystemVerilog sequencer only arms
 that flip-flop, forces the first sixteen drive cycles from CLK and counts cycles through a
-synchroniser. The technique follows "Energy
-Efficient Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State
-Circuits, 2021), Sections II and III. The macro uses sg13_lv devices only, at 1.08 to 1.32 V and
--40 to 125 C.
+synchroniser. The technique follows "Energy Efficient Startup of Crystal Oscillators Using
+Stepwise Charging" (IEEE Journal of Solid-State Circuits, 2021), Sections II and III. The macro
+uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 
 ```
             VDDB                                   VDD
@@ -20,7 +19,7 @@ Circuits, 2021), Sections II and III. The macro uses sg13_lv devices only, at 1.
    XP ---+---+--------------------------+----------+------------ XP
          |   hq_bridge_leg (P)          |  hq_pierce, SHORT        |
          |   pull-up, fast pull-down,   |                          |
-         |   sense pull-down, 6 stepwise switches (B2, B3 booted)  |
+         |   sense pull-down, 6 stepwise switches (B2, B3 boosted) |
          |        |  |  |                            hq_load_bank |
          |       137 pF x3 (B1, B2, B3)              hq_load_bank |
    XN ---+-- hq_bridge_leg (N) ---------+----------+------------ XN

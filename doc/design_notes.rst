@@ -240,7 +240,9 @@ Start-up stopped by a time step too small (open)
    47. Up to the stop the loop worked: Im grew from 60 uA at cycle 16 to 143 uA at cycle 64,
    about 1.75 uA per self-timed cycle, with one timeout. The bridge testbench moved to gear,
    which doubles its run time, and the start-up, already near two hours, was not rerun with
-   gear to the end.
+   gear to the end. A copy of the loop testbench at the state of the stop (code 64, 0.143 mA)
+   ran through with either method, so it does not reproduce the stop. It gave a mean lag of 62
+   degrees and 2.0 uA per cycle under trapezoidal integration, and gear took 1.3 times as long.
 
 Handover
 --------

@@ -225,43 +225,43 @@ C {lab_pin.sym} 640 400 0 1 {name=l113 lab=HOLD}
 C {lab_pin.sym} 640 440 0 1 {name=l114 lab=D0N}
 C {lab_pin.sym} 760 380 0 0 {name=l115 lab=PARK1}
 T {charge and discharge steps} 1480 -650 0 0 0.2 0.2 {}
-T {minimum kit gates, 10 ff loads} 1480 -630 0 0 0.15 0.15 {}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 -560 0 0 {name=x30 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {double-strength nor3: a nor3_1 into the leg driver and wire (about 25 fF) gave runt steps of 0.7 V} 1480 -630 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 -560 0 0 {name=x30 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 -600 0 1 {name=l116 lab=D0LN}
 C {lab_pin.sym} 1440 -560 0 1 {name=l117 lab=D1}
 C {lab_pin.sym} 1440 -520 0 1 {name=l118 lab=GSN}
 C {lab_pin.sym} 1560 -560 0 0 {name=l119 lab=C1_P}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 -560 0 0 {name=x31 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 -560 0 0 {name=x31 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 -600 0 1 {name=l120 lab=D2LN}
 C {lab_pin.sym} 1690 -560 0 1 {name=l121 lab=D3}
 C {lab_pin.sym} 1690 -520 0 1 {name=l122 lab=GSN}
 C {lab_pin.sym} 1810 -560 0 0 {name=l123 lab=C3_P}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 -430 0 0 {name=x32 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 -430 0 0 {name=x32 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 -470 0 1 {name=l124 lab=D2LN}
 C {lab_pin.sym} 1440 -430 0 1 {name=l125 lab=D3}
 C {lab_pin.sym} 1440 -390 0 1 {name=l126 lab=GSN}
 C {lab_pin.sym} 1560 -430 0 0 {name=l127 lab=D1_N}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 -430 0 0 {name=x33 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 -430 0 0 {name=x33 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 -470 0 1 {name=l128 lab=D0LN}
 C {lab_pin.sym} 1690 -430 0 1 {name=l129 lab=D1}
 C {lab_pin.sym} 1690 -390 0 1 {name=l130 lab=GSN}
 C {lab_pin.sym} 1810 -430 0 0 {name=l131 lab=D3_N}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 -300 0 0 {name=x34 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 -300 0 0 {name=x34 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 -340 0 1 {name=l132 lab=D0L}
 C {lab_pin.sym} 1440 -300 0 1 {name=l133 lab=D1N}
 C {lab_pin.sym} 1440 -260 0 1 {name=l134 lab=GSN}
 C {lab_pin.sym} 1560 -300 0 0 {name=l135 lab=C1_N}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 -300 0 0 {name=x35 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 -300 0 0 {name=x35 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 -340 0 1 {name=l136 lab=D2L}
 C {lab_pin.sym} 1690 -300 0 1 {name=l137 lab=D3N}
 C {lab_pin.sym} 1690 -260 0 1 {name=l138 lab=GSN}
 C {lab_pin.sym} 1810 -300 0 0 {name=l139 lab=C3_N}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 -170 0 0 {name=x36 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 -170 0 0 {name=x36 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 -210 0 1 {name=l140 lab=D2L}
 C {lab_pin.sym} 1440 -170 0 1 {name=l141 lab=D3N}
 C {lab_pin.sym} 1440 -130 0 1 {name=l142 lab=GSN}
 C {lab_pin.sym} 1560 -170 0 0 {name=l143 lab=D1_P}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 -170 0 0 {name=x37 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 -170 0 0 {name=x37 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 -210 0 1 {name=l144 lab=D0L}
 C {lab_pin.sym} 1690 -170 0 1 {name=l145 lab=D1N}
 C {lab_pin.sym} 1690 -130 0 1 {name=l146 lab=GSN}
@@ -292,13 +292,13 @@ C {sg13g2_stdcells/sg13g2_or2_2.sym} 2050 -170 0 0 {name=x43 VDD=VDD VSS=VSS pre
 C {lab_pin.sym} 1990 -190 0 1 {name=l165 lab=STEP2B}
 C {lab_pin.sym} 1990 -150 0 1 {name=l166 lab=PARK1}
 C {lab_pin.sym} 2110 -170 0 0 {name=l167 lab=D2_P}
-T {rails} 1480 40 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1500 120 0 0 {name=x44 VDD=VDD VSS=VSS prefix=sg13g2_}
+T {rails; the pull-up gates are double-strength nor3 for a fast rail step} 1480 40 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1500 120 0 0 {name=x44 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1440 80 0 1 {name=l168 lab=D0N}
 C {lab_pin.sym} 1440 120 0 1 {name=l169 lab=D3LN}
 C {lab_pin.sym} 1440 160 0 1 {name=l170 lab=RN}
 C {lab_pin.sym} 1560 120 0 0 {name=l171 lab=PU_P}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 1750 120 0 0 {name=x45 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 1750 120 0 0 {name=x45 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1690 80 0 1 {name=l172 lab=D0}
 C {lab_pin.sym} 1690 120 0 1 {name=l173 lab=D3L}
 C {lab_pin.sym} 1690 160 0 1 {name=l174 lab=RN}

@@ -6,9 +6,61 @@ hoist-quartz whole start-up from EN at 96 drive cycles
 ven ensrc 0 pwl(0 0 10n 0 10.1n {vdd})
 ren ensrc en 1k
 
+* for the scan below, the same references that the post script uses: half the supply, and the
+* loaded period of the bench crystal (motional 6.2 mH and 4 fF, 1.5 pF shunt, 6 pF load)
+.csparam vth={vdd / 2}
+.csparam period={2 * 3.141592653589793 * sqrt(6.2m * 4f) / (1 + 4f / (2 * (1.5p + 6p)))}
+
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)
-tran 100p 4.5u
+* the transient ends at the tenth slicer period within 500 ppm of the loaded period after
+* handover, or 5.05 us after time zero, whichever comes first: it runs in 50 ns pieces and
+* scans the new points of each piece for rising edges of CLK_OUT
+let k = 1
+let last = -1
+let run = 0
+let start = -1
+let tstop = 50e-9
+stop when time > $&tstop
+tran 100p 5.05u 0 100p
+while run < 10
+  let n = length(time)
+  let park = v(xhq.park)
+  let clock = v(clk_out)
+  while k < n
+    if start < 0
+      if park[k] >= vth
+        let start = time[k]
+      end
+    else
+      if clock[k - 1] < vth
+        if clock[k] >= vth
+          let edge = time[k - 1] + (time[k] - time[k - 1]) * (vth - clock[k - 1]) / (clock[k] - clock[k - 1])
+          if last > 0
+            if abs(edge - last - period) <= period * 500e-6
+              let run = run + 1
+            else
+              let run = 0
+            end
+          end
+          let last = edge
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let tnow = time[n - 1]
+  if tnow >= 5.049e-6
+    let run = 10
+  end
+  if run < 10
+    let tstop = tnow + 50e-9
+    delete all
+    stop when time > $&tstop
+    resume
+  end
+end
+echo transient ended at $&tnow
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

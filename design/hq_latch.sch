@@ -12,37 +12,37 @@ C {ipin.sym} -600 -320 0 0 {name=p5 lab=CLK}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=OUTP}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=OUTN}
 T {reset pulse} -620 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -160 0 0 {name=M20 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -160 0 0 {name=M20 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -130 0 0 {name=l1 lab=CLKM}
 C {lab_pin.sym} -620 -160 0 1 {name=l2 lab=CLK}
 C {lab_pin.sym} -580 -190 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -580 -160 0 0 {name=l4 lab=VDD}
-T {long l, 0.25 ns per stage} -570 -124 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -40 0 0 {name=M21 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long l, 0.15 ns per stage} -570 -124 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -40 0 0 {name=M21 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -70 0 0 {name=l5 lab=CLKM}
 C {lab_pin.sym} -620 -40 0 1 {name=l6 lab=CLK}
 C {lab_pin.sym} -580 -10 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -580 -40 0 0 {name=l8 lab=VSS}
-T {long l, 0.25 ns per stage} -570 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -450 -160 0 0 {name=M22 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long l, 0.15 ns per stage} -570 -4 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -450 -160 0 0 {name=M22 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -430 -130 0 0 {name=l9 lab=CLKD}
 C {lab_pin.sym} -470 -160 0 1 {name=l10 lab=CLKM}
 C {lab_pin.sym} -430 -190 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} -430 -160 0 0 {name=l12 lab=VDD}
-T {long l, 0.25 ns per stage} -420 -124 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -450 -40 0 0 {name=M23 l=0.6u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long l, 0.15 ns per stage} -420 -124 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -450 -40 0 0 {name=M23 l=0.45u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -430 -70 0 0 {name=l13 lab=CLKD}
 C {lab_pin.sym} -470 -40 0 1 {name=l14 lab=CLKM}
 C {lab_pin.sym} -430 -10 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} -430 -40 0 0 {name=l16 lab=VSS}
-T {long l, 0.25 ns per stage} -420 -4 0 0 0.15 0.15 {}
+T {long l, 0.15 ns per stage} -420 -4 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nor2_2.sym} -250 -100 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -310 -120 0 1 {name=l17 lab=CLK}
 C {lab_pin.sym} -310 -80 0 1 {name=l18 lab=CLKD}
 C {lab_pin.sym} -190 -100 0 0 {name=l19 lab=RST}
 T {drives tail and resets} -220 -64 0 0 0.15 0.15 {}
-T {reset ends with the rising clock edge and starts 0.5 ns after the falling one,} -620 40 0 0 0.15 0.15 {}
-T {so evaluation lasts 1.5 ns of the 2 ns period} -620 55 0 0 0.15 0.15 {}
+T {reset ends with the rising clock edge and starts about 0.3 ns after the falling one;} -620 40 0 0 0.15 0.15 {}
+T {at 0.5 ns the pulse left too little reset at ss_hot and the latch kept its last decision} -620 55 0 0 0.15 0.15 {}
 T {strongarm} -20 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l20 lab=TAIL}

@@ -230,9 +230,43 @@ Phase generator late to the B2 step
 First self-timed decision missed
    In the loop testbench at tt the first self-timed decision after the forced edge came 9.6 ns
    after its crossing, and with the tanh bench clock the next one was missed altogether, so
-   the pins crossed 243 degrees late before the loop settled. The forced edge leaves SENSE,
-   and with it the two evaluations that arm the flip-flop, late in the first half period. In
-   the start-up the sequencer's timeout covers such a miss. Open.
+   the pins crossed 243 degrees late before the loop settled. With the inner nodes saved, the
+   falling pin was still at 0.32 V when the sense switch closed after the forced edge, so VSN
+   jumped to 289 mV and was still 14 mV at the current's zero crossing. The step pulses were
+   runts (next note). With full steps the first decision comes 7.6 ns late and the worst lag
+   is 118 degrees (VSN kick 203 mV). Open.
+
+Runt step pulses
+   The step gates C1, C3, D1 and D3 and the pull-up gates came from nor3_1 cells, whose three
+   series PMOS charge the leg's input inverter and 15 fF of wire too slowly for the 0.45 ns
+   window, so C1 and C3 peaked at 0.7 V. The B1 and B3 switches then hardly conducted, the
+   rising pin never reached B3, and the falling pin was at 0.12 V instead of VSS when the
+   sense switch closed, which kicked VSN by 95 mV in steady state (loop testbench at tt, inner
+   nodes saved). The phase generator testbench loads each output with 10 fF and had not shown
+   it. These gates are now nor3_2. In the loop testbench at tt the mean lag fell from 79 to 63
+   degrees and the worst from 243 to 118, and the growth rose from 1.34 to 1.83 uA per cycle.
+
+Longer steps cross later
+   Steps of about 0.8 ns (delay-line inverters at L = 2.0 and 2.3 um instead of 1.65 um) let
+   each step settle further, but the mean lag rose from 62 to 70 and 72 degrees (loop testbench
+   at tt, netlist copies). Both pins approach B2 from opposite sides in the middle step and
+   cross only when the third step starts, so the crossing moves with the step length. The
+   delay line stays at 1.65 um.
+
+Faster preamplifier costs offset
+   A 47.5 uA tail with 14 kohm loads keeps the gain and the output level and shortens the
+   output pole by about a quarter. It lowered the mean lag from 62.5 to 59.3 degrees (loop
+   testbench at tt), but the untrimmed offset rose from 1.46 to 1.57 mV sigma at tt, over its
+   1.5 mV limit, so the preamplifier stays at 35 uA.
+
+Latch kept its last decision at ss_hot
+   At ss_hot 23 of 30 offset samples gave no decision within the ramp. With the inner nodes
+   saved, the reset pulse there lasted about 0.3 ns and left LN and the input pair's drains at
+   70 to 100 mV, so the latch started each evaluation with a head start for its last decision
+   and held it against 3 mV of input. The reset starts when the delayed clock falls, and the
+   two delay inverters took 0.5 ns at tt and more at ss_hot. At L = 0.45 um instead of 0.6 um
+   they leave a longer reset, and the sample decides at 0.33 mV (ss_hot, one mismatch sample,
+   netlist copy). A wider reset device (1 um instead of 0.5 um) gave the same result.
 
 Start-up stopped by a time step too small (open)
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

@@ -37,9 +37,13 @@ xbufn bufn outn vdd 0 sg13g2_buf_1
 .ic v(outp)=0 v(outn)={vdd}
 
 .control
-* the run ends at the first high decision, which halves the average run time
-stop when v(outp) > 0.9
+* the run ends at the first high decision after 5 ns, which halves the average run time; the
+* first evaluations after time zero are left out, as the measures below leave them out
+stop when time > 5n
 tran 100p 270n
+delete all
+stop when v(outp) > 0.9
+resume
 meas tran vin find v(inp) when v(outp)=0.6 rise=1 td=5n
 meas tran vref find v(inn) when v(outp)=0.6 rise=1 td=5n
 let vos_mv = (vin - vref)*1e3

@@ -14,13 +14,13 @@ ren ensrc en 1k
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)
 * the transient ends at the tenth slicer period within 500 ppm of the loaded period after
-* handover, or 5.05 us after time zero, whichever comes first: it runs in 50 ns pieces and
-* scans the new points of each piece for rising edges of CLK_OUT
+* handover, or 5.05 us after time zero, whichever comes first. From 2.5 us, before handover,
+* it runs in 50 ns pieces and scans the new points of each piece for rising edges of CLK_OUT.
 let k = 1
 let last = -1
 let run = 0
 let start = -1
-let tstop = 50e-9
+let tstop = 2.5e-6
 stop when time > $&tstop
 tran 100p 5.05u 0 100p
 while run < 10

@@ -15,12 +15,14 @@ module hq_sequencer #(
   parameter int PARK_CLOCKS    = 4,
   // short opens near the motional current peak; the current through short passes the connect
   // switches and the load banks, which shift its phase from the motional current
-  parameter int SHORT_CLOCKS   = 53
+  parameter int SHORT_CLOCKS   = 53,
+  parameter int READY_CYCLES   = 32
 ) (
   input  logic       clk,
   input  logic       en,
   input  logic       pol,
   input  logic [8:0] ncyc,
+  input  logic       clk_out,
   output logic       arm,
   output logic       force_pol,
   output logic       level,
@@ -32,7 +34,8 @@ module hq_sequencer #(
   output logic       pierce_en,
   output logic       slicer_en,
   output logic       connect,
-  output logic       short_core
+  output logic       short_core,
+  output logic       ready
 );
 
   typedef enum logic [2:0] {
@@ -53,6 +56,10 @@ module hq_sequencer #(
   logic       cycle_clk;
   logic [8:0] cycle;
   logic       prebias;
+  logic       fast_clk;
+  logic       released;
+  logic [1:0] release_sync;
+  logic [4:0] slicer_cycles;
 
   // reset release
   always_ff @(posedge clk or negedge en)
@@ -61,8 +68,15 @@ module hq_sequencer #(
 
   assign reset_n = reset_sync[1];
 
+  // clk stops once short has opened, until en falls
+  hq_clock_gate fast_gate (
+    .clk       (clk),
+    .enable    (!released),
+    .gated_clk (fast_clk)
+  );
+
   // pol comes from the drive flip-flop, asynchronous to clk
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge fast_clk or negedge reset_n)
     if (!reset_n) begin
       pol_sync <= '0;
       pol_seen <= 1'b0;
@@ -80,7 +94,7 @@ module hq_sequencer #(
   assign forced_length = (pattern == 3'd4) ? 4'd7 : 4'd8;
 
   // fast domain
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge fast_clk or negedge reset_n)
     if (!reset_n) begin
       state       <= OFF;
       count       <= '0;
@@ -89,6 +103,7 @@ module hq_sequencer #(
       arm         <= 1'b0;
       force_pol   <= 1'b1;
       level       <= 1'b0;
+      released    <= 1'b0;
     end else begin
       count     <= count + 6'd1;
       force_pol <= 1'b0;
@@ -139,7 +154,10 @@ module hq_sequencer #(
             count <= '0;
           end
         SHORTED:
-          if (count == SHORT_CLOCKS - 1) state <= DONE;
+          if (count == SHORT_CLOCKS - 1) begin
+            state    <= DONE;
+            released <= 1'b1;
+          end
         default: count <= count;
       endcase
     end
@@ -147,7 +165,7 @@ module hq_sequencer #(
   // drive-cycle domain, clocked once per synchronised rising pol edge
   hq_clock_gate cycle_gate (
     .clk       (clk),
-    .enable    (rising && (state != OFF)),
+    .enable    (rising && (state != OFF) && !released),
     .gated_clk (cycle_clk)
   );
 
@@ -163,6 +181,20 @@ module hq_sequencer #(
       code    <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
       // the core's bias node needs about 0.3 us, so the core is biased well ahead of handover
       prebias <= prebias || (cycle + 9'd1 + 9'(PREBIAS_CYCLES) >= ncyc);
+    end
+
+  // ready domain, counted on the slicer clock once the release has crossed over
+  always_ff @(posedge clk_out or negedge reset_n)
+    if (!reset_n) begin
+      release_sync  <= '0;
+      slicer_cycles <= '0;
+      ready         <= 1'b0;
+    end else begin
+      release_sync <= {release_sync[0], released};
+      if (release_sync[1] && !ready) begin
+        slicer_cycles <= slicer_cycles + 5'd1;
+        if (slicer_cycles == 5'(READY_CYCLES - 1)) ready <= 1'b1;
+      end
     end
 
   // outputs

@@ -9,6 +9,7 @@ module bench_sequencer (
   input  logic       en,
   input  logic       pol,
   input  logic [8:0] ncyc,
+  input  logic       clk_out,
   output logic       arm,
   output logic       force_pol,
   output logic       level,
@@ -21,6 +22,7 @@ module bench_sequencer (
   output logic       slicer_en,
   output logic       connect,
   output logic       short_core,
+  output logic       ready,
   output logic       probe
 );
 
@@ -28,17 +30,21 @@ module bench_sequencer (
 
 `ifdef HANDOVER_PRESET
   initial begin
-    dut.reset_sync = 2'b11;
-    dut.pol_sync   = 2'b11;
-    dut.pol_seen   = 1'b1;
-    dut.state      = dut.SELF;
-    dut.count      = 6'd2;
-    dut.arm        = 1'b1;
-    dut.force_pol  = 1'b1;
-    dut.level      = 1'b1;
-    dut.cycle      = 9'd93;
-    dut.code       = 7'd64;
-    dut.prebias    = 1'b1;
+    dut.reset_sync    = 2'b11;
+    dut.pol_sync      = 2'b11;
+    dut.pol_seen      = 1'b1;
+    dut.state         = dut.SELF;
+    dut.count         = 6'd2;
+    dut.arm           = 1'b1;
+    dut.force_pol     = 1'b1;
+    dut.level         = 1'b1;
+    dut.cycle         = 9'd93;
+    dut.code          = 7'd64;
+    dut.prebias       = 1'b1;
+    dut.released      = 1'b0;
+    dut.release_sync  = 2'b00;
+    dut.slicer_cycles = 5'd0;
+    dut.ready         = 1'b0;
   end
 
   assign probe = (dut.state == dut.DONE);

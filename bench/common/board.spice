@@ -56,6 +56,7 @@ rncyc1 ncycsrc1 ncyc1 1k
 rncyc0 ncycsrc0 ncyc0 1k
 
 xhq vddb vdd 0 xp xn en clk ibias step_en load3 load2 load1 load0
-+ ncyc8 ncyc7 ncyc6 ncyc5 ncyc4 ncyc3 ncyc2 ncyc1 ncyc0 clk_out probe hoist_quartz
++ ncyc8 ncyc7 ncyc6 ncyc5 ncyc4 ncyc3 ncyc2 ncyc1 ncyc0 clk_out ready probe hoist_quartz
 cout clk_out 0 20f
+cready ready 0 20f
 cprobe probe 0 1f

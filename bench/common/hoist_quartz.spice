@@ -5,21 +5,21 @@
 .include ../../design/hq_analog.spice
 
 .subckt hoist_quartz VDDB VDD VSS XP XN EN CLK IBIAS STEP_EN LOAD3 LOAD2 LOAD1 LOAD0
-+ NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0 CLK_OUT PROBE
++ NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0 CLK_OUT READY PROBE
 
 * analog to logic
-aintoseq [CLK EN POL NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0]
-+ [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] hq_to_logic
+aintoseq [CLK EN POL NCYC8 NCYC7 NCYC6 NCYC5 NCYC4 NCYC3 NCYC2 NCYC1 NCYC0 CLK_OUT]
++ [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dclkout] hq_to_logic
 .model hq_to_logic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
 * sequencer
-aseq [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
-+ [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dprobe]
+aseq [dclk den dpol dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dclkout]
++ [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dready dprobe]
 + hq_sequencer_cosim
 
 * logic to analog, 50 ps edges into kit buffers
-afromseq [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dprobe]
-+ [aarm aforce alevel arun ahold apark ac6 ac5 ac4 ac3 ac2 ac1 ac0 apre apie asli acon asho PROBE] hq_from_logic
+afromseq [darm dforce dlevel drun dhold dpark dc6 dc5 dc4 dc3 dc2 dc1 dc0 dpre dpie dsli dcon dsho dready dprobe]
++ [aarm aforce alevel arun ahold apark ac6 ac5 ac4 ac3 ac2 ac1 ac0 apre apie asli acon asho aready PROBE] hq_from_logic
 .model hq_from_logic dac_bridge out_low=0 out_high=1.2 out_undef=0 input_load=1f t_rise=50p t_fall=50p
 xbarm ARM aarm VDD VSS sg13g2_buf_1
 xbforce FORCE aforce VDD VSS sg13g2_buf_1
@@ -39,6 +39,7 @@ xbpie PIERCE_EN apie VDD VSS sg13g2_buf_1
 xbsli SLICER_EN asli VDD VSS sg13g2_buf_1
 xbcon CONNECT acon VDD VSS sg13g2_buf_1
 xbsho SHORT asho VDD VSS sg13g2_buf_1
+xbready READY aready VDD VSS sg13g2_buf_1
 
 * analog
 xana VDDB VDD VSS XP XN IBIAS CLK ARM FORCE LEVEL RUN HOLD PARK STEP_EN

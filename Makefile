@@ -8,7 +8,7 @@ WRAPPERS := startup_sequencer handover_sequencer
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist rtl tests signoff startup restart record-restart clean
+.PHONY: all netlist rtl tests logic flow signoff startup restart record-restart clean
 
 all: netlist build/netlist/hq_core.spice rtl bench/handover/initial_state.spice
 
@@ -44,6 +44,20 @@ bench/handover/initial_state.spice: bench/handover/initial_state.tcl bench/tcl/c
 
 tests:
 	tclsh tests/measure_test.tcl
+	tclsh tests/flow_metrics_test.tcl
+
+# sequencer testbench around the bench's stand-in, then the reset test
+logic: build/logic/sequencer_tb.vvp build/logic/reset_tb.vvp
+	vvp -n build/logic/sequencer_tb.vvp
+	vvp -n build/logic/reset_tb.vvp
+
+build/logic/%.vvp: tests/logic/%.sv $(SEQUENCER)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s $* -o $@ $(SEQUENCER) $<
+
+# the sequencer through the kit's stock OpenROAD flow, routed and timed at slow and fast
+flow:
+	tclsh flow/run.tcl
 
 # one testbench at one corner, for example: make bench-pierce CORNER=ss_cold
 bench-%: all

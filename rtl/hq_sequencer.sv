@@ -55,6 +55,8 @@ module hq_sequencer #(
   logic       last_cycle;
   logic       cycle_clk;
   logic [8:0] cycle;
+  logic [9:0] cycle_ahead;
+  logic       final_cycle;
   logic       prebias;
   logic       fast_clk;
   logic       released;
@@ -87,7 +89,7 @@ module hq_sequencer #(
 
   assign edge_seen  = pol_sync[1] != pol_seen;
   assign rising     = pol_sync[1] && !pol_seen;
-  assign last_cycle = rising && (cycle + 9'd1 >= ncyc);
+  assign last_cycle = rising && final_cycle;
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   logic [3:0] forced_length;
@@ -169,9 +171,18 @@ module hq_sequencer #(
     .gated_clk (cycle_clk)
   );
 
+  // final_cycle is decided a whole drive cycle ahead from a count that runs two ahead, which
+  // keeps the increment and the compare in separate 2 ns paths (ncyc must be 2 or more)
   always_ff @(posedge cycle_clk or negedge reset_n)
-    if (!reset_n) cycle <= '0;
-    else          cycle <= cycle + 9'd1;
+    if (!reset_n) begin
+      cycle       <= '0;
+      cycle_ahead <= 10'd2;
+      final_cycle <= 1'b0;
+    end else begin
+      cycle       <= cycle + 9'd1;
+      cycle_ahead <= cycle_ahead + 10'd1;
+      final_cycle <= (cycle_ahead >= {1'b0, ncyc});
+    end
 
   always_ff @(posedge cycle_clk or negedge reset_n)
     if (!reset_n) begin

@@ -39,6 +39,8 @@ module bench_sequencer (
     dut.force_pol     = 1'b1;
     dut.level         = 1'b1;
     dut.cycle         = 9'd93;
+    dut.cycle_ahead   = 10'd95;
+    dut.final_cycle   = 1'b0;
     dut.code          = 7'd64;
     dut.prebias       = 1'b1;
     dut.released      = 1'b0;

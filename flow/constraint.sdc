@@ -1,0 +1,31 @@
+set period 2.0
+set slicer_period 31.25
+set port_fraction 0.2
+
+create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk_out -period $slicer_period [get_ports clk_out]
+
+# the release reaches the slicer domain through a two-stage synchroniser
+set_clock_groups -asynchronous -group clk -group clk_out
+
+# en resets through its own synchroniser, and pol is synchronised before use
+set_false_path -from [get_ports {en pol}]
+
+set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports count from the mean clock arrival at the registers once the tree is built
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+source /opt/signoff/sdc.tcl
+set fast_side [at_mean_arrival clk]
+set slicer_side [at_mean_arrival clk_out]
+
+set_input_delay {*}$fast_side [expr {$period * $port_fraction}] [get_ports ncyc*]
+set_output_delay {*}$fast_side [expr {$period * $port_fraction}] \
+  [get_ports {arm force_pol level run hold park code* pre_en pierce_en slicer_en connect short_core}]
+set_output_delay {*}$slicer_side [expr {$slicer_period * $port_fraction}] [get_ports ready]

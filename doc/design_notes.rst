@@ -269,3 +269,29 @@ SHORT count moved with the new sequencer
    opened SHORT 4.3 ns before the current peak and left 232 mV of differential offset (handover
    testbench at tt). At 52 clocks the offset was 125 mV and at 53 clocks 0.4 mV, with the first
    valid slicer period 288 ns after handover, so the count is 53.
+
+Sequencer
+---------
+
+Timeout meets the first self-timed transition
+   The forced edges fall on the crystal's zero crossings, and the comparator toggles POL one
+   loop lag after a crossing. The first self-timed half period therefore lasts a half period
+   plus the lag, about 19.6 to 21.5 ns, while the timeout fires 20 to 22 ns after the last
+   forced edge. In the sequencer testbench (lag 4 ns) the timeout forces the first self-timed
+   transition in every start, within a clock of the comparator's decision. FORCE sets POL to
+   the level that the decision would have given, so the transition is only early, but it
+   spends the first armed half period on a forced edge. The testbench accepts a timeout within
+   two clocks of a due decision and fails any other. The start-up testbench recorded one
+   timeout, and whether it came at this place in the run was not checked.
+
+Critical path through the cycle compare
+   With the compare of cycle + 1 against NCYC inside the state machine's next-state logic,
+   the routed sequencer missed 2 ns by 0.48 ns at the slow corner. The last cycle is now
+   decided one drive cycle ahead, from a second count that runs two cycles ahead, so the
+   increment and the compare lie in separate register-to-register paths.
+
+Clock gate latch on the register tree
+   The tree builder balances the latch of each clock gate with the registers, so its clock
+   comes about 0.25 ns later than the clock at the gate's AND cell. The enable then meets the
+   gating check with little margin. The kit's integrated clock gates are on the platform's
+   list of cells not to use, so the gate stays a latch and an AND cell.

@@ -1,8 +1,8 @@
-set period 2.0
+set clk_period 2.0
 set slicer_period 31.25
 set port_fraction 0.2
 
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name clk_out -period $slicer_period [get_ports clk_out]
 
 # the release reaches the slicer domain through a two-stage synchroniser
@@ -25,7 +25,7 @@ source /opt/signoff/sdc.tcl
 set fast_side [at_mean_arrival clk]
 set slicer_side [at_mean_arrival clk_out]
 
-set_input_delay {*}$fast_side [expr {$period * $port_fraction}] [get_ports ncyc*]
-set_output_delay {*}$fast_side [expr {$period * $port_fraction}] \
+set_input_delay {*}$fast_side [expr {$clk_period * $port_fraction}] [get_ports ncyc*]
+set_output_delay {*}$fast_side [expr {$clk_period * $port_fraction}] \
   [get_ports {arm force_pol level run hold park code* pre_en pierce_en slicer_en connect short_core}]
 set_output_delay {*}$slicer_side [expr {$slicer_period * $port_fraction}] [get_ports ready]

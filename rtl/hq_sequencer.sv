@@ -49,6 +49,7 @@ module hq_sequencer #(
   logic       reset_n;
   logic [5:0] count;
   logic [2:0] pattern;
+  logic [5:0] limit;
   logic [5:0] forced_left;
   logic       edge_seen;
   logic       rising;
@@ -92,14 +93,19 @@ module hq_sequencer #(
   assign last_cycle = rising && final_cycle;
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
-  logic [3:0] forced_length;
-  assign forced_length = (pattern == 3'd4) ? 4'd7 : 4'd8;
+  function automatic logic [5:0] half_last(input logic [2:0] step);
+    return (step == 3'd4) ? 6'd6 : 6'd7;
+  endfunction
+
+  logic [2:0] pattern_next;
+  assign pattern_next = (pattern == 3'd4) ? 3'd0 : pattern + 3'd1;
 
   // fast domain
   always_ff @(posedge fast_clk or negedge reset_n)
     if (!reset_n) begin
       state       <= OFF;
       count       <= '0;
+      limit       <= 6'(SETTLE_CLOCKS - 1);
       pattern     <= '0;
       forced_left <= '0;
       arm         <= 1'b0;
@@ -113,50 +119,57 @@ module hq_sequencer #(
         OFF: begin
           state <= SETTLE;
           count <= '0;
+          limit <= 6'(SETTLE_CLOCKS - 1);
         end
         SETTLE:
-          if (count == SETTLE_CLOCKS - 1) begin
+          if (count == limit) begin
             state       <= FORCED;
             count       <= '0;
+            limit       <= half_last(pattern);
             force_pol   <= 1'b1;
             level       <= 1'b1;
             forced_left <= 6'(FORCED_HALVES);
           end
         FORCED:
-          if (count == {2'b0, forced_length} - 1) begin
+          if (count == limit) begin
             count       <= '0;
             force_pol   <= 1'b1;
             level       <= !level;
-            pattern     <= (pattern == 3'd4) ? 3'd0 : pattern + 3'd1;
+            pattern     <= pattern_next;
+            limit       <= half_last(pattern_next);
             forced_left <= forced_left - 6'd1;
             if (forced_left == 6'd1) begin
               state <= SELF;
               arm   <= 1'b1;
+              limit <= 6'(TIMEOUT_CLOCKS - 1);
             end
           end
         SELF:
           if (last_cycle) begin
             state <= WAIT;
             count <= '0;
+            limit <= 6'(WAIT_CLOCKS - 1);
             arm   <= 1'b0;
           end else if (edge_seen) begin
             count <= '0;
-          end else if (count == TIMEOUT_CLOCKS - 1) begin
+          end else if (count == limit) begin
             force_pol <= 1'b1;
             level     <= !pol_sync[1];
           end
         WAIT:
-          if (count == WAIT_CLOCKS - 1) begin
+          if (count == limit) begin
             state <= PARKED;
             count <= '0;
+            limit <= 6'(PARK_CLOCKS - 1);
           end
         PARKED:
-          if (count == PARK_CLOCKS - 1) begin
+          if (count == limit) begin
             state <= SHORTED;
             count <= '0;
+            limit <= 6'(SHORT_CLOCKS - 1);
           end
         SHORTED:
-          if (count == SHORT_CLOCKS - 1) begin
+          if (count == limit) begin
             state    <= DONE;
             released <= 1'b1;
           end

@@ -35,6 +35,7 @@ module bench_sequencer (
     dut.pol_seen      = 1'b1;
     dut.state         = dut.SELF;
     dut.count         = 6'd2;
+    dut.limit         = 6'd7;
     dut.arm           = 1'b1;
     dut.force_pol     = 1'b1;
     dut.level         = 1'b1;

@@ -26,6 +26,11 @@ set fast_side [at_mean_arrival clk]
 set slicer_side [at_mean_arrival clk_out]
 
 set_input_delay {*}$fast_side [expr {$clk_period * $port_fraction}] [get_ports ncyc*]
+
+# ncyc is held while en is high and is first compared a drive cycle after the cycle clock starts,
+# so its paths get two clocks
+set_multicycle_path 2 -setup -from [get_ports ncyc*]
+set_multicycle_path 1 -hold -from [get_ports ncyc*]
 set_output_delay {*}$fast_side [expr {$clk_period * $port_fraction}] \
   [get_ports {arm force_pol level run hold park code* pre_en pierce_en slicer_en connect short_core}]
 set_output_delay {*}$slicer_side [expr {$slicer_period * $port_fraction}] [get_ports ready]

@@ -90,11 +90,45 @@ start-up misses its 30-minute budget by far.
 The CI run took 56 minutes of wall time on 8 cores, and only because the start-up stopped early.
 Both misses stand in `signoff/pending` as run-time.
 
+## Sequencer
+
+The sequencer counts drive cycles on the synchronised rising edges of POL and hands over at
+NCYC. It stops its own clock once SHORT has opened, and the clock starts again when EN falls.
+READY is counted on CLK_OUT: the release crosses into the CLK_OUT domain through a two-stage
+synchroniser, and READY rises on the 32nd edge after that, so on the 34th rising edge of
+CLK_OUT after SHORT opens. READY falls at once with EN. It does not fall if CLK_OUT stops after
+it has risen (see `signoff/pending`).
+
+The sequencer testbench (`tests/logic/sequencer_tb.sv`) runs the RTL in Icarus around its own
+stand-in for the analog part, until the real-number model replaces it. The stand-in holds a
+crystal whose zero crossings follow the first forced edge at the bench crystal's half period,
+a comparator that toggles POL 4 ns after each crossing while armed, a Pierce core that starts
+100 ns after SHORT opens and a slicer that follows the pins. It counts every failed check and
+prints the count as `failures`.
+
+| Start | NCYC | Missed decision | Pierce core |
+|---|---|---|---|
+| 1 | 96 | none | runs |
+| 2 | 96 | crossing 81 | runs |
+| 3 | 32 | none | runs |
+| 4 | 256 | none | runs |
+| 5 | 96 | none | dead (no CLK_OUT after release) |
+| 6 | 96 | none | runs, after EN fell near cycle 40 and rose 100 ns later |
+
+Each start checks the reset values, the settling time, the 8, 8, 8, 8, 7 clock pattern of the
+33 forced edges, arming, the sense code after each rising edge, pre-bias at NCYC minus 16, the
+drive-cycle count, the WAIT, PARK and SHORT counts, the stopped clocks after release and
+READY. A timeout must either serve a missed decision 20 to 22 ns after the last POL edge
+or come within two clocks of a due decision (see the design notes). The reset test
+(`tests/logic/reset_tb.sv`) drives every input unknown, takes EN low and counts the output
+bits that stay unknown, also while unknown clocks toggle.
+
 ## Running it
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
 ngspice 45 with the Icarus co-simulation libraries, xschem, Icarus Verilog, tclsh and the IHP
-SG13G2 kit under `PDK_ROOT`. The plot of the start-up needs gnuplot (Debian's gnuplot-nox).
+SG13G2 kit under `PDK_ROOT`. The sequencer's flow needs Yosys, OpenROAD, KLayout and the
+OpenROAD flow scripts with their ihp-sg13g2 platform under `FLOW_HOME`. The plot of the start-up needs gnuplot (Debian's gnuplot-nox).
 The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -102,7 +136,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make startup` | netlists every cell, runs the whole start-up from EN at tt and writes `doc/startup_tt.png` |
 | `bash .ci/run` | what CI runs: builds from source, runs `make tests`, then `signoff run` on each configuration in `signoff/` |
-| `make tests` | known-answer tests of the waveform measurements (prints `N passed, N failed`) |
+| `make tests` | known-answer tests of the waveform measurements and of the flow's report reader (each prints `N passed, N failed`) |
+| `make logic` | the sequencer testbench and the reset test in Icarus |
+| `make flow` | the sequencer through the OpenROAD flow in `build/flow`, then its slack and route violations |
 | `make bench-NAME CORNER=ss_cold` | one testbench at one corner |
 | `make restart` | EN falls during injection and rises again; the result is recorded in `bench/restart/restart_tt.log` |
 
@@ -112,8 +148,9 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | design/ | leaf cells as xschem schematics, hq_core.spice and hq_analog.spice above them |
 | rtl/ | hq_sequencer.sv and its clock gate |
+| flow/ | the OpenROAD flow's configuration, constraints and driver script for hq_sequencer |
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
-| tests/ | known-answer tests, cases/, fixtures/ and planted faults in faults/ |
+| tests/ | known-answer tests, the sequencer testbenches in logic/, cases/, fixtures/ and planted faults in faults/ |
 | doc/ | design review, design notes and plots |

@@ -33,8 +33,9 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Every figure below is from transistors, simulated on the schematic netlists (no layout is drawn
-yet). Unless the row names another run, it comes from the CI run (`bash .ci/run` on a clean
+Every analog figure below is from transistors, simulated on the schematic netlists (no layout
+is drawn yet). The sequencer's figures come from its RTL in Icarus and from its routed netlist.
+Unless the row names another run, it comes from the CI run (`bash .ci/run` on a clean
 clone) of the commit "Shape the bench clock without breakpoints, give the start-up 110 minutes,
 list the loop rows and open items". A row in `signoff/pending` is not met yet, and its reason is
 given there.
@@ -59,6 +60,11 @@ given there.
 | Decision delay at 5 mV | 1.0 ns, extracted | 0.72 ns (ss_cold, schematic; the core is not drawn yet) | cmp_delay |
 | Decision delay at 0.5 mV | reported | 1.06 ns (ss_cold) | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
+| Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic (`signoff sim signoff/hoist_quartz.toml logic --corner tt`) |
+| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (same run) |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | -0.092 ns (slow) | flow (`make flow`) |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.115 ns | flow (`make flow`) |
+| Routed sequencer, detailed-route violations | 0 | 0 | flow (`make flow`) |
 | Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 145 uA at handover | restart, tt (`make restart`, recorded in bench/restart/restart_tt.log) |
 
 The bridge testbench splits its energy as follows at ss_hot and ss_cold (nJ over 64 cycles, four

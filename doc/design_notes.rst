@@ -178,6 +178,23 @@ Sparse solver slow on the whole circuit (open)
    runs only while ARM and SENSE are both high, which keeps it off through the forced cycles.
    The whole start-up with the pulse clock had not finished after 85 minutes of CPU.
 
+XSPICE tightened the truncation error
+   ngspice sets trtol to 1 whenever a netlist holds XSPICE devices, so every testbench with
+   the co-simulated sequencer or code counter ran seven times tighter on truncation error than
+   the others. The bridges and the sequencer need no such limit, so the options now set
+   xtrtol=7, the default of the analog circuit. A 200 ns profile of the start-up went from
+   4753 to 2390 time points, 18928 to 11685 Newton iterations and 190 to 128 s of CPU, and the
+   whole start-up under trapezoidal integration ran past the 2.08 us where it had stopped on a
+   time step too small. Decks without XSPICE devices (the loop testbench) are unchanged.
+
+Five iterations for every time point
+   With the bench clock running, each time point takes 3.5 to 5 Newton iterations, against 2
+   with the clock held, even for a single inverter driven by a sine. Nearly all of the CPU time
+   goes into evaluating about 960 PSP transistors (three quarters of the profile samples in the
+   psp103 model and its maths library). Slower clock edges, looser tolerances, gear, and a
+   200 ps step limit changed the count by 15% at most, so the start-up still needs about 50
+   minutes of CPU. It now ends at its tenth valid slicer period instead of at a fixed 4.5 us.
+
 
 Start-up loop
 -------------
@@ -322,7 +339,11 @@ Critical path through the cycle compare
    With the compare of cycle + 1 against NCYC inside the state machine's next-state logic,
    the routed sequencer missed 2 ns by 0.48 ns at the slow corner. The last cycle is now
    decided one drive cycle ahead, from a second count that runs two cycles ahead, so the
-   increment and the compare lie in separate register-to-register paths.
+   increment and the compare lie in separate register-to-register paths. The pre-bias compare
+   of cycle + 17 against NCYC then missed by 0.09 ns, and it is now made a drive cycle ahead
+   from its own count in the same way. The flow then closes with 0.06 ns of setup slack and
+   0.12 ns of hold slack (`make flow`). An Icarus comparison of the two sequencers, with one
+   decision in eleven missed, gave the same outputs on every clock at NCYC 32, 96 and 256.
 
 Clock gate latch on the register tree
    The tree builder balances the latch of each clock gate with the registers, so its clock

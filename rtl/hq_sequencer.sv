@@ -59,6 +59,8 @@ module hq_sequencer #(
   logic [9:0] cycle_ahead;
   logic       final_cycle;
   logic       prebias;
+  logic [9:0] bias_ahead;
+  logic       bias_due;
   logic       fast_clk;
   logic       released;
   logic [1:0] release_sync;
@@ -197,14 +199,19 @@ module hq_sequencer #(
       final_cycle <= (cycle_ahead >= {1'b0, ncyc});
     end
 
+  // the core's bias node needs about 0.3 us, so the core is biased well ahead of handover; the
+  // compare is made a drive cycle ahead like final_cycle's (ncyc must exceed PREBIAS_CYCLES + 1)
   always_ff @(posedge cycle_clk or negedge reset_n)
     if (!reset_n) begin
-      code    <= 7'd1;
-      prebias <= 1'b0;
+      code       <= 7'd1;
+      bias_ahead <= 10'(PREBIAS_CYCLES + 2);
+      bias_due   <= 1'b0;
+      prebias    <= 1'b0;
     end else begin
-      code    <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
-      // the core's bias node needs about 0.3 us, so the core is biased well ahead of handover
-      prebias <= prebias || (cycle + 9'd1 + 9'(PREBIAS_CYCLES) >= ncyc);
+      code       <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
+      bias_ahead <= bias_ahead + 10'd1;
+      bias_due   <= (bias_ahead >= {1'b0, ncyc});
+      prebias    <= prebias || bias_due;
     end
 
   // ready domain, counted on the slicer clock once the release has crossed over

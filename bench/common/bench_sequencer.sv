@@ -43,6 +43,8 @@ module bench_sequencer (
     dut.cycle_ahead   = 10'd95;
     dut.final_cycle   = 1'b0;
     dut.code          = 7'd64;
+    dut.bias_ahead    = 10'd111;
+    dut.bias_due      = 1'b1;
     dut.prebias       = 1'b1;
     dut.released      = 1'b0;
     dut.release_sync  = 2'b00;

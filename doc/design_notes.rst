@@ -285,15 +285,15 @@ Latch kept its last decision at ss_hot
    they leave a longer reset, and the sample decides at 0.33 mV (ss_hot, one mismatch sample,
    netlist copy). A wider reset device (1 um instead of 0.5 um) gave the same result.
 
-Start-up stopped by a time step too small (open)
+Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
    small" on XP under trapezoidal integration (CI run), as the bridge testbench had at cycle
    47. Up to the stop the loop worked: Im grew from 60 uA at cycle 16 to 143 uA at cycle 64,
-   about 1.75 uA per self-timed cycle, with one timeout. The bridge testbench moved to gear,
-   which doubles its run time, and the start-up, already near two hours, was not rerun with
-   gear to the end. A copy of the loop testbench at the state of the stop (code 64, 0.143 mA)
-   ran through with either method, so it does not reproduce the stop. It gave a mean lag of 62
-   degrees and 2.0 uA per cycle under trapezoidal integration, and gear took 1.3 times as long.
+   about 1.75 uA per self-timed cycle, with one timeout. With xtrtol=7 (see Simulation) the
+   same netlist ran to the end under trapezoidal integration: valid clock 3.91 us after EN,
+   Im 207 uA at handover, 52 minutes of CPU on a loaded machine (a copy of the CI run's deck).
+   With the nor3_2 step gates it gave 4.16 us and 217 uA, and the run ended at 4.20 us
+   (`signoff sim` startup at tt).
 
 Handover
 --------

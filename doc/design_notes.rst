@@ -277,13 +277,21 @@ Faster preamplifier costs offset
    1.5 mV limit, so the preamplifier stays at 35 uA.
 
 Latch kept its last decision at ss_hot
-   At ss_hot 23 of 30 offset samples gave no decision within the ramp. With the inner nodes
-   saved, the reset pulse there lasted about 0.3 ns and left LN and the input pair's drains at
-   70 to 100 mV, so the latch started each evaluation with a head start for its last decision
-   and held it against 3 mV of input. The reset starts when the delayed clock falls, and the
-   two delay inverters took 0.5 ns at tt and more at ss_hot. At L = 0.45 um instead of 0.6 um
-   they leave a longer reset, and the sample decides at 0.33 mV (ss_hot, one mismatch sample,
-   netlist copy). A wider reset device (1 um instead of 0.5 um) gave the same result.
+   At ss_hot 23 of 30 offset samples gave no decision within the ramp, and the loop testbench
+   stopped after one self-timed transition. With the inner nodes saved, the reset pulse there
+   lasted about 0.3 ns and left LN and the input pair's drains at 70 to 100 mV, so each
+   evaluation started with a head start for the last decision and held it against 3 mV of
+   input. The reset starts when the delayed clock falls, and the two delay inverters took
+   0.5 ns at tt and more at ss_hot. At L = 0.45 um instead of 0.6 um they leave a longer
+   reset: all 30 samples decide at ss_hot (1.47 mV sigma) and the loop keeps running there
+   (netlist copy of the loop testbench). At tt the offset and the decision delay are unchanged, but the loop's mean lag
+   rose from 62 to 73 degrees, and the whole start-up gave a valid clock 3.91 us after EN with
+   Im 175 uA at handover, against 4.16 us and 217 uA before (`signoff sim` runs at tt).
+   Reset devices of 1 um instead of 0.5 um also fixed ss_hot (1.46 mV) and gave 3.81 us and
+   252 uA in the start-up, but at tt the latch then decided "crossed" with VSN 7 mV above the
+   reference, so some toggles came before the crossing and the start-up needed 25 timeouts.
+   The larger reset devices probably kick the preamplifier outputs harder (not checked), and
+   the shorter delay stays.
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

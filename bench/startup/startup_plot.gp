@@ -1,7 +1,7 @@
 # pins, motional current and clk_out of the start-up run
 # gnuplot -e "datafile='...startup.dat'" bench/startup/startup_plot.gp
 
-set terminal pngcairo size 1000,760 font ",10"
+set terminal pngcairo size 800,600 font ",9" noenhanced
 set output 'doc/startup_tt.png'
 set multiplot layout 3,1
 set lmargin 10

@@ -43,7 +43,7 @@ bench/handover/initial_state.spice: bench/handover/initial_state.tcl bench/tcl/c
 	tclsh $<
 
 tests:
-	tclsh tests/measure_test.tcl
+	tclsh tests/run.tcl
 
 # one testbench at one corner, for example: make bench-pierce CORNER=ss_cold
 bench-%: all

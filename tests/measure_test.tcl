@@ -1,42 +1,6 @@
-#!/usr/bin/env tclsh
 # known-answer tests of bench/tcl/measure.tcl
 
 source [file join [file dirname [info script]] .. bench tcl measure.tcl]
-
-set passed 0
-set failed 0
-set pi [expr {acos(-1)}]
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {name got expected tolerance} {
-    set ok [expr {[string is double -strict $got] && abs($got - $expected) <= $tolerance}]
-    report $name $ok "got $got, expected $expected within $tolerance"
-}
-
-proc fails {name script pattern} {
-    set caught [catch {uplevel 1 $script} message]
-    report $name [expr {$caught && [string match $pattern $message]}] "expected an error matching '$pattern', got '$message'"
-}
-
-proc sampled {function start stop step} {
-    set times {}
-    set values {}
-    for {set index 0} {$start + $index * $step <= $stop + 1e-18} {incr index} {
-        set t [expr {$start + $index * $step}]
-        lappend times $t
-        lappend values [apply $function $t]
-    }
-    return [list $times $values]
-}
 
 set period 31.28e-9
 set omega [expr {2 * $pi / $period}]
@@ -169,6 +133,3 @@ foreach {name text pattern} {
     close $channel
     fails table_$name [list measure::read_table $path] $pattern
 }
-
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]

@@ -5,6 +5,7 @@ namespace eval crystal {
     variable motional_c 4e-15
     variable motional_r 50.0
     variable shunt_c 1.5e-12
+    variable pad_c 2e-12
     variable load_c 6e-12
 }
 

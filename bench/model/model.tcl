@@ -1,0 +1,63 @@
+# model testbench: the blocks on transistors at the corner, then the model from EN to past
+# handover at 96 cycles
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root bench tcl characterise.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set vddb $env(SIGNOFF_VDDB)
+set period [crystal::loaded_period]
+
+# block parameters
+set parameters [dict create vdd $vdd vddb $vddb]
+set parameters [dict merge $parameters [characterise::crystal]]
+set bridge [characterise::bridge $root $folder $vdd $vddb]
+set loop [characterise::loop $root $folder $vdd]
+set parameters [dict merge $parameters $bridge [dict filter $loop key lag_pol force_delay]]
+set parameters [dict merge $parameters [characterise::comparator $root $folder]]
+set pierce [characterise::pierce $root $folder]
+set parameters [dict merge $parameters $pierce [characterise::slicer $root $folder]]
+
+# the load bank completes each pin to twice the load capacitance
+dict set parameters c_bank [expr {2 * $crystal::load_c - $crystal::pad_c - [dict get $parameters c_leg]}]
+characterise::write_parameters [file join $folder model_parameters.txt] $parameters
+
+# model run
+characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
+set events [model::read_events [file join $folder model_events.dat]]
+set enable [model::event $events en]
+set handover [model::event $events handover]
+set edges [measure::column [measure::read_table [file join $folder model_edges.dat]] time]
+set cycles [measure::read_table [file join $folder model_cycles.dat]]
+if {[llength [measure::column $cycles time]] < 41} {
+    error "the model ran only [llength [measure::column $cycles time]] drive cycles"
+}
+
+# figures
+set degrees [expr {360 / $period}]
+measure::figure lag_pol_deg [expr {[dict get $loop lag_pol] * $degrees}]
+measure::figure lag_first_deg [expr {[dict get $loop lag_first] * $degrees}]
+measure::figure loop_missed [dict get $loop missed]
+measure::figure force_delay_ns [expr {[dict get $loop force_delay] * 1e9}]
+measure::figure step_pitch_ns [expr {[dict get $bridge step_pitch] * 1e9}]
+measure::figure step_width_ns [expr {[dict get $bridge step_width] * 1e9}]
+measure::figure leg_pf [expr {[dict get $bridge c_leg] * 1e12}]
+measure::figure bridge_gates_pj [expr {([dict get $bridge e_gates_code64] + [dict get $bridge e_stepwise_full]) * 1e12}]
+measure::figure pierce_rneg_ohm [dict get $pierce rneg_small]
+measure::figure pierce_limit_ua [expr {1e6 * [model::falls_to \
+    [list 0 [dict get $pierce im_a] [dict get $pierce im_b] [dict get $pierce im_c]] \
+    [list [dict get $pierce rneg_small] [dict get $pierce rneg_a] [dict get $pierce rneg_b] [dict get $pierce rneg_c]] \
+    $crystal::motional_r]}]
+measure::figure slicer_threshold_mv [expr {[dict get $parameters slicer_threshold] * 1e3}]
+
+measure::figure handover_us [expr {($handover - $enable) * 1e6}]
+measure::figure im_handover_ua [expr {[model::event $events im_handover] * 1e6}]
+measure::figure energy_vddb_nj [expr {[model::event $events energy_vddb] * 1e9}]
+measure::figure energy_vdd_nj [expr {[model::event $events energy_vdd] * 1e9}]
+measure::figure energy_sequencer_nj [expr {[model::event $events energy_sequencer] * 1e9}]
+measure::figure energy_nj [expr {([model::event $events energy_vddb] + [model::event $events energy_vdd]) * 1e9}]
+foreach buffer {vb1 vb2 vb3} {
+    measure::figure ${buffer}_c40_v [lindex [measure::column $cycles $buffer] 40]
+}
+measure::figure valid_us [expr {[model::valid_time $edges $enable $handover $period 500 10] * 1e6}]

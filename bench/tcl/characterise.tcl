@@ -1,0 +1,196 @@
+# block parameters of the model from transistor runs at the corner, and the model's own run;
+# every proc works in the run folder and returns or writes name-value pairs
+
+namespace eval characterise {
+    namespace export *
+    variable here [file dirname [info script]]
+}
+
+source [file join $characterise::here measure.tcl]
+source [file join $characterise::here crystal.tcl]
+source [file join $characterise::here deck.tcl]
+source [file join $characterise::here model.tcl]
+
+# bench crystal and board, as the testbenches and the model share them
+proc characterise::crystal {} {
+    return [dict create lm $::crystal::motional_l cm $::crystal::motional_c rm $::crystal::motional_r \
+                c0 $::crystal::shunt_c c_pad $::crystal::pad_c c_buffer 137e-12]
+}
+
+# bridge legs, sense bank, buffers and phase generator: step timing, switch conductances, pin
+# capacitance and energy per drive cycle, at two buffer states and codes
+proc characterise::bridge {root folder vdd vddb} {
+    deck::run $root $folder [file join $root bench model bridge.sp]
+    return [bridge_figures [measure::read_table [file join $folder bridge.dat]] $vdd $vddb]
+}
+
+proc characterise::bridge_figures {table vdd vddb} {
+    set time [measure::column $table time]
+    set half [expr {$vdd / 2}]
+    set c0 $::crystal::shunt_c
+    set period [expr {2 * acos(-1) * sqrt($::crystal::motional_l * $::crystal::motional_c)}]
+
+    # energy per cycle, the first cycle left out
+    set result [dict create]
+    foreach state {a b} {
+        set starts [lrange [measure::crossings $time [measure::column $table v(pol$state)] $half rise] 1 end]
+        if {[llength $starts] < 3} {
+            error "state $state of the bridge run has only [llength $starts] whole drive cycles"
+        }
+        foreach supply {vddb vdds} {
+            set energy($state,$supply) [model::energy_per_cycle $time $vddb [measure::column $table i(${supply}$state)] $starts]
+        }
+        set energy($state,logic) [model::energy_per_cycle $time $vdd [measure::column $table i(vlogic$state)] $starts]
+    }
+    dict set result e_gates_code1 $energy(a,vddb)
+    dict set result e_gates_code64 $energy(b,vddb)
+    dict set result e_stepwise_empty $energy(a,vdds)
+    dict set result e_stepwise_full $energy(b,vdds)
+    dict set result e_phase [model::mean [list $energy(a,logic) $energy(b,logic)]]
+
+    # switch windows and conductances of the p leg in state b, from its buffer, pull-up and
+    # ground currents as xp rises through b1, b2, b3 and vddb and falls through b3, b2, b1 and vss
+    set pin [measure::column $table v(xpb)]
+    set other [measure::column $table v(xnb)]
+    set pol [measure::column $table v(polb)]
+    set count [llength $time]
+    set sources [dict create vddb [lrepeat $count $vddb] vss [lrepeat $count 0.0]]
+    set currents [dict create vddb [lmap i [measure::column $table i(vddppb)] {expr {-$i}}] \
+                      vss [lmap i [measure::column $table i(vgndpb)] {expr {-$i}}]]
+    foreach buffer {b1 b2 b3} {
+        dict set sources $buffer [measure::column $table v(${buffer}b)]
+        dict set currents $buffer [measure::column $table i(v${buffer}p)]
+    }
+    set steps(rise) {b1 b2 b3 vddb}
+    set steps(fall) {b3 b2 b1 vss}
+    set capacitances {}
+    foreach direction {rise fall} {
+        foreach start [lrange [measure::crossings $time $pol $half $direction] 1 end] {
+            set stop [expr {$start + $period / 2 - 1e-9}]
+            if {$stop > [lindex $time end]} continue
+            set from $start
+            foreach source $steps($direction) {
+                lassign [model::switch_window $time [dict get $currents $source] $from $stop 0.1] on off
+                set from $off
+                lappend window($direction,$source,on) [expr {$on - $start}]
+                lappend window($direction,$source,off) [expr {$off - $start}]
+                lappend conductance($direction,$source) \
+                    [model::window_conductance $time [dict get $currents $source] $pin [dict get $sources $source] $on $off]
+            }
+
+            # pin capacitance from the pull-up's charge as xp rises
+            if {$direction eq "rise"} {
+                set on [lindex [model::switch_window $time [dict get $currents vddb] $start $stop 0.1] 0]
+                set charge [measure::integrate $time [dict get $currents vddb] $on $stop]
+                set rise [expr {[measure::at $time $pin $stop] - [measure::at $time $pin $on]}]
+                set fall [expr {[measure::at $time $other $stop] - [measure::at $time $other $on]}]
+                lappend capacitances [model::pin_capacitance $charge $rise $fall $c0]
+            }
+        }
+    }
+    foreach direction {rise fall} {
+        foreach source $steps($direction) {
+            set name [string map {vddb rail vss rail} $source]
+            dict set result ${direction}_on_$name [model::mean $window($direction,$source,on)]
+            if {$name ne "rail"} {
+                dict set result ${direction}_off_$name [model::mean $window($direction,$source,off)]
+            }
+            dict set result g_${direction}_$name [model::mean $conductance($direction,$source)]
+        }
+    }
+    dict set result c_leg [expr {[model::mean $capacitances] - $::crystal::pad_c}]
+    set edges(rise) [measure::crossings $time $pol $half rise]
+    dict set result b3_full [measure::at $time [measure::column $table v(b3b)] [lindex $edges(rise) 1]]
+    return $result
+}
+
+# injection loop from a forced edge: lag from each motional current reversal to the toggle of
+# the drive flip-flop, and the delay of a forced edge
+proc characterise::loop {root folder vdd} {
+    deck::run $root $folder [file join $root bench model loop.sp]
+    return [loop_figures [measure::read_table [file join $folder loop.dat]] $vdd]
+}
+
+proc characterise::loop_figures {table vdd} {
+    set time [measure::column $table time]
+    set half [expr {$vdd / 2}]
+    set period 31.29e-9
+    set forced [expr {3 * $period / 8 + 25e-12}]
+
+    set armed [lindex [measure::crossings $time [measure::column $table v(arm)] $half rise] 0]
+    if {$armed eq {}} {
+        error "arm never rose in the loop run"
+    }
+    set current [measure::column $table i(vim)]
+    set pol [measure::column $table v(pol)]
+    set first [lindex [measure::crossings $time $pol $half rise] 0]
+    set zeros [lsort -real [concat [measure::crossings $time $current 0 rise] [measure::crossings $time $current 0 fall]]]
+    set toggles [lsort -real [concat [measure::crossings $time $pol $half rise $armed] [measure::crossings $time $pol $half fall $armed]]]
+    if {[llength $toggles] < 6} {
+        error "only [llength $toggles] self-timed toggles in the loop run"
+    }
+
+    # the first decision after the forced edge is the changeover, and is reported apart
+    set lags [measure::lags $zeros [lrange $toggles 1 end]]
+    set missed 0
+    foreach a [lrange $toggles 0 end-1] b [lrange $toggles 1 end] {
+        if {$b - $a > 0.75 * $period} {
+            incr missed
+        }
+    }
+    return [dict create lag_pol [model::mean $lags] force_delay [expr {$first - $forced}] \
+                lag_first [lindex [measure::lags $zeros [lrange $toggles 0 0]] 0] missed $missed \
+                toggles [llength $toggles]]
+}
+
+# comparator, bias and sequencer flip-flop
+proc characterise::comparator {root folder} {
+    set values [deck::values [deck::run $root $folder [file join $root bench model comparator.sp]]]
+    set result [dict create]
+    foreach name {i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle} {
+        dict set result $name [deck::value $values $name]
+    }
+    return $result
+}
+
+# pierce core: supply current, small-signal negative resistance, and the same with the motional
+# arm replaced by a sinusoidal current of 0.3, 1 and 3 ma
+proc characterise::pierce {root folder} {
+    set values [deck::values [deck::run $root $folder [file join $root bench model pierce.sp]]]
+    set result [dict create im_a 0.3e-3 im_b 1e-3 im_c 3e-3]
+    foreach name {i_pierce rneg_small rneg_a rneg_b rneg_c r_short} {
+        dict set result $name [deck::value $values $name]
+    }
+    return $result
+}
+
+proc characterise::slicer {root folder} {
+    set values [deck::values [deck::run $root $folder [file join $root bench model slicer.sp]]]
+    set result [dict create i_slicer [deck::value $values i_slicer]]
+    dict set result slicer_threshold [deck::value $values slicer_threshold]
+    dict set result slicer_hysteresis [expr {abs([deck::value $values slicer_hysteresis])}]
+    return $result
+}
+
+proc characterise::write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {name value} $parameters {
+        puts $channel [format "%s %.9g" $name $value]
+    }
+    close $channel
+}
+
+# compiles the model with the sequencer rtl and runs it in the folder
+proc characterise::run_model {root folder arguments} {
+    set image [file join $folder model.vvp]
+    set sources [list [file join $root model hq_model_bench.sv] [file join $root model hq_model.sv] \
+                     [file join $root rtl hq_sequencer.sv] [file join $root rtl hq_clock_gate.sv]]
+    exec iverilog -g2012 -o $image {*}$sources 2>@1
+    set log [file join $folder model.log]
+    set status [catch {exec sh -c "cd '$folder' && vvp -n model.vvp $arguments > model.log 2>&1"} message]
+    set text [deck::read_text $log]
+    if {$status || [regexp -nocase {fatal|error} $text]} {
+        error "the model run failed: [string trim $text]"
+    }
+    return $text
+}

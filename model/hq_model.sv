@@ -1,0 +1,483 @@
+`timescale 1ps/1ps
+
+// real-number model of hoist_quartz: crystal, pins, bridge with its buffers, pierce core and
+// slicer around the sequencer rtl; block figures come from model_parameters.txt
+module hq_model #(
+  parameter string PARAMETERS = "model_parameters.txt"
+) (
+  input  logic       en,
+  input  logic       clk,
+  input  logic [8:0] ncyc,
+  // bridge-only run: toggles from force and level, the sequencer held in reset
+  input  logic       bridge_only,
+  input  logic       force_in,
+  input  logic       level_in,
+  output logic       pol,
+  output logic       clk_out,
+  output logic       park,
+  output logic [6:0] code
+);
+
+  // block figures, unset until read
+  localparam real UNSET = -1e300;
+
+  real
+    vdd = UNSET, vddb = UNSET, lm = UNSET, cm = UNSET, rm = UNSET, c0 = UNSET, c_pad = UNSET,
+    c_leg = UNSET, c_bank = UNSET, c_buffer = UNSET, rise_on_b1 = UNSET, rise_off_b1 = UNSET,
+    rise_on_b2 = UNSET, rise_off_b2 = UNSET, rise_on_b3 = UNSET, rise_off_b3 = UNSET,
+    rise_on_rail = UNSET, fall_on_b3 = UNSET, fall_off_b3 = UNSET, fall_on_b2 = UNSET,
+    fall_off_b2 = UNSET, fall_on_b1 = UNSET, fall_off_b1 = UNSET, fall_on_rail = UNSET,
+    g_rise_b1 = UNSET, g_rise_b2 = UNSET, g_rise_b3 = UNSET, g_rise_rail = UNSET, g_fall_b3 = UNSET,
+    g_fall_b2 = UNSET, g_fall_b1 = UNSET, g_fall_rail = UNSET, e_gates_code1 = UNSET,
+    e_gates_code64 = UNSET, e_stepwise_empty = UNSET, e_stepwise_full = UNSET, b3_full = UNSET,
+    e_phase = UNSET, lag_pol = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
+    e_clock_gate = UNSET, i_preamp = UNSET, i_bias = UNSET, e_flop_clock = UNSET,
+    e_flop_toggle = UNSET, rneg_small = UNSET, im_a = UNSET, rneg_a = UNSET, im_b = UNSET,
+    rneg_b = UNSET, im_c = UNSET, rneg_c = UNSET, r_short = UNSET, i_pierce = UNSET,
+    i_slicer = UNSET, slicer_threshold = UNSET, slicer_hysteresis = UNSET;
+
+  function automatic void check(real value, string name);
+    if (value == UNSET) $fatal(1, "parameter %s is missing", name);
+  endfunction
+
+  task automatic read_parameters;
+    int file, found;
+    logic [8*24-1:0] name;
+    real value;
+    file = $fopen(PARAMETERS, "r");
+    if (file == 0) $fatal(1, "no parameter file %s", PARAMETERS);
+    while (!$feof(file)) begin
+      found = $fscanf(file, "%s %f\n", name, value);
+      if (found != 2) continue;
+      case (name)
+        "vdd":               vdd = value;
+        "vddb":              vddb = value;
+        "lm":                lm = value;
+        "cm":                cm = value;
+        "rm":                rm = value;
+        "c0":                c0 = value;
+        "c_pad":             c_pad = value;
+        "c_leg":             c_leg = value;
+        "c_bank":            c_bank = value;
+        "c_buffer":          c_buffer = value;
+        "rise_on_b1":        rise_on_b1 = value;
+        "rise_off_b1":       rise_off_b1 = value;
+        "rise_on_b2":        rise_on_b2 = value;
+        "rise_off_b2":       rise_off_b2 = value;
+        "rise_on_b3":        rise_on_b3 = value;
+        "rise_off_b3":       rise_off_b3 = value;
+        "rise_on_rail":      rise_on_rail = value;
+        "fall_on_b3":        fall_on_b3 = value;
+        "fall_off_b3":       fall_off_b3 = value;
+        "fall_on_b2":        fall_on_b2 = value;
+        "fall_off_b2":       fall_off_b2 = value;
+        "fall_on_b1":        fall_on_b1 = value;
+        "fall_off_b1":       fall_off_b1 = value;
+        "fall_on_rail":      fall_on_rail = value;
+        "g_rise_b1":         g_rise_b1 = value;
+        "g_rise_b2":         g_rise_b2 = value;
+        "g_rise_b3":         g_rise_b3 = value;
+        "g_rise_rail":       g_rise_rail = value;
+        "g_fall_b3":         g_fall_b3 = value;
+        "g_fall_b2":         g_fall_b2 = value;
+        "g_fall_b1":         g_fall_b1 = value;
+        "g_fall_rail":       g_fall_rail = value;
+        "e_gates_code1":     e_gates_code1 = value;
+        "e_gates_code64":    e_gates_code64 = value;
+        "e_stepwise_empty":  e_stepwise_empty = value;
+        "e_stepwise_full":   e_stepwise_full = value;
+        "b3_full":           b3_full = value;
+        "e_phase":           e_phase = value;
+        "lag_pol":           lag_pol = value;
+        "force_delay":       force_delay = value;
+        "e_latch_clock":     e_latch_clock = value;
+        "e_clock_gate":      e_clock_gate = value;
+        "i_preamp":          i_preamp = value;
+        "i_bias":            i_bias = value;
+        "e_flop_clock":      e_flop_clock = value;
+        "e_flop_toggle":     e_flop_toggle = value;
+        "rneg_small":        rneg_small = value;
+        "im_a":              im_a = value;
+        "rneg_a":            rneg_a = value;
+        "im_b":              im_b = value;
+        "rneg_b":            rneg_b = value;
+        "im_c":              im_c = value;
+        "rneg_c":            rneg_c = value;
+        "r_short":           r_short = value;
+        "i_pierce":          i_pierce = value;
+        "i_slicer":          i_slicer = value;
+        "slicer_threshold":  slicer_threshold = value;
+        "slicer_hysteresis": slicer_hysteresis = value;
+        default: $fatal(1, "unknown parameter %0s", name);
+      endcase
+    end
+    $fclose(file);
+    check(vdd, "vdd"); check(vddb, "vddb"); check(lm, "lm"); check(cm, "cm"); check(rm, "rm");
+    check(c0, "c0"); check(c_pad, "c_pad"); check(c_leg, "c_leg"); check(c_bank, "c_bank");
+    check(c_buffer, "c_buffer"); check(rise_on_b1, "rise_on_b1");
+    check(rise_off_b1, "rise_off_b1"); check(rise_on_b2, "rise_on_b2");
+    check(rise_off_b2, "rise_off_b2"); check(rise_on_b3, "rise_on_b3");
+    check(rise_off_b3, "rise_off_b3"); check(rise_on_rail, "rise_on_rail");
+    check(fall_on_b3, "fall_on_b3"); check(fall_off_b3, "fall_off_b3");
+    check(fall_on_b2, "fall_on_b2"); check(fall_off_b2, "fall_off_b2");
+    check(fall_on_b1, "fall_on_b1"); check(fall_off_b1, "fall_off_b1");
+    check(fall_on_rail, "fall_on_rail"); check(g_rise_b1, "g_rise_b1");
+    check(g_rise_b2, "g_rise_b2"); check(g_rise_b3, "g_rise_b3");
+    check(g_rise_rail, "g_rise_rail"); check(g_fall_b3, "g_fall_b3");
+    check(g_fall_b2, "g_fall_b2"); check(g_fall_b1, "g_fall_b1");
+    check(g_fall_rail, "g_fall_rail"); check(e_gates_code1, "e_gates_code1");
+    check(e_gates_code64, "e_gates_code64"); check(e_stepwise_empty, "e_stepwise_empty");
+    check(e_stepwise_full, "e_stepwise_full"); check(b3_full, "b3_full");
+    check(e_phase, "e_phase");
+    // the bridge-only run needs no loop, comparator, pierce or slicer figures
+    if (!$test$plusargs("bridge")) begin
+      check(lag_pol, "lag_pol"); check(force_delay, "force_delay");
+      check(e_latch_clock, "e_latch_clock"); check(e_clock_gate, "e_clock_gate");
+      check(i_preamp, "i_preamp"); check(i_bias, "i_bias"); check(e_flop_clock, "e_flop_clock");
+      check(e_flop_toggle, "e_flop_toggle"); check(rneg_small, "rneg_small"); check(im_a, "im_a");
+      check(rneg_a, "rneg_a"); check(im_b, "im_b"); check(rneg_b, "rneg_b"); check(im_c, "im_c");
+      check(rneg_c, "rneg_c"); check(r_short, "r_short"); check(i_pierce, "i_pierce");
+      check(i_slicer, "i_slicer"); check(slicer_threshold, "slicer_threshold");
+      check(slicer_hysteresis, "slicer_hysteresis");
+    end
+  endtask
+
+  // sequencer
+  logic arm, force_pol, level, run, hold, connect, short_core, pre_en, pierce_en, slicer_en;
+  logic sequencer_en;
+
+  assign sequencer_en = en && !bridge_only;
+
+  hq_sequencer sequencer (
+    .clk        (clk),
+    .en         (sequencer_en),
+    .pol        (pol),
+    .ncyc       (ncyc),
+    .arm        (arm),
+    .force_pol  (force_pol),
+    .level      (level),
+    .run        (run),
+    .hold       (hold),
+    .park       (park),
+    .code       (code),
+    .pre_en     (pre_en),
+    .pierce_en  (pierce_en),
+    .slicer_en  (slicer_en),
+    .connect    (connect),
+    .short_core (short_core)
+  );
+
+  // pins, motional arm and buffers
+  real t, dt;
+  int  step_ps = 5;
+  real vp, vn, im, vcm;
+  real vb1, vb2, vb3;
+
+  // energy per supply and per block
+  real e_pins, e_bridge_gates, e_phase_total, e_preamp, e_latch, e_bias, e_sequencer, e_pierce, e_slicer;
+  real e_vddb, e_vdd;
+
+  // drive
+  localparam int FLOAT = 0, LOW = 1, HIGH = 2, BUFFER1 = 3, BUFFER2 = 4, BUFFER3 = 5;
+  int   source_p, source_n;
+  real  transition_start;
+  logic rising_p;
+  logic toggle_pending;
+  real  toggle_at;
+  logic toggle_level;
+  logic armed, sense, force_seen;
+  real  im_previous, vd_previous;
+  int   bridge_cycles, bridge_code;
+
+  real g_short;
+
+  // sequencer registers on clk and on the drive-cycle clock
+  logic [25:0] fast_state, fast_previous;
+  logic [16:0] cycle_state, cycle_previous;
+
+  int edge_file, cycle_file, event_file;
+  int trace_file;
+  logic tracing;
+  real trace_from, trace_to;
+
+  initial begin
+    read_parameters();
+    if (!$value$plusargs("step_ps=%d", step_ps)) step_ps = 5;
+    dt = step_ps * 1e-12;
+    g_short = 1.0 / r_short;
+    t = 0.0;
+    vp = 0.0; vn = 0.0; im = 0.0; vcm = 0.0;
+    vb1 = 0.0; vb2 = 0.0; vb3 = 0.0;
+    if ($value$plusargs("b1=%f", vb1) && $value$plusargs("b2=%f", vb2) && $value$plusargs("b3=%f", vb3)) ;
+    e_pins = 0.0; e_bridge_gates = 0.0; e_phase_total = 0.0; e_preamp = 0.0; e_latch = 0.0;
+    e_bias = 0.0; e_sequencer = 0.0; e_pierce = 0.0; e_slicer = 0.0; e_vddb = 0.0; e_vdd = 0.0;
+    pol = 1'b0;
+    clk_out = 1'b0;
+    source_p = LOW; source_n = LOW;
+    transition_start = -1.0;
+    rising_p = 1'b0;
+    toggle_pending = 1'b0;
+    armed = 1'b0; sense = 1'b0; force_seen = 1'b0;
+    im_previous = 0.0; vd_previous = 0.0;
+    bridge_cycles = 0;
+    fast_previous = '0; cycle_previous = '0;
+    edge_file = $fopen("model_edges.dat", "w");
+    cycle_file = $fopen("model_cycles.dat", "w");
+    event_file = $fopen("model_events.dat", "w");
+    tracing = $value$plusargs("trace_from=%f", trace_from) && $value$plusargs("trace_to=%f", trace_to);
+    if (tracing) trace_file = $fopen("model_trace.dat", "w");
+    $fdisplay(edge_file, "time");
+    $fdisplay(cycle_file, "time vb1 vb2 vb3 im e_bridge e_vdd");
+  end
+
+  // sense code of the bridge-only run, stepped on each rising pol as the bridge testbench does
+  always @(posedge pol)
+    if (bridge_only) bridge_cycles++;
+  assign bridge_code = (bridge_cycles == 0) ? 1 : (bridge_cycles >= 64) ? 64 : bridge_cycles;
+
+  // a new polarity starts the four steps and costs the gate and phase-generator energy of half
+  // a drive cycle; common gates follow the code, bootstraps the upper buffer
+  task automatic set_pol(logic value);
+    real code_now, common, stepwise;
+    if (value != pol) begin
+      pol = value;
+      transition_start = t;
+      rising_p = value;
+      armed = 1'b0;
+      code_now = bridge_only ? bridge_code : code;
+      common = e_gates_code1 + (e_gates_code64 - e_gates_code1) * (code_now - 1.0) / 63.0;
+      stepwise = e_stepwise_empty + (e_stepwise_full - e_stepwise_empty) * vb3 / b3_full;
+      e_bridge_gates += 0.5 * (common + stepwise);
+      e_phase_total += 0.5 * e_phase;
+      e_vddb = e_pins + e_bridge_gates;
+      if (value)
+        $fdisplay(cycle_file, "%.6e %.6f %.6f %.6f %.6e %.6e %.6e", t, vb1, vb2, vb3, im, e_vddb, e_vdd);
+    end
+  endtask
+
+  // clocked energy
+  assign fast_state = {sequencer.reset_sync, sequencer.pol_sync, sequencer.pol_seen, sequencer.state,
+                       sequencer.count, sequencer.pattern, sequencer.forced_left, sequencer.arm,
+                       sequencer.force_pol, sequencer.level};
+  assign cycle_state = {sequencer.cycle, sequencer.code, sequencer.prebias};
+
+  always @(posedge clk) begin
+    if (sequencer_en) begin
+      e_sequencer += $bits(fast_state) * e_flop_clock + e_flop_toggle * $countones(fast_state ^ fast_previous);
+      e_latch += e_clock_gate;
+      if (arm && sense) e_latch += e_latch_clock;
+    end
+    fast_previous <= fast_state;
+  end
+
+  always @(posedge sequencer.cycle_clk) begin
+    e_sequencer += $bits(cycle_state) * e_flop_clock;
+    #1 e_sequencer += e_flop_toggle * $countones(cycle_state ^ cycle_previous);
+    cycle_previous = cycle_state;
+  end
+
+  // one leg after a toggle, in the switch windows measured on transistors: the rising pin steps
+  // through b1, b2 and b3 to vddb, the falling pin through b3, b2 and b1 to vss, and floats
+  // between the windows
+  task automatic leg_drive(input real elapsed, input logic rising, output int source, output real g);
+    source = FLOAT;
+    g = 0.0;
+    if (rising) begin
+      if (elapsed >= rise_on_rail) begin
+        source = HIGH;  g = g_rise_rail;
+      end else if (elapsed >= rise_on_b3 && elapsed < rise_off_b3) begin
+        source = BUFFER3;  g = g_rise_b3;
+      end else if (elapsed >= rise_on_b2 && elapsed < rise_off_b2) begin
+        source = BUFFER2;  g = g_rise_b2;
+      end else if (elapsed >= rise_on_b1 && elapsed < rise_off_b1) begin
+        source = BUFFER1;  g = g_rise_b1;
+      end else if (elapsed < rise_on_b1) begin
+        source = LOW;  g = g_fall_rail;
+      end
+    end else begin
+      if (elapsed >= fall_on_rail) begin
+        source = LOW;  g = g_fall_rail;
+      end else if (elapsed >= fall_on_b1 && elapsed < fall_off_b1) begin
+        source = BUFFER1;  g = g_fall_b1;
+      end else if (elapsed >= fall_on_b2 && elapsed < fall_off_b2) begin
+        source = BUFFER2;  g = g_fall_b2;
+      end else if (elapsed >= fall_on_b3 && elapsed < fall_off_b3) begin
+        source = BUFFER3;  g = g_fall_b3;
+      end else if (elapsed < fall_on_b3) begin
+        source = HIGH;  g = g_rise_rail;
+      end
+    end
+  endtask
+
+  function automatic real source_voltage(int source);
+    case (source)
+      HIGH:    return vddb;
+      BUFFER1: return vb1;
+      BUFFER2: return vb2;
+      BUFFER3: return vb3;
+      default: return 0.0;
+    endcase
+  endfunction
+
+  // the core's negative resistance against amplitude, linear between the measured points
+  function automatic real pierce_resistance(real amplitude);
+    if (amplitude < im_a) return rneg_small + (rneg_a - rneg_small) * amplitude / im_a;
+    if (amplitude < im_b) return rneg_a + (rneg_b - rneg_a) * (amplitude - im_a) / (im_b - im_a);
+    if (amplitude < im_c) return rneg_b + (rneg_c - rneg_b) * (amplitude - im_b) / (im_c - im_b);
+    return rneg_c;
+  endfunction
+
+  // time step
+  always #(step_ps) begin : step
+    real elapsed, gp, gn, up, un, gs, cp, r_arm, amplitude;
+    real a11, a12, a22, b1, b2, det, vp_new, vn_new, vd, vd_new, im_new, k_old, k_new;
+    real current_p, current_n, crossing, level_up;
+    logic driving;
+
+    t += dt;
+    driving = en && (bridge_only || run);
+
+    // forced polarity
+    if (bridge_only) begin
+      if (force_in) set_pol(level_in);
+    end else if (en && force_pol && !force_seen) begin
+      toggle_pending = 1'b1;
+      toggle_at = t + force_delay;
+      toggle_level = level;
+    end
+    force_seen = force_pol;
+
+    // self-timed decision: armed by a fresh sample of the expected sign once both pins are at
+    // the rails, it toggles one loop lag after the motional current reverses
+    elapsed = t - transition_start;
+    sense = driving && transition_start >= 0.0
+            && elapsed > (rise_on_rail > fall_on_rail ? rise_on_rail : fall_on_rail) + fall_off_b1 - fall_on_b1;
+    if (!arm || bridge_only) armed = 1'b0;
+    else if (sense && !toggle_pending && (pol ? im > 0.0 : im < 0.0)) armed = 1'b1;
+    if (armed && (pol ? im <= 0.0 : im >= 0.0)) begin
+      crossing = t - dt * im / (im - im_previous);
+      toggle_pending = 1'b1;
+      toggle_at = crossing + lag_pol;
+      toggle_level = !pol;
+      armed = 1'b0;
+    end
+    if (toggle_pending && t >= toggle_at) begin
+      toggle_pending = 1'b0;
+      set_pol(toggle_level);
+    end
+    im_previous = im;
+
+    // leg sources
+    if (!en || (!bridge_only && hold)) begin
+      source_p = LOW;  gp = g_fall_rail;
+      source_n = LOW;  gn = g_fall_rail;
+    end else if (!bridge_only && park) begin
+      source_p = BUFFER2;  gp = g_rise_b2;
+      source_n = BUFFER2;  gn = g_fall_b2;
+    end else if (driving && transition_start < 0.0) begin
+      leg_drive(1.0, pol, source_p, gp);
+      leg_drive(1.0, !pol, source_n, gn);
+    end else if (driving) begin
+      leg_drive(elapsed, rising_p, source_p, gp);
+      leg_drive(elapsed, !rising_p, source_n, gn);
+    end else begin
+      source_p = FLOAT;  gp = 0.0;
+      source_n = FLOAT;  gn = 0.0;
+    end
+    up = source_voltage(source_p);
+    un = source_voltage(source_n);
+
+    // load banks, short and pierce core
+    cp = c_pad + c_leg + ((connect && !bridge_only) ? c_bank : 0.0);
+    gs = (short_core && connect && !bridge_only) ? g_short : 0.0;
+    r_arm = rm;
+    if (pierce_en && connect && !short_core && !bridge_only) begin
+      amplitude = $sqrt(im * im + vcm * vcm * cm / lm);
+      r_arm = rm - pierce_resistance(amplitude);
+    end
+
+    // pins, backward euler with the motional current of the last step
+    a11 = (cp + c0) / dt + gp + gs;
+    a22 = (cp + c0) / dt + gn + gs;
+    a12 = -c0 / dt - gs;
+    b1 = ((cp + c0) * vp - c0 * vn) / dt - im + gp * up;
+    b2 = ((cp + c0) * vn - c0 * vp) / dt + im + gn * un;
+    det = a11 * a22 - a12 * a12;
+    vp_new = (b1 * a22 - a12 * b2) / det;
+    vn_new = (a11 * b2 - a12 * b1) / det;
+
+    // motional arm, trapezoidal, so it keeps its energy but for rm
+    vd = vp - vn;
+    vd_new = vp_new - vn_new;
+    k_old = lm / dt - dt / (4.0 * cm) - 0.5 * r_arm;
+    k_new = lm / dt + dt / (4.0 * cm) + 0.5 * r_arm;
+    im_new = (k_old * im + 0.5 * (vd + vd_new) - vcm) / k_new;
+    vcm = vcm + 0.5 * dt * (im + im_new) / cm;
+    im = im_new;
+    vp = vp_new;
+    vn = vn_new;
+
+    // switch currents: buffers give up their charge, pull-ups draw theirs from vddb
+    current_p = gp * (up - vp);
+    current_n = gn * (un - vn);
+    case (source_p)
+      HIGH:    e_pins += vddb * current_p * dt;
+      BUFFER1: vb1 -= current_p * dt / c_buffer;
+      BUFFER2: vb2 -= current_p * dt / c_buffer;
+      BUFFER3: vb3 -= current_p * dt / c_buffer;
+      default: ;
+    endcase
+    case (source_n)
+      HIGH:    e_pins += vddb * current_n * dt;
+      BUFFER1: vb1 -= current_n * dt / c_buffer;
+      BUFFER2: vb2 -= current_n * dt / c_buffer;
+      BUFFER3: vb3 -= current_n * dt / c_buffer;
+      default: ;
+    endcase
+
+    // static currents
+    if (sequencer_en) begin
+      e_bias += vdd * i_bias * dt;
+      if (pre_en) e_preamp += vdd * i_preamp * dt;
+      if (pierce_en) e_pierce += vdd * i_pierce * dt;
+      if (slicer_en) e_slicer += vdd * i_slicer * dt;
+    end
+    e_vddb = e_pins + e_bridge_gates;
+    e_vdd = e_preamp + e_latch + e_phase_total + e_bias + e_sequencer + e_pierce + e_slicer;
+
+    // slicer, with its threshold and hysteresis on the pin difference
+    vd = vp - vn;
+    if (slicer_en && !bridge_only) begin
+      level_up = slicer_threshold + 0.5 * slicer_hysteresis;
+      if (!clk_out && vd > level_up) begin
+        clk_out = 1'b1;
+        crossing = t - dt * (vd - level_up) / (vd - vd_previous);
+        $fdisplay(edge_file, "%.9e", crossing);
+      end else if (clk_out && vd < slicer_threshold - 0.5 * slicer_hysteresis) begin
+        clk_out = 1'b0;
+      end
+    end
+    if (tracing && t >= trace_from && t <= trace_to)
+      $fdisplay(trace_file, "%.4e %.4f %.4f %.4f %.4f %.4f %.3e %d %d", t, vp, vn, vb1, vb2, vb3, im, source_p, source_n);
+    vd_previous = vd;
+  end
+
+  // events
+  always @(posedge en) $fdisplay(event_file, "en %.9e", t);
+
+  always @(posedge park) begin
+    $fdisplay(event_file, "handover %.9e", t);
+    $fdisplay(event_file, "energy_vdd %.6e", e_vdd);
+    $fdisplay(event_file, "energy_vddb %.6e", e_vddb);
+    $fdisplay(event_file, "energy_sequencer %.6e", e_sequencer);
+    $fdisplay(event_file, "energy_comparator %.6e", e_preamp + e_latch);
+    $fdisplay(event_file, "im_handover %.6e", $sqrt(im * im + vcm * vcm * cm / lm));
+  end
+
+  final begin
+    $fclose(edge_file);
+    $fclose(cycle_file);
+    $fclose(event_file);
+  end
+
+endmodule

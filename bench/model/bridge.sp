@@ -13,7 +13,6 @@ vddpa vddpa 0 {vddb}
 vddba vddba 0 {vddb}
 vddsa vddsa 0 {vddb}
 vlogica logica 0 {vdd}
-vddpb vddpb 0 {vddb}
 vddbb vddbb 0 {vddb}
 vddsb vddsb 0 {vddb}
 vlogicb logicb 0 {vdd}
@@ -72,13 +71,18 @@ xphb logicb 0 polb run hold park step_on
 + punb pdfnb pdsnb c1nb c2nb c3nb d1nb d2nb d3nb latchb low low low force level
 + cb0 cb1 cb2 cb3 cb4 cb5 cb6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 hq_phase_gen
 xlegpb vddbb vddppb vddsb gndpb xpb vsnb b1pb b2pb b3pb pupb pdfpb pdspb c1pb c2pb c3pb d1pb d2pb d3pb hq_bridge_leg
-xlegnb vddbb vddpb vddsb 0 xnb vsnb b1b b2b b3b punb pdfnb pdsnb c1nb c2nb c3nb d1nb d2nb d3nb hq_bridge_leg
-* the p leg's buffer, pull-up and ground currents, for its switch timing and conductance
+xlegnb vddbb vddpnb vddsb gndnb xnb vsnb b1nb b2nb b3nb punb pdfnb pdsnb c1nb c2nb c3nb d1nb d2nb d3nb hq_bridge_leg
+* each leg's buffer, pull-up and ground currents, for its switch windows and conductances
 vb1p b1b b1pb 0
 vb2p b2b b2pb 0
 vb3p b3b b3pb 0
 vddppb vddppb 0 {vddb}
 vgndpb gndpb 0 0
+vb1n b1b b1nb 0
+vb2n b2b b2nb 0
+vb3n b3b b3nb 0
+vddpnb vddpnb 0 {vddb}
+vgndnb gndnb 0 0
 xbankb vddbb 0 vsnb sb0 sb1 sb2 sb3 sb4 sb5 sb6 hq_sense_bank
 cvsnb vsnb 0 45f
 xcb1b b1b 0 cap_cmim w=302.5u l=302.5u m=1
@@ -101,14 +105,14 @@ clatchb latchb 0 5f
 
 .control
 save time v(pola) v(polb) v(xpb) v(xnb) v(b1b) v(b2b) v(b3b)
-+ i(vb1p) i(vb2p) i(vb3p) i(vddppb) i(vgndpb)
-+ i(vddpa) i(vddba) i(vddsa) i(vlogica) i(vddpb) i(vddbb) i(vddsb) i(vlogicb)
++ i(vb1p) i(vb2p) i(vb3p) i(vddppb) i(vgndpb) i(vb1n) i(vb2n) i(vb3n) i(vddpnb) i(vgndnb)
++ i(vddba) i(vddsa) i(vlogica) i(vddbb) i(vddsb) i(vlogicb)
 tran 20p 132n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata bridge.dat v(pola) v(polb) v(xpb) v(xnb) v(b1b) v(b2b) v(b3b)
-+ i(vb1p) i(vb2p) i(vb3p) i(vddppb) i(vgndpb)
-+ i(vddpa) i(vddba) i(vddsa) i(vlogica) i(vddpb) i(vddbb) i(vddsb) i(vlogicb)
++ i(vb1p) i(vb2p) i(vb3p) i(vddppb) i(vgndpb) i(vb1n) i(vb2n) i(vb3n) i(vddpnb) i(vgndnb)
++ i(vddba) i(vddsa) i(vlogica) i(vddbb) i(vddsb) i(vlogicb)
 .endc
 .end

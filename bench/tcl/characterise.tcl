@@ -48,54 +48,58 @@ proc characterise::bridge_figures {table vdd vddb} {
     dict set result e_stepwise_full $energy(b,vdds)
     dict set result e_phase [model::mean [list $energy(a,logic) $energy(b,logic)]]
 
-    # switch windows and conductances of the p leg in state b, from its buffer, pull-up and
-    # ground currents as xp rises through b1, b2, b3 and vddb and falls through b3, b2, b1 and vss
-    set pin [measure::column $table v(xpb)]
-    set other [measure::column $table v(xnb)]
+    # switch windows and conductances in state b, from each leg's buffer, pull-up and ground
+    # currents: the rising pin steps through b1, b2, b3 and vddb, the falling pin through b3,
+    # b2, b1 and vss, xp rising as pol rises and xn as it falls
     set pol [measure::column $table v(polb)]
     set count [llength $time]
-    set sources [dict create vddb [lrepeat $count $vddb] vss [lrepeat $count 0.0]]
-    set currents [dict create vddb [lmap i [measure::column $table i(vddppb)] {expr {-$i}}] \
-                      vss [lmap i [measure::column $table i(vgndpb)] {expr {-$i}}]]
-    foreach buffer {b1 b2 b3} {
-        dict set sources $buffer [measure::column $table v(${buffer}b)]
-        dict set currents $buffer [measure::column $table i(v${buffer}p)]
+    foreach leg {p n} {
+        set pin($leg) [measure::column $table v(x${leg}b)]
+        set source($leg,vddb) [lrepeat $count $vddb]
+        set source($leg,vss) [lrepeat $count 0.0]
+        set current($leg,vddb) [lmap i [measure::column $table i(vddp${leg}b)] {expr {-$i}}]
+        set current($leg,vss) [lmap i [measure::column $table i(vgnd${leg}b)] {expr {-$i}}]
+        foreach buffer {b1 b2 b3} {
+            set source($leg,$buffer) [measure::column $table v(${buffer}b)]
+            set current($leg,$buffer) [measure::column $table i(v${buffer}${leg})]
+        }
     }
     set steps(rise) {b1 b2 b3 vddb}
     set steps(fall) {b3 b2 b1 vss}
     set capacitances {}
-    foreach direction {rise fall} {
-        foreach start [lrange [measure::crossings $time $pol $half $direction] 1 end] {
+    foreach edge {rise fall} legs {{p n} {n p}} {
+        lassign $legs rising falling
+        foreach start [lrange [measure::crossings $time $pol $half $edge] 1 end] {
             set stop [expr {$start + $period / 2 - 1e-9}]
             if {$stop > [lindex $time end]} continue
-            set from $start
-            foreach source $steps($direction) {
-                lassign [model::switch_window $time [dict get $currents $source] $from $stop 0.1] on off
-                set from $off
-                lappend window($direction,$source,on) [expr {$on - $start}]
-                lappend window($direction,$source,off) [expr {$off - $start}]
-                lappend conductance($direction,$source) \
-                    [model::window_conductance $time [dict get $currents $source] $pin [dict get $sources $source] $on $off]
+            foreach direction {rise fall} leg [list $rising $falling] {
+                set from $start
+                foreach step $steps($direction) {
+                    lassign [model::switch_window $time $current($leg,$step) $from $stop 0.1] on off
+                    set from $off
+                    set name [string map {vddb rail vss rail} $step]
+                    lappend window($direction,$name,on) [expr {$on - $start}]
+                    lappend window($direction,$name,off) [expr {$off - $start}]
+                    lappend conductance($direction,$name) \
+                        [model::window_conductance $time $current($leg,$step) $pin($leg) $source($leg,$step) $on $off]
+                }
             }
 
-            # pin capacitance from the pull-up's charge as xp rises
-            if {$direction eq "rise"} {
-                set on [lindex [model::switch_window $time [dict get $currents vddb] $start $stop 0.1] 0]
-                set charge [measure::integrate $time [dict get $currents vddb] $on $stop]
-                set rise [expr {[measure::at $time $pin $stop] - [measure::at $time $pin $on]}]
-                set fall [expr {[measure::at $time $other $stop] - [measure::at $time $other $on]}]
-                lappend capacitances [model::pin_capacitance $charge $rise $fall $c0]
-            }
+            # pin capacitance from the pull-up's charge as the pin rises
+            set on [lindex [model::switch_window $time $current($rising,vddb) $start $stop 0.1] 0]
+            set charge [measure::integrate $time $current($rising,vddb) $on $stop]
+            set rise [expr {[measure::at $time $pin($rising) $stop] - [measure::at $time $pin($rising) $on]}]
+            set fall [expr {[measure::at $time $pin($falling) $stop] - [measure::at $time $pin($falling) $on]}]
+            lappend capacitances [model::pin_capacitance $charge $rise $fall $c0]
         }
     }
     foreach direction {rise fall} {
-        foreach source $steps($direction) {
-            set name [string map {vddb rail vss rail} $source]
-            dict set result ${direction}_on_$name [model::mean $window($direction,$source,on)]
+        foreach name {b1 b2 b3 rail} {
+            dict set result ${direction}_on_$name [model::mean $window($direction,$name,on)]
             if {$name ne "rail"} {
-                dict set result ${direction}_off_$name [model::mean $window($direction,$source,off)]
+                dict set result ${direction}_off_$name [model::mean $window($direction,$name,off)]
             }
-            dict set result g_${direction}_$name [model::mean $conductance($direction,$source)]
+            dict set result g_${direction}_$name [model::mean $conductance($direction,$name)]
         }
     }
     dict set result c_leg [expr {[model::mean $capacitances] - $::crystal::pad_c}]

@@ -1,7 +1,6 @@
 `timescale 1ps/1ps
 
-// real-number model of hoist_quartz: crystal, pins, bridge with its buffers, pierce core and
-// slicer around the sequencer rtl; block figures come from model_parameters.txt
+// real-number model of hoist_quartz around the sequencer rtl
 module hq_model #(
   parameter string PARAMETERS = "model_parameters.txt"
 ) (
@@ -196,9 +195,6 @@ module hq_model #(
   logic [16:0] cycle_state, cycle_previous;
 
   int edge_file, cycle_file, event_file;
-  int trace_file;
-  logic tracing;
-  real trace_from, trace_to;
 
   initial begin
     read_parameters();
@@ -208,7 +204,6 @@ module hq_model #(
     t = 0.0;
     vp = 0.0; vn = 0.0; im = 0.0; vcm = 0.0;
     vb1 = 0.0; vb2 = 0.0; vb3 = 0.0;
-    if ($value$plusargs("b1=%f", vb1) && $value$plusargs("b2=%f", vb2) && $value$plusargs("b3=%f", vb3)) ;
     e_pins = 0.0; e_bridge_gates = 0.0; e_phase_total = 0.0; e_preamp = 0.0; e_latch = 0.0;
     e_bias = 0.0; e_sequencer = 0.0; e_pierce = 0.0; e_slicer = 0.0; e_vddb = 0.0; e_vdd = 0.0;
     pol = 1'b0;
@@ -224,8 +219,6 @@ module hq_model #(
     edge_file = $fopen("model_edges.dat", "w");
     cycle_file = $fopen("model_cycles.dat", "w");
     event_file = $fopen("model_events.dat", "w");
-    tracing = $value$plusargs("trace_from=%f", trace_from) && $value$plusargs("trace_to=%f", trace_to);
-    if (tracing) trace_file = $fopen("model_trace.dat", "w");
     $fdisplay(edge_file, "time");
     $fdisplay(cycle_file, "time vb1 vb2 vb3 im e_bridge e_vdd");
   end
@@ -236,7 +229,7 @@ module hq_model #(
   assign bridge_code = (bridge_cycles == 0) ? 1 : (bridge_cycles >= 64) ? 64 : bridge_cycles;
 
   // a new polarity starts the four steps and costs the gate and phase-generator energy of half
-  // a drive cycle; common gates follow the code, bootstraps the upper buffer
+  // a drive cycle, the common gates with the code and the bootstraps with the upper buffer
   task automatic set_pol(logic value);
     real code_now, common, stepwise;
     if (value != pol) begin
@@ -457,8 +450,6 @@ module hq_model #(
         clk_out = 1'b0;
       end
     end
-    if (tracing && t >= trace_from && t <= trace_to)
-      $fdisplay(trace_file, "%.4e %.4f %.4f %.4f %.4f %.4f %.3e %d %d", t, vp, vn, vb1, vb2, vb3, im, source_p, source_n);
     vd_previous = vd;
   end
 

@@ -303,3 +303,94 @@ SHORT count moved with the new sequencer
    opened SHORT 4.3 ns before the current peak and left 232 mV of differential offset (handover
    testbench at tt). At 52 clocks the offset was 125 mV and at 53 clocks 0.4 mV, with the first
    valid slicer period 288 ns after handover, so the count is 53.
+
+Model
+-----
+
+The real-number model (model/hq_model.sv) integrates the motional arm, C0 and the two pins on
+a fixed 5 ps step (2 ps for the 64-cycle bridge run) and runs rtl/hq_sequencer.sv itself. Each
+leg ties its pin to one source at a time through a conductance, in the switch windows measured
+after a toggle, and the buffers lose the charge that their switches carry. Self-timed toggles
+come one mean loop lag after each reversal of the motional current, the Pierce core is a
+negative resistance in series with the motional arm that falls with amplitude, and the slicer
+places an edge where the pin difference crosses its measured threshold. The model testbench
+characterises every block on transistors at its corner before each run, so no figure is carried
+from one corner or one testbench to another.
+
+Step windows from the phase generator's outputs came early
+   The first characterisation took each step's window from the phase generator's outputs. The
+   leg's input inverter and gate drivers delay each switch by 0.1 to 0.3 ns, so the model's
+   steps started early and settled less. Its bridge energy over 64 cycles came to 1.03 nJ at tt,
+   against 0.86 nJ from the bridge testbench's four-step run in the CI run. Each window and
+   conductance now comes from the switch's own current, metered at each leg's buffer, pull-up
+   and ground terminals and cut at a tenth of its peak. The rising and falling pins of one
+   transition are taken from the two legs, because the falling pin's first step starts 0.15 ns
+   earlier as POL rises than as it falls.
+
+Sequencer energy from a kit flip-flop (open)
+   No routed netlist of the sequencer exists yet. The model charges the clock energy of one
+   sg13g2_dfrbp_1 at 500 MHz for each of the 26 registers on CLK and the 17 on the drive-cycle
+   clock, and its data energy for each bit that changes. The clock tree and the gates between
+   the registers are not counted. At tt this comes to 0.96 nJ of the 2.81 nJ to handover, twice
+   the 0.45 nJ budget, because 26 registers run on CLK where the budget assumed about eight.
+
+Missed decisions not modelled (open)
+   Every self-timed toggle comes one mean lag after the reversal. In the loop testbench the
+   first decision after the forced edge is late (115 degrees at tt) and the next one is missed,
+   which the model testbench prints as lag_first_deg and loop_missed but does not apply, so the
+   sequencer's timeout never fires in the model.
+
+Handover simplified (open)
+   SHORT is a resistance between the pins, measured at 31.97 MHz with the core biased. The
+   core's bias loop, its trip point and the pin offset after SHORT opens are not modelled, so
+   the model's clock is valid ten periods after release. The handover testbench on transistors
+   gives its first valid period 288 ns after handover at tt.
+
+Slicer amplitude not checked (open)
+   The slicer testbench proves one clean edge pair from 80 mV peak to peak on each pin. The
+   model's slicer has only its threshold and hysteresis, so it gives edges at any swing. At
+   ss_cold and ss_hot the model reaches 64 and 71 uA at handover, which swing each pin about 42
+   and 47 mV peak to peak once the load banks are connected, so its valid time there is not
+   backed by the slicer yet.
+
+Buffers higher in the model (open)
+   At cycle 40 of the 64-cycle run the model holds B1 at 0.144 V against 0.061 V on
+   transistors, and B2 at 0.349 V against 0.254 V, although the bridge energy agrees within 5%
+   at tt. The switches' gate charge, which kicks both pins by about 50 mV as a transition
+   starts, is not modelled, and a constant conductance over each window spreads the charge
+   differently from a switch that turns on over 0.2 ns.
+
+Loop toggles early at ff_hot (open)
+   At ff_hot the loop testbench's drive flip-flop toggles about every 10 ns, up to 5 ns before
+   the motional current reverses, as its own figures already showed. The model testbench takes
+   this as a mean lag of 118 degrees, so the model's current falls to 3 uA by handover and no
+   valid clock follows. The model places one toggle per half period and cannot reproduce the
+   early toggles themselves.
+
+Figures of the model testbench, from `signoff sim` runs of the commit "Print the rail step's
+delay in place of the step pitch" (tt, ss_cold) and of the commit "Drop the model's debugging
+hooks for preset buffers and waveform traces" (ss_hot, ff_hot), which changes no figure:
+
+=========================================  ============  ============  ============  ============
+Figure                                     tt            ss_cold       ss_hot        ff_hot
+=========================================  ============  ============  ============  ============
+Mean lag, current reversal to POL (deg)    46.3          54.9          50.4          117.7
+First decision after the forced edge (deg) 115           104           147           44
+Pull-up delay after POL (ns)               2.67          3.37          4.29          2.46
+Leg capacitance on each pin (pF)           0.57          0.48          0.56          0.66
+Pierce negative resistance (ohm)           356           354           236           306
+Pierce amplitude where it falls to Rm (mA) 0.90          0.84          0.78          0.76
+Slicer threshold (mV)                      -3.5          2.2           0.2           -16.5
+Im at handover (uA)                        167           64            71            3
+Clock valid from EN (us)                   3.47          3.48          3.48          none
+Energy from EN to handover (nJ)            2.81          2.35          2.15          3.91
+Sequencer share of that energy (nJ)        0.96          0.77          0.77          1.55
+B1 at cycle 40 (V)                         0.146         0.192         0.125         0.147
+B2 at cycle 40 (V)                         0.352         0.365         0.309         0.368
+B3 at cycle 40 (V)                         0.629         0.460         0.570         0.722
+=========================================  ============  ============  ============  ============
+
+The agreement testbench gives 0.890 nJ from the model against 0.855 nJ from the bridge
+testbench's four-step run at tt (4.1%), and 0.832 against 0.828 nJ at ss_cold (0.5%). At
+cycle 40 the model holds B1, B2 and B3 at 0.144, 0.349 and 0.633 V against 0.061, 0.254 and
+0.581 V on transistors at tt. The agreement testbench was not run at ss_hot or ff_hot.

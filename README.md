@@ -34,14 +34,20 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 ## Results
 
 Every figure below is from transistors, simulated on the schematic netlists (no layout is drawn
-yet). Unless the row names another run, it comes from the CI run (`bash .ci/run` on a clean
-clone) of the commit "Shape the bench clock without breakpoints, give the start-up 110 minutes,
-list the loop rows and open items". A row in `signoff/pending` is not met yet, and its reason is
-given there.
+yet), or from the real-number model characterised on them at the same corner. Unless the row
+names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
+"Shape the bench clock without breakpoints, give the start-up 110 minutes, list the loop rows and
+open items". The model and agreement rows come from `signoff sim` runs of the commit "Print the
+rail step's delay in place of the step pitch" at tt and ss_cold. The model's figures at ss_hot and
+ff_hot come from the commit "Drop the model's debugging hooks for preset buffers and waveform
+traces", which changes no figure, and the agreement testbench was not run there. A row in
+`signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, model, every corner | 5 us | the model is not built | model |
+| Clock valid from EN, model, every corner | 5 us | 3.47 (tt), 3.48 (ss_cold) and 3.48 us (ss_hot), none at ff_hot, where the loop toggles before the current reverses | model |
+| Im at handover, model | reported | 167 (tt), 64 (ss_cold), 71 (ss_hot), 3 uA (ff_hot) | model |
+| B1, B2, B3 at cycle 40 of the start-up, model | reported | 0.146, 0.352, 0.629 V (tt) | model |
 | Clock valid from EN, whole circuit at 96 cycles | 5 us | no figure: the run stopped at 2.08 us (cycle 65) with a time step too small on XP | startup, tt |
 | Im at cycles 8, 16, 32 and 64 of the start-up | reported | 31, 60, 87 and 143 uA, one timeout | startup, tt (up to the stop) |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 243 (tt, mean 79), 174 (ss_cold, mean 107); no figure at ss_hot and ff_hot | loop |
@@ -52,7 +58,8 @@ given there.
 | Pin DC error in the first period after release | reported | 3.9 (tt), 12 (ss_cold), 118 (ss_hot), 22 mV (ff_hot) | handover |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.680 (tt), 0.848 (ss_cold), 0.690 (ss_hot), 0.663 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.065, 0.262, 0.576 V (tt) | bridge |
-| Energy from EN to handover | 4 nJ (stretch 3 nJ), tt | the model is not built | model |
+| Energy from EN to handover | 4 nJ (stretch 3 nJ), tt | 2.81 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
+| Bridge energy over 64 cycles, model against transistors | 10% | 4.1% (tt, 0.890 against 0.855 nJ), 0.5% (ss_cold, 0.832 against 0.828 nJ) | agreement |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.84 (ss_cold), 3.43 mV (ff_hot, 25 samples); 23 of 30 samples undecided at ss_hot | offset |
@@ -86,6 +93,8 @@ start-up misses its 30-minute budget by far.
 | restart, tt | 3.0 us | 49 min (signoff sim, loaded) |
 | pierce, slicer, cmp_delay | | under 1 min each |
 | offset | one seed | 10 to 25 s |
+| model, each corner | the characterisation decks (loop 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | 9.5 to 10.2 min (signoff sim, every corner) |
+| agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | 19.3 min (tt), 19.6 min (ss_cold), signoff sim |
 
 The CI run took 56 minutes of wall time on 8 cores, and only because the start-up stopped early.
 Both misses stand in `signoff/pending` as run-time.
@@ -102,7 +111,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | `make startup` | netlists every cell, runs the whole start-up from EN at tt and writes `doc/startup_tt.png` |
 | `bash .ci/run` | what CI runs: builds from source, runs `make tests`, then `signoff run` on each configuration in `signoff/` |
-| `make tests` | known-answer tests of the waveform measurements (prints `N passed, N failed`) |
+| `make tests` | known-answer tests of the waveform measurements and the model's figures (prints `N passed, N failed`) |
 | `make bench-NAME CORNER=ss_cold` | one testbench at one corner |
 | `make restart` | EN falls during injection and rises again; the result is recorded in `bench/restart/restart_tt.log` |
 
@@ -112,7 +121,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 |---|---|
 | design/ | leaf cells as xschem schematics, hq_core.spice and hq_analog.spice above them |
 | rtl/ | hq_sequencer.sv and its clock gate |
+| model/ | the real-number model hq_model.sv and its top for Icarus |
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
+| bench/model/ | the model testbench and its characterisation decks |
+| bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
 | tests/ | known-answer tests, cases/, fixtures/ and planted faults in faults/ |

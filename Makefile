@@ -43,8 +43,7 @@ bench/handover/initial_state.spice: bench/handover/initial_state.tcl bench/tcl/c
 	tclsh $<
 
 tests:
-	tclsh tests/measure_test.tcl
-	tclsh tests/flow_metrics_test.tcl
+	tclsh tests/run.tcl
 
 # sequencer testbench around the bench's stand-in, then the reset test
 logic: build/logic/sequencer_tb.vvp build/logic/reset_tb.vvp

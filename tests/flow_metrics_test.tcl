@@ -1,21 +1,6 @@
-#!/usr/bin/env tclsh
-# known-answer tests of flow/metrics.tcl
+# known-answer tests of flow/metrics.tcl, run by tests/run.tcl
 
-set here [file dirname [info script]]
-source [file join $here .. flow metrics.tcl]
-
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
+source [file join [file dirname [info script]] .. flow metrics.tcl]
 
 proc case {name} {
     set channel [open [file join [file dirname [info script]] cases flow $name]]
@@ -26,11 +11,6 @@ proc case {name} {
 
 proc equal {name got expected} {
     report $name [expr {$got eq $expected}] "got '$got', expected '$expected'"
-}
-
-proc fails {name script pattern} {
-    set caught [catch {uplevel 1 $script} message]
-    report $name [expr {$caught && [string match $pattern $message]}] "expected an error matching '$pattern', got '$message'"
 }
 
 # slack of either sign, and the final count rather than an iteration's
@@ -49,6 +29,3 @@ fails empty {flow_metric "" finish__timing__setup__ws} "no number*"
 # corners in the order read, each once
 equal corners [flow_corners [case report.log]] {slow fast}
 equal no_corners [flow_corners "read_liberty /lib/one.lib\n"] {}
-
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]

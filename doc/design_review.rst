@@ -35,7 +35,8 @@ it. A status of *open* means the covering work is not built yet, and the item st
        VSN was seen above the reference in the same half period. Four forced cycles proved too
        few on transistors (see the design notes), so self-timing starts at cycle 17.
      - startup at tt; ss_cold with offset forced to 3 sigma is open
-     - open: the self-timed loop lags by about 100 degrees at tt
+     - partly: the whole start-up at tt gives a valid clock 3.91 us after EN (`signoff sim`),
+       but the self-timed loop lags 73 degrees on average at tt (loop testbench) against 50
    * - 3
      - At ss_cold an untrimmed offset above about 0.7 mV stalls the 1/n ramp near 0.1 mA.
      - serious
@@ -56,7 +57,8 @@ it. A status of *open* means the covering work is not built yet, and the item st
      - Only the counters and synchronisers run on CLK; the cycle counter and code step through
        a clock gate once per rising POL.
      - model energy from the routed netlist
-     - open
+     - open: the model counts 26 registers on CLK at the energy of one kit flip-flop, 0.96 nJ
+       at tt, and the routed netlist's power is not read yet
    * - 6
      - Parking the pins on B2 at handover left the core input 100 to 140 mV below its trip
        point at ss_cold, so no clock came for about 200 ns.
@@ -83,7 +85,7 @@ it. A status of *open* means the covering work is not built yet, and the item st
      - minor
      - The start-up run is budgeted at 30 minutes of CPU and recorded.
      - startup CPU time in the README
-     - open: the start-up takes about 75 minutes of CPU
+     - open: the start-up takes about 45 minutes of CPU (see run-time in the pending list)
    * - 10
      - At ff_hot the off switches leak about 0.5 uA into the sensing path.
      - serious

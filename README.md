@@ -33,45 +33,49 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Every figure below is from transistors, simulated on the schematic netlists (no layout is drawn
-yet), or from the real-number model characterised on them at the same corner. Unless the row
-names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
-"Shape the bench clock without breakpoints, give the start-up 110 minutes, list the loop rows and
-open items". The model and agreement rows come from `signoff sim` runs of the commit "Print the
-rail step's delay in place of the step pitch" at tt and ss_cold. The model's figures at ss_hot and
-ff_hot come from the commit "Drop the model's debugging hooks for preset buffers and waveform
-traces", which changes no figure, and the agreement testbench was not run there. A row in
-`signoff/pending` is not met yet, and its reason is given there.
+Every analog figure below is from transistors, simulated on the schematic netlists (no layout is
+drawn yet), or from the real-number model characterised on them at the same corner. The
+sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
+another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Take
+model_agreement off the pending list: met at every corner". A row in `signoff/pending` is not met
+yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, model, every corner | 5 us | 3.47 (tt), 3.48 (ss_cold) and 3.48 us (ss_hot), none at ff_hot, where the loop toggles before the current reverses | model |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 3.91 us | startup, tt |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 175 uA, 8 timeouts | startup, tt |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.19 nJ, VDD 0.85 nJ | startup, tt |
+| Clock valid from EN, model, every corner | 5 us | 3.47 (tt), 3.48 (ss_cold), 3.48 us (ss_hot); none at ff_hot, where the loop toggles before the current reverses | model |
 | Im at handover, model | reported | 167 (tt), 64 (ss_cold), 71 (ss_hot), 3 uA (ff_hot) | model |
-| B1, B2, B3 at cycle 40 of the start-up, model | reported | 0.146, 0.352, 0.629 V (tt) | model |
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | no figure: the run stopped at 2.08 us (cycle 65) with a time step too small on XP | startup, tt |
-| Im at cycles 8, 16, 32 and 64 of the start-up | reported | 31, 60, 87 and 143 uA, one timeout | startup, tt (up to the stop) |
-| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 243 (tt, mean 79), 174 (ss_cold, mean 107); no figure at ss_hot and ff_hot | loop |
-| Im gained per drive cycle at 0.1 mA | reported | 1.34 uA (tt), -0.52 uA (ss_cold) | loop |
-| Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.008 (ss_hot), 1.005 (ff_hot); no figure at ss_cold | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 3.88 us (ff_hot); none by the end of the run at ss_cold | handover |
-| Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.010 (ff_hot) | handover |
-| Pin DC error in the first period after release | reported | 3.9 (tt), 12 (ss_cold), 118 (ss_hot), 22 mV (ff_hot) | handover |
-| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.680 (tt), 0.848 (ss_cold), 0.690 (ss_hot), 0.663 (ff_hot) | bridge |
-| B1, B2, B3 at cycle 40 | reported | 0.065, 0.262, 0.576 V (tt) | bridge |
-| Energy from EN to handover | 4 nJ (stretch 3 nJ), tt | 2.81 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
-| Bridge energy over 64 cycles, model against transistors | 10% | 4.1% (tt, 0.890 against 0.855 nJ), 0.5% (ss_cold, 0.832 against 0.828 nJ) | agreement |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.81 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
+| Bridge energy over 64 cycles, model against transistors | 10% | 4.1 (tt), 0.5 (ss_cold), 3.6 (ss_hot), 3.7% (ff_hot) | agreement |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 142 (tt, mean 73), 151 (ss_cold, mean 98), 189 (ss_hot, mean 94), 359 degrees (ff_hot, a toggle before its crossing) | loop |
+| Im gained per drive cycle at 0.1 mA | reported | 1.27 (tt), -0.08 (ss_cold), 0.13 (ss_hot), 2.86 uA (ff_hot) | loop |
+| Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.002 (ss_hot), 1.007 (ff_hot); no figure at ss_cold | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 4.07 us (ff_hot); none by the end of the run at ss_cold, whose first valid period comes 1.16 us after handover | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
+| Pin DC error in the first period after release | reported | 3.1 (tt), 23 (ss_cold), 37 (ss_hot), 107 mV (ff_hot) | handover |
+| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.675 (tt), 0.827 (ss_cold), 0.686 (ss_hot), 0.657 (ff_hot) | bridge |
+| B1, B2, B3 at cycle 40 | reported | 0.059, 0.253, 0.583 V (tt) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
-| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.84 (ss_cold), 3.43 mV (ff_hot, 25 samples); 23 of 30 samples undecided at ss_hot | offset |
+| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
 | Decision delay at 5 mV | 1.0 ns, extracted | 0.72 ns (ss_cold, schematic; the core is not drawn yet) | cmp_delay |
-| Decision delay at 0.5 mV | reported | 1.06 ns (ss_cold) | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
-| Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic (`signoff sim signoff/hoist_quartz.toml logic --corner tt`) |
-| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (same run) |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | -0.092 ns (slow) | flow (`make flow`) |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.115 ns | flow (`make flow`) |
-| Routed sequencer, detailed-route violations | 0 | 0 | flow (`make flow`) |
-| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 145 uA at handover | restart, tt (`make restart`, recorded in bench/restart/restart_tt.log) |
+| Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic |
+| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.06 ns | flow |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.121 ns | flow |
+| Routed sequencer, detailed-route violations | 0 | 0 | flow |
+| Planted faults (Pierce source doubled, sense code one cycle late) | caught | both caught | faults |
+| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log) |
+
+![Start-up at tt](doc/startup_tt.png)
+
+The plot shows the pins, the motional current and CLK_OUT of the whole start-up at tt
+(`signoff sim` of the commit "Merge the sequencer's READY, testbench, reset test and flow" with
+the latch and phase generator of this commit). The slicer is enabled 16 cycles before handover,
+so CLK_OUT toggles from about 2.5 us while the bridge still drives the pins.
 
 The bridge testbench splits its energy as follows at ss_hot and ss_cold (nJ over 64 cycles, four
 steps); bench/bridge prints the same terms at every corner.
@@ -86,23 +90,25 @@ steps); bench/bridge prints the same terms at every corner.
 
 ### Run time
 
-CPU time of one run on one core of this machine, from the CI run above unless noted. The whole
-start-up misses its 30-minute budget by far.
+Wall time of one run on one core of this machine, from the CI run above unless noted; each run is
+a single ngspice thread, so its CPU time is about the same. The whole start-up misses its
+30-minute budget (see run-time in `signoff/pending`).
 
-| Testbench | Simulated | CPU time |
+| Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | stopped at 2.08 us of 4.5 us | about 50 min, so the whole run needs nearly two hours |
-| handover, each corner | 1.4 us | about 20 min |
-| bridge, each corner (gear) | 2.04 us, two runs side by side | about 35 to 45 min |
-| loop, tt | 0.36 us | 4.7 min (signoff sim, lightly loaded) |
-| restart, tt | 3.0 us | 49 min (signoff sim, loaded) |
-| pierce, slicer, cmp_delay | | under 1 min each |
+| startup, tt | 3.95 us, to the tenth valid slicer period | 36 min |
+| handover, each corner | 1.4 us | about 8 min |
+| bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
+| loop, each corner | 0.36 us | about 4 min |
+| model, each corner | the characterisation decks (loop 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | about 8 min |
+| agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
+| restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
+| flow | the sequencer from RTL to routed and timed layout | about 6 min |
+| pierce, slicer, cmp_delay, logic | | under 1 min each |
 | offset | one seed | 10 to 25 s |
-| model, each corner | the characterisation decks (loop 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | 9.5 to 10.2 min (signoff sim, every corner) |
-| agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | 19.3 min (tt), 19.6 min (ss_cold), signoff sim |
 
-The CI run took 56 minutes of wall time on 8 cores, and only because the start-up stopped early.
-Both misses stand in `signoff/pending` as run-time.
+The CI run took 40 minutes of wall time on 8 cores, of which the hoist_quartz configuration's
+testbenches took 39 minutes with the start-up as the longest run.
 
 ## Sequencer
 

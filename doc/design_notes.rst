@@ -192,8 +192,8 @@ Five iterations for every time point
    with the clock held, even for a single inverter driven by a sine. Nearly all of the CPU time
    goes into evaluating about 960 PSP transistors (three quarters of the profile samples in the
    psp103 model and its maths library). Slower clock edges, looser tolerances, gear, and a
-   200 ps step limit changed the count by 15% at most, so the start-up still needs about 50
-   minutes of CPU. It now ends at its tenth valid slicer period instead of at a fixed 4.5 us.
+   200 ps step limit changed the count by 15% at most. The start-up now ends at its tenth valid
+   slicer period instead of at a fixed 4.5 us, and it took 36 minutes in CI.
 
 
 Start-up loop

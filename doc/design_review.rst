@@ -85,7 +85,7 @@ it. A status of *open* means the covering work is not built yet, and the item st
      - minor
      - The start-up run is budgeted at 30 minutes of CPU and recorded.
      - startup CPU time in the README
-     - open: the start-up takes about 45 minutes of CPU (see run-time in the pending list)
+     - open: the start-up takes 36 minutes in CI (see run-time in the pending list)
    * - 10
      - At ff_hot the off switches leak about 0.5 uA into the sensing path.
      - serious

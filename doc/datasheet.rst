@@ -1,0 +1,145 @@
+hoist-quartz datasheet
+======================
+
+hoist-quartz is a 32 MHz crystal oscillator hard macro for IHP SG13G2. It starts the crystal by
+self-timed energy injection: a comparator clocked at 500 MHz senses the zero crossings of the
+motional current on a sense resistor in the low pin's path, and each decision toggles an H-bridge
+across the crystal. Each pin transition runs in four steps through three 137 pF buffer
+capacitors, so most of the pin charge is recycled. After NCYC drive cycles a current-starved CMOS
+Pierce core takes over, and a slicer delivers CLK_OUT. The technique follows "Energy Efficient
+Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State Circuits,
+2021), Sections II and III.
+
+This is a first cut. Every figure comes from schematic netlists; the core is not drawn yet, the
+offset calibration is not built, and the sweeps over drive cycles and temperature are not run.
+The open items stand in ``signoff/pending``.
+
+Ports
+-----
+
+========== ========= =====================================================================
+Port       Direction Description
+========== ========= =====================================================================
+VDDB       supply    H-bridge legs, bootstrap circuits, sense bank and their gate drivers
+VDD, VSS   supply    everything else, one ground for the whole macro
+XP, XN     analog    crystal pins
+EN         input     start request, asynchronous; low holds every block in reset and both
+                     pins at VSS
+CLK        input     500 MHz comparator and sequencer clock
+IBIAS      input     10 uA reference current sunk by the macro
+NCYC[8:0]  input     drive cycles before handover, 32 to 256 (96 by default)
+LOAD[3:0]  input     load-bank units on each pin (9 for the 6 pF load of the bench crystal)
+STEP_EN    input     high for four-step charging, low for direct charging (characterisation)
+CLK_OUT    output    sliced clock
+READY      output    high from the 34th rising edge of CLK_OUT after SHORT opens, low with EN
+========== ========= =====================================================================
+
+Operating conditions
+--------------------
+
+============================ =========================================================
+Supply (VDD and VDDB)        1.08 to 1.32 V
+Temperature                  -40 to 125 C
+Devices                      sg13_lv only
+Crystal                      32 MHz fundamental; characterised with Rm = 50 ohm,
+                             Lm = 6.2 mH, Cm = 4 fF, C0 = 1.5 pF and 2 pF of pad and
+                             board on each pin (loaded period 31.28 ns)
+Corners                      tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+                             (1.08 V, 125 C), ff_hot (1.32 V, 125 C)
+============================ =========================================================
+
+Start-up sequence
+-----------------
+
+Times are counted from the rising edge of EN with NCYC = 96, as the start-up testbench at tt
+gives them.
+
+=================== ================ =========================================================
+Phase               Time             What happens
+=================== ================ =========================================================
+Settle              0 to 16 ns       the sequencer leaves reset on CLK and enables the
+                                     preamplifier; the bridge holds one pin high, one low
+Forced cycles       16 ns to 0.52 us sixteen drive cycles timed from CLK in half periods of
+                                     8, 8, 8, 8 and 7 clocks
+Self-timed cycles   0.52 to 3.03 us  each decision of the comparator toggles the bridge; a
+                                     timeout 8 clocks after the synchronised POL edge forces a
+                                     missed transition; the sense code is min(cycle, 64)
+Pre-bias            from cycle 80    the Pierce bias and the slicer are enabled with SHORT
+                                     closed across the core
+Handover            3.03 us          the transition after cycle NCYC is not run; the pins and
+                                     the load banks sit on B2 for 4 clocks (PARK), then every
+                                     bridge switch opens
+SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
+                                     gated off inside the sequencer
+Valid clock         3.91 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
+                                     loaded period
+READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
+                    edge
+=================== ================ =========================================================
+
+When EN falls, every block is reset and both fast pull-downs hold the pins at VSS. A restart 100
+ns after EN falls at cycle 18 gives a valid clock 1.99 us after EN rises again (``make
+restart``). A restart while the crystal still rings at full amplitude is not characterised yet.
+
+Performance
+-----------
+
+Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Take model_agreement
+off the pending list: met at every corner". The source is the transistor schematic unless it
+says model.
+
+=============================================== ============ ======= ======= ======= ======= ===========
+Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
+=============================================== ============ ======= ======= ======= ======= ===========
+Clock valid from EN, whole circuit (us)         5            3.91                            startup
+Clock valid from EN (us)                        5            3.47    3.48    3.48    none    model
+Clock valid through the handover (us)           5            3.98    none    4.17    4.07    handover
+Im 16 Pierce cycles after handover, ratio       0.9 or more  1.006   none    1.002   1.007   handover
+Energy from EN to handover (nJ)                 4 at tt      2.81                            model
+Bridge energy, four steps over direct           0.7          0.675   0.827   0.686   0.657   bridge
+Model against transistors, bridge energy (%)    10           4.1     0.5     3.6     3.7     agreement
+Pierce supply current (uA)                      120 at tt    98.3                            pierce
+Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
+Comparator offset sigma, untrimmed (mV)         1.5          1.46    0.86    1.47    4.67    offset
+Decision delay at 5 mV (ns)                     1.0          0.40    0.72    0.69    0.28    cmp_delay
+Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
+Loop lag, worst of ten cycles (degrees)         50 at tt, 67 142     151     189     359     loop
+=============================================== ============ ======= ======= ======= ======= ===========
+
+The negative resistance at ss_cold and ff_hot comes from the model testbench's Pierce deck of the
+same run; the pierce testbench prints the worst corner only. "none" means that the run ended
+without ten valid periods. Rows that miss their limit are listed, with their causes, in
+``signoff/pending``: the loop lag at every corner, the bridge energy at ss_cold, the offset at
+ff_hot, the handover at ss_cold and the model's clock at ff_hot.
+
+Energy
+------
+
+From EN to handover at tt the whole start-up draws 1.19 nJ from VDDB and 0.85 nJ from VDD on
+transistors (startup testbench). The model books 2.81 nJ, of which 0.96 nJ is the sequencer,
+estimated from the energy of one kit flip-flop at 500 MHz times its 26 registers on CLK. Over the
+64-cycle bridge testbench at tt the four-step bridge takes 0.856 nJ against 1.269 nJ for direct
+charging: 0.457 nJ for the pins, 0.180 nJ lost in the crystal, 0.094 nJ for the common gates and
+the sense bank and 0.126 nJ for the stepwise gates and bootstraps.
+
+Plots
+-----
+
+.. image:: startup_tt.png
+
+The whole start-up at tt: pins, motional current and CLK_OUT (``make startup``). The slicer is
+enabled 16 cycles before handover, so CLK_OUT toggles while the bridge still drives the pins.
+
+Rerunning a figure
+------------------
+
+============================================ ==================================================
+Figure                                       Command
+============================================ ==================================================
+Every row at every corner                    ``bash .ci/run``
+One testbench at one corner                  ``make bench-NAME CORNER=ss_cold``
+Whole start-up and its plot                  ``make startup``
+Restart                                      ``make restart``
+Sequencer testbench and reset test           ``make logic``
+Sequencer flow                               ``make flow``
+============================================ ==================================================

@@ -176,4 +176,4 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
 | tests/ | known-answer tests, the sequencer testbenches in logic/, cases/, fixtures/ and planted faults in faults/ |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |

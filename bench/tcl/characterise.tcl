@@ -111,8 +111,28 @@ proc characterise::bridge_figures {table vdd vddb} {
 # injection loop from a forced edge: lag from each motional current reversal to the toggle of
 # the drive flip-flop, and the delay of a forced edge
 proc characterise::loop {root folder vdd} {
-    deck::run $root $folder [file join $root bench model loop.sp]
+    deck::run $root $folder [loop_deck $root $folder]
     return [loop_figures [measure::read_table [file join $folder loop.dat]] $vdd]
+}
+
+# the loop testbench itself, on the corner's header and netlist and cut to 220 ns, which holds the
+# forced edge and the first self-timed cycles
+proc characterise::loop_deck {root folder} {
+    set text [deck::read_text [file join $root bench loop loop.sp]]
+    foreach {pattern replacement} {
+        {\n\.param vdd=[^ ]+ vddb=[^ ]+ } "\n.include header.spice\n.include cells.spice\n.param "
+        {\.\./\.\./design/} {$ROOT/design/}
+        {\ntran 100p [0-9]+n\n} "\ntran 100p 220n\n"
+    } {
+        if {![regsub -all $pattern $text $replacement text]} {
+            error "the loop testbench no longer matches '$pattern'"
+        }
+    }
+    set path [file join $folder loop_source.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
 proc characterise::loop_figures {table vdd} {

@@ -100,7 +100,7 @@ a single ngspice thread, so its CPU time is about the same. The whole start-up m
 | handover, each corner | 1.4 us | about 8 min |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
-| model, each corner | the characterisation decks (loop 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | about 8 min |
+| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | about 8 min |
 | agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
@@ -171,7 +171,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | flow/ | the OpenROAD flow's configuration, constraints and driver script for hq_sequencer |
 | model/ | the real-number model hq_model.sv and its top for Icarus |
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
-| bench/model/ | the model testbench and its characterisation decks |
+| bench/model/ | the model testbench and its characterisation decks (its loop deck is bench/loop cut short at run time) |
 | bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |

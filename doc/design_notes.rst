@@ -195,6 +195,28 @@ Five iterations for every time point
    200 ps step limit changed the count by 15% at most. The start-up now ends at its tenth valid
    slicer period instead of at a fixed 4.5 us, and it took 36 minutes in CI.
 
+Start-up over its CPU budget (open)
+   The start-up at tt took 40 minutes of CPU (user time of `signoff sim` startup at tt, with
+   two to four other simulations on the machine) against 36 minutes of wall time in CI and a
+   budget of 30. A run with pauses every 100 ns, nearly alone on the machine, spent 36 s per
+   100 ns through the forced cycles (4.7 iterations per time point) and 43 to 51 s per 100 ns
+   once the loop ran (7.1 iterations per point), about 1200 points per 100 ns either way. That
+   run stopped at 1.64 us on a time step too small, which the CI run's pause times do not meet.
+   The loop testbench at tt takes 29059 iterations and 4090 points. Holding the bench clock
+   gives 7653 iterations, and running the clock with ARM low gives 14052, so the 500 MHz clock
+   into the comparator's clock gate costs about 1.7 iterations per point for the whole netlist
+   and the latch's evaluations about 3.3. The latch alone (preamplifier, latch, a 32 MHz input)
+   takes 5.7 iterations per point clocked and 2.0 held. Its tolerances did not move the count
+   (reltol, vntol, abstol, gmin, itl4 and clock edges from tanh(3 sin) to tanh(12 sin) all
+   within 3%), 20 fF more on its clock nodes saved 27% but slows the reset, which the ss_hot
+   offset needs, and is not taken. On the loop testbench a step limit of 150 ps took 24% more
+   iterations, gear 32% more (200 ps with gear 109%), and 300 ps and 1 ns with trapezoidal
+   integration stopped on a time step too small at XP. A clock gate in the co-simulated
+   sequencer instead of the kit cell in the analog netlist saved 14% of the iterations through
+   the forced cycles and 7% in the loop (first microsecond of the start-up), too little for a
+   change of the architecture's partition. The start-up's CPU time is now printed by the
+   testbench itself (cpu_min, read from /proc after the transient) so that CI records it.
+
 
 Start-up loop
 -------------
@@ -328,6 +350,20 @@ SHORT count moved with the new sequencer
    opened SHORT 4.3 ns before the current peak and left 232 mV of differential offset (handover
    testbench at tt). At 52 clocks the offset was 125 mV and at 53 clocks 0.4 mV, with the first
    valid slicer period 288 ns after handover, so the count is 53.
+
+Settling feedback switched in after SHORT (open)
+   The slicer periods after handover stay outside 500 ppm for 0.3 to 0.6 us while the
+   differential DC of the pins drifts. In the start-up at tt the drift moved the period by up
+   to 2000 ppm and the clock became valid 0.88 us after handover. About 5 kohm closed across the
+   core for 300 ns after SHORT opens, as planned, was tried in copies of the handover testbench
+   (an ideal switch and 5 kohm between the core's gate and drain). At tt the DC settled within
+   100 ns (under 1 mV 170 ns after release), but when the switch opened the pins' DC stepped by
+   38 mV and drifted back with the core's own bias loop, so the first valid period came 349 ns
+   after handover against 162 ns without it. At ss_cold it did not help either, because there
+   the slicer misses cycles at 173 uA (the swing is below what the slicer needs), not because of
+   the offset. The feedback was not built. The drift follows the core's current-source node and
+   its 43 pF bypass as well as the 50 kohm feedback, and is an open item with the handover's CLK
+   phase sweep.
 
 Sequencer
 ---------

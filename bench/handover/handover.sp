@@ -19,5 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata handover.dat v(xp) v(xn) i(vim) v(clk_out) v(xhq.park) v(xhq.short) v(probe)
+* cpu time of the run
+shell tclsh $ROOT/bench/tcl/cpu_time.tcl
 .endc
 .end

@@ -65,5 +65,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata startup.dat v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)
+* cpu time of the run
+shell tclsh $ROOT/bench/tcl/cpu_time.tcl
 .endc
 .end

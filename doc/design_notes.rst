@@ -145,6 +145,20 @@ Gap between PDF and PDS
    sensing pin floating. An OR2 now precomputes the enable into a NOR2, for an overlap of 41 to
    80 ps.
 
+Loop toggles early at ff_hot (open)
+   In the loop testbench at ff_hot the comparator fires with VSN still 3 to 9 mV above REF, up
+   to 2 ns before the motional current reverses, so the drive turns about every 10 ns and the
+   worst lag reads 359 degrees. The comparator alone has no such offset at ff_hot (-0.06 mV on
+   the offset testbench without mismatch, 0.13 mV at tt). A copy of the loop run with the
+   comparator's inner nodes saved shows the cause. The preamplifier outputs swing by about
+   280 mV in common mode at every latch clock (about 120 mV in reset, 400 mV while the latch
+   evaluates), and while the latch evaluates their difference falls to about a third of its
+   value in reset (-8 mV against -27 mV with VSN at 8 mV), so the latch decides on a few
+   millivolts that its own kickback has shaped. REF also moves by plus and minus 1.5 mV with
+   the clock. The fix belongs in the comparator (isolation between the 17.6 kohm preamplifier
+   outputs and the latch's input pair, or a lower output impedance), and it is the suspect for
+   the 4.7 mV offset sigma at ff_hot as well.
+
 Offset testbench
    ngspice refuses a ``.meas ... at=`` that uses another measure's result, so the measures
    moved into the control section. A sample could also start with OUTP high from the operating

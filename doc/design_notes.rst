@@ -157,7 +157,9 @@ Loop toggles early at ff_hot (open)
    millivolts that its own kickback has shaped. REF also moves by plus and minus 1.5 mV with
    the clock. The fix belongs in the comparator (isolation between the 17.6 kohm preamplifier
    outputs and the latch's input pair, or a lower output impedance), and it is the suspect for
-   the 4.7 mV offset sigma at ff_hot as well.
+   the 4.7 mV offset sigma at ff_hot as well. Six times the wire load on the preamplifier
+   outputs (30 fF) was tried in a copy and did not remove it: the comparator still fired at 3
+   to 7 mV above REF and two crossings were missed.
 
 Offset testbench
    ngspice refuses a ``.meas ... at=`` that uses another measure's result, so the measures

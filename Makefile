@@ -8,7 +8,7 @@ WRAPPERS := startup_sequencer handover_sequencer
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist rtl tests logic flow signoff startup restart record-restart clean
+.PHONY: all netlist rtl tests logic flow signoff startup restart record-restart sweeps clean
 
 all: netlist build/netlist/hq_core.spice rtl bench/handover/initial_state.spice
 
@@ -69,6 +69,23 @@ signoff: all
 startup: all
 	signoff sim $(CONFIG) startup --corner tt
 	gnuplot -e "datafile='build/signoff/hoist_quartz.sim.startup/spec/startup/tt/startup.dat'" bench/startup/startup_plot.gp
+
+# model sweeps outside CI: drive cycles at every corner, then temperature at 96 cycles for each
+# process corner (about two hours of CPU); the tables and plots in doc/sweeps are committed
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEP_PROCESSES := tt ss ff
+
+sweeps: all
+	$(MAKE) -j4 $(addprefix sweep-cycles-,$(SWEEP_CORNERS))
+	$(MAKE) -j3 $(addprefix sweep-temperature-,$(SWEEP_PROCESSES))
+	tclsh bench/sweep/sweep.tcl tables
+	gnuplot bench/sweep/sweep_plot.gp
+
+sweep-cycles-%:
+	tclsh bench/sweep/sweep.tcl cycles $*
+
+sweep-temperature-%:
+	tclsh bench/sweep/sweep.tcl temperature $*
 
 # en falls during injection and rises again; the recorded result is committed, failures too
 restart: all

@@ -10,8 +10,8 @@ Pierce core takes over, and a slicer delivers CLK_OUT. The technique follows "En
 Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State Circuits,
 2021), Sections II and III.
 
-This is a first cut. Every figure comes from schematic netlists; the core is not drawn yet, the
-offset calibration is not built, and the sweeps over drive cycles and temperature are not run.
+This is a first cut. Every figure comes from schematic netlists; the core is not drawn yet and the
+offset calibration is not built.
 The open items stand in ``signoff/pending``.
 
 Ports
@@ -130,6 +130,30 @@ Plots
 The whole start-up at tt: pins, motional current and CLK_OUT (``make startup``). The slicer is
 enabled 16 cycles before handover, so CLK_OUT toggles while the bridge still drives the pins.
 
+Drive cycles and temperature
+----------------------------
+
+The model was run over NCYC and temperature by ``make sweeps`` (about two hours of CPU), which
+characterises the blocks on transistors at each corner and temperature through the model
+testbench and writes ``doc/sweeps/cycles.csv``, ``doc/sweeps/temperature.csv`` and the plots
+below. The figures are the model's, with the limits of its handover and slicer that the pending
+list names: where the current at handover stays under about 100 uA (ss corners), the pins swing
+less than the 80 mV that the slicer testbench proves.
+
+.. image:: sweeps/cycles.png
+
+Valid clock, energy to handover and motional current at handover against NCYC at every corner.
+The clock is valid about 0.44 us after handover at every count, so NCYC sets the start-up time
+(1.46 us at 32 cycles, 3.47 us at 96, 8.49 us at 256, tt). At tt the current grows from 82 uA at
+32 cycles to 371 uA at 256. At ss_cold and ss_hot it grows only from 57 to 83 and 104 uA, and at
+ff_hot the loop toggles before each crossing (see the loop lag above), the current stays at
+about 3 uA and no valid clock follows at any count.
+
+.. image:: sweeps/temperature.png
+
+The same figures against temperature at 96 cycles for each process corner, at 1.2 V (tt),
+1.08 V (ss) and 1.32 V (ff).
+
 Rerunning a figure
 ------------------
 
@@ -138,6 +162,7 @@ Figure                                       Command
 ============================================ ==================================================
 Every row at every corner                    ``bash .ci/run``
 One testbench at one corner                  ``make bench-NAME CORNER=ss_cold``
+Drive-cycle and temperature sweeps           ``make sweeps``
 Whole start-up and its plot                  ``make startup``
 Restart                                      ``make restart``
 Sequencer testbench and reset test           ``make logic``

@@ -25,14 +25,9 @@ characterise::write_parameters [file join $folder model_parameters.txt] $paramet
 
 # model run
 characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
-set events [model::read_events [file join $folder model_events.dat]]
-set enable [model::event $events en]
-set handover [model::event $events handover]
-set edges [measure::column [measure::read_table [file join $folder model_edges.dat]] time]
-set cycles [measure::read_table [file join $folder model_cycles.dat]]
-if {[llength [measure::column $cycles time]] < 41} {
-    error "the model ran only [llength [measure::column $cycles time]] drive cycles"
-}
+set run [characterise::model_results $folder 41]
+set events [dict get $run events]
+set cycles [dict get $run cycles]
 
 # figures
 set degrees [expr {360 / $period}]
@@ -50,13 +45,13 @@ measure::figure pierce_limit_ua [expr {1e6 * [model::falls_to \
     $crystal::motional_r]}]
 measure::figure slicer_threshold_mv [expr {[dict get $parameters slicer_threshold] * 1e3}]
 
-measure::figure handover_us [expr {($handover - $enable) * 1e6}]
-measure::figure im_handover_ua [expr {[model::event $events im_handover] * 1e6}]
+measure::figure handover_us [dict get $run handover_us]
+measure::figure im_handover_ua [dict get $run im_handover_ua]
 measure::figure energy_vddb_nj [expr {[model::event $events energy_vddb] * 1e9}]
 measure::figure energy_vdd_nj [expr {[model::event $events energy_vdd] * 1e9}]
 measure::figure energy_sequencer_nj [expr {[model::event $events energy_sequencer] * 1e9}]
-measure::figure energy_nj [expr {([model::event $events energy_vddb] + [model::event $events energy_vdd]) * 1e9}]
+measure::figure energy_nj [dict get $run energy_nj]
 foreach buffer {vb1 vb2 vb3} {
     measure::figure ${buffer}_c40_v [lindex [measure::column $cycles $buffer] 40]
 }
-measure::figure valid_us [expr {[model::valid_time $edges $enable $handover $period 500 10] * 1e6}]
+measure::figure valid_us [expr {[characterise::model_valid_time $run $period] * 1e6}]

@@ -218,3 +218,24 @@ proc characterise::run_model {root folder arguments} {
     }
     return $text
 }
+
+# events, edges and drive cycles of a model run, with its main figures
+proc characterise::model_results {folder cycles_needed} {
+    set events [model::read_events [file join $folder model_events.dat]]
+    set cycles [measure::read_table [file join $folder model_cycles.dat]]
+    if {[llength [measure::column $cycles time]] < $cycles_needed} {
+        error "the model ran only [llength [measure::column $cycles time]] drive cycles"
+    }
+    set enable [model::event $events en]
+    set handover [model::event $events handover]
+    return [dict create events $events cycles $cycles enable $enable handover $handover \
+                edges [measure::column [measure::read_table [file join $folder model_edges.dat]] time] \
+                handover_us [expr {($handover - $enable) * 1e6}] \
+                im_handover_ua [expr {[model::event $events im_handover] * 1e6}] \
+                energy_nj [expr {([model::event $events energy_vddb] + [model::event $events energy_vdd]) * 1e9}]]
+}
+
+# time from enable to ten slicer periods within 500 ppm, after handover
+proc characterise::model_valid_time {run period} {
+    return [model::valid_time [dict get $run edges] [dict get $run enable] [dict get $run handover] $period 500 10]
+}

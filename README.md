@@ -161,6 +161,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make flow` | the sequencer through the OpenROAD flow in `build/flow`, then its slack and route violations |
 | `make bench-NAME CORNER=ss_cold` | one testbench at one corner |
 | `make restart` | EN falls during injection and rises again; the result is recorded in `bench/restart/restart_tt.log` |
+| `make sweeps` | the model over drive cycles at every corner and over temperature at 96 cycles (about two hours of CPU); writes the tables and plots in `doc/sweeps/` |
 
 ## Files
 
@@ -173,6 +174,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
 | bench/model/ | the model testbench and its characterisation decks (its loop deck is bench/loop cut short at run time) |
 | bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
+| bench/sweep/ | the model's drive-cycle and temperature sweeps and their plots |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
 | tests/ | known-answer tests, the sequencer testbenches in logic/, cases/, fixtures/ and planted faults in faults/ |

@@ -8,9 +8,9 @@ WRAPPERS := startup_sequencer handover_sequencer
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist rtl tests logic flow signoff startup restart record-restart clean
+.PHONY: all netlist layout plot rtl tests logic flow signoff startup restart record-restart clean
 
-all: netlist build/netlist/hq_core.spice rtl bench/handover/initial_state.spice
+all: netlist build/netlist/hq_core.spice layout rtl bench/handover/initial_state.spice
 
 netlist: $(NETLISTS)
 
@@ -24,6 +24,23 @@ build/netlist/%.spice: design/%.sch
 # the drawn core's schematic for its own configuration: the core level with the leaf cells below it
 build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.spice build/netlist/hq_sense_bank.spice build/netlist/hq_preamp.spice build/netlist/hq_latch.spice
 	cat $^ > $@
+
+# drawn leaf cells of the core and their schematics for LVS, which leave out the wire-load estimates
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := hq_preamp hq_latch
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+
+layout: $(GDS) $(addprefix build/netlist/,$(addsuffix .lvs.spice,$(DRAWN)))
+
+# magic stops at a script error without failing, so the written files are checked
+$(GDS) &: layout/hq_core.tcl
+	@mkdir -p build/layout
+	rm -f $(GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@for gds in $(GDS); do test -s $$gds || { tail -20 build/layout/magic.log; echo "$$gds was not written"; exit 1; }; done
+
+build/netlist/%.lvs.spice: build/netlist/%.spice
+	sed '/ cparasitic /d' $< > $@
 
 rtl: $(addprefix build/rtl/,$(addsuffix .vvp,$(WRAPPERS))) build/rtl/bridge_code.vvp
 

@@ -42,6 +42,12 @@ $(GDS) &: layout/hq_core.tcl
 build/netlist/%.lvs.spice: build/netlist/%.spice
 	sed '/ cparasitic /d' $< > $@
 
+# generates doc/layout_hq_core.png from the drawn cells
+plot: $(GDS)
+	rm -f doc/layout_hq_core.png
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/plot.tcl < /dev/null > build/layout/plot.log 2>&1
+	@test -s doc/layout_hq_core.png || { tail -20 build/layout/plot.log; exit 1; }
+
 rtl: $(addprefix build/rtl/,$(addsuffix .vvp,$(WRAPPERS))) build/rtl/bridge_code.vvp
 
 build/rtl/startup_sequencer.vvp: $(SEQUENCER) bench/common/bench_sequencer.sv

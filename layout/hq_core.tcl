@@ -43,7 +43,7 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gd
 set SD 0.40
 set TRACK 0.51
 set LEVEL 0.52
-set COLUMN 0.60
+set COLUMN 0.50
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -66,16 +66,21 @@ proc via2 {x y} {
     pad via2 $x $y 0.10
 }
 
+# a bare cut, for a via whose metals are already drawn
+proc cut {layer x y} {
+    pad $layer $x $y 0.1
+}
+
 proc min {values} { lindex [lsort -real $values] 0 }
 proc max {values} { lindex [lsort -real $values] end }
 
 # cell state: net columns, their reach, the bands and the well outline
 proc start {name columns x0} {
-    global column reach stripes gatepins band cursor pwell
+    global column reach stripes gatepins band cursor well
     load $name
     foreach array {column reach stripes gatepins band} { array unset $array }
     set cursor 0.0
-    set pwell {}
+    set well {}
     set x $x0
     foreach net $columns {
         set column($net) $x
@@ -102,13 +107,13 @@ proc band {name height levels nets} {
 }
 
 proc tap {name type x} {
-    global band stripes pwell
+    global band stripes well
     set y0 $band($name,y0)
     set height [expr {$band($name,top) - $y0}]
     if {$type eq "p"} {
         set layers {nsd nsc}
         set net VDD
-        lappend pwell $x $y0 [expr {$x + 0.5}] [expr {$y0 + $height}]
+        lappend well $x $y0 [expr {$x + 0.5}] [expr {$y0 + $height}]
     } else {
         set layers {psd psc}
         set net VSS
@@ -121,7 +126,7 @@ proc tap {name type x} {
 
 # one diffusion with vertical gates: sd names the nets of the n+1 regions, gates the n gate nets
 proc fet {name type x0 w l sd gates {taps {1 1}}} {
-    global band stripes gatepins pwell SD LEVEL
+    global band stripes gatepins well SD LEVEL
     set y0 $band($name,y0)
     set top $band($name,top)
     if {$type eq "p"} {
@@ -138,7 +143,7 @@ proc fet {name type x0 w l sd gates {taps {1 1}}} {
     set right [expr {$x + [llength $gates] * $pitch + $SD}]
     rect [lindex $layers 0] $x $y0 $right [expr {$y0 + $w}]
     if {$type eq "p"} {
-        lappend pwell $x $y0 $right [expr {$y0 + $w}]
+        lappend well $x $y0 $right [expr {$y0 + $w}]
     }
 
     # source and drain contacts
@@ -172,7 +177,7 @@ proc fet {name type x0 w l sd gates {taps {1 1}}} {
     return [expr {$right + 0.6}]
 }
 
-# channel tracks and gate buses of a band, each run out to its net's column
+# channel tracks and gate buses of a band, each joined to its net's column
 proc route {name} {
     global band stripes gatepins column TRACK LEVEL
     set y0 $band($name,y0)
@@ -183,57 +188,59 @@ proc route {name} {
             lassign $stripe owner x
             if {$owner ne $net} continue
             rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.1}]
-            via1 $x $y
+            cut via1 $x $y
             lappend xs $x
         }
-        rect m2 [expr {[min $xs] - 0.15}] [expr {$y - 0.15}] [expr {$column($net) + 0.15}] [expr {$y + 0.15}]
-        via2 $column($net) $y
-        reach $net $y
+        track $net $xs $y
         set y [expr {$y - $TRACK}]
     }
     set level 0
     foreach net $band($name,levels) {
         set y [expr {$band($name,top) + 0.33 + $level * $LEVEL}]
-        set xs $gatepins($name,$net)
-        set xv [expr {$column($net) - 0.5}]
-        rect m1 [expr {[min $xs] - 0.13}] [expr {$y - 0.13}] [expr {$xv + 0.15}] [expr {$y + 0.13}]
-        via1 $xv $y
-        rect m2 $xv [expr {$y - 0.15}] $column($net) [expr {$y + 0.15}]
-        via2 $column($net) $y
-        reach $net $y
         incr level
+        if {$net eq "-"} continue
+        set xs $gatepins($name,$net)
+        if {[info exists column($net)]} {
+            set xv [expr {$column($net) - 0.5}]
+            lappend xs $xv
+            cut via1 $xv $y
+            track $net $xv $y
+        }
+        rect m1 [expr {[min $xs] - 0.15}] [expr {$y - 0.13}] [expr {[max $xs] + 0.15}] [expr {$y + 0.13}]
     }
+}
+
+# m2 track through the given via centres and the net's column
+proc track {net xs y} {
+    global column
+    if {[info exists column($net)]} {
+        lappend xs $column($net)
+        cut via2 $column($net) $y
+        reach $net $y
+    }
+    set grow [expr {max(0.15, (0.75 - [max $xs] + [min $xs]) / 2)}]
+    rect m2 [expr {[min $xs] - $grow}] [expr {$y - 0.1}] [expr {[max $xs] + $grow}] [expr {$y + 0.1}]
 }
 
 # m3 columns, labelled as ports in the schematic's order
 proc finish {name ports} {
-    global column reach pwell
-    set xs {}
-    set ys {}
-    foreach {x1 y1 x2 y2} $pwell {
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
+    global column reach well
+    foreach {x1 y1 x2 y2} $well {
+        rect nwell [expr {$x1 - 0.31}] [expr {$y1 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
     }
-    if {$xs ne {}} {
-        rect nwell [expr {[min $xs] - 0.31}] [expr {[min $ys] - 0.31}] [expr {[max $xs] + 0.31}] [expr {[max $ys] + 0.31}]
+    foreach net [array names column] {
+        set x $column($net)
+        set y2 [expr {[max $reach($net)] + 0.15}]
+        set y1 [expr {min([min $reach($net)] - 0.15, $y2 - 0.8)}]
+        rect m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        set top($net) $y2
     }
     set index 1
     foreach net $ports {
-        set x $column($net)
-        set y2 [expr {[max $reach($net)] + 0.15}]
-        set y1 [expr {min([min $reach($net)] - 0.15, $y2 - 0.6)}]
-        rect m3 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-        box values [expr {$x - 0.15}] [expr {$y2 - 0.3}] [expr {$x + 0.15}] $y2
+        box values [expr {$column($net) - 0.1}] [expr {$top($net) - 0.3}] [expr {$column($net) + 0.1}] $top($net)
         label $net c m3
         port make $index
         incr index
-    }
-    foreach net [array names column] {
-        if {$net ni $ports} {
-            set y2 [expr {[max $reach($net)] + 0.15}]
-            set y1 [expr {min([min $reach($net)] - 0.15, $y2 - 0.6)}]
-            rect m3 [expr {$column($net) - 0.15}] $y1 [expr {$column($net) + 0.15}] $y2
-        }
     }
     select top cell
     gds write $::out/$name.gds
@@ -253,49 +260,49 @@ proc rppd {x1 y w l} {
     return [list [expr {$x1 - 0.28}] [expr {$x2 + 0.28}]]
 }
 
-# kit cell with its origin at x y; pins are given in the cell's own um and taken down or up to a track
-proc kitcell {cell x y down up} {
-    box values $x $y $x $y
-    getcell $cell
-    set depth [expr {$y - 0.7}]
-    foreach {net px py} $down {
-        set px [expr {$x + $px}]
-        via1 $px [expr {$y + $py}]
-        rect m2 [expr {$px - 0.1}] [expr {$depth - 0.15}] [expr {$px + 0.1}] [expr {$y + $py}]
-        rect m2 [expr {$px - 0.15}] [expr {$depth - 0.15}] [expr {$::column($net) + 0.15}] [expr {$depth + 0.15}]
-        via2 $::column($net) $depth
-        reach $net $depth
-        set depth [expr {$depth - $::TRACK}]
+# kit cells in a row with their origins on y; a pin goes down (level -1, -2) or up (1, 2) to a track
+proc kitrow {y cells pins} {
+    global column
+    set right 0.0
+    foreach {cell x} $cells {
+        box values $x $y $x $y
+        getcell {*}$cell
+        set right [expr {max($right, [lindex [box values] 2])}]
     }
-    set height [expr {$y + 4.45}]
-    foreach {net px py} $up {
-        set px [expr {$x + $px}]
+    set keys {}
+    foreach {net px py level} $pins {
+        if {$level < 0} {
+            set ty [expr {$y - 0.19 + 0.51 * $level}]
+        } else {
+            set ty [expr {$y + 3.94 + 0.51 * $level}]
+        }
         via1 $px [expr {$y + $py}]
-        rect m2 [expr {$px - 0.1}] [expr {$y + $py}] [expr {$px + 0.1}] [expr {$height + 0.15}]
-        rect m2 [expr {$px - 0.15}] [expr {$height - 0.15}] [expr {$::column($net) + 0.15}] [expr {$height + 0.15}]
-        via2 $::column($net) $height
-        reach $net $height
-        set height [expr {$height + $::TRACK}]
+        rect m2 [expr {$px - 0.1}] [expr {min($ty - 0.1, $y + $py)}] [expr {$px + 0.1}] [expr {max($ty + 0.1, $y + $py)}]
+        if {"$net,$level" ni $keys} {
+            lappend keys $net,$level
+        }
+        lappend xs($net,$level) $px
+        set at($net,$level) $ty
+    }
+    foreach key $keys {
+        track [lindex [split $key ,] 0] $xs($key) $at($key)
     }
 
     # rails
     foreach {net ry} [list VSS $y VDD [expr {$y + 3.78}]] {
-        set xv [expr {$::column($net) - 0.5}]
-        rect m1 $x [expr {$ry - 0.22}] [expr {$xv + 0.15}] [expr {$ry + 0.22}]
-        via1 $xv $ry
-        rect m2 $xv [expr {$ry - 0.15}] $::column($net) [expr {$ry + 0.15}]
-        via2 $::column($net) $ry
-        reach $net $ry
+        set xv [expr {$column($net) - 0.5}]
+        rect m1 [expr {min($xv, 0.0)}] [expr {$ry - 0.22}] [expr {max($xv, $right)}] [expr {$ry + 0.22}]
+        cut via1 $xv $ry
+        track $net $xv $ry
     }
-    return [expr {$depth - 1.0}]
 }
 
 # preamplifier
-start hq_preamp {VDD VSS INP INN OUTP OUTN IB EN ENB SWB SWT TAIL} 22.5
+start hq_preamp {EN ENB SWB IB SWT VDD OUTN INP TAIL INN OUTP VSS} 7.5
 
 set row 0
 foreach pattern $pre(pair_rows) {
-    band pair$row $pre(pair_w) {INP INN TAIL} {TAIL OUTN OUTP VDD}
+    band pair$row $pre(pair_w) {INP TAIL INN} {OUTN TAIL VDD OUTP}
     set sd {TAIL TAIL}
     set gates TAIL
     foreach unit [split $pattern ""] {
@@ -341,9 +348,7 @@ rect m2 0.35 [expr {$at(r1a) - 0.15}] $left(r1a) [expr {$at(r1a) + 0.15}]
 rect m2 0.35 [expr {$at(r1b) - 0.15}] $left(r1b) [expr {$at(r1b) + 0.15}]
 foreach {name net} {r1a OUTN r2a OUTP r2b VSS r1b VSS} {
     via1 $right($name) $at($name)
-    rect m2 $right($name) [expr {$at($name) - 0.15}] $column($net) [expr {$at($name) + 0.15}]
-    via2 $column($net) $at($name)
-    reach $net $at($name)
+    track $net $right($name) $at($name)
 }
 
 # magic writes no EXTBlock over a drawn rppd
@@ -351,11 +356,10 @@ property MASKHINTS_EXTBLOCK [list 0.89 [expr {$at(r1b) - 0.43}] 19.11 [expr {$at
 
 finish hq_preamp {VDD VSS INP INN OUTP OUTN IB EN}
 
-# latch
-start hq_latch {VDD VSS INP INN CLK OUTP OUTN CLKM CLKD RST TAIL XN XP LN LP SETN RESETN} 12.0
+# latch, the xn side on the left and the xp side mirrored on the right
+start hq_latch {XN LN SETN INP OUTP TAIL VDD CLK CLKM CLKD RST VSS OUTN INN RESETN LP XP} 0.0
 
-band input $lat(pair_w) {INP INN TAIL RST} {TAIL XN XP VDD}
-set x [fet input p 0 $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}]
+band input $lat(pair_w) {INP TAIL INN RST} {XN TAIL XP VDD}
 set sd {TAIL TAIL}
 set gates TAIL
 foreach unit [split $lat(pair_units) ""] {
@@ -369,48 +373,42 @@ foreach unit [split $lat(pair_units) ""] {
 }
 lappend gates TAIL
 lappend sd TAIL
-fet input p $x $lat(pair_w) $lat(pair_l) $sd $gates
+set x [fet input p 0 $lat(pair_w) $lat(pair_l) $sd $gates]
+fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}
 route input
 
-band cross_p $lat(cross_pw) {LP LN} {XN LN LP XP VDD SETN RESETN}
-set x [fet cross_p p 0 $lat(set_pw) 0.13 {SETN VDD} {LP} {1 0}]
+band cross_p $lat(cross_pw) {LP - LN} {SETN XN LN VDD LP XP RESETN}
+set x [fet cross_p p 0.44 $lat(set_pw) 0.13 {SETN VDD} {LP} {1 0}]
 set x [fet cross_p p $x $lat(cross_pw) 0.13 {XN LN} {LP} {0 0}]
 set x [fet cross_p p $x $lat(cross_pw) 0.13 {LP XP} {LN} {0 0}]
 fet cross_p p $x $lat(set_pw) 0.13 {VDD RESETN} {LN} {0 1}
 route cross_p
 
-band delay_p $lat(delay_w) {CLK CLKM} {VDD CLKM CLKD}
-set x [fet delay_p p 0 $lat(delay_w) $lat(delay_l) {VDD CLKM} {CLK}]
-fet delay_p p $x $lat(delay_w) $lat(delay_l) {VDD CLKD} {CLKM}
-route delay_p
-
-# nmos well clear of the nwell above
-set cursor [expr {$cursor - 0.6}]
-
-band cross_n $lat(cross_nw) {LP LN} {VSS LN LP SETN RESETN}
-set x [fet cross_n n 0 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
+band cross_n $lat(cross_nw) {LP - LN} {SETN LN VSS LP RESETN}
+set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {VSS LN} {LP} {0 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {LP VSS} {LN} {0 0}]
 fet cross_n n $x $lat(set_nw) 0.13 {VSS RESETN} {LN} {0 1}
 route cross_n
 
-band reset $lat(reset_w) {RST} {VSS XN LN LP XP}
-set x [fet reset n 0 $lat(reset_w) 0.13 {VSS XN} {RST} {1 0}]
-set x [fet reset n $x $lat(reset_w) 0.13 {VSS LN} {RST} {0 0}]
-set x [fet reset n $x $lat(reset_w) 0.13 {LP VSS} {RST} {0 0}]
-fet reset n $x $lat(reset_w) 0.13 {XP VSS} {RST} {0 1}
+band reset $lat(reset_w) {RST} {XN LN VSS LP XP}
+set x [fet reset n 1.44 $lat(reset_w) 0.13 {XN VSS LN} {RST RST}]
+fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}
 route reset
 
-band delay_n $lat(delay_w) {CLK CLKM} {VSS CLKM CLKD}
-set x [fet delay_n n 0 $lat(delay_w) $lat(delay_l) {VSS CLKM} {CLK}]
-fet delay_n n $x $lat(delay_w) $lat(delay_l) {VSS CLKD} {CLKM}
-route delay_n
+# the clock delay sits on the reset gate's pins; its wiring sets the reset pulse
+band clock $lat(delay_w) {CLK CLKM} {VDD CLKM VSS CLKD}
+set x [fet clock p 1.5 $lat(delay_w) $lat(delay_l) {CLKM VDD CLKD} {CLK CLKM} {1 0}]
+fet clock n [expr {$x + 0.2}] $lat(delay_w) $lat(delay_l) {CLKM VSS CLKD} {CLK CLKM} {0 1}
+route clock
 
-# reset pulse gate and set-reset latch, pins as in the kit's LEF
-set y [expr {$cursor - 5.5}]
-set y [kitcell sg13g2_nor2_2 0 $y {RST 2.52 1.7 CLK 0.94 1.685} {CLKD 1.96 1.685}]
-set y [kitcell sg13g2_nand2_1 0 [expr {$y - 4.5}] {OUTP 0.96 2.6 OUTN 0.475 1.685} {SETN 1.435 1.685}]
-kitcell sg13g2_nand2_1 0 [expr {$y - 4.5}] {OUTN 0.96 2.6 OUTP 0.475 1.685} {RESETN 1.435 1.685}
+# reset pulse gate between the two gates of the set-reset latch, the left one mirrored;
+# pins as in the kit's LEF
+kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g2_nand2_1 5.44} {
+    SETN 1.125 1.685 -1  OUTP 1.6 2.6 2  OUTN 2.085 1.685 -2
+    CLK 3.5 1.685 -1  CLKD 4.52 1.685 -1  RST 5.08 1.7 1
+    OUTP 5.915 1.685 2  OUTN 6.4 2.6 -2  RESETN 6.875 1.685 1
+}
 
 finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}
 

@@ -71,16 +71,30 @@ proc cut {layer x y} {
     pad $layer $x $y 0.1
 }
 
+# index of the entry that holds net, where entries may join nets with |
+proc slot {entries net} {
+    set index 0
+    foreach entry $entries {
+        if {$net in [split $entry |]} {
+            return $index
+        }
+        incr index
+    }
+    error "$net has no slot"
+}
+
 proc min {values} { lindex [lsort -real $values] 0 }
 proc max {values} { lindex [lsort -real $values] end }
 
 # cell state: net columns, their reach, the bands and the well outline
-proc start {name columns x0} {
-    global column reach stripes gatepins band cursor well
+# a gate via sits beside its column on the side towards the mirror line
+proc start {name columns x0 {mirror 0.0}} {
+    global column reach stripes gatepins band cursor well axis
     load $name
     foreach array {column reach stripes gatepins band} { array unset $array }
     set cursor 0.0
     set well {}
+    set axis $mirror
     set x $x0
     foreach net $columns {
         set column($net) $x
@@ -94,7 +108,9 @@ proc reach {net y} {
 }
 
 # a row of devices: gate levels above the diffusion, one m2 track a net in the channel below
-proc band {name height levels nets} {
+# (nets joined by | share a track from either side);
+# with a span, every track and bus covers it, so that the two sides of a pair see the same wiring
+proc band {name height levels nets {span {}}} {
     global band cursor
     set height [expr {max($height, 0.6)}]
     set top [expr {$cursor - 0.45 - 0.33 - ([llength $levels] - 1) * $::LEVEL}]
@@ -103,6 +119,7 @@ proc band {name height levels nets} {
     set band($name,top) $top
     set band($name,levels) $levels
     set band($name,nets) $nets
+    set band($name,span) $span
     set cursor [expr {$y0 - 0.35 - ([llength $nets] - 1) * $::TRACK - 0.15}]
 }
 
@@ -161,7 +178,7 @@ proc fet {name type x0 w l sd gates {taps {1 1}}} {
     foreach net $gates {
         set gx [expr {$x + $SD + $i * $pitch}]
         set gc [expr {$gx + $l / 2}]
-        set y [expr {$top + 0.33 + [lsearch $band($name,levels) $net] * $LEVEL}]
+        set y [expr {$top + 0.33 + [slot $band($name,levels) $net] * $LEVEL}]
         set half [expr {max(0.15, $l / 2)}]
         rect poly $gx [expr {$y0 - 0.18}] [expr {$gx + $l}] $y
         rect poly [expr {$gc - $half}] [expr {$y - 0.15}] [expr {$gc + $half}] [expr {$y + 0.15}]
@@ -179,38 +196,51 @@ proc fet {name type x0 w l sd gates {taps {1 1}}} {
 
 # channel tracks and gate buses of a band, each joined to its net's column
 proc route {name} {
-    global band stripes gatepins column TRACK LEVEL
+    global band stripes TRACK LEVEL
     set y0 $band($name,y0)
     set y [expr {$y0 - 0.35}]
-    foreach net $band($name,nets) {
-        set xs {}
-        foreach stripe $stripes($name) {
-            lassign $stripe owner x
-            if {$owner ne $net} continue
-            rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.1}]
-            cut via1 $x $y
-            lappend xs $x
+    foreach entry $band($name,nets) {
+        foreach net [split $entry |] {
+            set xs {}
+            foreach stripe $stripes($name) {
+                lassign $stripe owner x
+                if {$owner ne $net} continue
+                rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.1}]
+                cut via1 $x $y
+                lappend xs $x
+            }
+            track $net [concat $xs $band($name,span)] $y
         }
-        track $net $xs $y
         set y [expr {$y - $TRACK}]
     }
     set level 0
-    foreach net $band($name,levels) {
+    foreach entry $band($name,levels) {
         set y [expr {$band($name,top) + 0.33 + $level * $LEVEL}]
         incr level
-        if {$net eq "-"} continue
-        set xs $gatepins($name,$net)
-        if {[info exists column($net)]} {
-            set xv [expr {$column($net) - 0.5}]
-            lappend xs $xv
-            cut via1 $xv $y
-            track $net $xv $y
+        foreach net [split $entry |] {
+            gatebus $name $net $y
         }
-        rect m1 [expr {[min $xs] - 0.15}] [expr {$y - 0.13}] [expr {[max $xs] + 0.15}] [expr {$y + 0.13}]
     }
 }
 
-# m2 track through the given via centres and the net's column
+# m1 bus over the contacts of one gate net, joined to the net's column
+proc gatebus {name net y} {
+    global band gatepins column axis
+    if {$net eq "-"} return
+    set xs $band($name,span)
+    if {[info exists gatepins($name,$net)]} {
+        lappend xs {*}$gatepins($name,$net)
+    }
+    if {[info exists column($net)]} {
+        set xv [expr {$column($net) < $axis ? $column($net) + 0.5 : $column($net) - 0.5}]
+        lappend xs $xv
+        cut via1 $xv $y
+        track $net $xv $y
+    }
+    rect m1 [expr {[min $xs] - 0.15}] [expr {$y - 0.13}] [expr {[max $xs] + 0.15}] [expr {$y + 0.13}]
+}
+
+# m2 track through the given points and the net's column
 proc track {net xs y} {
     global column
     if {[info exists column($net)]} {
@@ -288,12 +318,13 @@ proc kitrow {y cells pins} {
         track [lindex [split $key ,] 0] $xs($key) $at($key)
     }
 
-    # rails
+    # rails, each with a stacked via under its column
     foreach {net ry} [list VSS $y VDD [expr {$y + 3.78}]] {
-        set xv [expr {$column($net) - 0.5}]
-        rect m1 [expr {min($xv, 0.0)}] [expr {$ry - 0.22}] [expr {max($xv, $right)}] [expr {$ry + 0.22}]
-        cut via1 $xv $ry
-        track $net $xv $ry
+        set x $column($net)
+        rect m2 [expr {$x - 0.15}] [expr {$ry - 0.25}] [expr {$x + 0.15}] [expr {$ry + 0.25}]
+        cut via1 $x $ry
+        cut via2 $x $ry
+        reach $net $ry
     }
 }
 
@@ -302,7 +333,7 @@ start hq_preamp {EN ENB SWB IB SWT VDD OUTN INP TAIL INN OUTP VSS} 7.5
 
 set row 0
 foreach pattern $pre(pair_rows) {
-    band pair$row $pre(pair_w) {INP TAIL INN} {OUTN TAIL VDD OUTP}
+    band pair$row $pre(pair_w) {VDD INP INN VDD TAIL} {VDD OUTN TAIL OUTP VDD} {0.25 21.55}
     set sd {TAIL TAIL}
     set gates TAIL
     foreach unit [split $pattern ""] {
@@ -357,9 +388,9 @@ property MASKHINTS_EXTBLOCK [list 0.89 [expr {$at(r1b) - 0.43}] 19.11 [expr {$at
 finish hq_preamp {VDD VSS INP INN OUTP OUTN IB EN}
 
 # latch, the xn side on the left and the xp side mirrored on the right
-start hq_latch {XN LN SETN INP OUTP TAIL VDD CLK CLKM CLKD RST VSS OUTN INN RESETN LP XP} 0.0
+start hq_latch {XN LN SETN INP OUTP TAIL CLK VDD RST VSS CLKD CLKM OUTN INN RESETN LP XP} 0.0 4.0
 
-band input $lat(pair_w) {INP TAIL INN RST} {XN TAIL XP VDD}
+band input $lat(pair_w) {VDD INP INN VDD TAIL RST} {VDD XN TAIL XP VDD} {0.0 8.0}
 set sd {TAIL TAIL}
 set gates TAIL
 foreach unit [split $lat(pair_units) ""] {
@@ -377,21 +408,21 @@ set x [fet input p 0 $lat(pair_w) $lat(pair_l) $sd $gates]
 fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}
 route input
 
-band cross_p $lat(cross_pw) {LP - LN} {SETN XN LN VDD LP XP RESETN}
+band cross_p $lat(cross_pw) {LP - LN} {SETN|RESETN XN|XP LN|LP VDD}
 set x [fet cross_p p 0.44 $lat(set_pw) 0.13 {SETN VDD} {LP} {1 0}]
 set x [fet cross_p p $x $lat(cross_pw) 0.13 {XN LN} {LP} {0 0}]
 set x [fet cross_p p $x $lat(cross_pw) 0.13 {LP XP} {LN} {0 0}]
 fet cross_p p $x $lat(set_pw) 0.13 {VDD RESETN} {LN} {0 1}
 route cross_p
 
-band cross_n $lat(cross_nw) {LP - LN} {SETN LN VSS LP RESETN}
+band cross_n $lat(cross_nw) {LN - LP} {SETN|RESETN LN|LP VSS}
 set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {VSS LN} {LP} {0 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {LP VSS} {LN} {0 0}]
 fet cross_n n $x $lat(set_nw) 0.13 {VSS RESETN} {LN} {0 1}
 route cross_n
 
-band reset $lat(reset_w) {RST} {XN LN VSS LP XP}
+band reset $lat(reset_w) {RST} {VSS XN|XP LN|LP}
 set x [fet reset n 1.44 $lat(reset_w) 0.13 {XN VSS LN} {RST RST}]
 fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}
 route reset
@@ -405,9 +436,9 @@ route clock
 # reset pulse gate between the two gates of the set-reset latch, the left one mirrored;
 # pins as in the kit's LEF
 kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g2_nand2_1 5.44} {
-    SETN 1.125 1.685 -1  OUTP 1.6 2.6 2  OUTN 2.085 1.685 -2
-    CLK 3.5 1.685 -1  CLKD 4.52 1.685 -1  RST 5.08 1.7 1
-    OUTP 5.915 1.685 2  OUTN 6.4 2.6 -2  RESETN 6.875 1.685 1
+    SETN 1.125 1.685 -1  OUTP 1.6 2.6 2  OUTN 2.085 1.685 -3
+    CLK 3.5 1.685 -1  CLKD 4.52 1.685 1  RST 5.08 1.7 -2
+    OUTP 5.915 1.685 2  OUTN 6.4 2.6 -3  RESETN 6.875 1.685 1
 }
 
 finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}

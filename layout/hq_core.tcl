@@ -415,7 +415,7 @@ set x [fet cross_p p $x $lat(cross_pw) 0.13 {LP XP} {LN} {0 0}]
 fet cross_p p $x $lat(set_pw) 0.13 {VDD RESETN} {LN} {0 1}
 route cross_p
 
-band cross_n $lat(cross_nw) {LN - LP} {SETN|RESETN LN|LP VSS}
+band cross_n $lat(cross_nw) {LP - LN} {SETN|RESETN LN|LP VSS}
 set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {VSS LN} {LP} {0 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {LP VSS} {LN} {0 0}]

@@ -449,3 +449,64 @@ The agreement testbench gives 0.890 nJ from the model against 0.855 nJ from the 
 testbench's four-step run at tt (4.1%), and 0.832 against 0.828 nJ at ss_cold (0.5%). At
 cycle 40 the model holds B1, B2 and B3 at 0.144, 0.349 and 0.633 V against 0.061, 0.254 and
 0.581 V on transistors at tt. The agreement testbench was not run at ss_hot or ff_hot.
+
+Layout
+------
+
+The preamplifier and the latch are drawn by ``layout/hq_core.tcl`` in Magic. Devices are
+painted in bands, each a row of diffusions with its gate contacts on levels above it and one
+Metal2 track a net in the channel below. Metal3 columns, one a net, run over the bands and join
+the tracks and gate buses, and the ports are labelled on them. The latch is mirrored about its
+centre column, and the kit's NOR2 and NAND2 cells sit in one row below it, the left NAND2
+mirrored.
+
+Wire-load estimates refused by LVS
+   The schematics carry ``cparasitic`` wire loads, which LVS refuses as ideal elements. LVS
+   compares against ``build/netlist/CELL.lvs.spice``, the netlist without them, and in
+   simulation the extracted wiring takes their place.
+
+Load resistors without EXTBlock
+   Magic writes no EXTBlock over a painted rppd, so the deck found no resistor. The cell sets
+   the property ``MASKHINTS_EXTBLOCK`` over the four load strips.
+
+Input-pair dummies compared as devices
+   With the gate on VDD and both ends on TAIL, the dummies were compared as a third device.
+   Only a device with all three terminals on one net is dropped, so the dummy gates are on TAIL.
+
+Minimum areas and notches
+   Substrate taps 0.3 um wide missed the pSD area (pSD.k), columns reached at one point missed
+   the Metal3 area, and short tracks the Metal2 area. Via pads of 0.3 um on a 0.2 um track left
+   0.1 um notches, and gate levels 0.50 um apart left 0.20 um between via pads. Taps are now
+   0.5 um wide, columns at least 0.8 um and tracks at least 0.75 um long, vias on a track are
+   bare cuts, and the levels are 0.52 um apart.
+
+Latch reset lost in the extracted netlist
+   With every column to the right of the devices, CLKM and CLKD carried 20 and 13 fF of wiring
+   and LN and LP 37 fF. The delay inverters then took about 1 ns, NOR(CLK, CLKD) never rose at
+   tt, and the comparator never decided. The columns now lie over the devices, the tracks are
+   0.2 um wide, and the delay inverters share one band just above the reset gate's pins, which
+   leaves 2.5 fF on CLKM and 2.8 fF on CLKD.
+
+Systematic offset from unbalanced wiring
+   The first compact latch decided for LN whatever its input at tt. RESETN coupled 1.6 fF into
+   LP against 0.6 fF from SETN into LN, and TAIL coupled 1.2 fF into INP against 0.6 fF into
+   INN, which kicked the preamplifier's outputs apart by about 15 mV. The mirrored nets of the
+   latch now share one track from either side (XN and XP, LN and LP, SETN and RESETN), the
+   columns that cross them are mirrored, and a VDD bus lies between the input pair's stripes and
+   its gate buses, which span the whole pair. The same was done for the preamplifier's pair.
+
+Offset left at ff_hot
+   With the gate bus of LP below that of LN in one cross-coupled band and above it in the other,
+   the 0.5 mV step of the cmp_delay testbench was not resolved at ff_hot, where the
+   preamplifier's gain is about 3, and the failed measure voided the run. With the schematic
+   latch both steps were resolved, and so they were with the extracted latch stripped of its
+   wiring capacitance, so the imbalance was in the latch's wiring. Both bands now have the LP bus
+   below the LN bus. LN then carries 9.8 fF of wiring against 8.7 fF on LP, but the 0.5 mV step
+   is resolved at every corner, at ff_hot only after 2.4 ns, so the offset that the wiring
+   leaves is still close to 0.5 mV there. With the LN bus below in both bands the offset turned
+   the other way and grew, and crossing the columns of LN and LP, so that both buses share one
+   level, made it larger too.
+
+The decision delay on the extracted cells is 0.52 ns at tt, 0.97 ns at ss_cold, 0.93 ns at
+ss_hot and 0.36 ns at ff_hot, against 1.0 ns. The margin at ss_cold is small, and most of the
+loss against the schematic's 0.72 ns is the wiring on LN, LP, XN and XP (8 to 10 fF each).

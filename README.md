@@ -33,8 +33,9 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 
 ## Results
 
-Every analog figure below is from transistors, simulated on the schematic netlists (no layout is
-drawn yet), or from the real-number model characterised on them at the same corner. The
+Every analog figure below is from transistors, simulated on the schematic netlists, or from the
+real-number model characterised on them at the same corner. The decision delay is the exception:
+it is simulated on the extracted netlists of the drawn preamplifier and latch. The
 sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
 another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Take
 model_agreement off the pending list: met at every corner". A row in `signoff/pending` is not met
@@ -60,7 +61,7 @@ yet, and its reason is given there.
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
-| Decision delay at 5 mV | 1.0 ns, extracted | 0.72 ns (ss_cold, schematic; the core is not drawn yet) | cmp_delay |
+| Decision delay at 5 mV, extracted preamplifier and latch | 1.0 ns | 0.52 (tt), 0.97 (ss_cold), 0.93 (ss_hot), 0.36 ns (ff_hot), against 0.40, 0.72, 0.69 and 0.28 ns on the schematic (`signoff run signoff/hq_core.toml` of the commit "Put the LP bus below the LN bus in both cross-coupled bands") | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
 | Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
@@ -87,6 +88,12 @@ steps); bench/bridge prints the same terms at every corner.
 | Common gates and sense bank | 0.072 | 0.073 |
 | Stepwise gates and bootstraps | 0.097 | 0.080 |
 | Total | 0.674 | 0.844 |
+
+![Drawn preamplifier and latch](doc/layout_hq_core.png)
+
+The preamplifier (left, 690 um2) and the latch (right, 400 um2) are drawn by
+`layout/hq_core.tcl`, DRC clean in the kit's KLayout deck and matched by LVS. Their extracted
+wiring adds 134 and 70 fF. The bridge legs and the sense bank are not drawn yet.
 
 ### Run time
 
@@ -147,13 +154,15 @@ bits that stay unknown, also while unknown clocks toggle.
 
 The project needs `signoff`, the sign-off tool installed on the design machines, together with
 ngspice 45 with the Icarus co-simulation libraries, xschem, Icarus Verilog, tclsh and the IHP
-SG13G2 kit under `PDK_ROOT`. The sequencer's flow needs Yosys, OpenROAD, KLayout and the
+SG13G2 kit under `PDK_ROOT`. The layout needs Magic 8.3. The sequencer's flow needs Yosys, OpenROAD, KLayout and the
 OpenROAD flow scripts with their ihp-sg13g2 platform under `FLOW_HOME`. The plot of the start-up needs gnuplot (Debian's gnuplot-nox).
 The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the preamplifier and the latch in Magic and writes `build/layout/CELL.gds` |
+| `make plot` | generates `doc/layout_hq_core.png` from the drawn cells |
 | `make startup` | netlists every cell, runs the whole start-up from EN at tt and writes `doc/startup_tt.png` |
 | `bash .ci/run` | what CI runs: builds from source, runs `make tests`, then `signoff run` on each configuration in `signoff/` |
 | `make tests` | known-answer tests of the waveform measurements, the model's figures and the flow's report reader (prints `N passed, N failed`) |
@@ -174,6 +183,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | bench/model/ | the model testbench and its characterisation decks (its loop deck is bench/loop cut short at run time) |
 | bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
-| signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core, not drawn yet), the locked limits copies and the pending list |
+| layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the preamplifier and the latch), and plot.tcl |
+| signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core: the preamplifier and the latch so far), the locked limits copies and the pending list |
 | tests/ | known-answer tests, the sequencer testbenches in logic/, cases/, fixtures/ and planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |

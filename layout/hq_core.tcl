@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hq_core.tcl
-# writes build/layout/CELL.gds for every drawn leaf cell of the core
-
 # preamplifier sizes
 set pre(pair_w) 2.0
 set pre(pair_l) 0.5
@@ -60,12 +57,6 @@ proc via1 {x y} {
     pad via1 $x $y 0.10
 }
 
-proc via2 {x y} {
-    pad m2 $x $y 0.15
-    pad m3 $x $y 0.15
-    pad via2 $x $y 0.10
-}
-
 # a bare cut, for a via whose metals are already drawn
 proc cut {layer x y} {
     pad $layer $x $y 0.1
@@ -86,8 +77,7 @@ proc slot {entries net} {
 proc min {values} { lindex [lsort -real $values] 0 }
 proc max {values} { lindex [lsort -real $values] end }
 
-# cell state: net columns, their reach, the bands and the well outline
-# a gate via sits beside its column on the side towards the mirror line
+# a new cell with its net columns; a gate via sits beside its column on the side towards the mirror line
 proc start {name columns x0 {mirror 0.0}} {
     global column reach stripes gatepins band cursor well axis
     load $name
@@ -107,9 +97,9 @@ proc reach {net y} {
     lappend reach($net) $y
 }
 
-# a row of devices: gate levels above the diffusion, one m2 track a net in the channel below
-# (nets joined by | share a track from either side);
-# with a span, every track and bus covers it, so that the two sides of a pair see the same wiring
+# a row of devices with gate levels above and one m2 track a net below; nets joined by | share a
+# track from either side, and every track and bus covers the span, so both halves of a pair see
+# the same wiring
 proc band {name height levels nets {span {}}} {
     global band cursor
     set height [expr {max($height, 0.6)}]
@@ -290,14 +280,12 @@ proc rppd {x1 y w l} {
     return [list [expr {$x1 - 0.28}] [expr {$x2 + 0.28}]]
 }
 
-# kit cells in a row with their origins on y; a pin goes down (level -1, -2) or up (1, 2) to a track
+# kit cells in a row with their origins on y; a pin goes down (negative level) or up to a track
 proc kitrow {y cells pins} {
     global column
-    set right 0.0
     foreach {cell x} $cells {
         box values $x $y $x $y
         getcell {*}$cell
-        set right [expr {max($right, [lindex [box values] 2])}]
     }
     set keys {}
     foreach {net px py level} $pins {

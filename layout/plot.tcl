@@ -1,5 +1,4 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/plot.tcl
-# generates doc/layout_hq_core.png from build/layout/*.gds
+# generates doc/layout_hq_core.png from the drawn cells in build/layout
 
 set cells {hq_preamp hq_latch}
 set scale 16.0

@@ -112,6 +112,7 @@ a single ngspice thread, so its CPU time is about the same. The whole start-up m
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
 | pierce, slicer, cmp_delay, logic | | under 1 min each |
+| hq_core sign-off | DRC and LVS of the drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min (`-j 2`) |
 | offset | one seed | 10 to 25 s |
 
 The CI run took 40 minutes of wall time on 8 cores, of which the hoist_quartz configuration's

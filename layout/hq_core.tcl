@@ -184,6 +184,20 @@ proc fet {name type x0 w l sd gates {taps {1 1}}} {
     return [expr {$right + 0.6}]
 }
 
+# interdigitated pair with a dummy at each end; a unit is two fingers around its device's drain
+proc pair {name x w l units source a b} {
+    set sd [list $source $source]
+    set gates [list $source]
+    foreach unit [split $units ""] {
+        lassign [expr {$unit eq "A" ? $a : $b}] gate drain
+        lappend gates $gate $gate
+        lappend sd $drain $source
+    }
+    lappend gates $source
+    lappend sd $source
+    return [fet $name p $x $w $l $sd $gates]
+}
+
 # channel tracks and gate buses of a band, each joined to its net's column
 proc route {name} {
     global band stripes TRACK LEVEL
@@ -322,20 +336,7 @@ start hq_preamp {EN ENB SWB IB SWT VDD OUTN INP TAIL INN OUTP VSS} 7.5
 set row 0
 foreach pattern $pre(pair_rows) {
     band pair$row $pre(pair_w) {VDD INP INN VDD TAIL} {VDD OUTN TAIL OUTP VDD} {0.25 21.55}
-    set sd {TAIL TAIL}
-    set gates TAIL
-    foreach unit [split $pattern ""] {
-        if {$unit eq "A"} {
-            lappend gates INP INP
-            lappend sd OUTN TAIL
-        } else {
-            lappend gates INN INN
-            lappend sd OUTP TAIL
-        }
-    }
-    lappend gates TAIL
-    lappend sd TAIL
-    fet pair$row p 0 $pre(pair_w) $pre(pair_l) $sd $gates
+    pair pair$row 0 $pre(pair_w) $pre(pair_l) $pattern TAIL {INP OUTN} {INN OUTP}
     route pair$row
     incr row
 }
@@ -379,20 +380,7 @@ finish hq_preamp {VDD VSS INP INN OUTP OUTN IB EN}
 start hq_latch {XN LN SETN INP OUTP TAIL CLK VDD RST VSS CLKD CLKM OUTN INN RESETN LP XP} 0.0 4.0
 
 band input $lat(pair_w) {VDD INP INN VDD TAIL RST} {VDD XN TAIL XP VDD} {0.0 8.0}
-set sd {TAIL TAIL}
-set gates TAIL
-foreach unit [split $lat(pair_units) ""] {
-    if {$unit eq "A"} {
-        lappend gates INP INP
-        lappend sd XN TAIL
-    } else {
-        lappend gates INN INN
-        lappend sd XP TAIL
-    }
-}
-lappend gates TAIL
-lappend sd TAIL
-set x [fet input p 0 $lat(pair_w) $lat(pair_l) $sd $gates]
+set x [pair input 0 $lat(pair_w) $lat(pair_l) $lat(pair_units) TAIL {INP XN} {INN XP}]
 fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}
 route input
 

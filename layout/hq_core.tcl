@@ -1,0 +1,422 @@
+# preamplifier sizes
+set pre(pair_w) 2.0
+set pre(pair_l) 0.5
+set pre(pair_rows) {ABBAABBAAB BAABBAABBA}
+set pre(load_w) 0.5
+set pre(load_l) 17.0
+set pre(load_pitch) 1.2
+set pre(en_pw) 0.5
+set pre(en_nw) 0.3
+set pre(swb_w) 2.0
+set pre(swt_w) 3.5
+set pre(mirror_w) 4.0
+set pre(tail_w) 3.5
+set pre(mirror_l) 1.0
+
+# latch sizes
+set lat(delay_w) 0.3
+set lat(delay_l) 0.45
+set lat(tail_w) 2.0
+set lat(pair_w) 2.0
+set lat(pair_l) 0.2
+set lat(pair_units) ABBA
+set lat(cross_pw) 2.0
+set lat(cross_nw) 1.0
+set lat(reset_w) 0.5
+set lat(set_pw) 1.0
+set lat(set_nw) 0.6
+
+set out build/layout
+file mkdir $out
+units microns
+snap internal
+drc off
+
+# kit cells keep their own layers
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+# drawing rules, um
+set SD 0.40
+set TRACK 0.51
+set LEVEL 0.52
+set COLUMN 0.50
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.15
+    pad m2 $x $y 0.15
+    pad via1 $x $y 0.10
+}
+
+# a bare cut, for a via whose metals are already drawn
+proc cut {layer x y} {
+    pad $layer $x $y 0.1
+}
+
+# index of the entry that holds net, where entries may join nets with |
+proc slot {entries net} {
+    set index 0
+    foreach entry $entries {
+        if {$net in [split $entry |]} {
+            return $index
+        }
+        incr index
+    }
+    error "$net has no slot"
+}
+
+proc min {values} { lindex [lsort -real $values] 0 }
+proc max {values} { lindex [lsort -real $values] end }
+
+# a new cell with its net columns; a gate via sits beside its column on the side towards the mirror line
+proc start {name columns x0 {mirror 0.0}} {
+    global column reach stripes gatepins band cursor well axis
+    load $name
+    foreach array {column reach stripes gatepins band} { array unset $array }
+    set cursor 0.0
+    set well {}
+    set axis $mirror
+    set x $x0
+    foreach net $columns {
+        set column($net) $x
+        set x [expr {$x + $::COLUMN}]
+    }
+}
+
+proc reach {net y} {
+    global reach
+    lappend reach($net) $y
+}
+
+# a row of devices with gate levels above and one m2 track a net below; nets joined by | share a
+# track from either side, and every track and bus covers the span, so both halves of a pair see
+# the same wiring
+proc band {name height levels nets {span {}}} {
+    global band cursor
+    set height [expr {max($height, 0.6)}]
+    set top [expr {$cursor - 0.45 - 0.33 - ([llength $levels] - 1) * $::LEVEL}]
+    set y0 [expr {$top - $height}]
+    set band($name,y0) $y0
+    set band($name,top) $top
+    set band($name,levels) $levels
+    set band($name,nets) $nets
+    set band($name,span) $span
+    set cursor [expr {$y0 - 0.35 - ([llength $nets] - 1) * $::TRACK - 0.15}]
+}
+
+proc tap {name type x} {
+    global band stripes well
+    set y0 $band($name,y0)
+    set height [expr {$band($name,top) - $y0}]
+    if {$type eq "p"} {
+        set layers {nsd nsc}
+        set net VDD
+        lappend well $x $y0 [expr {$x + 0.5}] [expr {$y0 + $height}]
+    } else {
+        set layers {psd psc}
+        set net VSS
+    }
+    rect [lindex $layers 0] $x $y0 [expr {$x + 0.5}] [expr {$y0 + $height}]
+    rect m1 [expr {$x + 0.145}] [expr {$y0 + 0.02}] [expr {$x + 0.355}] [expr {$y0 + $height - 0.02}]
+    rect [lindex $layers 1] [expr {$x + 0.17}] [expr {$y0 + 0.07}] [expr {$x + 0.33}] [expr {$y0 + $height - 0.07}]
+    lappend stripes($name) [list $net [expr {$x + 0.25}]]
+}
+
+# one diffusion with vertical gates: sd names the nets of the n+1 regions, gates the n gate nets
+proc fet {name type x0 w l sd gates {taps {1 1}}} {
+    global band stripes gatepins well SD LEVEL
+    set y0 $band($name,y0)
+    set top $band($name,top)
+    if {$type eq "p"} {
+        set layers {pdiff pdc}
+    } else {
+        set layers {ndiff ndc}
+    }
+    set x $x0
+    if {[lindex $taps 0]} {
+        tap $name $type $x
+        set x [expr {$x + 0.8}]
+    }
+    set pitch [expr {$l + $SD}]
+    set right [expr {$x + [llength $gates] * $pitch + $SD}]
+    rect [lindex $layers 0] $x $y0 $right [expr {$y0 + $w}]
+    if {$type eq "p"} {
+        lappend well $x $y0 $right [expr {$y0 + $w}]
+    }
+
+    # source and drain contacts
+    set i 0
+    foreach net $sd {
+        set cx [expr {$x + $i * $pitch + $SD / 2}]
+        rect m1 [expr {$cx - 0.105}] [expr {$y0 + 0.02}] [expr {$cx + 0.105}] [expr {$y0 + $w - 0.02}]
+        rect [lindex $layers 1] [expr {$cx - 0.08}] [expr {$y0 + 0.07}] [expr {$cx + 0.08}] [expr {$y0 + $w - 0.07}]
+        lappend stripes($name) [list $net $cx]
+        incr i
+    }
+
+    # gates, contacted at their net's level
+    set i 0
+    foreach net $gates {
+        set gx [expr {$x + $SD + $i * $pitch}]
+        set gc [expr {$gx + $l / 2}]
+        set y [expr {$top + 0.33 + [slot $band($name,levels) $net] * $LEVEL}]
+        set half [expr {max(0.15, $l / 2)}]
+        rect poly $gx [expr {$y0 - 0.18}] [expr {$gx + $l}] $y
+        rect poly [expr {$gc - $half}] [expr {$y - 0.15}] [expr {$gc + $half}] [expr {$y + 0.15}]
+        pad pc $gc $y 0.08
+        lappend gatepins($name,$net) $gc
+        incr i
+    }
+
+    if {[lindex $taps 1]} {
+        tap $name $type [expr {$right + 0.3}]
+        set right [expr {$right + 0.8}]
+    }
+    return [expr {$right + 0.6}]
+}
+
+# interdigitated pair with a dummy at each end; a unit is two fingers around its device's drain
+proc pair {name x w l units source a b} {
+    set sd [list $source $source]
+    set gates [list $source]
+    foreach unit [split $units ""] {
+        lassign [expr {$unit eq "A" ? $a : $b}] gate drain
+        lappend gates $gate $gate
+        lappend sd $drain $source
+    }
+    lappend gates $source
+    lappend sd $source
+    return [fet $name p $x $w $l $sd $gates]
+}
+
+# channel tracks and gate buses of a band, each joined to its net's column
+proc route {name} {
+    global band stripes TRACK LEVEL
+    set y0 $band($name,y0)
+    set y [expr {$y0 - 0.35}]
+    foreach entry $band($name,nets) {
+        foreach net [split $entry |] {
+            set xs {}
+            foreach stripe $stripes($name) {
+                lassign $stripe owner x
+                if {$owner ne $net} continue
+                rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y0 + 0.1}]
+                cut via1 $x $y
+                lappend xs $x
+            }
+            track $net [concat $xs $band($name,span)] $y
+        }
+        set y [expr {$y - $TRACK}]
+    }
+    set level 0
+    foreach entry $band($name,levels) {
+        set y [expr {$band($name,top) + 0.33 + $level * $LEVEL}]
+        incr level
+        foreach net [split $entry |] {
+            gatebus $name $net $y
+        }
+    }
+}
+
+# m1 bus over the contacts of one gate net, joined to the net's column
+proc gatebus {name net y} {
+    global band gatepins column axis
+    if {$net eq "-"} return
+    set xs $band($name,span)
+    if {[info exists gatepins($name,$net)]} {
+        lappend xs {*}$gatepins($name,$net)
+    }
+    if {[info exists column($net)]} {
+        set xv [expr {$column($net) < $axis ? $column($net) + 0.5 : $column($net) - 0.5}]
+        lappend xs $xv
+        cut via1 $xv $y
+        track $net $xv $y
+    }
+    rect m1 [expr {[min $xs] - 0.15}] [expr {$y - 0.13}] [expr {[max $xs] + 0.15}] [expr {$y + 0.13}]
+}
+
+# m2 track through the given points and the net's column
+proc track {net xs y} {
+    global column
+    if {[info exists column($net)]} {
+        lappend xs $column($net)
+        cut via2 $column($net) $y
+        reach $net $y
+    }
+    set grow [expr {max(0.15, (0.75 - [max $xs] + [min $xs]) / 2)}]
+    rect m2 [expr {[min $xs] - $grow}] [expr {$y - 0.1}] [expr {[max $xs] + $grow}] [expr {$y + 0.1}]
+}
+
+# m3 columns, labelled as ports in the schematic's order
+proc finish {name ports} {
+    global column reach well
+    foreach {x1 y1 x2 y2} $well {
+        rect nwell [expr {$x1 - 0.31}] [expr {$y1 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
+    }
+    foreach net [array names column] {
+        set x $column($net)
+        set y2 [expr {[max $reach($net)] + 0.15}]
+        set y1 [expr {min([min $reach($net)] - 0.15, $y2 - 0.8)}]
+        rect m3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+        set top($net) $y2
+    }
+    set index 1
+    foreach net $ports {
+        box values [expr {$column($net) - 0.1}] [expr {$top($net) - 0.3}] [expr {$column($net) + 0.1}] $top($net)
+        label $net c m3
+        port make $index
+        incr index
+    }
+    select top cell
+    gds write $::out/$name.gds
+}
+
+# rppd body along x from x1, contacted at both ends; returns the two contact centres
+proc rppd {x1 y w l} {
+    set x2 [expr {$x1 + $l}]
+    set h [expr {$w / 2}]
+    rect poly [expr {$x1 - 0.43}] [expr {$y - $h}] $x1 [expr {$y + $h}]
+    rect poly $x2 [expr {$y - $h}] [expr {$x2 + 0.43}] [expr {$y + $h}]
+    rect rppd $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    foreach x [list [expr {$x1 - 0.28}] [expr {$x2 + 0.28}]] {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.23}] [expr {$x + 0.13}] [expr {$y + 0.23}]
+        rect pc [expr {$x - 0.08}] [expr {$y - 0.18}] [expr {$x + 0.08}] [expr {$y + 0.18}]
+    }
+    return [list [expr {$x1 - 0.28}] [expr {$x2 + 0.28}]]
+}
+
+# kit cells in a row with their origins on y; a pin goes down (negative level) or up to a track
+proc kitrow {y cells pins} {
+    global column
+    foreach {cell x} $cells {
+        box values $x $y $x $y
+        getcell {*}$cell
+    }
+    set keys {}
+    foreach {net px py level} $pins {
+        if {$level < 0} {
+            set ty [expr {$y - 0.19 + 0.51 * $level}]
+        } else {
+            set ty [expr {$y + 3.94 + 0.51 * $level}]
+        }
+        via1 $px [expr {$y + $py}]
+        rect m2 [expr {$px - 0.1}] [expr {min($ty - 0.1, $y + $py)}] [expr {$px + 0.1}] [expr {max($ty + 0.1, $y + $py)}]
+        if {"$net,$level" ni $keys} {
+            lappend keys $net,$level
+        }
+        lappend xs($net,$level) $px
+        set at($net,$level) $ty
+    }
+    foreach key $keys {
+        track [lindex [split $key ,] 0] $xs($key) $at($key)
+    }
+
+    # rails, each with a stacked via under its column
+    foreach {net ry} [list VSS $y VDD [expr {$y + 3.78}]] {
+        set x $column($net)
+        rect m2 [expr {$x - 0.15}] [expr {$ry - 0.25}] [expr {$x + 0.15}] [expr {$ry + 0.25}]
+        cut via1 $x $ry
+        cut via2 $x $ry
+        reach $net $ry
+    }
+}
+
+# preamplifier
+start hq_preamp {EN ENB SWB IB SWT VDD OUTN INP TAIL INN OUTP VSS} 7.5
+
+set row 0
+foreach pattern $pre(pair_rows) {
+    band pair$row $pre(pair_w) {VDD INP INN VDD TAIL} {VDD OUTN TAIL OUTP VDD} {0.25 21.55}
+    pair pair$row 0 $pre(pair_w) $pre(pair_l) $pattern TAIL {INP OUTN} {INN OUTP}
+    route pair$row
+    incr row
+}
+
+band bias $pre(mirror_w) {EN ENB IB} {VDD ENB SWB SWT IB TAIL}
+set x [fet bias p 0 $pre(en_pw) 0.13 {ENB VDD} {EN}]
+set x [fet bias p $x $pre(swb_w) 0.13 {VDD SWB} {ENB}]
+set x [fet bias p $x $pre(swt_w) 0.13 {SWT VDD SWT} {ENB ENB}]
+set x [fet bias p $x $pre(mirror_w) $pre(mirror_l) {SWB IB} {IB}]
+fet bias p $x $pre(tail_w) $pre(mirror_l) {TAIL SWT TAIL SWT TAIL} {IB IB IB IB}
+route bias
+
+band enable $pre(en_nw) {EN} {VSS ENB}
+fet enable n 0 $pre(en_nw) 0.13 {VSS ENB} {EN}
+route enable
+
+# loads, each in two series halves placed as R1 R2 R2 R1
+set y [expr {$cursor - 1.0}]
+foreach name {r1a r2a r2b r1b} {
+    lassign [rppd 1.5 $y $pre(load_w) $pre(load_l)] left($name) right($name)
+    set at($name) $y
+    set y [expr {$y - $pre(load_pitch)}]
+}
+rect m1 [expr {$left(r2a) - 0.13}] $at(r2b) [expr {$left(r2a) + 0.13}] $at(r2a)
+via1 $left(r1a) $at(r1a)
+via1 $left(r1b) $at(r1b)
+rect m2 0.35 [expr {$at(r1b) - 0.15}] 0.65 [expr {$at(r1a) + 0.15}]
+rect m2 0.35 [expr {$at(r1a) - 0.15}] $left(r1a) [expr {$at(r1a) + 0.15}]
+rect m2 0.35 [expr {$at(r1b) - 0.15}] $left(r1b) [expr {$at(r1b) + 0.15}]
+foreach {name net} {r1a OUTN r2a OUTP r2b VSS r1b VSS} {
+    via1 $right($name) $at($name)
+    track $net $right($name) $at($name)
+}
+
+# magic writes no EXTBlock over a drawn rppd
+property MASKHINTS_EXTBLOCK [list 0.89 [expr {$at(r1b) - 0.43}] 19.11 [expr {$at(r1a) + 0.43}]]
+
+finish hq_preamp {VDD VSS INP INN OUTP OUTN IB EN}
+
+# latch, the xn side on the left and the xp side mirrored on the right
+start hq_latch {XN LN SETN INP OUTP TAIL CLK VDD RST VSS CLKD CLKM OUTN INN RESETN LP XP} 0.0 4.0
+
+band input $lat(pair_w) {VDD INP INN VDD TAIL RST} {VDD XN TAIL XP VDD} {0.0 8.0}
+set x [pair input 0 $lat(pair_w) $lat(pair_l) $lat(pair_units) TAIL {INP XN} {INN XP}]
+fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}
+route input
+
+band cross_p $lat(cross_pw) {LP - LN} {SETN|RESETN XN|XP LN|LP VDD}
+set x [fet cross_p p 0.44 $lat(set_pw) 0.13 {SETN VDD} {LP} {1 0}]
+set x [fet cross_p p $x $lat(cross_pw) 0.13 {XN LN} {LP} {0 0}]
+set x [fet cross_p p $x $lat(cross_pw) 0.13 {LP XP} {LN} {0 0}]
+fet cross_p p $x $lat(set_pw) 0.13 {VDD RESETN} {LN} {0 1}
+route cross_p
+
+band cross_n $lat(cross_nw) {LP - LN} {SETN|RESETN LN|LP VSS}
+set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
+set x [fet cross_n n $x $lat(cross_nw) 0.13 {VSS LN} {LP} {0 0}]
+set x [fet cross_n n $x $lat(cross_nw) 0.13 {LP VSS} {LN} {0 0}]
+fet cross_n n $x $lat(set_nw) 0.13 {VSS RESETN} {LN} {0 1}
+route cross_n
+
+band reset $lat(reset_w) {RST} {VSS XN|XP LN|LP}
+set x [fet reset n 1.44 $lat(reset_w) 0.13 {XN VSS LN} {RST RST}]
+fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}
+route reset
+
+# the clock delay sits on the reset gate's pins; its wiring sets the reset pulse
+band clock $lat(delay_w) {CLK CLKM} {VDD CLKM VSS CLKD}
+set x [fet clock p 1.5 $lat(delay_w) $lat(delay_l) {CLKM VDD CLKD} {CLK CLKM} {1 0}]
+fet clock n [expr {$x + 0.2}] $lat(delay_w) $lat(delay_l) {CLKM VSS CLKD} {CLK CLKM} {0 1}
+route clock
+
+# reset pulse gate between the two gates of the set-reset latch, the left one mirrored;
+# pins as in the kit's LEF
+kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g2_nand2_1 5.44} {
+    SETN 1.125 1.685 -1  OUTP 1.6 2.6 2  OUTN 2.085 1.685 -3
+    CLK 3.5 1.685 -1  CLKD 4.52 1.685 1  RST 5.08 1.7 -2
+    OUTP 5.915 1.685 2  OUTN 6.4 2.6 -3  RESETN 6.875 1.685 1
+}
+
+finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}
+
+quit -noprompt

@@ -10,8 +10,9 @@ Pierce core takes over, and a slicer delivers CLK_OUT. The technique follows "En
 Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State Circuits,
 2021), Sections II and III.
 
-This is a first cut. Every figure comes from schematic netlists; the core is not drawn yet and the
-offset calibration is not built.
+This is a first cut. Every figure comes from schematic netlists except the decision delay, which
+is also given on the extracted comparator. The bridge legs and the sense bank are not drawn yet
+and the offset calibration is not built.
 The open items stand in ``signoff/pending``.
 
 Ports
@@ -102,6 +103,7 @@ Pierce supply current (uA)                      120 at tt    98.3               
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
 Comparator offset sigma, untrimmed (mV)         1.5          1.46    0.86    1.47    4.67    offset
 Decision delay at 5 mV (ns)                     1.0          0.40    0.72    0.69    0.28    cmp_delay
+Decision delay at 5 mV, extracted (ns)          1.0          0.52    0.97    0.93    0.36    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
 Loop lag, worst of ten cycles (degrees)         50 at tt, 67 142     151     189     359     loop
 =============================================== ============ ======= ======= ======= ======= ===========
@@ -130,6 +132,19 @@ Plots
 The whole start-up at tt: pins, motional current and CLK_OUT (``make startup``). The slicer is
 enabled 16 cycles before handover, so CLK_OUT toggles while the bridge still drives the pins.
 
+Layout
+------
+
+.. image:: layout_hq_core.png
+
+The preamplifier (left, 690 um2) and the latch (right, 400 um2) drawn by ``layout/hq_core.tcl``
+(``make layout``, plot by ``make plot``). The preamplifier's input pair sits in two rows in
+common centroid with a dummy at each end, and its rppd loads are split in halves placed R1 R2
+R2 R1. The latch is mirrored about its centre, with the kit's NOR2 and NAND2 cells as
+instances. The extracted decision delay row above comes from ``signoff run
+signoff/hq_core.toml`` of the commit "Put the LP bus below the LN bus in both cross-coupled
+bands", which ends in SIGNOFF PASS. The bridge legs and the sense bank are not drawn yet.
+
 Drive cycles and temperature
 ----------------------------
 
@@ -152,7 +167,12 @@ about 3 uA and no valid clock follows at any count.
 .. image:: sweeps/temperature.png
 
 The same figures against temperature at 96 cycles for each process corner, at 1.2 V (tt),
-1.08 V (ss) and 1.32 V (ff).
+1.08 V (ss) and 1.32 V (ff). The clock is valid between 3.47 and 3.48 us wherever the loop
+runs, because handover comes at a fixed cycle count. The current at handover follows the mean
+loop lag that the model takes from its loop run at each point, and that lag moves with the
+comparator's effective threshold (see the early toggles at ff_hot in the design notes): at tt it
+falls from 4.0 ns at 27 C to 2.2 ns at 125 C and the current rises from 167 to 245 uA, while at
+ff it reaches 6.3 ns at 27 C (76 uA) and at 125 C the loop toggles before the crossing.
 
 Rerunning a figure
 ------------------

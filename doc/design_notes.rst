@@ -128,7 +128,8 @@ Comparator and phase generator
 Latch reset missing with a running clock
    The two delay inverters (L = 1 um) gave about 1 ns, so NOR(CLK, delayed CLK) never rose and
    the latch was never reset. A testbench with a burst clock hid this. The delay inverters are
-   now L = 0.6 um, which gives 0.51 ns of delay and 0.54 ns of reset at tt.
+   L = 0.6 um, which gave 0.51 ns of delay and 0.54 ns of reset at tt (0.45 um since "Latch
+   kept its last decision at ss_hot" below).
 
 Low preamplifier gain
    With the input pair's well on its source, the pair had too little drain-source voltage at a

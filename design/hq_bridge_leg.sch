@@ -181,24 +181,24 @@ C {lab_pin.sym} 720 1020 0 1 {name=l169 lab=d1_on}
 C {lab_pin.sym} 720 1080 0 1 {name=l170 lab=VSS}
 T {gate wire, 15 um} 745 1045 0 0 0.2 0.2 {}
 T {c2 switch, B2 to pin} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 50 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 50 0 0 {name=M40 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 20 0 1 {name=l171 lab=VDDS}
 C {lab_pin.sym} 1280 50 0 0 {name=l172 lab=C2}
 C {lab_pin.sym} 1320 80 0 1 {name=l173 lab=c2_off}
 C {lab_pin.sym} 1320 50 0 1 {name=l174 lab=VDDS}
-T {weak, restores the link after turn-off} 1345 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 190 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 1345 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 190 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 160 0 1 {name=l175 lab=c2_off}
 C {lab_pin.sym} 1280 190 0 0 {name=l176 lab=C2}
 C {lab_pin.sym} 1320 220 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1320 190 0 1 {name=l178 lab=VSS}
-T {strong, starts the kick, input under 10 ff} 1345 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 360 0 0 {name=M42 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 1345 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 360 0 0 {name=M42 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 1 {name=l179 lab=VDDS}
 C {lab_pin.sym} 1280 360 0 0 {name=l180 lab=c2_off}
 C {lab_pin.sym} 1320 390 0 1 {name=l181 lab=c2_on}
 C {lab_pin.sym} 1320 360 0 1 {name=l182 lab=VDDS}
-T {releases the cascode early} 1345 370 0 0 0.2 0.2 {}
+T {precharges gate through cascode} 1345 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=l183 lab=c2_on}
 C {lab_pin.sym} 1280 500 0 0 {name=l184 lab=c2_off}
@@ -215,7 +215,7 @@ C {sg13g2_pr/cap_cmim.sym} 1780 50 0 0 {name=C8 model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 1780 20 0 1 {name=l191 lab=c2_top}
 C {lab_pin.sym} 1780 80 0 1 {name=l192 lab=c2_bottom}
 T {eight times gate and wiring} 1805 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 50 0 0 {name=C9 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 50 0 0 {name=C9 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 20 0 1 {name=l193 lab=c2_off}
 C {lab_pin.sym} 2020 80 0 1 {name=l194 lab=c2_link}
 T {three times link node load} 2045 45 0 0 0.2 0.2 {}
@@ -230,7 +230,7 @@ C {lab_pin.sym} 1560 320 0 1 {name=l199 lab=c2_top}
 C {lab_pin.sym} 1520 350 0 0 {name=l200 lab=c2_link}
 C {lab_pin.sym} 1560 380 0 1 {name=l201 lab=c2_gate}
 C {lab_pin.sym} 1560 350 0 1 {name=l202 lab=c2_top}
-T {moves gate charge within a 0.3 ns window} 1585 360 0 0 0.2 0.2 {}
+T {moves gate charge, widened for the short windows at ss_cold} 1585 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 350 0 0 {name=M47 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 320 0 1 {name=l203 lab=c2_top}
 C {lab_pin.sym} 1760 350 0 0 {name=l204 lab=c2_gate}
@@ -261,12 +261,12 @@ C {lab_pin.sym} 1760 500 0 0 {name=l220 lab=c2_reset}
 C {lab_pin.sym} 1800 530 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 1800 500 0 1 {name=l222 lab=VSS}
 T {bottom plate reset} 1825 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 200 0 0 {name=M52 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 200 0 0 {name=M52 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 170 0 1 {name=l223 lab=c2_gate}
 C {lab_pin.sym} 2000 200 0 0 {name=l224 lab=VDDS}
 C {lab_pin.sym} 2040 230 0 1 {name=l225 lab=c2_on}
 C {lab_pin.sym} 2040 200 0 1 {name=l226 lab=VSS}
-T {cascode, precharges in 0.1 ns, gate swings to 2 vdd} 2065 210 0 0 0.2 0.2 {}
+T {cascode, gate swings to 2 vdd} 2065 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2020 350 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2020 320 0 1 {name=l227 lab=c2_gate}
 C {lab_pin.sym} 2020 380 0 1 {name=l228 lab=VSS}
@@ -278,24 +278,24 @@ C {lab_pin.sym} 2040 530 0 1 {name=l415 lab=PIN}
 C {lab_pin.sym} 2040 500 0 1 {name=l416 lab=VSS}
 T {bottom plate to lower side before gate is up} 2065 510 0 0 0.2 0.2 {}
 T {d2 switch, pin to B2} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 750 0 0 {name=M53 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 750 0 0 {name=M53 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 720 0 1 {name=l229 lab=VDDS}
 C {lab_pin.sym} 1280 750 0 0 {name=l230 lab=D2}
 C {lab_pin.sym} 1320 780 0 1 {name=l231 lab=d2_off}
 C {lab_pin.sym} 1320 750 0 1 {name=l232 lab=VDDS}
-T {weak, restores the link after turn-off} 1345 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 890 0 0 {name=M54 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 1345 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 890 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 860 0 1 {name=l233 lab=d2_off}
 C {lab_pin.sym} 1280 890 0 0 {name=l234 lab=D2}
 C {lab_pin.sym} 1320 920 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 1320 890 0 1 {name=l236 lab=VSS}
-T {strong, starts the kick, input under 10 ff} 1345 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1060 0 0 {name=M55 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 1345 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1060 0 0 {name=M55 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1030 0 1 {name=l237 lab=VDDS}
 C {lab_pin.sym} 1280 1060 0 0 {name=l238 lab=d2_off}
 C {lab_pin.sym} 1320 1090 0 1 {name=l239 lab=d2_on}
 C {lab_pin.sym} 1320 1060 0 1 {name=l240 lab=VDDS}
-T {releases the cascode early} 1345 1070 0 0 0.2 0.2 {}
+T {precharges gate through cascode} 1345 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1200 0 0 {name=M56 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 1 {name=l241 lab=d2_on}
 C {lab_pin.sym} 1280 1200 0 0 {name=l242 lab=d2_off}
@@ -312,7 +312,7 @@ C {sg13g2_pr/cap_cmim.sym} 1780 750 0 0 {name=C11 model=cap_cmim w=25u l=25u m=1
 C {lab_pin.sym} 1780 720 0 1 {name=l249 lab=d2_top}
 C {lab_pin.sym} 1780 780 0 1 {name=l250 lab=d2_bottom}
 T {eight times gate and wiring} 1805 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2020 750 0 0 {name=C12 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2020 750 0 0 {name=C12 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2020 720 0 1 {name=l251 lab=d2_off}
 C {lab_pin.sym} 2020 780 0 1 {name=l252 lab=d2_link}
 T {three times link node load} 2045 745 0 0 0.2 0.2 {}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 1560 1020 0 1 {name=l257 lab=d2_top}
 C {lab_pin.sym} 1520 1050 0 0 {name=l258 lab=d2_link}
 C {lab_pin.sym} 1560 1080 0 1 {name=l259 lab=d2_gate}
 C {lab_pin.sym} 1560 1050 0 1 {name=l260 lab=d2_top}
-T {moves gate charge within a 0.3 ns window} 1585 1060 0 0 0.2 0.2 {}
+T {moves gate charge, widened for the short windows at ss_cold} 1585 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 1050 0 0 {name=M60 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 1020 0 1 {name=l261 lab=d2_top}
 C {lab_pin.sym} 1760 1050 0 0 {name=l262 lab=d2_gate}
@@ -358,12 +358,12 @@ C {lab_pin.sym} 1760 1200 0 0 {name=l278 lab=d2_reset}
 C {lab_pin.sym} 1800 1230 0 1 {name=l279 lab=VSS}
 C {lab_pin.sym} 1800 1200 0 1 {name=l280 lab=VSS}
 T {bottom plate reset} 1825 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 900 0 0 {name=M65 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 900 0 0 {name=M65 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 870 0 1 {name=l281 lab=d2_gate}
 C {lab_pin.sym} 2000 900 0 0 {name=l282 lab=VDDS}
 C {lab_pin.sym} 2040 930 0 1 {name=l283 lab=d2_on}
 C {lab_pin.sym} 2040 900 0 1 {name=l284 lab=VSS}
-T {cascode, precharges in 0.1 ns, gate swings to 2 vdd} 2065 910 0 0 0.2 0.2 {}
+T {cascode, gate swings to 2 vdd} 2065 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2020 1050 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2020 1020 0 1 {name=l285 lab=d2_gate}
 C {lab_pin.sym} 2020 1080 0 1 {name=l286 lab=VSS}
@@ -375,24 +375,24 @@ C {lab_pin.sym} 2040 1230 0 1 {name=l419 lab=B2}
 C {lab_pin.sym} 2040 1200 0 1 {name=l420 lab=VSS}
 T {bottom plate to lower side before gate is up} 2065 1210 0 0 0.2 0.2 {}
 T {c3 switch, B3 to pin} 2540 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 50 0 0 {name=M66 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 50 0 0 {name=M66 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 20 0 1 {name=l287 lab=VDDS}
 C {lab_pin.sym} 2580 50 0 0 {name=l288 lab=C3}
 C {lab_pin.sym} 2620 80 0 1 {name=l289 lab=c3_off}
 C {lab_pin.sym} 2620 50 0 1 {name=l290 lab=VDDS}
-T {weak, restores the link after turn-off} 2645 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 190 0 0 {name=M67 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 2645 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 190 0 0 {name=M67 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 160 0 1 {name=l291 lab=c3_off}
 C {lab_pin.sym} 2580 190 0 0 {name=l292 lab=C3}
 C {lab_pin.sym} 2620 220 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 2620 190 0 1 {name=l294 lab=VSS}
-T {strong, starts the kick, input under 10 ff} 2645 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 360 0 0 {name=M68 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 2645 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 360 0 0 {name=M68 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 330 0 1 {name=l295 lab=VDDS}
 C {lab_pin.sym} 2580 360 0 0 {name=l296 lab=c3_off}
 C {lab_pin.sym} 2620 390 0 1 {name=l297 lab=c3_on}
 C {lab_pin.sym} 2620 360 0 1 {name=l298 lab=VDDS}
-T {releases the cascode early} 2645 370 0 0 0.2 0.2 {}
+T {precharges gate through cascode} 2645 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 500 0 0 {name=M69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 470 0 1 {name=l299 lab=c3_on}
 C {lab_pin.sym} 2580 500 0 0 {name=l300 lab=c3_off}
@@ -409,29 +409,29 @@ C {sg13g2_pr/cap_cmim.sym} 3080 50 0 0 {name=C14 model=cap_cmim w=30u l=30u m=1 
 C {lab_pin.sym} 3080 20 0 1 {name=l307 lab=c3_top}
 C {lab_pin.sym} 3080 80 0 1 {name=l308 lab=c3_bottom}
 T {ten times gate and wiring, vgs 0.93 vdd at ss_cold} 3105 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3320 50 0 0 {name=C15 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 50 0 0 {name=C15 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 20 0 1 {name=l309 lab=c3_off}
 C {lab_pin.sym} 3320 80 0 1 {name=l310 lab=c3_link}
-T {twice link node load} 3345 45 0 0 0.2 0.2 {}
+T {three times link node load} 3345 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 200 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 170 0 1 {name=l311 lab=c3_top}
 C {lab_pin.sym} 2820 200 0 0 {name=l312 lab=c3_gate}
 C {lab_pin.sym} 2860 230 0 1 {name=l313 lab=VDDS}
 C {lab_pin.sym} 2860 200 0 1 {name=l314 lab=c3_top}
 T {recharge within 25 ns} 2885 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 350 0 0 {name=M72 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 350 0 0 {name=M72 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 320 0 1 {name=l315 lab=c3_top}
 C {lab_pin.sym} 2820 350 0 0 {name=l316 lab=c3_link}
 C {lab_pin.sym} 2860 380 0 1 {name=l317 lab=c3_gate}
 C {lab_pin.sym} 2860 350 0 1 {name=l318 lab=c3_top}
-T {moves gate charge within a 0.3 ns window} 2885 360 0 0 0.2 0.2 {}
+T {moves gate charge, widened for the short windows at ss_cold} 2885 360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 350 0 0 {name=M73 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 320 0 1 {name=l319 lab=c3_top}
 C {lab_pin.sym} 3060 350 0 0 {name=l320 lab=c3_gate}
 C {lab_pin.sym} 3100 380 0 1 {name=l321 lab=c3_link}
 C {lab_pin.sym} 3100 350 0 1 {name=l322 lab=c3_top}
 T {weak, must not undo the kick} 3125 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 500 0 0 {name=M74 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 500 0 0 {name=M74 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 470 0 1 {name=l323 lab=c3_bottom}
 C {lab_pin.sym} 2820 500 0 0 {name=l324 lab=c3_gate}
 C {lab_pin.sym} 2860 530 0 1 {name=l325 lab=PIN}
@@ -455,12 +455,12 @@ C {lab_pin.sym} 3060 500 0 0 {name=l336 lab=c3_reset}
 C {lab_pin.sym} 3100 530 0 1 {name=l337 lab=VSS}
 C {lab_pin.sym} 3100 500 0 1 {name=l338 lab=VSS}
 T {bottom plate reset} 3125 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 200 0 0 {name=M78 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 200 0 0 {name=M78 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 170 0 1 {name=l339 lab=c3_gate}
 C {lab_pin.sym} 3300 200 0 0 {name=l340 lab=VDDS}
 C {lab_pin.sym} 3340 230 0 1 {name=l341 lab=c3_on}
 C {lab_pin.sym} 3340 200 0 1 {name=l342 lab=VSS}
-T {cascode, precharges in 0.1 ns, gate swings to 2 vdd} 3365 210 0 0 0.2 0.2 {}
+T {cascode, gate swings to 2 vdd} 3365 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3320 350 0 0 {name=C16 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3320 320 0 1 {name=l343 lab=c3_gate}
 C {lab_pin.sym} 3320 380 0 1 {name=l344 lab=VSS}
@@ -472,24 +472,24 @@ C {lab_pin.sym} 3340 530 0 1 {name=l423 lab=PIN}
 C {lab_pin.sym} 3340 500 0 1 {name=l424 lab=VSS}
 T {bottom plate to lower side before gate is up} 3365 510 0 0 0.2 0.2 {}
 T {d3 switch, pin to B3} 2540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 750 0 0 {name=M79 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 750 0 0 {name=M79 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 720 0 1 {name=l345 lab=VDDS}
 C {lab_pin.sym} 2580 750 0 0 {name=l346 lab=D3}
 C {lab_pin.sym} 2620 780 0 1 {name=l347 lab=d3_off}
 C {lab_pin.sym} 2620 750 0 1 {name=l348 lab=VDDS}
-T {weak, restores the link after turn-off} 2645 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 890 0 0 {name=M80 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 2645 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 890 0 0 {name=M80 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 860 0 1 {name=l349 lab=d3_off}
 C {lab_pin.sym} 2580 890 0 0 {name=l350 lab=D3}
 C {lab_pin.sym} 2620 920 0 1 {name=l351 lab=VSS}
 C {lab_pin.sym} 2620 890 0 1 {name=l352 lab=VSS}
-T {strong, starts the kick, input under 10 ff} 2645 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1060 0 0 {name=M81 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives link kick, input under 10 ff} 2645 900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1060 0 0 {name=M81 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 1030 0 1 {name=l353 lab=VDDS}
 C {lab_pin.sym} 2580 1060 0 0 {name=l354 lab=d3_off}
 C {lab_pin.sym} 2620 1090 0 1 {name=l355 lab=d3_on}
 C {lab_pin.sym} 2620 1060 0 1 {name=l356 lab=VDDS}
-T {releases the cascode early} 2645 1070 0 0 0.2 0.2 {}
+T {precharges gate through cascode} 2645 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1200 0 0 {name=M82 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 1170 0 1 {name=l357 lab=d3_on}
 C {lab_pin.sym} 2580 1200 0 0 {name=l358 lab=d3_off}
@@ -506,29 +506,29 @@ C {sg13g2_pr/cap_cmim.sym} 3080 750 0 0 {name=C17 model=cap_cmim w=30u l=30u m=1
 C {lab_pin.sym} 3080 720 0 1 {name=l365 lab=d3_top}
 C {lab_pin.sym} 3080 780 0 1 {name=l366 lab=d3_bottom}
 T {ten times gate and wiring, vgs 0.93 vdd at ss_cold} 3105 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3320 750 0 0 {name=C18 model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3320 750 0 0 {name=C18 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 3320 720 0 1 {name=l367 lab=d3_off}
 C {lab_pin.sym} 3320 780 0 1 {name=l368 lab=d3_link}
-T {twice link node load} 3345 745 0 0 0.2 0.2 {}
+T {three times link node load} 3345 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 900 0 0 {name=M84 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 870 0 1 {name=l369 lab=d3_top}
 C {lab_pin.sym} 2820 900 0 0 {name=l370 lab=d3_gate}
 C {lab_pin.sym} 2860 930 0 1 {name=l371 lab=VDDS}
 C {lab_pin.sym} 2860 900 0 1 {name=l372 lab=d3_top}
 T {recharge within 25 ns} 2885 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1050 0 0 {name=M85 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 1050 0 0 {name=M85 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 1020 0 1 {name=l373 lab=d3_top}
 C {lab_pin.sym} 2820 1050 0 0 {name=l374 lab=d3_link}
 C {lab_pin.sym} 2860 1080 0 1 {name=l375 lab=d3_gate}
 C {lab_pin.sym} 2860 1050 0 1 {name=l376 lab=d3_top}
-T {moves gate charge within a 0.3 ns window} 2885 1060 0 0 0.2 0.2 {}
+T {moves gate charge, widened for the short windows at ss_cold} 2885 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1050 0 0 {name=M86 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3100 1020 0 1 {name=l377 lab=d3_top}
 C {lab_pin.sym} 3060 1050 0 0 {name=l378 lab=d3_gate}
 C {lab_pin.sym} 3100 1080 0 1 {name=l379 lab=d3_link}
 C {lab_pin.sym} 3100 1050 0 1 {name=l380 lab=d3_top}
 T {weak, must not undo the kick} 3125 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 1200 0 0 {name=M87 l=0.13u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 1200 0 0 {name=M87 l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 1170 0 1 {name=l381 lab=d3_bottom}
 C {lab_pin.sym} 2820 1200 0 0 {name=l382 lab=d3_gate}
 C {lab_pin.sym} 2860 1230 0 1 {name=l383 lab=B3}
@@ -552,12 +552,12 @@ C {lab_pin.sym} 3060 1200 0 0 {name=l394 lab=d3_reset}
 C {lab_pin.sym} 3100 1230 0 1 {name=l395 lab=VSS}
 C {lab_pin.sym} 3100 1200 0 1 {name=l396 lab=VSS}
 T {bottom plate reset} 3125 1210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 900 0 0 {name=M91 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3320 900 0 0 {name=M91 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3340 870 0 1 {name=l397 lab=d3_gate}
 C {lab_pin.sym} 3300 900 0 0 {name=l398 lab=VDDS}
 C {lab_pin.sym} 3340 930 0 1 {name=l399 lab=d3_on}
 C {lab_pin.sym} 3340 900 0 1 {name=l400 lab=VSS}
-T {cascode, precharges in 0.1 ns, gate swings to 2 vdd} 3365 910 0 0 0.2 0.2 {}
+T {cascode, gate swings to 2 vdd} 3365 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3320 1050 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3320 1020 0 1 {name=l401 lab=d3_gate}
 C {lab_pin.sym} 3320 1080 0 1 {name=l402 lab=VSS}

@@ -55,17 +55,62 @@ Stepwise switches starved of gate drive
    on level ties each bottom plate to the lower terminal before the gate is up.
 
 Stepwise switches slow at ss_cold (open)
-   The B3 switches still take about 0.45 ns from their enable to a full gate at ss_cold, and
-   with B3 near 0.8 V they keep only about 0.15 V of overdrive. B3 ends below B2 at cycle 40 and
-   the energy ratio misses the specification's 0.7 there. An earlier bootstrap enable from the
-   phase generator, or a faster reset release on the bottom plate, is the next step.
+   At ss_cold the phase generator holds each step enable high for much less than the 0.6 ns
+   that the leg was sized for: about 0.35 ns for C1 and D3, 0.45 ns for C2 and D2, and 0.3 ns
+   for C3 and D1 (the bridge testbench's four-step half run for 72 ns with the buffers preset
+   to their cycle-40 levels). A bootstrapped gate starts to rise only 0.15 to 0.2 ns after its
+   enable, because the link kick waits for the first inverter and the cascode holds the gate
+   low until the second. With the old sizes the C3 gate peaked at 0.63 V, so the rising pin
+   took no charge from B3, and the falling pin stopped 0.19 V above B3 at the end of D3. The
+   bootstrap capacitor was also too small for the gate it drove, which left the B3 gates
+   0.85 VDD above their sources at ss_cold.
+
+   The bridge testbench at ss_cold gave, for each sizing of the B2 and B3 switches:
+
+   =======  ==========================================================  =====  ========  =======
+   Attempt  Change from the row above                                   Ratio  Stepwise  B3 at
+                                                                               (nJ)      c40 (V)
+   =======  ==========================================================  =====  ========  =======
+   before   18 um capacitors, top-to-gate PMOS 4 um, follower 6 um      0.827  0.080     0.41
+   1        25 um capacitors, top-to-gate PMOS 8 um, follower 12 um,    0.788  0.116     0.574
+            bottom-plate tie 6 um, link capacitor 7 um, second
+            inverter 8/4 um
+   1b       switches 60 um instead of 40 um                             0.789  0.126     0.583
+   2        as 1 with the second inverter back at 4/2 um and 30 um      0.767  0.108     0.610
+            capacitors on B3 (kept)
+   3        first inverter skewed to 1.5/4 um, cascode 6 um, second     0.770  0.119     0.648
+            inverter 8/2 um, B3 top-to-gate PMOS 12 um and follower
+            16 um
+   =======  ==========================================================  =====  ========  =======
+
+   Attempt 2 is kept. The wider second inverter of attempt 1 cost 0.17 pJ per cycle of gate
+   energy and settled no step further. Attempt 3 settled the pins better (0.439 against
+   0.447 nJ) but spent more on the gates, and it gave 0.688 at ff_hot, where the gate energy
+   grows with the supply. The larger capacitors raise the B3 gates to 0.93 VDD above their
+   sources at ss_cold and cost no energy on the schematic. Wider switches only add gate charge,
+   because the enable windows, not the channel resistance, limit the steps. The leg alone does
+   not reach 0.7 at ss_cold, so the next step is C3 and D1 windows of at least 0.45 ns at
+   ss_cold from the phase generator.
+
+   With the bridge_leg testbench's 0.62 ns windows and the buffers at a quarter, a half and
+   three quarters of VDD, the B3 steps now settle to 0.80 (C3) and 0.71 (D3) at ss_cold,
+   against 0.49 and 0.19 before. D1 settles to only 0.50 there, because its plain NMOS keeps
+   about 0.2 V of overdrive with B1 at VDD/4. Within the 64 cycles B1 stays below 0.05 V, so
+   the bridge testbench does not see it, but the B1 switches need a bootstrap or more width
+   before the buffers reach their final levels (open).
+
+   The leg sits inside the injection loop. In the loop testbench at tt the kept sizing gives a
+   worst lag of 141.0 degrees, a mean of 70.3 degrees and a growth of 1.39 uA per cycle,
+   against 141.8, 72.8 and 1.27 before. Attempt 3 gave 141.2, 71.4 and 1.36.
 
 Bootstrap capacitance above the 0.15 pF budget (open)
-   Each B2 and B3 switch carries about 60 fF of gate and 0.49 pF of bootstrap capacitance. The
-   charge drawn each cycle follows the gate load rather than the capacitor, because the top
-   plate only tops up what it shared with the gate, so the stepwise energy term stays small.
-   The capacitor still costs area, and the kit model has no bottom-plate parasitic, so the term
-   will grow once the cell is drawn.
+   Each B2 switch carries about 60 fF of gate and 0.94 pF of bootstrap capacitance, and each
+   B3 switch 1.35 pF. The charge drawn each cycle follows the gate load rather than the
+   capacitor, because the top plate only tops up what it shared with the gate. The stepwise
+   term at tt still rose from 0.126 to 0.149 nJ (budget 0.10 nJ) with the wider top-to-gate
+   PMOS, follower and bottom-plate tie. The capacitors take about 3,100 um2 in each leg (1,300
+   before), and the kit model has no bottom-plate parasitic, so the term will grow once the
+   cell is drawn.
 
 Off leakage into the sensing pin and VSN (open)
    At ff_hot 3.4 uA leaks into the sensing pin and VSN (4.1 uA with every buffer at VDDB),
@@ -89,18 +134,24 @@ VSN minus Im Rsense at 1 ns, code 16       tt        bridge_leg    -1.5 mV (50 u
 VSN minus Im Rsense at 1 ns, code 4        tt        bridge_leg    -16 mV (50 uA), -36 mV (100 uA)
 Sense code error, codes 1 to 64            tt        bridge_leg    2.8%
 Sense switch resistance                    tt        bridge_leg    3.2 ohm
-Step settling at 0.6 ns, worst step        tt        bridge_leg    0.84 (D3)
-Energy ratio                               tt        bridge        0.685
-Energy ratio                               ff_hot    bridge        0.661
-Energy ratio                               ss_cold   bridge        0.884
-B1, B2, B3 at cycle 40                     tt        bridge        0.073, 0.267, 0.568 V
-B1, B2, B3 at cycle 40                     ff_hot    bridge        0.059, 0.268, 0.678 V
-B1, B2, B3 at cycle 40                     ss_cold   bridge        0.102, 0.302, 0.212 V
+Step settling at 0.6 ns, worst step        tt        bridge_leg    0.93 (D1)
+Step settling at 0.6 ns, worst step        ss_cold   bridge_leg    0.50 (D1)
+Energy ratio                               tt        bridge        0.671
+Energy ratio                               ss_cold   bridge        0.767
+Energy ratio                               ss_hot    bridge        0.685
+Energy ratio                               ff_hot    bridge        0.676
+B1, B2, B3 at cycle 40                     tt        bridge        0.027, 0.204, 0.594 V
+B1, B2, B3 at cycle 40                     ss_cold   bridge        0.035, 0.229, 0.610 V
+B1, B2, B3 at cycle 40                     ss_hot    bridge        0.022, 0.173, 0.523 V
+B1, B2, B3 at cycle 40                     ff_hot    bridge        0.042, 0.241, 0.661 V
 Off leakage into pin and VSN               ff_hot    bridge_leg    3.4 uA (4.1 uA, buffers at VDDB)
 =========================================  ========  ============  ===========
 
-The ss_cold bridge run above was made with trapezoidal integration, before the change above.
-The CI run with gear gives 0.680 at tt, 0.848 at ss_cold, 0.690 at ss_hot and 0.663 at ff_hot.
+The bridge and bridge_leg figures come from `signoff sim` runs of the commit "Return the
+bootstrap drivers to their old sizes, whose faster versions cost more gate energy than they
+saved", except the off leakage, which is from the cut before (0.84 was its worst step). The
+CI run of the cut before gave 0.675 at tt, 0.827 at ss_cold, 0.686 at ss_hot and 0.657 at
+ff_hot.
 
 Pierce core, slicer and bias
 ----------------------------

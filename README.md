@@ -49,14 +49,14 @@ yet, and its reason is given there.
 | Im at handover, model | reported | 167 (tt), 64 (ss_cold), 71 (ss_hot), 3 uA (ff_hot) | model |
 | Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.81 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
 | Bridge energy over 64 cycles, model against transistors | 10% | 4.1 (tt), 0.5 (ss_cold), 3.6 (ss_hot), 3.7% (ff_hot) | agreement |
-| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 142 (tt, mean 73), 151 (ss_cold, mean 98), 189 (ss_hot, mean 94), 359 degrees (ff_hot, a toggle before its crossing) | loop |
-| Im gained per drive cycle at 0.1 mA | reported | 1.27 (tt), -0.08 (ss_cold), 0.13 (ss_hot), 2.86 uA (ff_hot) | loop |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 151 (ss_cold, mean 98), 189 (ss_hot, mean 94), 359 degrees (ff_hot, a toggle before its crossing) | loop (tt: `signoff sim` of the commit "Return the bootstrap drivers to their old sizes, whose faster versions cost more gate energy than they saved") |
+| Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), -0.08 (ss_cold), 0.13 (ss_hot), 2.86 uA (ff_hot) | loop (tt: the same run) |
 | Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.002 (ss_hot), 1.007 (ff_hot); no figure at ss_cold | handover |
 | Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 4.07 us (ff_hot); none by the end of the run at ss_cold, whose first valid period comes 1.16 us after handover | handover |
 | Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
 | Pin DC error in the first period after release | reported | 3.1 (tt), 23 (ss_cold), 37 (ss_hot), 107 mV (ff_hot) | handover |
-| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.675 (tt), 0.827 (ss_cold), 0.686 (ss_hot), 0.657 (ff_hot) | bridge |
-| B1, B2, B3 at cycle 40 | reported | 0.059, 0.253, 0.583 V (tt) | bridge |
+| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge (`signoff sim` runs of the commit "Return the bootstrap drivers to their old sizes, whose faster versions cost more gate energy than they saved") |
+| B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge (the same runs) |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
@@ -77,16 +77,16 @@ The plot shows the pins, the motional current and CLK_OUT of the whole start-up 
 the latch and phase generator of this commit). The slicer is enabled 16 cycles before handover,
 so CLK_OUT toggles from about 2.5 us while the bridge still drives the pins.
 
-The bridge testbench splits its energy as follows at ss_hot and ss_cold (nJ over 64 cycles, four
-steps); bench/bridge prints the same terms at every corner.
+The bridge testbench splits its energy as follows (nJ over 64 cycles, four steps, from the
+bridge runs named in the table above); bench/bridge prints the same terms at every corner.
 
-| Term | ss_hot | ss_cold |
-|---|---|---|
-| Pins | 0.369 | 0.550 |
-| Crystal | 0.136 | 0.141 |
-| Common gates and sense bank | 0.072 | 0.073 |
-| Stepwise gates and bootstraps | 0.097 | 0.080 |
-| Total | 0.674 | 0.844 |
+| Term | tt | ss_cold | ss_hot |
+|---|---|---|---|
+| Pins | 0.431 | 0.447 | 0.348 |
+| Crystal | 0.180 | 0.142 | 0.137 |
+| Common gates and sense bank | 0.093 | 0.072 | 0.071 |
+| Stepwise gates and bootstraps | 0.149 | 0.108 | 0.115 |
+| Total | 0.853 | 0.769 | 0.672 |
 
 ### Run time
 

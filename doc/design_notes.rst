@@ -530,24 +530,24 @@ Figures of the model testbench, from `signoff sim` runs of the commit "Print the
 delay in place of the step pitch" (tt, ss_cold) and of the commit "Drop the model's debugging
 hooks for preset buffers and waveform traces" (ss_hot, ff_hot), which changes no figure:
 
-=========================================  ============  ============  ============  ============
-Figure                                     tt            ss_cold       ss_hot        ff_hot
-=========================================  ============  ============  ============  ============
-Mean lag, current reversal to POL (deg)    46.3          54.9          50.4          117.7
-First decision after the forced edge (deg) 115           104           147           44
-Pull-up delay after POL (ns)               2.67          3.37          4.29          2.46
-Leg capacitance on each pin (pF)           0.57          0.48          0.56          0.66
-Pierce negative resistance (ohm)           356           354           236           306
-Pierce amplitude where it falls to Rm (mA) 0.90          0.84          0.78          0.76
-Slicer threshold (mV)                      -3.5          2.2           0.2           -16.5
-Im at handover (uA)                        167           64            71            3
-Clock valid from EN (us)                   3.47          3.48          3.48          none
-Energy from EN to handover (nJ)            2.81          2.35          2.15          3.91
-Sequencer share of that energy (nJ)        0.96          0.77          0.77          1.55
-B1 at cycle 40 (V)                         0.146         0.192         0.125         0.147
-B2 at cycle 40 (V)                         0.352         0.365         0.309         0.368
-B3 at cycle 40 (V)                         0.629         0.460         0.570         0.722
-=========================================  ============  ============  ============  ============
+===========================================  ============  ============  ============  ============
+Figure                                       tt            ss_cold       ss_hot        ff_hot
+===========================================  ============  ============  ============  ============
+Mean lag, current reversal to POL (deg)      46.3          54.9          50.4          117.7
+First decision after the forced edge (deg)   115           104           147           44
+Pull-up delay after POL (ns)                 2.67          3.37          4.29          2.46
+Leg capacitance on each pin (pF)             0.57          0.48          0.56          0.66
+Pierce negative resistance (ohm)             356           354           236           306
+Pierce amplitude where it falls to Rm (mA)   0.90          0.84          0.78          0.76
+Slicer threshold (mV)                        -3.5          2.2           0.2           -16.5
+Im at handover (uA)                          167           64            71            3
+Clock valid from EN (us)                     3.47          3.48          3.48          none
+Energy from EN to handover (nJ)              2.81          2.35          2.15          3.91
+Sequencer share of that energy (nJ)          0.96          0.77          0.77          1.55
+B1 at cycle 40 (V)                           0.146         0.192         0.125         0.147
+B2 at cycle 40 (V)                           0.352         0.365         0.309         0.368
+B3 at cycle 40 (V)                           0.629         0.460         0.570         0.722
+===========================================  ============  ============  ============  ============
 
 The agreement testbench gives 0.890 nJ from the model against 0.855 nJ from the bridge
 testbench's four-step run at tt (4.1%), and 0.832 against 0.828 nJ at ss_cold (0.5%). At

@@ -148,10 +148,11 @@ bands", which ends in SIGNOFF PASS. The bridge legs and the sense bank are not d
 Drive cycles and temperature
 ----------------------------
 
-The model was run over NCYC and temperature by ``make sweeps`` (about two hours of CPU), which
-characterises the blocks on transistors at each corner and temperature through the model
-testbench and writes ``doc/sweeps/cycles.csv``, ``doc/sweeps/temperature.csv`` and the plots
-below. The figures are the model's, with the limits of its handover and slicer that the pending
+``make sweeps`` (about two hours of CPU) characterises the blocks on transistors at each corner
+and temperature through the model testbench, runs the model and writes ``doc/sweeps/cycles.csv``,
+``doc/sweeps/temperature.csv`` and the plots below. The committed sweeps were run on the commit
+"Sweep the model over drive cycles and temperature", before the B2 and B3 switches were
+resized. The figures are the model's, with the limits of its handover and slicer that the pending
 list names: where the current at handover stays under about 100 uA (ss corners), the pins swing
 less than the 80 mV that the slicer testbench proves.
 

@@ -37,31 +37,31 @@ Every analog figure below is from transistors, simulated on the schematic netlis
 real-number model characterised on them at the same corner. The decision delay is the exception:
 it is simulated on the extracted netlists of the drawn preamplifier and latch. The
 sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
-another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Take
-model_agreement off the pending list: met at every corner". A row in `signoff/pending` is not met
+another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Widen
+the model figures table's first column so it parses". A row in `signoff/pending` is not met
 yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | 3.91 us | startup, tt |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 175 uA, 8 timeouts | startup, tt |
-| Energy from EN to handover, whole circuit | reported | VDDB 1.19 nJ, VDD 0.85 nJ | startup, tt |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.01 us | startup, tt |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 188 uA, 11 timeouts | startup, tt |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.17 nJ, VDD 0.84 nJ | startup, tt |
 | Clock valid from EN, model, every corner | 5 us | 3.47 (tt), 3.48 (ss_cold), 3.48 us (ss_hot); none at ff_hot, where the loop toggles before the current reverses | model |
-| Im at handover, model | reported | 167 (tt), 64 (ss_cold), 71 (ss_hot), 3 uA (ff_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.81 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
-| Bridge energy over 64 cycles, model against transistors | 10% | 4.1 (tt), 0.5 (ss_cold), 3.6 (ss_hot), 3.7% (ff_hot) | agreement |
-| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 151 (ss_cold, mean 98), 189 (ss_hot, mean 94), 359 degrees (ff_hot, a toggle before its crossing) | loop (tt: `signoff sim` of the commit "Return the bootstrap drivers to their old sizes, whose faster versions cost more gate energy than they saved") |
-| Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), -0.08 (ss_cold), 0.13 (ss_hot), 2.86 uA (ff_hot) | loop (tt: the same run) |
+| Im at handover, model | reported | 180 (tt), 77 (ss_cold), 85 (ss_hot), 2 uA (ff_hot) | model |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.80 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
+| Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 261 (ss_cold, mean 102), 187 (ss_hot, mean 93), 360 degrees (ff_hot, toggles before their crossings) | loop |
+| Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), 0.14 (ss_cold), 0.29 (ss_hot), 3.76 uA (ff_hot) | loop |
 | Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.002 (ss_hot), 1.007 (ff_hot); no figure at ss_cold | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 4.07 us (ff_hot); none by the end of the run at ss_cold, whose first valid period comes 1.16 us after handover | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 4.04 us (ff_hot); none by the end of the run at ss_cold, whose first valid period comes 167 ns after handover but is not followed by ten | handover |
 | Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
-| Pin DC error in the first period after release | reported | 3.1 (tt), 23 (ss_cold), 37 (ss_hot), 107 mV (ff_hot) | handover |
-| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge (`signoff sim` runs of the commit "Return the bootstrap drivers to their old sizes, whose faster versions cost more gate energy than they saved") |
-| B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge (the same runs) |
+| Pin DC error in the first period after release | reported | 4.1 (tt), 13 (ss_cold), 36 (ss_hot), 107 mV (ff_hot) | handover |
+| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
+| B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
-| Decision delay at 5 mV, extracted preamplifier and latch | 1.0 ns | 0.52 (tt), 0.97 (ss_cold), 0.93 (ss_hot), 0.36 ns (ff_hot), against 0.40, 0.72, 0.69 and 0.28 ns on the schematic (`signoff run signoff/hq_core.toml` of the commit "Put the LP bus below the LN bus in both cross-coupled bands") | cmp_delay |
+| Decision delay at 5 mV, extracted preamplifier and latch | 1.0 ns | 0.52 (tt), 0.97 (ss_cold), 0.93 (ss_hot), 0.36 ns (ff_hot), against 0.40, 0.72, 0.69 and 0.28 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
 | Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
@@ -73,10 +73,10 @@ yet, and its reason is given there.
 
 ![Start-up at tt](doc/startup_tt.png)
 
-The plot shows the pins, the motional current and CLK_OUT of the whole start-up at tt
-(`signoff sim` of the commit "Merge the sequencer's READY, testbench, reset test and flow" with
-the latch and phase generator of this commit). The slicer is enabled 16 cycles before handover,
-so CLK_OUT toggles from about 2.5 us while the bridge still drives the pins.
+The plot shows the pins, the motional current and CLK_OUT of the whole start-up at tt, from the
+CI run above (`bench/startup/startup_plot.gp` on its startup.dat). The slicer is enabled 16
+cycles before handover, so CLK_OUT toggles from about 2.5 us while the bridge still drives the
+pins.
 
 The bridge testbench splits its energy as follows (nJ over 64 cycles, four steps, from the
 bridge runs named in the table above); bench/bridge prints the same terms at every corner.
@@ -98,13 +98,15 @@ wiring adds 134 and 70 fF. The bridge legs and the sense bank are not drawn yet.
 ### Run time
 
 Wall time of one run on one core of this machine, from the CI run above unless noted; each run is
-a single ngspice thread, so its CPU time is about the same. The whole start-up misses its
-30-minute budget (see run-time in `signoff/pending`).
+a single ngspice thread. The start-up and handover testbenches also print their CPU time
+(`cpu_min`), which CI's eight parallel runs inflate: the start-up took 37.6 minutes of CPU in the
+CI run and 42.7 in a `signoff sim` run of the same netlist beside it, against its 30-minute
+budget (see run-time in `signoff/pending`).
 
 | Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | 3.95 us, to the tenth valid slicer period | 36 min |
-| handover, each corner | 1.4 us | about 8 min |
+| startup, tt | 4.05 us, to the tenth valid slicer period | 37.6 min of CPU |
+| handover, each corner | 1.4 us | 7.9 to 8.9 min of CPU |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
 | model, each corner | the characterisation decks (the loop testbench cut to 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | about 8 min |
@@ -115,8 +117,9 @@ a single ngspice thread, so its CPU time is about the same. The whole start-up m
 | hq_core sign-off | DRC and LVS of the drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min (`-j 2`) |
 | offset | one seed | 10 to 25 s |
 
-The CI run took 40 minutes of wall time on 8 cores, of which the hoist_quartz configuration's
-testbenches took 39 minutes with the start-up as the longest run.
+The CI run took 44 minutes of wall time on 8 cores, of which the hoist_quartz configuration's
+testbenches took 43 minutes with the start-up as the longest run, and the hq_core configuration
+about one minute.
 
 ## Sequencer
 

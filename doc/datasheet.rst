@@ -72,7 +72,7 @@ Handover            3.03 us          the transition after cycle NCYC is not run;
                                      bridge switch opens
 SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
                                      gated off inside the sequencer
-Valid clock         3.91 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
+Valid clock         4.01 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
                                      loaded period
 READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
                     edge
@@ -85,27 +85,27 @@ restart``). A restart while the crystal still rings at full amplitude is not cha
 Performance
 -----------
 
-Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Take model_agreement
-off the pending list: met at every corner". The source is the transistor schematic unless it
+Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Widen the model
+figures table's first column so it parses". The source is the transistor schematic unless it
 says model.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
 =============================================== ============ ======= ======= ======= ======= ===========
-Clock valid from EN, whole circuit (us)         5            3.91                            startup
+Clock valid from EN, whole circuit (us)         5            4.01                            startup
 Clock valid from EN (us)                        5            3.47    3.48    3.48    none    model
-Clock valid through the handover (us)           5            3.98    none    4.17    4.07    handover
+Clock valid through the handover (us)           5            3.98    none    4.17    4.04    handover
 Im 16 Pierce cycles after handover, ratio       0.9 or more  1.006   none    1.002   1.007   handover
-Energy from EN to handover (nJ)                 4 at tt      2.81                            model
-Bridge energy, four steps over direct           0.7          0.675   0.827   0.686   0.657   bridge
-Model against transistors, bridge energy (%)    10           4.1     0.5     3.6     3.7     agreement
+Energy from EN to handover (nJ)                 4 at tt      2.80                            model
+Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.676   bridge
+Model against transistors, bridge energy (%)    10           3.3     1.2     2.7     2.9     agreement
 Pierce supply current (uA)                      120 at tt    98.3                            pierce
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
 Comparator offset sigma, untrimmed (mV)         1.5          1.46    0.86    1.47    4.67    offset
 Decision delay at 5 mV (ns)                     1.0          0.40    0.72    0.69    0.28    cmp_delay
 Decision delay at 5 mV, extracted (ns)          1.0          0.52    0.97    0.93    0.36    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
-Loop lag, worst of ten cycles (degrees)         50 at tt, 67 142     151     189     359     loop
+Loop lag, worst of ten cycles (degrees)         50 at tt, 67 141     261     187     360     loop
 =============================================== ============ ======= ======= ======= ======= ===========
 
 The negative resistance at ss_cold and ff_hot comes from the model testbench's Pierce deck of the
@@ -117,12 +117,13 @@ ff_hot, the handover at ss_cold and the model's clock at ff_hot.
 Energy
 ------
 
-From EN to handover at tt the whole start-up draws 1.19 nJ from VDDB and 0.85 nJ from VDD on
-transistors (startup testbench). The model books 2.81 nJ, of which 0.96 nJ is the sequencer,
+From EN to handover at tt the whole start-up draws 1.17 nJ from VDDB and 0.84 nJ from VDD on
+transistors (startup testbench). The model books 2.80 nJ, of which 0.96 nJ is the sequencer,
 estimated from the energy of one kit flip-flop at 500 MHz times its 26 registers on CLK. Over the
-64-cycle bridge testbench at tt the four-step bridge takes 0.856 nJ against 1.269 nJ for direct
-charging: 0.457 nJ for the pins, 0.180 nJ lost in the crystal, 0.094 nJ for the common gates and
-the sense bank and 0.126 nJ for the stepwise gates and bootstraps.
+64-cycle bridge testbench at tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins,
+0.180 nJ lost in the crystal, 0.093 nJ for the common gates and the sense bank and 0.149 nJ for
+the stepwise gates and bootstraps (bridge runs of the commit "Return the bootstrap drivers to
+their old sizes, whose faster versions cost more gate energy than they saved").
 
 Plots
 -----

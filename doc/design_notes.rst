@@ -92,6 +92,11 @@ Stepwise switches slow at ss_cold (open)
    not reach 0.7 at ss_cold, so the next step is C3 and D1 windows of at least 0.45 ns at
    ss_cold from the phase generator.
 
+   In the CI run that followed, the loop testbench at ss_cold gave a worst lag of 261 degrees
+   against 151 before, with the mean at 102 degrees (98) and the growth at +0.14 uA per cycle
+   (-0.08), and the start-up at tt a valid clock at 4.01 us (3.91) with 188 uA at handover
+   (175).
+
    With the bridge_leg testbench's 0.62 ns windows and the buffers at a quarter, a half and
    three quarters of VDD, the B3 steps now settle to 0.80 (C3) and 0.71 (D3) at ss_cold,
    against 0.49 and 0.19 before. D1 settles to only 0.50 there, because its plain NMOS keeps

@@ -94,11 +94,13 @@ startup: all
 	gnuplot -e "datafile='build/signoff/hoist_quartz.sim.startup/spec/startup/tt/startup.dat'" bench/startup/startup_plot.gp
 
 # model sweeps outside CI: drive cycles at every corner, then temperature at 96 cycles for each
-# process corner (about two hours of CPU); the tables and plots in doc/sweeps are committed
+# process corner (about two hours of CPU), each from fresh runs; the tables and plots in doc/sweeps
+# are committed
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_PROCESSES := tt ss ff
 
 sweeps: all
+	rm -rf build/sweep
 	$(MAKE) -j4 $(addprefix sweep-cycles-,$(SWEEP_CORNERS))
 	$(MAKE) -j3 $(addprefix sweep-temperature-,$(SWEEP_PROCESSES))
 	tclsh bench/sweep/sweep.tcl tables

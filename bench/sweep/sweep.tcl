@@ -14,15 +14,21 @@ set corners {tt ss_cold ss_hot ff_hot}
 set processes {tt {tt 1.2} ss {ss_hot 1.08} ff {ff_hot 1.32}}
 set work [file join $root build sweep]
 
+# the one failure a point may record: the model ran but gave no ten valid periods
+proc no_valid_clock {text} {
+    return [regexp {no [0-9]+ consecutive periods lie within} $text]
+}
+
 proc base_run {corner} {
     global root work
     set out [file join $work base_$corner]
     set folder [file join $out spec model $corner]
     if {![file exists [file join $folder model_parameters.txt]]} {
-        # a corner without a valid clock fails its testbench after the parameters are written
-        if {[catch {exec signoff sim [file join $root signoff hoist_quartz.toml] model --corner $corner --out $out >@ stdout 2>@ stderr} message]
-                && ![file exists [file join $folder model_events.dat]]} {
-            error "the model testbench failed at $corner: $message"
+        if {[catch {exec signoff sim [file join $root signoff hoist_quartz.toml] model --corner $corner --out $out >@ stdout 2>@ stderr} message]} {
+            set log [file join $folder command.log]
+            if {![file exists $log] || ![no_valid_clock [deck::read_text $log]]} {
+                error "the model testbench failed at $corner: $message"
+            }
         }
     }
     return $folder
@@ -31,6 +37,9 @@ proc base_run {corner} {
 proc point_figures {folder ncyc} {
     set run [characterise::model_results $folder [expr {min($ncyc, 41)}]]
     if {[catch {characterise::model_valid_time $run [crystal::loaded_period]} valid]} {
+        if {![no_valid_clock $valid]} {
+            error "no valid time in $folder: $valid"
+        }
         set valid_us none
     } else {
         set valid_us [format %.3f [expr {$valid * 1e6}]]
@@ -92,7 +101,7 @@ proc sweep_temperature {process} {
         set channel [open [file join $folder model_testbench.log] w]
         puts $channel $output
         close $channel
-        if {$status && ![regexp {no [0-9]+ consecutive periods} $output]} {
+        if {$status && ![no_valid_clock $output]} {
             error "the model testbench failed at $process, $temperature C: see $folder/model_testbench.log"
         }
         write_point [file join $folder point.csv] [list $process $temperature {*}[point_figures $folder 96]]

@@ -47,7 +47,23 @@ near lag_of_delayed_edges [measure::worst [measure::lags $zeros $edges]] $lag [e
 near lag_count [llength [measure::lags $zeros $edges]] 3 0
 near lag_picks_latest [lindex [measure::lags {1e-9 3e-9 9e-9} {4e-9}] 0] 1e-9 1e-18
 near lag_unordered_events [measure::worst [measure::lags {1e-9 3e-9} {5e-9 3.5e-9}]] 2e-9 1e-18
-fails lag_event_first {measure::lags {5e-9} {4e-9}} "*no reference*"
+near lag_sine_in_phase [measure::worst_magnitude [measure::lags $zeros $zeros]] 0.0 1e-18
+
+# signed lag: an event just before its reference is a lead, just after it a lag, whatever the
+# order of the references
+near lead_before_reference [lindex [measure::lags {5e-9 36.28e-9} {4e-9}] 0] -1e-9 1e-18
+near lead_before_reference_reversed [lindex [measure::lags {36.28e-9 5e-9} {4e-9}] 0] -1e-9 1e-18
+near lead_after_previous_period [lindex [measure::lags {-26.28e-9 5e-9} {4e-9}] 0] -1e-9 1e-18
+near lag_after_reference [lindex [measure::lags {5e-9 36.28e-9} {6e-9}] 0] 1e-9 1e-18
+near lag_after_reference_reversed [lindex [measure::lags {36.28e-9 5e-9} {6e-9}] 0] 1e-9 1e-18
+near lag_tie_to_earlier [lindex [measure::lags {2e-9 4e-9} {3e-9}] 0] 1e-9 1e-18
+near lag_tie_to_earlier_reversed [lindex [measure::lags {4e-9 2e-9} {3e-9}] 0] 1e-9 1e-18
+near lead_larger_than_lag [measure::worst_magnitude [measure::lags {5e-9 36.28e-9} {2e-9 37.28e-9}]] 3e-9 1e-18
+near lead_larger_than_lag_reversed [measure::worst_magnitude [measure::lags {5e-9 36.28e-9} {37.28e-9 2e-9}]] 3e-9 1e-18
+near lag_larger_than_lead [measure::worst_magnitude [measure::lags {5e-9 36.28e-9} {4e-9 39.28e-9}]] 3e-9 1e-18
+fails lag_no_reference {measure::lags {} {4e-9}} "*no reference*"
+fails lag_garbled_event {measure::lags {1e-9} {abc}} "*non-numeric*"
+fails worst_magnitude_empty {measure::worst_magnitude {}} "*no values*"
 
 # ten valid periods
 set edges {0.0}

@@ -15,7 +15,8 @@ if {$armed eq {}} {
     error "arm never rose"
 }
 
-# lag from each motional current zero crossing to the pins crossing at b2
+# signed lag of each pins crossing at b2 from the nearest motional current zero crossing of the
+# same direction; a crossing before its zero crossing is a lead
 set current [measure::column $table i(vim)]
 set difference [lmap p [measure::column $table v(xp)] n [measure::column $table v(xn)] {expr {$p - $n}}]
 set lags {}
@@ -27,7 +28,7 @@ foreach direction {rise fall} {
 if {[llength $lags] < 16} {
     error "only [llength $lags] self-timed transitions"
 }
-set worst [measure::worst $lags max]
+set worst [measure::worst_magnitude $lags]
 
 # growth of the motional current per drive cycle over the self-timed cycles
 set first [expr {$armed + $period}]

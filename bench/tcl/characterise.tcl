@@ -148,14 +148,24 @@ proc characterise::loop_figures {table vdd} {
     set current [measure::column $table i(vim)]
     set pol [measure::column $table v(pol)]
     set first [lindex [measure::crossings $time $pol $half rise] 0]
-    set zeros [lsort -real [concat [measure::crossings $time $current 0 rise] [measure::crossings $time $current 0 fall]]]
     set toggles [lsort -real [concat [measure::crossings $time $pol $half rise $armed] [measure::crossings $time $pol $half fall $armed]]]
     if {[llength $toggles] < 6} {
         error "only [llength $toggles] self-timed toggles in the loop run"
     }
 
+    # pol rises, and xp falls, where the motional current falls through zero; each toggle is
+    # signed against the nearest zero crossing of its own direction
+    set signed {}
+    foreach {toggle_direction current_direction} {rise fall fall rise} {
+        set zeros [measure::crossings $time $current 0 $current_direction]
+        foreach toggle [measure::crossings $time $pol $half $toggle_direction $armed] {
+            lappend signed [list $toggle [lindex [measure::lags $zeros [list $toggle]] 0]]
+        }
+    }
+    set signed [lsort -real -index 0 $signed]
+
     # the first decision after the forced edge is the changeover, and is reported apart
-    set lags [measure::lags $zeros [lrange $toggles 1 end]]
+    set lags [lmap pair [lrange $signed 1 end] {lindex $pair 1}]
     set missed 0
     foreach a [lrange $toggles 0 end-1] b [lrange $toggles 1 end] {
         if {$b - $a > 0.75 * $period} {
@@ -163,7 +173,7 @@ proc characterise::loop_figures {table vdd} {
         }
     }
     return [dict create lag_pol [model::mean $lags] force_delay [expr {$first - $forced}] \
-                lag_first [lindex [measure::lags $zeros [lrange $toggles 0 0]] 0] missed $missed \
+                lag_first [lindex $signed 0 1] missed $missed \
                 toggles [llength $toggles]]
 }
 

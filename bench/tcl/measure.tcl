@@ -132,19 +132,22 @@ proc measure::crossings {times values level direction {start -1e99}} {
     return $found
 }
 
-# delay from the latest reference time before each event to the event
+# signed delay of each event from the nearest reference time, so an event just before its
+# reference reads as a small lead and never as most of a period; a tie goes to the earlier one
 proc measure::lags {references events} {
+    if {[llength $references] == 0} {
+        error "no reference times"
+    }
     set result {}
     foreach event $events {
-        set latest {}
+        set nearest {}
         foreach reference $references {
-            if {$reference > $event} break
-            set latest $reference
+            if {$nearest eq {} || abs($event - $reference) < abs($event - $nearest)
+                    || (abs($event - $reference) == abs($event - $nearest) && $reference < $nearest)} {
+                set nearest $reference
+            }
         }
-        if {$latest eq {}} {
-            error "no reference time before the event at $event"
-        }
-        lappend result [expr {$event - $latest}]
+        lappend result [expr {$event - $nearest}]
     }
     return $result
 }
@@ -224,6 +227,11 @@ proc measure::worst {values {sense max}} {
         }
     }
     return $best
+}
+
+# largest magnitude of signed values
+proc measure::worst_magnitude {values} {
+    return [worst [lmap value $values {expr {abs($value)}}] max]
 }
 
 proc measure::figure {name value} {

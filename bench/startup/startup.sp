@@ -14,52 +14,11 @@ ren ensrc en 1k
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)
 * the transient ends at the tenth slicer period within 500 ppm of the loaded period after
-* handover, or 5.05 us after time zero, whichever comes first. From 2.5 us, before handover,
-* it runs in 50 ns pieces and scans the new points of each piece for rising edges of CLK_OUT.
-let k = 1
-let last = -1
-let run = 0
-let start = -1
+* handover, or 5.05 us after time zero, whichever comes first
 let tstop = 2.5e-6
 stop when time > $&tstop
 tran 100p 5.05u 0 100p
-while run < 10
-  let n = length(time)
-  let park = v(xhq.park)
-  let clock = v(clk_out)
-  while k < n
-    if start < 0
-      if park[k] >= vth
-        let start = time[k]
-      end
-    else
-      if clock[k - 1] < vth
-        if clock[k] >= vth
-          let edge = time[k - 1] + (time[k] - time[k - 1]) * (vth - clock[k - 1]) / (clock[k] - clock[k - 1])
-          if last > 0
-            if abs(edge - last - period) <= period * 500e-6
-              let run = run + 1
-            else
-              let run = 0
-            end
-          end
-          let last = edge
-        end
-      end
-    end
-    let k = k + 1
-  end
-  let tnow = time[n - 1]
-  if tnow >= 5.049e-6
-    let run = 10
-  end
-  if run < 10
-    let tstop = tnow + 50e-9
-    delete all
-    stop when time > $&tstop
-    resume
-  end
-end
+.include pieces.control
 echo transient ended at $&tnow
 set wr_singlescale
 set wr_vecnames

@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete
-cases through it by hand. A second reading of the plan added cases R1 to R6. Every finding below
-held for the plan. The table gives the failing case, the fix and the testbench or run that covers
-it. A status of *open* means the covering work is not built yet, and the item stands in
-``signoff/pending``.
+cases through it by reading and hand calculation, with nothing simulated. A second reading of
+the plan added cases R1 to R6. Every finding below held for the plan. The table gives the failing
+case, the fix and the testbench or run that covers it. A status of *open* means the covering work
+is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

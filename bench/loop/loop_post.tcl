@@ -46,4 +46,8 @@ measure::figure lag_deg [expr {$worst * 360 / $period}]
 measure::figure im_first_ua [expr {$im_first * 1e6}]
 measure::figure im_last_ua [expr {$im_last * 1e6}]
 measure::figure growth_ua [expr {$growth * 1e6}]
+
+# a square drive of the supply in phase with the current grows it by 2 vdd t / (pi lm) a cycle
+set ideal [expr {2 * $env(SIGNOFF_VDDB) * $period / (acos(-1) * $crystal::motional_l)}]
+measure::figure growth_over_ideal [expr {$growth / $ideal}]
 measure::figure vsn_peak_mv [expr {$kick * 1e3}]

@@ -2,13 +2,19 @@
 
 module hq_sequencer #(
   parameter int SETTLE_CLOCKS  = 8,
+  // clocks per trim bit: the evaluation after the edge that sets a trial code has had about 2 ns
+  // to settle, and its decision passes the two-stage synchroniser by the fourth edge
+  parameter int CAL_CLOCKS     = 4,
   // 16 forced drive cycles take the current to about 50 uA, where the sense code is 16 and the
   // charge the sense switch injects at each transition drains within one clock
   parameter int FORCED_HALVES  = 32,
   parameter int PREBIAS_CYCLES = 16,
-  // counted from the synchronised pol edge, so a missed half period is forced after the latest
-  // self-timed toggle and before the next crossing
-  parameter int TIMEOUT_CLOCKS = 8,
+  // counted from the synchronised pol edge, so a missed transition is forced 16.3 to 18.3 ns
+  // after the last one
+  parameter int TIMEOUT_CLOCKS = 7,
+  // the last forced edge falls on a zero crossing, and a decision comes a loop lag after one, so
+  // the first armed timeout waits two clocks more
+  parameter int LAG_CLOCKS     = 2,
   // the synchronised edge of cycle ncyc comes about two clocks after pol, so six more clocks
   // reach the instant of the transition that is not run
   parameter int WAIT_CLOCKS    = 6,
@@ -16,11 +22,15 @@ module hq_sequencer #(
   // short opens near the motional current peak; the current through short passes the connect
   // switches and the load banks, which shift its phase from the motional current
   parameter int SHORT_CLOCKS   = 53,
-  parameter int READY_CYCLES   = 32
+  parameter int READY_CYCLES   = 32,
+  // trim steps of about 0.14 mV: 4 mV of lead up to cycle 64, then rising with the cycle to 6 mV
+  parameter int LEAD_CODE      = 28,
+  parameter int LEAD_MAX       = 42
 ) (
   input  logic       clk,
   input  logic       en,
   input  logic       pol,
+  input  logic       dec,
   input  logic [8:0] ncyc,
   input  logic       clk_out,
   output logic       arm,
@@ -30,6 +40,8 @@ module hq_sequencer #(
   output logic       hold,
   output logic       park,
   output logic [6:0] code,
+  output logic       cal,
+  output logic [6:0] trim,
   output logic       pre_en,
   output logic       pierce_en,
   output logic       slicer_en,
@@ -38,9 +50,11 @@ module hq_sequencer #(
   output logic       ready
 );
 
-  typedef enum logic [2:0] {
-    OFF, SETTLE, FORCED, SELF, WAIT, PARKED, SHORTED, DONE
+  typedef enum logic [3:0] {
+    OFF, SETTLE, CALIBRATE, FORCED, SELF, WAIT, PARKED, SHORTED, DONE
   } state_t;
+
+  localparam int LEAD_LAST = 64 * LEAD_MAX / LEAD_CODE;
 
   state_t     state;
   logic [1:0] reset_sync;
@@ -54,6 +68,14 @@ module hq_sequencer #(
   logic       edge_seen;
   logic       rising;
   logic       last_cycle;
+  logic       timed_out;
+  logic       first_half;
+  logic       timeout_edge;
+  logic [1:0] missed;
+  logic       cal_clk;
+  logic [1:0] dec_sync;
+  logic [6:0] cal_code;
+  logic [6:0] trial_bit;
   logic       cycle_clk;
   logic [8:0] cycle;
   logic [9:0] cycle_ahead;
@@ -61,6 +83,11 @@ module hq_sequencer #(
   logic       prebias;
   logic [9:0] bias_ahead;
   logic       bias_due;
+  logic [6:0] sense_code;
+  logic [6:0] lead;
+  logic [5:0] lead_fraction;
+  logic       lead_up;
+  logic [6:0] trim_sum;
   logic       fast_clk;
   logic       released;
   logic [1:0] release_sync;
@@ -94,6 +121,13 @@ module hq_sequencer #(
   assign rising     = pol_sync[1] && !pol_seen;
   assign last_cycle = rising && final_cycle;
 
+  // The timeout comes before the synchroniser can show the next decision, so in most half
+  // periods force only repeats the level that a decision has just set. A forced edge reaches the
+  // synchroniser on the clock after force and is seen when count is 2. An edge seen earlier was
+  // made by a decision, so it counts as self-timed and the force as no timeout.
+  assign timeout_edge = (state == SELF) && edge_seen && timed_out && (count == 6'd2)
+                        && (pol_sync[1] == level);
+
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   function automatic logic [5:0] half_last(input logic [2:0] step);
     return (step == 3'd4) ? 6'd6 : 6'd7;
@@ -113,10 +147,20 @@ module hq_sequencer #(
       arm         <= 1'b0;
       force_pol   <= 1'b1;
       level       <= 1'b0;
+      timed_out   <= 1'b0;
+      first_half  <= 1'b0;
+      missed      <= '0;
       released    <= 1'b0;
     end else begin
       count     <= count + 6'd1;
       force_pol <= 1'b0;
+
+      // timeouts wait here for the cycle clock, which takes them on its next edge
+      if (rising)
+        missed <= {1'b0, timeout_edge};
+      else if (timeout_edge && missed != 2'd3)
+        missed <= missed + 2'd1;
+
       case (state)
         OFF: begin
           state <= SETTLE;
@@ -125,12 +169,20 @@ module hq_sequencer #(
         end
         SETTLE:
           if (count == limit) begin
-            state       <= FORCED;
-            count       <= '0;
-            limit       <= half_last(pattern);
-            force_pol   <= 1'b1;
-            level       <= 1'b1;
-            forced_left <= 6'(FORCED_HALVES);
+            state <= CALIBRATE;
+            count <= '0;
+            limit <= 6'(CAL_CLOCKS - 1);
+          end
+        CALIBRATE:
+          if (count == limit) begin
+            count <= '0;
+            if (trial_bit[0]) begin
+              state       <= FORCED;
+              limit       <= half_last(pattern);
+              force_pol   <= 1'b1;
+              level       <= 1'b1;
+              forced_left <= 6'(FORCED_HALVES);
+            end
           end
         FORCED:
           if (count == limit) begin
@@ -141,9 +193,11 @@ module hq_sequencer #(
             limit       <= half_last(pattern_next);
             forced_left <= forced_left - 6'd1;
             if (forced_left == 6'd1) begin
-              state <= SELF;
-              arm   <= 1'b1;
-              limit <= 6'(TIMEOUT_CLOCKS - 1);
+              state      <= SELF;
+              arm        <= 1'b1;
+              limit      <= 6'(TIMEOUT_CLOCKS - 1);
+              timed_out  <= 1'b0;
+              first_half <= 1'b1;
             end
           end
         SELF:
@@ -152,11 +206,21 @@ module hq_sequencer #(
             count <= '0;
             limit <= 6'(WAIT_CLOCKS - 1);
             arm   <= 1'b0;
-          end else if (edge_seen) begin
-            count <= '0;
-          end else if (count == limit) begin
+          end else if (edge_seen && !timeout_edge) begin
+            // the edge was synchronised a clock ago
+            count      <= 6'd1;
+            limit      <= first_half ? 6'(TIMEOUT_CLOCKS + LAG_CLOCKS - 1) : 6'(TIMEOUT_CLOCKS - 1);
+            pattern    <= '0;
+            timed_out  <= 1'b0;
+            first_half <= 1'b0;
+          end else if (!edge_seen && count == limit) begin
+            // further timeouts in a row keep the forced half-period pattern
+            count     <= '0;
             force_pol <= 1'b1;
             level     <= !pol_sync[1];
+            pattern   <= pattern_next;
+            limit     <= half_last(pattern);
+            timed_out <= 1'b1;
           end
         WAIT:
           if (count == limit) begin
@@ -177,6 +241,27 @@ module hq_sequencer #(
           end
         default: count <= count;
       endcase
+    end
+
+  // offset calibration, clocked only while cal is high
+  hq_clock_gate cal_gate (
+    .clk       (clk),
+    .enable    (cal),
+    .gated_clk (cal_clk)
+  );
+
+  // dec = 1 puts the trip level above the shorted inputs, so the trial bit is cleared
+  always_ff @(posedge cal_clk or negedge reset_n)
+    if (!reset_n) begin
+      dec_sync  <= '0;
+      cal_code  <= 7'd64;
+      trial_bit <= 7'd64;
+    end else begin
+      dec_sync <= {dec_sync[0], dec};
+      if (state == CALIBRATE && count == limit) begin
+        cal_code  <= (dec_sync[1] ? cal_code & ~trial_bit : cal_code) | (trial_bit >> 1);
+        trial_bit <= trial_bit >> 1;
+      end
     end
 
   // drive-cycle domain, clocked once per synchronised rising pol edge
@@ -203,16 +288,47 @@ module hq_sequencer #(
   // compare is made a drive cycle ahead like final_cycle's (ncyc must exceed PREBIAS_CYCLES + 1)
   always_ff @(posedge cycle_clk or negedge reset_n)
     if (!reset_n) begin
-      code       <= 7'd1;
+      sense_code <= 7'd1;
       bias_ahead <= 10'(PREBIAS_CYCLES + 2);
       bias_due   <= 1'b0;
       prebias    <= 1'b0;
     end else begin
-      code       <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
+      sense_code <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
       bias_ahead <= bias_ahead + 10'd1;
       bias_due   <= (bias_ahead >= {1'b0, ncyc});
       prebias    <= prebias || bias_due;
     end
+
+  // lead
+  // From cycle 64 the lead follows LEAD_CODE x cycle / 64 through a fraction that gains
+  // LEAD_CODE each cycle, its carry being applied one cycle later. Each timeout takes a step
+  // off, and the lead never goes below zero.
+  logic [6:0] fraction_sum;
+  logic [7:0] lead_sum;
+
+  assign fraction_sum = {1'b0, lead_fraction} + 7'(LEAD_CODE);
+  assign lead_sum     = {1'b0, lead} + {7'd0, lead_up} - {6'd0, missed};
+
+  always_ff @(posedge cycle_clk or negedge reset_n)
+    if (!reset_n) begin
+      lead          <= 7'(LEAD_CODE);
+      lead_fraction <= '0;
+      lead_up       <= 1'b0;
+    end else begin
+      lead <= lead_sum[7] ? 7'd0 : lead_sum[6:0];
+      if (cycle >= 9'd63) lead_fraction <= fraction_sum[5:0];
+      lead_up <= (cycle >= 9'd63) && (cycle <= 9'(LEAD_LAST - 2)) && fraction_sum[6];
+    end
+
+  // trim is the calibrated code plus the lead, saturated, from the first rising pol edge on; the
+  // lead then reaches the trim one drive cycle after it changes
+  logic [7:0] trim_wide;
+
+  assign trim_wide = {1'b0, cal_code} + {1'b0, lead};
+
+  always_ff @(posedge cycle_clk or negedge reset_n)
+    if (!reset_n) trim_sum <= '0;
+    else          trim_sum <= trim_wide[7] ? 7'd127 : trim_wide[6:0];
 
   // ready domain, counted on the slicer clock once the release has crossed over
   always_ff @(posedge clk_out or negedge reset_n)
@@ -229,13 +345,16 @@ module hq_sequencer #(
     end
 
   // outputs
-  assign hold       = (state == OFF) || (state == SETTLE);
+  assign cal        = (state == SETTLE) || (state == CALIBRATE);
+  assign hold       = (state == OFF) || cal;
   assign run        = (state == FORCED) || (state == SELF) || (state == WAIT);
   assign park       = (state == PARKED);
   assign connect    = (state == PARKED) || (state == SHORTED) || (state == DONE);
-  assign pre_en     = (state == SETTLE) || run;
+  assign pre_en     = cal || run;
   assign pierce_en  = prebias;
   assign slicer_en  = prebias;
   assign short_core = (prebias && run) || park || (state == SHORTED);
+  assign code       = cal ? 7'd64 : sense_code;
+  assign trim       = (cycle == 9'd0) ? cal_code : trim_sum;
 
 endmodule

@@ -1,15 +1,20 @@
 `timescale 1ps/1ps
 
 // hq_sequencer as the testbenches run it in d_cosim
-//   default: probe is high for the clock on which a timeout forces pol
-//   HANDOVER_PRESET: registers preset at time zero to drive cycle 93 of 96, with pol high;
-//   probe is high once handover is done
-module bench_sequencer (
+//   default: probe is high for the clock on which the synchroniser shows a pol edge that a timeout
+//   made
+//   HANDOVER_PRESET: registers preset at time zero to drive cycle 93 of 96, with pol high and
+//   calibration done at the nominal zero code; probe is high once handover is done
+module bench_sequencer #(
+  // trim code of a zero trip level on a nominal die
+  parameter int ZERO_CODE = 42
+) (
   input  logic       clk,
   input  logic       en,
   input  logic       pol,
   input  logic [8:0] ncyc,
   input  logic       clk_out,
+  input  logic       dec,
   output logic       arm,
   output logic       force_pol,
   output logic       level,
@@ -23,29 +28,52 @@ module bench_sequencer (
   output logic       connect,
   output logic       short_core,
   output logic       ready,
+  output logic       cal,
+  output logic [6:0] trim,
   output logic       probe
 );
 
   hq_sequencer dut (.*);
 
 `ifdef HANDOVER_PRESET
+  localparam int CYCLE = 93;
+
+  // lead after a drive cycle, as the sequencer forms it with no timeout
+  function automatic int lead_at(input int cycle);
+    int lead;
+    if (cycle <= 64) return dut.LEAD_CODE;
+    lead = dut.LEAD_CODE * cycle / 64;
+    return (lead > dut.LEAD_MAX) ? dut.LEAD_MAX : lead;
+  endfunction
+
   initial begin
     dut.reset_sync    = 2'b11;
     dut.pol_sync      = 2'b11;
     dut.pol_seen      = 1'b1;
     dut.state         = dut.SELF;
-    dut.count         = 6'd2;
-    dut.limit         = 6'd7;
+    dut.count         = 6'd1;
+    dut.limit         = 6'(dut.TIMEOUT_CLOCKS - 1);
+    dut.pattern       = 3'd0;
     dut.arm           = 1'b1;
     dut.force_pol     = 1'b1;
     dut.level         = 1'b1;
-    dut.cycle         = 9'd93;
-    dut.cycle_ahead   = 10'd95;
+    dut.timed_out     = 1'b0;
+    dut.first_half    = 1'b0;
+    dut.missed        = 2'd0;
+    dut.dec_sync      = 2'b00;
+    dut.cal_code      = 7'(ZERO_CODE);
+    dut.trial_bit     = 7'd0;
+    dut.cycle         = 9'(CYCLE);
+    dut.cycle_ahead   = 10'(CYCLE + 2);
     dut.final_cycle   = 1'b0;
-    dut.code          = 7'd64;
-    dut.bias_ahead    = 10'd111;
+    dut.sense_code    = 7'd64;
+    dut.bias_ahead    = 10'(CYCLE + 18);
     dut.bias_due      = 1'b1;
     dut.prebias       = 1'b1;
+    dut.lead          = 7'(lead_at(CYCLE));
+    dut.lead_fraction = 6'((dut.LEAD_CODE * (CYCLE + 1)) % 64);
+    dut.lead_up       = (lead_at(CYCLE + 1) > lead_at(CYCLE));
+    dut.trim_sum      = 7'(ZERO_CODE + lead_at(CYCLE - 1));
     dut.released      = 1'b0;
     dut.release_sync  = 2'b00;
     dut.slicer_cycles = 5'd0;
@@ -54,8 +82,7 @@ module bench_sequencer (
 
   assign probe = (dut.state == dut.DONE);
 `else
-  assign probe = (dut.state == dut.SELF) && (dut.count == dut.TIMEOUT_CLOCKS - 1)
-                 && !dut.edge_seen && !dut.last_cycle;
+  assign probe = dut.timeout_edge;
 `endif
 
 endmodule

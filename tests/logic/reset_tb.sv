@@ -5,19 +5,22 @@ module reset_tb;
   logic       clk = 1'bx;
   logic       en = 1'bx;
   logic       pol = 1'bx;
+  logic       dec = 1'bx;
   logic [8:0] ncyc = 'x;
   logic       clk_out = 1'bx;
   logic       arm, force_pol, level, run, hold, park;
   logic [6:0] code;
+  logic       cal;
+  logic [6:0] trim;
   logic       pre_en, pierce_en, slicer_en, connect, short_core, ready;
 
   hq_sequencer dut (.*);
 
   function automatic int unknown_bits;
-    logic [22:0] outputs;
+    logic [30:0] outputs;
     int count = 0;
-    outputs = {arm, force_pol, level, run, hold, park, code, pre_en, pierce_en, slicer_en,
-               connect, short_core, ready};
+    outputs = {arm, force_pol, level, run, hold, park, code, cal, trim, pre_en, pierce_en,
+               slicer_en, connect, short_core, ready};
     foreach (outputs[i]) if (outputs[i] === 1'bx || outputs[i] === 1'bz) count++;
     return count;
   endfunction

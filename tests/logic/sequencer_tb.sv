@@ -4,27 +4,40 @@ module sequencer_tb;
 
   localparam time CLOCK          = 2000;
   localparam time HALF_PERIOD    = 15640;
-  localparam time DECISION_LAG   = 4000;
+  localparam time SENSE_DELAY    = 4000;
   localparam time TOGGLE_DELAY   = 300;
   localparam time TRANSITION     = 2000;
+  localparam time TRIM_SETTLE    = 1800;
+  localparam time DEC_DELAY      = 1000;
   localparam time CORE_START     = 100000;
   localparam int  SETTLE_CLOCKS  = 8;
+  localparam int  CAL_CLOCKS     = 4;
   localparam int  FORCED_HALVES  = 32;
   localparam int  PREBIAS_CYCLES = 16;
-  localparam int  TIMEOUT_CLOCKS = 8;
+  localparam int  TIMEOUT_CLOCKS = 7;
+  localparam int  LAG_CLOCKS     = 2;
   localparam int  WAIT_CLOCKS    = 6;
   localparam int  PARK_CLOCKS    = 4;
   localparam int  SHORT_CLOCKS   = 53;
   localparam int  READY_CYCLES   = 32;
+  localparam int  LEAD_CODE      = 28;
+  localparam int  LEAD_MAX       = 42;
+  localparam int  TRIM_ZERO_UV   = -6000;
+  localparam int  TRIM_STEP_UV   = 140;
+  localparam int  SIGMA_UV       = 1500;
+  localparam int  PEAK_UV        = 8000;
   localparam int  LIMIT          = 1024;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       pol = 1'b0;
+  logic       dec = 1'b0;
   logic [8:0] ncyc = 9'd96;
   logic       clk_out;
   logic       arm, force_pol, level, run, hold, park;
   logic [6:0] code;
+  logic       cal;
+  logic [6:0] trim;
   logic       pre_en, pierce_en, slicer_en, connect, short_core, ready;
 
   hq_sequencer dut (.*);
@@ -40,41 +53,44 @@ module sequencer_tb;
     end
   endtask
 
-  // records of one start
-  int   clocks;
-  int   rising_edges;
-  int   force_count, timeout_count, decision_count;
-  int   force_clock [LIMIT];
-  logic force_level [LIMIT];
-  int   timeout_clock [LIMIT];
-  time  timeout_delay [LIMIT];
-  bit   timeout_moves [LIMIT];
-  int   decision_clock [LIMIT];
-  bit   decision_missed [LIMIT];
-  logic pol_at_clock;
-  time  edge_at_clock;
-  int   hold_fall, arm_rise, arm_fall, park_rise, park_fall, short_fall, run_fall;
-  int   prebias_edges, arm_fall_edges;
-  time  last_rising_time, arm_fall_time;
-  int   code_errors;
-  int   clk_out_after_release, ready_edge;
-  bit   ready_early;
-  int   fast_edges_after, cycle_edges_after;
-  logic previous_arm, previous_park, previous_short, previous_hold, previous_run;
-  logic previous_prebias;
-
   // stand-in for the macro's analog part
-  // The real-number model replaces this block once it exists. Until then the bench holds a
-  // crystal whose zero crossings are spaced by its half period from the first forced edge, a
-  // comparator that toggles the drive flip-flop one lag after each crossing while armed, a
-  // Pierce core that runs once SHORT opens, and a slicer that follows the pins.
-  int  missed_crossing = 0;
-  bit  core_alive = 1'b1;
-  bit  crystal_running = 1'b0;
-  time crystal_start, last_pol_edge;
-  int  crossing;
-  bit  core_running = 1'b0;
+  // The real-number model replaces this block once it exists. The crystal's zero crossings are
+  // spaced by its half period from the first forced edge, and VSN is a sine of a fixed peak
+  // whose sign follows POL. The comparator evaluates on every clock a delayed VSN against
+  // REF + Vtrip(trim) plus its own offset, and a listed crossing finds it never armed. The
+  // Pierce core runs once SHORT opens, and the slicer follows the pins.
+  int   offset_uv = 0;
+  int   peak_uv = PEAK_UV;
+  int   missed_first = 0;
+  int   missed_count = 0;
+  bit   core_alive = 1'b1;
+  bit   crystal_running = 1'b0;
+  time  crystal_start, last_pol_edge;
+  bit   latch_armed = 1'b0;
+  bit   window_fresh = 1'b1;
+  logic [6:0] trim_settled = 7'd64;
+  bit   core_running = 1'b0;
   logic core_clock = 1'b0;
+
+  function automatic int trip_uv(input logic [6:0] setting);
+    return TRIM_ZERO_UV + TRIM_STEP_UV * int'(setting) + offset_uv;
+  endfunction
+
+  function automatic int nearest_crossing(input time at);
+    return $rtoi($floor((real'(at) - real'(crystal_start)) / real'(HALF_PERIOD) + 0.5));
+  endfunction
+
+  function automatic bit listed(input int crossing);
+    return crossing >= missed_first && crossing < missed_first + missed_count;
+  endfunction
+
+  function automatic real vsn_uv(input time at);
+    real phase;
+    phase = 3.141592653589793 * (real'(at) - real'(crystal_start)) / real'(HALF_PERIOD);
+    return real'(peak_uv) * $sin(phase) * (pol ? 1.0 : -1.0);
+  endfunction
+
+  always @(trim) trim_settled <= #TRIM_SETTLE trim;
 
   always @(force_pol or level)
     if (force_pol) pol <= #TOGGLE_DELAY level;
@@ -83,26 +99,51 @@ module sequencer_tb;
     if (en && !crystal_running) begin
       crystal_running = 1'b1;
       crystal_start   = $time;
-      crossing        = 1;
     end
 
-  always @(pol) last_pol_edge = $time;
+  // sense falls at every pol edge, which clears the latch's arming
+  always @(pol) begin
+    last_pol_edge = $time;
+    latch_armed   = 1'b0;
+    window_fresh  = 1'b1;
+  end
 
-  // decisions on the comparator clock
-  // A crossing within one transition of the last pol edge finds the armed latch clear, as a
-  // crossing does that a forced transition has already served.
+  // comparator records
+  int  clocks;
+  int  decision_count;
+  int  last_decision_clock;
+  int  first_decision;
+
+  // evaluations on the comparator clock
+  // During calibration both inputs sit at VSS. While armed, the first evaluation after the
+  // sensing window opens cannot arm, and a decision while FORCE holds the drive flip-flop is lost.
   always @(posedge clk) begin
+    real sample;
+    time sample_time;
     #1;
-    if (crystal_running && $time >= crystal_start + crossing * HALF_PERIOD + DECISION_LAG) begin
-      if (arm && crossing != missed_crossing
-          && crystal_start + crossing * HALF_PERIOD > last_pol_edge + TRANSITION)
-        pol <= #TOGGLE_DELAY !pol;
-      if (arm && decision_count < LIMIT) begin
-        decision_clock[decision_count]  = clocks;
-        decision_missed[decision_count] = (crossing == missed_crossing);
-        decision_count++;
+    if (cal) dec <= #DEC_DELAY (trip_uv(trim_settled) > 0);
+    if (!arm || !crystal_running) begin
+      latch_armed = 1'b0;
+    end else if ($time >= last_pol_edge + TRANSITION) begin
+      if (window_fresh) begin
+        window_fresh = 1'b0;
+      end else begin
+        sample_time = $time - SENSE_DELAY;
+        sample      = vsn_uv(sample_time);
+        if (!latch_armed) begin
+          if (sample > real'(trip_uv(trim_settled))
+              && !listed(nearest_crossing(sample_time + HALF_PERIOD / 2)))
+            latch_armed = 1'b1;
+        end else if (sample < real'(trip_uv(trim_settled))) begin
+          latch_armed = 1'b0;
+          if (!force_pol) begin
+            pol <= #TOGGLE_DELAY !pol;
+            if (decision_count == 0) first_decision = nearest_crossing($time);
+            decision_count++;
+            last_decision_clock = clocks;
+          end
+        end
       end
-      crossing++;
     end
   end
 
@@ -114,13 +155,73 @@ module sequencer_tb;
 
   assign clk_out = slicer_en && (run ? pol : core_running && core_clock);
 
+  // records of one start
+  int   rising_edges;
+  int   force_count, timeout_count, moving_count;
+  int   force_clock [LIMIT];
+  logic force_level [LIMIT];
+  logic pol_at_clock;
+  int   hold_fall, cal_rise, cal_fall, arm_rise, arm_fall, park_rise, park_fall, short_fall, run_fall;
+  int   prebias_edges, arm_fall_edges;
+  time  last_rising_time, arm_fall_time;
+  int   code_errors, trim_errors, cal_errors;
+  int   clk_out_after_release, ready_edge;
+  bit   ready_early;
+  int   fast_edges_after, cycle_edges_after, cal_edges_after;
+  logic previous_arm, previous_park, previous_short, previous_hold, previous_run, previous_cal;
+  logic previous_prebias;
+  int   calibrated;
+  int   final_trim;
+  int   last_moved;
+  int   crossing_edges [LIMIT];
+  int   crossing_moved [LIMIT];
+  int   stray_edges;
+  int   lead_model [LIMIT];
+  int   pending_drops;
+  int   drops;
+  int   reference_e0, reference_acted;
+  time  reference_time;
+  int   pending_e0 [$];
+  time  pending_time [$];
+  bit   pending_forced [$];
+  bit   reference_forced;
+  int   allowed;
+  int   run_length, longest_run, last_force_clock;
+  int   timing_errors, race_errors;
+
+  function automatic int lead_base(input int cycle);
+    int base;
+    if (cycle <= 64) return LEAD_CODE;
+    base = LEAD_CODE * cycle / 64;
+    return (base > LEAD_MAX) ? LEAD_MAX : base;
+  endfunction
+
+  function automatic int expected_trim(input int cycle);
+    int sum;
+    sum = calibrated + lead_model[cycle - 1];
+    return (sum > 127) ? 127 : sum;
+  endfunction
+
+  // the largest code whose trip level, offset included, is not above the shorted inputs
+  function automatic int expected_calibration;
+    int numerator;
+    numerator = -TRIM_ZERO_UV - offset_uv;
+    if (numerator < 0) return 0;
+    return (numerator / TRIM_STEP_UV > 127) ? 127 : numerator / TRIM_STEP_UV;
+  endfunction
+
   task automatic clear_records;
     clocks = 0;
     rising_edges = 0;
     force_count = 0;
     timeout_count = 0;
+    moving_count = 0;
     decision_count = 0;
+    last_decision_clock = -100;
+    first_decision = -1;
     hold_fall = -1;
+    cal_rise = -1;
+    cal_fall = -1;
     arm_rise = -1;
     arm_fall = -1;
     park_rise = -1;
@@ -130,44 +231,111 @@ module sequencer_tb;
     prebias_edges = -1;
     arm_fall_edges = -1;
     code_errors = 0;
+    trim_errors = 0;
+    cal_errors = 0;
     clk_out_after_release = 0;
     ready_edge = -1;
     ready_early = 1'b0;
     fast_edges_after = 0;
     cycle_edges_after = 0;
+    cal_edges_after = 0;
     previous_arm = arm;
     previous_park = park;
     previous_short = short_core;
     previous_hold = hold;
     previous_run = run;
+    previous_cal = cal;
     previous_prebias = pierce_en;
+    calibrated = -1;
+    final_trim = -1;
+    last_moved = -1;
+    for (int i = 0; i < LIMIT; i++) begin
+      crossing_edges[i] = 0;
+      crossing_moved[i] = 0;
+      lead_model[i] = 0;
+    end
+    stray_edges = 0;
+    lead_model[0] = LEAD_CODE;
+    pending_drops = 0;
+    drops = 0;
+    reference_e0 = -100;
+    reference_acted = -100;
+    reference_time = 0;
+    pending_e0.delete();
+    pending_time.delete();
+    pending_forced.delete();
+    reference_forced = 1'b0;
+    run_length = 0;
+    longest_run = 0;
+    last_force_clock = -100;
+    timing_errors = 0;
+    race_errors = 0;
     crystal_running = 1'b0;
     core_running = 1'b0;
     core_clock = 1'b0;
   endtask
 
+  // the sequencer acts on a pol edge two clocks after the first clock that samples it
   always @(posedge clk) begin
-    pol_at_clock  = pol;
-    edge_at_clock = last_pol_edge;
-    if (en) clocks++;
+    pol_at_clock = pol;
+    if (en) begin
+      clocks++;
+      while (pending_e0.size() > 0 && pending_e0[0] + 2 <= clocks) begin
+        reference_e0   = pending_e0.pop_front();
+        reference_time = pending_time.pop_front();
+        reference_forced = pending_forced.pop_front();
+        run_length     = 0;
+      end
+    end
   end
 
+  // every pol edge made by a decision, and the last forced edge, is a timing reference
+  always @(pol)
+    if (en && crystal_running) begin
+      if (!force_pol || !previous_arm) begin
+        pending_e0.push_back(clocks + 1);
+        pending_time.push_back($time);
+        pending_forced.push_back(force_pol);
+      end
+      if (previous_arm && arm) begin
+        if (nearest_crossing($time) > FORCED_HALVES && nearest_crossing($time) < LIMIT)
+          crossing_edges[nearest_crossing($time)]++;
+        else
+          stray_edges++;
+      end
+    end
+
+  // lead of the stand-in's own account, one value per drive cycle
   always @(posedge pol) if (en) begin
     rising_edges++;
     last_rising_time = $time;
+    if (rising_edges < LIMIT) begin
+      lead_model[rising_edges] = lead_model[rising_edges - 1] + lead_base(rising_edges)
+                                 - lead_base(rising_edges - 1) - pending_drops;
+      if (lead_model[rising_edges] < 0) lead_model[rising_edges] = 0;
+    end
+    pending_drops = 0;
   end
 
-  // code n = min(cycle, 64) from 1, settled half a period after each rising edge
+  // code n = min(cycle, 64) from 1 and the trim, settled half a period after each rising edge
   always @(negedge pol)
-    if (en && rising_edges > 0) begin
-      if (code != ((rising_edges >= 64) ? 7'd64 : 7'(rising_edges))) begin
+    if (en && rising_edges > 0 && rising_edges < LIMIT) begin
+      if (code !== ((rising_edges >= 64) ? 7'd64 : 7'(rising_edges))) begin
         code_errors++;
         $display("FAIL at %0t ps: code %0d after %0d rising edges", $time, code, rising_edges);
+      end
+      if (trim !== 7'(expected_trim(rising_edges))) begin
+        trim_errors++;
+        if (trim_errors <= 4)
+          $display("FAIL at %0t ps: trim %0d after %0d rising edges, expected %0d", $time, trim,
+                   rising_edges, expected_trim(rising_edges));
       end
     end
 
   // outputs sampled mid-cycle
   always @(negedge clk) if (en) begin
+    if (cal && (code !== 7'd64 || run !== 1'b0 || hold !== 1'b1 || arm !== 1'b0 || pre_en !== 1'b1))
+      cal_errors++;
     if (force_pol && !hold) begin
       if (!previous_arm) begin
         if (force_count < LIMIT) begin
@@ -176,13 +344,46 @@ module sequencer_tb;
         end
         force_count++;
       end else begin
-        if (timeout_count < LIMIT) begin
-          timeout_clock[timeout_count] = clocks;
-          timeout_delay[timeout_count] = $time - CLOCK / 2 - edge_at_clock;
-          timeout_moves[timeout_count] = (level !== pol_at_clock);
-        end
         timeout_count++;
+
+        // a run's first timeout counts from its reference edge, the others keep 8, 8, 8, 8, 7; the
+        // last forced edge gets two clocks more for the loop lag
+        if (run_length == 0) begin
+          allowed = TIMEOUT_CLOCKS + (reference_forced ? LAG_CLOCKS : 0);
+          if (clocks - reference_e0 != allowed + 1
+              || $time - CLOCK / 2 - reference_time <= (allowed + 1) * CLOCK
+              || $time - CLOCK / 2 - reference_time > (allowed + 2) * CLOCK) begin
+            timing_errors++;
+            $display("FAIL at %0t ps: timeout at clock %0d, %0t ps after its reference edge", $time,
+                     clocks, $time - CLOCK / 2 - reference_time);
+          end
+        end else if (clocks - last_force_clock != (((run_length - 1) % 5 == 4) ? 7 : 8)) begin
+          timing_errors++;
+          $display("FAIL at %0t ps: timeout %0d of a run %0d clocks after the previous one", $time,
+                   run_length + 1, clocks - last_force_clock);
+        end
+        run_length++;
+        if (run_length > longest_run) longest_run = run_length;
+        last_force_clock = clocks;
+
+        // a force that finds pol already moved must follow a decision the sequencer has not seen
+        if (level !== pol_at_clock) begin
+          moving_count++;
+          pending_drops++;
+          drops++;
+          if (nearest_crossing($time) < LIMIT) crossing_moved[nearest_crossing($time)]++;
+          last_moved = nearest_crossing($time);
+        end else if (clocks - last_decision_clock < 1 || clocks - last_decision_clock > 2) begin
+          race_errors++;
+          $display("FAIL at %0t ps: force at clock %0d, %0d clocks after the last decision", $time,
+                   clocks, clocks - last_decision_clock);
+        end
       end
+    end
+    if (!previous_cal && cal) cal_rise = clocks;
+    if (previous_cal && !cal) begin
+      cal_fall   = clocks;
+      calibrated = trim;
     end
     if (previous_hold && !hold) hold_fall = clocks;
     if (!previous_arm && arm) arm_rise = clocks;
@@ -201,6 +402,7 @@ module sequencer_tb;
     previous_short   = short_core;
     previous_hold    = hold;
     previous_run     = run;
+    previous_cal     = cal;
     previous_prebias = pierce_en;
   end
 
@@ -212,46 +414,71 @@ module sequencer_tb;
       if (short_fall < 0) ready_early = 1'b1;
     end
 
-  // clocks that must stop once short has opened
+  // clocks that must stop once calibration is over or short has opened
   always @(posedge dut.fast_clk) if (en && short_fall >= 0) fast_edges_after++;
   always @(posedge dut.cycle_clk) if (en && short_fall >= 0) cycle_edges_after++;
+  always @(posedge dut.cal_clk) if (en && cal_fall >= 0) cal_edges_after++;
 
   task automatic check_reset(input string when);
     #1;
     check(arm === 1'b0 && force_pol === 1'b1 && level === 1'b0 && run === 1'b0 && hold === 1'b1
-          && park === 1'b0 && code === 7'd1 && pre_en === 1'b0 && pierce_en === 1'b0
-          && slicer_en === 1'b0 && connect === 1'b0 && short_core === 1'b0 && ready === 1'b0,
+          && park === 1'b0 && code === 7'd1 && cal === 1'b0 && trim === 7'd64 && pre_en === 1'b0
+          && pierce_en === 1'b0 && slicer_en === 1'b0 && connect === 1'b0 && short_core === 1'b0
+          && ready === 1'b0,
           $sformatf("outputs not at their reset values %s", when));
     #(TOGGLE_DELAY);
     check(pol === 1'b0, $sformatf("pol not held low %s", when));
   endtask
 
   // one start from en to the end of the handover, then en low
-  task automatic start(input int cycles, input int missed, input bit alive);
+  task automatic start(input int cycles, input int offset, input int peak, input int first,
+                       input int count, input bit alive);
     int    expected;
     int    length;
-    int    recoveries;
-    int    distance;
-    string verdict;
+    int    last_crossing;
+    int    unserved;
+    int    doubled;
+    int    extra_timeouts;
+    int    residual;
+    string name;
 
-    ncyc            = 9'(cycles);
-    missed_crossing = missed;
-    core_alive      = alive;
-    check_reset($sformatf("before the start at %0d cycles", cycles));
+    name = $sformatf("(%0d cycles, offset %0d uV, peak %0d uV, %0d missed from %0d)", cycles,
+                     offset, peak, count, first);
+    ncyc         = 9'(cycles);
+    offset_uv    = offset;
+    peak_uv      = peak;
+    missed_first = first;
+    missed_count = count;
+    core_alive   = alive;
+    check_reset($sformatf("before the start %s", name));
     @(negedge clk);
     clear_records();
     en = 1'b1;
     #(HALF_PERIOD * 2 * (cycles + 4) + 3000000);
 
-    // reset release and settling
-    expected = 2 + 1 + SETTLE_CLOCKS;
-    check(hold_fall == expected, $sformatf("hold fell at clock %0d, expected %0d", hold_fall, expected));
-    check(force_count == FORCED_HALVES + 1,
-          $sformatf("%0d forced edges, expected %0d", force_count, FORCED_HALVES + 1));
-    check(force_count > 0 && force_clock[0] == expected,
-          $sformatf("first forced edge at clock %0d, expected %0d", force_clock[0], expected));
+    // calibration
+    expected = 2 + 1 + SETTLE_CLOCKS + 7 * CAL_CLOCKS;
+    check(cal_rise == 3 && cal_fall == expected,
+          $sformatf("cal high from clock %0d to %0d, expected 3 to %0d %s", cal_rise, cal_fall,
+                    expected, name));
+    check(cal_errors == 0, $sformatf("%0d clocks of calibration with the bridge or code not held %s",
+                                     cal_errors, name));
+    check(calibrated == expected_calibration(),
+          $sformatf("calibrated code %0d, expected %0d %s", calibrated, expected_calibration(), name));
+    residual = trip_uv(7'(calibrated));
+    if (calibrated > 0 && calibrated < 127)
+      check(residual <= 0 && residual > -TRIM_STEP_UV,
+            $sformatf("trip level %0d uV from the inputs after calibration %s", residual, name));
+    check(cal_edges_after == 0, $sformatf("%0d calibration clock edges after calibration %s",
+                                          cal_edges_after, name));
 
-    // forced half periods of 8, 8, 8, 8 and 7 clocks
+    // settling and forced half periods of 8, 8, 8, 8 and 7 clocks
+    check(hold_fall == expected, $sformatf("hold fell at clock %0d, expected %0d %s", hold_fall,
+                                           expected, name));
+    check(force_count == FORCED_HALVES + 1,
+          $sformatf("%0d forced edges, expected %0d %s", force_count, FORCED_HALVES + 1, name));
+    check(force_count > 0 && force_clock[0] == expected,
+          $sformatf("first forced edge at clock %0d, expected %0d %s", force_clock[0], expected, name));
     for (int i = 0; i < force_count && i < LIMIT; i++) begin
       check(force_level[i] == !(i % 2), $sformatf("forced edge %0d at level %0b", i, force_level[i]));
       if (i > 0) begin
@@ -266,36 +493,48 @@ module sequencer_tb;
     check(arm_rise == force_clock[FORCED_HALVES],
           $sformatf("arm rose at clock %0d, last forced edge at %0d", arm_rise, force_clock[FORCED_HALVES]));
     check(arm_fall_edges == cycles,
-          $sformatf("arm fell after %0d rising pol edges, expected %0d", arm_fall_edges, cycles));
+          $sformatf("arm fell after %0d rising pol edges, expected %0d %s", arm_fall_edges, cycles, name));
     check(arm_fall_time - last_rising_time > 2 * CLOCK + CLOCK / 2
           && arm_fall_time - last_rising_time <= 3 * CLOCK + CLOCK / 2,
           $sformatf("arm fell %0t ps after the last rising pol edge", arm_fall_time - last_rising_time));
-    check(rising_edges == cycles, $sformatf("%0d drive cycles, expected %0d", rising_edges, cycles));
+    check(rising_edges == cycles, $sformatf("%0d drive cycles, expected %0d %s", rising_edges, cycles, name));
 
-    // timeout
-    recoveries = 0;
-    for (int i = 0; i < timeout_count && i < LIMIT; i++) begin
-      verdict = "";
-      for (int j = 0; j < decision_count && j < LIMIT; j++) begin
-        distance = decision_clock[j] - timeout_clock[i];
-        if (timeout_moves[i] && decision_missed[j] && distance < 0 && distance >= -TIMEOUT_CLOCKS)
-          verdict = "recovery";
-        else if (timeout_moves[i] && !decision_missed[j] && (distance == 0 || distance == 1))
-          verdict = "race";
-        else if (!timeout_moves[i] && !decision_missed[j] && (distance == -1 || distance == -2))
-          verdict = "race";
-      end
-      if (verdict == "recovery") recoveries++;
-      check(verdict != "", $sformatf("timeout at clock %0d with no missed or due decision", timeout_clock[i]));
-      if (timeout_moves[i])
-        check(timeout_delay[i] > (TIMEOUT_CLOCKS + 2) * CLOCK && timeout_delay[i] <= (TIMEOUT_CLOCKS + 3) * CLOCK,
-              $sformatf("timeout at clock %0d, %0t ps after the last pol edge", timeout_clock[i], timeout_delay[i]));
+    // one transition for every crossing from the first armed one to that of cycle ncyc
+    last_crossing = 2 * cycles - 2;
+    unserved = 0;
+    doubled = 0;
+    for (int k = FORCED_HALVES + 1; k <= last_crossing && k < LIMIT; k++) begin
+      if (crossing_edges[k] == 0) unserved++;
+      if (crossing_edges[k] > 1) doubled++;
     end
-    check(recoveries == (missed > 0), $sformatf("%0d timeouts recovered %0d missed decisions", recoveries, missed > 0));
+    check(unserved == 0 && doubled == 0 && stray_edges == 0,
+          $sformatf("%0d crossings without a transition, %0d with more than one, %0d stray %s",
+                    unserved, doubled, stray_edges, name));
 
-    // code and pre-bias
-    check(code_errors == 0, $sformatf("%0d code errors", code_errors));
+    // timeouts
+    check(timing_errors == 0 && race_errors == 0,
+          $sformatf("%0d timeouts off their clock, %0d forces with no due decision %s",
+                    timing_errors, race_errors, name));
+    extra_timeouts = 0;
+    for (int k = FORCED_HALVES + 2; k < LIMIT; k++)
+      if (crossing_moved[k] > 0 && !listed(k)) extra_timeouts++;
+    if (peak >= PEAK_UV) begin
+      for (int k = first; k < first + count; k++)
+        check(crossing_moved[k] == 1, $sformatf("listed crossing %0d not served by a timeout %s", k, name));
+      check(extra_timeouts == 0, $sformatf("%0d timeouts at crossings that were not missed %s",
+                                           extra_timeouts, name));
+      check(longest_run >= count, $sformatf("longest run of forces %0d for %0d missed %s",
+                                            longest_run, count, name));
+      check(lead_model[cycles] == lead_base(cycles) - moving_count,
+            $sformatf("lead %0d at the end after %0d timeouts %s", lead_model[cycles], moving_count, name));
+    end
+
+    // code, lead and pre-bias
+    check(code_errors == 0, $sformatf("%0d code errors %s", code_errors, name));
+    check(trim_errors == 0, $sformatf("%0d trim errors %s", trim_errors, name));
     check(code === ((cycles >= 64) ? 7'd64 : 7'(cycles)), $sformatf("final code %0d", code));
+    check(trim === 7'(expected_trim(cycles)), $sformatf("final trim %0d, expected %0d %s", trim,
+                                                         expected_trim(cycles), name));
     check(prebias_edges == cycles - PREBIAS_CYCLES,
           $sformatf("pre-bias after %0d rising edges, expected %0d", prebias_edges, cycles - PREBIAS_CYCLES));
 
@@ -309,8 +548,8 @@ module sequencer_tb;
           $sformatf("short opened %0d clocks after park, expected %0d", short_fall - park_fall, SHORT_CLOCKS));
     check(connect === 1'b1 && pierce_en === 1'b1 && slicer_en === 1'b1,
           "core not connected and biased after handover");
-    check(short_core === 1'b0 && park === 1'b0 && run === 1'b0 && arm === 1'b0 && pre_en === 1'b0,
-          "bridge or comparator still enabled after handover");
+    check(short_core === 1'b0 && park === 1'b0 && run === 1'b0 && arm === 1'b0 && pre_en === 1'b0
+          && cal === 1'b0, "bridge or comparator still enabled after handover");
 
     // clock gate off after release
     check(fast_edges_after == 0, $sformatf("%0d sequencer clock edges after release", fast_edges_after));
@@ -326,6 +565,9 @@ module sequencer_tb;
       check(ready === 1'b0, "ready high with no slicer clock");
     end
 
+    $display("start %s: calibrated %0d, %0d decisions, %0d forces after arming of which %0d moved pol, longest run %0d, final trim %0d",
+             name, calibrated, decision_count, timeout_count, moving_count, longest_run, trim);
+    final_trim = trim;
     en = 1'b0;
     check_reset("as en falls");
     #(20 * CLOCK);
@@ -335,16 +577,38 @@ module sequencer_tb;
     #(10 * CLOCK);
     check_reset("at time zero with en low");
 
-    start(96, 0, 1'b1);
-    start(96, 81, 1'b1);
-    start(32, 0, 1'b1);
-    start(256, 0, 1'b1);
-    start(96, 0, 1'b0);
+    // offsets at zero and three sigma, runs of one to three missed decisions
+    start(96, 0, PEAK_UV, 0, 0, 1'b1);
+    start(96, 3 * SIGMA_UV, PEAK_UV, 81, 1, 1'b1);
+    start(96, -3 * SIGMA_UV, PEAK_UV, 81, 2, 1'b1);
+    start(96, 0, PEAK_UV, 151, 3, 1'b1);
+    start(32, 0, PEAK_UV, 0, 0, 1'b1);
+    start(256, 0, PEAK_UV, 0, 0, 1'b1);
+    start(96, 0, PEAK_UV, 0, 0, 1'b0);
+
+    // calibrated code near the top, so the sum saturates at 127
+    start(96, -9000, PEAK_UV, 0, 0, 1'b1);
+    check(calibrated + LEAD_CODE > 127 && final_trim == 127, "trim not saturated at 127");
+
+    // calibrated code 0 and a sense peak below every trip level: each transition comes from a
+    // timeout, and the lead runs down to zero and stays there
+    start(96, 8000, 1500, 0, 0, 1'b1);
+    check(calibrated == 0 && lead_model[96] == 0 && final_trim == 0 && decision_count == 0,
+          $sformatf("lead not run down to zero: calibrated %0d, trim %0d, %0d decisions", calibrated,
+                    trim, decision_count));
+
+    // a sense peak below the lead: timeouts lower the lead until the comparator decides again
+    start(96, 0, 3000, 0, 0, 1'b1);
+    check(drops > 2 && first_decision > 0 && first_decision < 50 && decision_count > 126,
+          $sformatf("%0d timeouts, first decision at crossing %0d, %0d decisions with the peak below the lead",
+                    drops, first_decision, decision_count));
 
     // en falls in the self-timed phase and rises again
     clear_records();
     ncyc = 9'd96;
-    missed_crossing = 0;
+    offset_uv = 0;
+    peak_uv = PEAK_UV;
+    missed_count = 0;
     en = 1'b1;
     #(HALF_PERIOD * 2 * 40);
     check(arm === 1'b1, "not armed at cycle 40");
@@ -352,7 +616,7 @@ module sequencer_tb;
     check_reset("as en falls during injection");
     #(100000);
     check_reset("after 100 ns with en low");
-    start(96, 0, 1'b1);
+    start(96, 0, PEAK_UV, 0, 0, 1'b1);
 
     $display("failures = %0d", failures);
     $finish;

@@ -466,7 +466,8 @@ Clock gate latch on the register tree
    The tree builder balances the latch of each clock gate with the registers, so its clock
    comes about 0.25 ns later than the clock at the gate's AND cell. The enable then meets the
    gating check with little margin. The kit's integrated clock gates are on the platform's
-   list of cells not to use, so the gate stays a latch and an AND cell.
+   list of cells not to use, so the gate was a latch and an AND cell until calibration was added
+   (see Clock gating check and setup after calibration was added).
 
 Model
 -----
@@ -619,3 +620,46 @@ Offset left at ff_hot
 The decision delay on the extracted cells is 0.52 ns at tt, 0.97 ns at ss_cold, 0.93 ns at
 ss_hot and 0.36 ns at ff_hot, against 1.0 ns. The margin at ss_cold is small, and most of the
 loss against the schematic's 0.72 ns is the wiring on LN, LP, XN and XP (8 to 10 fF each).
+
+Sequencer calibration and timeouts
+----------------------------------
+
+Timeouts ahead of every decision
+   With the first armed timeout timed like any other, 7 clocks after the synchronised edge of
+   the last forced edge, every start in the sequencer testbench turned into a run of timeouts
+   from the first armed half period to handover, with no decision at all. The forced edges fall
+   on the zero crossings, while a decision comes a loop lag after its crossing, so the first
+   armed half period lasts a half period plus that lag. The timeout came first, and the run that
+   followed kept the crystal's half period, so each forced edge landed on the clock on which the
+   comparator would have decided and cleared its arming. Each timeout also took a step off the
+   lead, which made the decisions later still, and the lead ran down to zero. The first armed
+   timeout now waits two clocks more (LAG_CLOCKS), and a run that starts after a decision is
+   timed from that decision, so its forced edges come after the next decision and not before it.
+
+Timeout before the synchroniser shows the decision
+   The timeout fires 16.3 to 18.3 ns after the last POL edge, while a decision on time comes
+   15.6 ns after it and reaches the sequencer 2 to 4 ns and one clock later. So FORCE fires in
+   almost every self-timed half period, where it only repeats the level that the decision has
+   set (158 forces and no moved edge in the testbench's first start). Counting each of these as
+   a timeout would lower the lead every half period and hold every run on the CLK grid. The
+   sequencer therefore counts a timeout only when the POL edge that FORCE makes is seen, which
+   is exactly three clocks after FORCE. An edge seen before that came from a decision, and it
+   restarts the timeout as a self-timed edge.
+
+Clock gating check and setup after calibration was added
+   With a third clock gate for the calibration registers, the routed sequencer missed the
+   gating check of the cycle gate by 0.22 ns at the slow corner. The tree builder balanced each
+   gate's latch with the register leaves through six delay buffers, so the latch opened about
+   0.8 ns after the clock edge at its and cell, and its output changed while that clock was high.
+   Folding calibration into the cycle gate left the same 0.26 ns shortfall, so the gate is now
+   the kit's integrated cell (sg13g2_lgcp_1), instantiated for synthesis although the platform
+   keeps it from the mappers, and the tree builder takes its clock pin into the tree. The
+   register paths then missed setup by 0.08 to 0.25 ns one after another: the clock count to a
+   trim bit's enable, the timeout count to the lead, the POL edge through the timeout branches to
+   the state and limit registers, and the lead to the trim sum. The trim bit's enable is now a
+   register set a clock ahead, the window for a forced edge comes from FORCE through two
+   registers, the count and limit pair became one count that runs down to zero, and the
+   drive-cycle registers hold on CAL instead of on the POL edge, which had a fan-out of about 40.
+   The lead and trim sums are given two clocks, because their registers take a value only at a
+   rising POL edge and their inputs settle three or more clocks before it. The flow then closes
+   with 0.022 ns of setup slack and 0.116 ns of hold slack (`make flow`).

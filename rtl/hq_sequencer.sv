@@ -63,7 +63,6 @@ module hq_sequencer #(
   logic       reset_n;
   logic [5:0] count;
   logic [2:0] pattern;
-  logic [5:0] limit;
   logic [5:0] forced_left;
   logic       edge_seen;
   logic       rising;
@@ -71,8 +70,9 @@ module hq_sequencer #(
   logic       timed_out;
   logic       first_half;
   logic       timeout_edge;
+  logic [1:0] force_wait;
   logic [1:0] missed;
-  logic       cal_clk;
+  logic       cal_step;
   logic [1:0] dec_sync;
   logic [6:0] cal_code;
   logic [6:0] trial_bit;
@@ -123,10 +123,9 @@ module hq_sequencer #(
 
   // The timeout comes before the synchroniser can show the next decision, so in most half
   // periods force only repeats the level that a decision has just set. A forced edge reaches the
-  // synchroniser on the clock after force and is seen when count is 2. An edge seen earlier was
-  // made by a decision, so it counts as self-timed and the force as no timeout.
-  assign timeout_edge = (state == SELF) && edge_seen && timed_out && (count == 6'd2)
-                        && (pol_sync[1] == level);
+  // synchroniser on the clock after force and is seen three clocks after force. An edge seen
+  // earlier was made by a decision, so it counts as self-timed and the force as no timeout.
+  assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level);
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   function automatic logic [5:0] half_last(input logic [2:0] step);
@@ -137,11 +136,11 @@ module hq_sequencer #(
   assign pattern_next = (pattern == 3'd4) ? 3'd0 : pattern + 3'd1;
 
   // fast domain
+  // count runs down to zero, where the next step is taken and count is loaded for the one after
   always_ff @(posedge fast_clk or negedge reset_n)
     if (!reset_n) begin
       state       <= OFF;
       count       <= '0;
-      limit       <= 6'(SETTLE_CLOCKS - 1);
       pattern     <= '0;
       forced_left <= '0;
       arm         <= 1'b0;
@@ -150,10 +149,17 @@ module hq_sequencer #(
       timed_out   <= 1'b0;
       first_half  <= 1'b0;
       missed      <= '0;
+      cal_step    <= 1'b0;
+      force_wait  <= '0;
       released    <= 1'b0;
     end else begin
-      count     <= count + 6'd1;
+      count     <= count - 6'd1;
       force_pol <= 1'b0;
+
+      // a trim bit is decided on the clock after this one
+      cal_step <= (state == CALIBRATE) && (count == 6'd1);
+
+      force_wait <= {force_wait[0], force_pol && timed_out};
 
       // timeouts wait here for the cycle clock, which takes them on its next edge
       if (rising)
@@ -164,38 +170,35 @@ module hq_sequencer #(
       case (state)
         OFF: begin
           state <= SETTLE;
-          count <= '0;
-          limit <= 6'(SETTLE_CLOCKS - 1);
+          count <= 6'(SETTLE_CLOCKS - 1);
         end
         SETTLE:
-          if (count == limit) begin
+          if (count == '0) begin
             state <= CALIBRATE;
-            count <= '0;
-            limit <= 6'(CAL_CLOCKS - 1);
+            count <= 6'(CAL_CLOCKS - 1);
           end
         CALIBRATE:
-          if (count == limit) begin
-            count <= '0;
+          if (count == '0) begin
+            count <= 6'(CAL_CLOCKS - 1);
             if (trial_bit[0]) begin
               state       <= FORCED;
-              limit       <= half_last(pattern);
+              count       <= half_last(pattern);
               force_pol   <= 1'b1;
               level       <= 1'b1;
               forced_left <= 6'(FORCED_HALVES);
             end
           end
         FORCED:
-          if (count == limit) begin
-            count       <= '0;
+          if (count == '0) begin
+            count       <= half_last(pattern_next);
             force_pol   <= 1'b1;
             level       <= !level;
             pattern     <= pattern_next;
-            limit       <= half_last(pattern_next);
             forced_left <= forced_left - 6'd1;
             if (forced_left == 6'd1) begin
               state      <= SELF;
               arm        <= 1'b1;
-              limit      <= 6'(TIMEOUT_CLOCKS - 1);
+              count      <= 6'(TIMEOUT_CLOCKS + LAG_CLOCKS);
               timed_out  <= 1'b0;
               first_half <= 1'b1;
             end
@@ -203,39 +206,34 @@ module hq_sequencer #(
         SELF:
           if (last_cycle) begin
             state <= WAIT;
-            count <= '0;
-            limit <= 6'(WAIT_CLOCKS - 1);
+            count <= 6'(WAIT_CLOCKS - 1);
             arm   <= 1'b0;
           end else if (edge_seen && !timeout_edge) begin
             // the edge was synchronised a clock ago
-            count      <= 6'd1;
-            limit      <= first_half ? 6'(TIMEOUT_CLOCKS + LAG_CLOCKS - 1) : 6'(TIMEOUT_CLOCKS - 1);
+            count      <= first_half ? 6'(TIMEOUT_CLOCKS + LAG_CLOCKS - 2) : 6'(TIMEOUT_CLOCKS - 2);
             pattern    <= '0;
             timed_out  <= 1'b0;
             first_half <= 1'b0;
-          end else if (!edge_seen && count == limit) begin
+          end else if (!edge_seen && count == '0) begin
             // further timeouts in a row keep the forced half-period pattern
-            count     <= '0;
+            count     <= half_last(pattern);
             force_pol <= 1'b1;
             level     <= !pol_sync[1];
             pattern   <= pattern_next;
-            limit     <= half_last(pattern);
             timed_out <= 1'b1;
           end
         WAIT:
-          if (count == limit) begin
+          if (count == '0) begin
             state <= PARKED;
-            count <= '0;
-            limit <= 6'(PARK_CLOCKS - 1);
+            count <= 6'(PARK_CLOCKS - 1);
           end
         PARKED:
-          if (count == limit) begin
+          if (count == '0) begin
             state <= SHORTED;
-            count <= '0;
-            limit <= 6'(SHORT_CLOCKS - 1);
+            count <= 6'(SHORT_CLOCKS - 1);
           end
         SHORTED:
-          if (count == limit) begin
+          if (count == '0) begin
             state    <= DONE;
             released <= 1'b1;
           end
@@ -243,33 +241,29 @@ module hq_sequencer #(
       endcase
     end
 
-  // offset calibration, clocked only while cal is high
-  hq_clock_gate cal_gate (
+  // calibration and the drive-cycle registers share one gate, open on every clock while cal is
+  // high and for one clock at each synchronised rising pol edge, so the drive-cycle registers
+  // hold while cal is high
+  hq_clock_gate cycle_gate (
     .clk       (clk),
-    .enable    (cal),
-    .gated_clk (cal_clk)
+    .enable    (cal || (rising && (state != OFF) && !released)),
+    .gated_clk (cycle_clk)
   );
 
+  // offset calibration
   // dec = 1 puts the trip level above the shorted inputs, so the trial bit is cleared
-  always_ff @(posedge cal_clk or negedge reset_n)
+  always_ff @(posedge cycle_clk or negedge reset_n)
     if (!reset_n) begin
       dec_sync  <= '0;
       cal_code  <= 7'd64;
       trial_bit <= 7'd64;
     end else begin
       dec_sync <= {dec_sync[0], dec};
-      if (state == CALIBRATE && count == limit) begin
+      if (cal_step) begin
         cal_code  <= (dec_sync[1] ? cal_code & ~trial_bit : cal_code) | (trial_bit >> 1);
         trial_bit <= trial_bit >> 1;
       end
     end
-
-  // drive-cycle domain, clocked once per synchronised rising pol edge
-  hq_clock_gate cycle_gate (
-    .clk       (clk),
-    .enable    (rising && (state != OFF) && !released),
-    .gated_clk (cycle_clk)
-  );
 
   // final_cycle is decided a whole drive cycle ahead from a count that runs two ahead, which
   // keeps the increment and the compare in separate 2 ns paths (ncyc must be 2 or more)
@@ -278,7 +272,7 @@ module hq_sequencer #(
       cycle       <= '0;
       cycle_ahead <= 10'd2;
       final_cycle <= 1'b0;
-    end else begin
+    end else if (!cal) begin
       cycle       <= cycle + 9'd1;
       cycle_ahead <= cycle_ahead + 10'd1;
       final_cycle <= (cycle_ahead >= {1'b0, ncyc});
@@ -292,7 +286,7 @@ module hq_sequencer #(
       bias_ahead <= 10'(PREBIAS_CYCLES + 2);
       bias_due   <= 1'b0;
       prebias    <= 1'b0;
-    end else begin
+    end else if (!cal) begin
       sense_code <= (cycle >= 9'd63) ? 7'd64 : 7'(cycle + 9'd1);
       bias_ahead <= bias_ahead + 10'd1;
       bias_due   <= (bias_ahead >= {1'b0, ncyc});
@@ -314,7 +308,7 @@ module hq_sequencer #(
       lead          <= 7'(LEAD_CODE);
       lead_fraction <= '0;
       lead_up       <= 1'b0;
-    end else begin
+    end else if (!cal) begin
       lead <= lead_sum[7] ? 7'd0 : lead_sum[6:0];
       if (cycle >= 9'd63) lead_fraction <= fraction_sum[5:0];
       lead_up <= (cycle >= 9'd63) && (cycle <= 9'(LEAD_LAST - 2)) && fraction_sum[6];
@@ -327,8 +321,8 @@ module hq_sequencer #(
   assign trim_wide = {1'b0, cal_code} + {1'b0, lead};
 
   always_ff @(posedge cycle_clk or negedge reset_n)
-    if (!reset_n) trim_sum <= '0;
-    else          trim_sum <= trim_wide[7] ? 7'd127 : trim_wide[6:0];
+    if (!reset_n)     trim_sum <= '0;
+    else if (!cal)    trim_sum <= trim_wide[7] ? 7'd127 : trim_wide[6:0];
 
   // ready domain, counted on the slicer clock once the release has crossed over
   always_ff @(posedge clk_out or negedge reset_n)

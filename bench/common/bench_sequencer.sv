@@ -51,14 +51,15 @@ module bench_sequencer #(
     dut.pol_sync      = 2'b11;
     dut.pol_seen      = 1'b1;
     dut.state         = dut.SELF;
-    dut.count         = 6'd1;
-    dut.limit         = 6'(dut.TIMEOUT_CLOCKS - 1);
+    dut.count         = 6'(dut.TIMEOUT_CLOCKS - 2);
     dut.pattern       = 3'd0;
     dut.arm           = 1'b1;
     dut.force_pol     = 1'b1;
     dut.level         = 1'b1;
     dut.timed_out     = 1'b0;
     dut.first_half    = 1'b0;
+    dut.force_wait    = 2'b00;
+    dut.cal_step      = 1'b0;
     dut.missed        = 2'd0;
     dut.dec_sync      = 2'b00;
     dut.cal_code      = 7'(ZERO_CODE);

@@ -414,10 +414,10 @@ module sequencer_tb;
       if (short_fall < 0) ready_early = 1'b1;
     end
 
-  // clocks that must stop once calibration is over or short has opened
+  // clocks that must stop once short has opened, and the cycle clock after calibration
   always @(posedge dut.fast_clk) if (en && short_fall >= 0) fast_edges_after++;
   always @(posedge dut.cycle_clk) if (en && short_fall >= 0) cycle_edges_after++;
-  always @(posedge dut.cal_clk) if (en && cal_fall >= 0) cal_edges_after++;
+  always @(posedge dut.cycle_clk) if (en && cal_fall >= 0 && short_fall < 0) cal_edges_after++;
 
   task automatic check_reset(input string when);
     #1;
@@ -469,8 +469,8 @@ module sequencer_tb;
     if (calibrated > 0 && calibrated < 127)
       check(residual <= 0 && residual > -TRIM_STEP_UV,
             $sformatf("trip level %0d uV from the inputs after calibration %s", residual, name));
-    check(cal_edges_after == 0, $sformatf("%0d calibration clock edges after calibration %s",
-                                          cal_edges_after, name));
+    check(cal_edges_after == cycles, $sformatf("%0d cycle clock edges after calibration %s",
+                                               cal_edges_after, name));
 
     // settling and forced half periods of 8, 8, 8, 8 and 7 clocks
     check(hold_fall == expected, $sformatf("hold fell at clock %0d, expected %0d %s", hold_fall,

@@ -63,11 +63,11 @@ yet, and its reason is given there.
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
 | Decision delay at 5 mV, extracted preamplifier and latch | 1.0 ns | 0.52 (tt), 0.97 (ss_cold), 0.93 (ss_hot), 0.36 ns (ff_hot), against 0.40, 0.72, 0.69 and 0.28 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
-| Failed checks in the sequencer testbench, six starts (RTL around the bench's stand-in) | 0 | 0 | logic |
-| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.06 ns | flow |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.121 ns | flow |
-| Routed sequencer, detailed-route violations | 0 | 0 | flow |
+| Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
+| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.022 ns | flow (`make flow` after the calibration and lead were added) |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.116 ns | flow (`make flow` after the calibration and lead were added) |
+| Routed sequencer, detailed-route violations | 0 | 0 | flow (`make flow` after the calibration and lead were added) |
 | Planted faults (Pierce source doubled, sense code one cycle late) | caught | both caught | faults |
 | Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log) |
 
@@ -123,36 +123,104 @@ about one minute.
 
 ## Sequencer
 
-The sequencer counts drive cycles on the synchronised rising edges of POL and hands over at
-NCYC. It stops its own clock once SHORT has opened, and the clock starts again when EN falls.
-READY is counted on CLK_OUT: the release crosses into the CLK_OUT domain through a two-stage
-synchroniser, and READY rises on the 32nd edge after that, so on the 34th rising edge of
-CLK_OUT after SHORT opens. READY falls at once with EN. It does not fall if CLK_OUT stops after
-it has risen (see `signoff/pending`).
+The sequencer leaves reset two clocks after EN rises and first trims the comparator's offset.
+It raises CAL, holds HOLD high and RUN low and sets the sense code to 64, so both comparator
+inputs sit at VSS, enables the preamplifier and waits 8 clocks for it to settle. A successive
+approximation then finds the 7-bit trim in 4 clocks a bit, starting from code 64: the trial code
+is set on one clock edge, the evaluation after the next edge decides it, and DEC reaches the
+register through a two-stage synchroniser by the fourth. DEC = 1 puts the trip level above the
+inputs and clears the trial bit, so the result is the largest code whose trip level is not above
+them. CAL is high for 36 clocks (72 ns), and the first forced edge comes on the clock on which
+CAL falls.
+
+The forced cycles follow as before, 33 edges at half periods of 8, 8, 8, 8 and 7 clocks, and the
+loop is armed at the last one. From the first rising POL edge on, TRIM is the calibrated code
+plus a lead code, saturated at 127. The lead is applied during the forced cycles already, where
+ARM is low and it has no effect, so that the trim DAC has settled long before the first armed
+evaluation instead of stepping at it. The lead starts at 28 steps (about 4 mV). From cycle 64 it
+follows 28 x cycle / 64, which reaches 42 steps (about 6 mV) at cycle 96 and stays there. Each
+timeout takes one step off, and the lead never goes below zero. The lead reaches TRIM one drive
+cycle after it changes.
+
+A timeout forces POL to the expected level 7 clocks after the synchronised POL edge, which is
+16.3 to 18.3 ns after the edge. A second timeout in a row comes 8 clocks after the first, and a
+run continues in the 8, 8, 8, 8, 7 pattern, so a run of missed decisions keeps the drive at the
+crystal's half period. The first armed half period is a loop lag longer than the others, because
+the last forced edge falls on a zero crossing, and its timeout waits two clocks more. Note that a
+decision that comes on time (a half period after the last edge) is seen by the synchroniser only
+after the timeout has fired, so in most self-timed half periods FORCE only repeats the level that
+the decision has just set. The edge that a FORCE makes is seen exactly three clocks after it, and
+an edge seen earlier came from a decision. Only a FORCE followed by its own edge counts as a
+timeout, lowers the lead and continues the run, and only such a FORCE raises PROBE in the
+start-up testbench.
+
+| Clock | Registers |
+|---|---|
+| CLK, gated off once SHORT has opened | reset and POL synchronisers, state, clock count, half-period pattern, forced-edge count, ARM, FORCE, LEVEL, timeout flags |
+| CLK, gated open while CAL is high | DEC synchroniser, trial bit, calibrated code |
+| CLK, one edge for each synchronised rising POL edge | drive-cycle count, handover and pre-bias compares, sense code, lead, TRIM |
+| CLK_OUT | release synchroniser, slicer-cycle count, READY |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| SETTLE_CLOCKS | 8 | preamplifier settling before the first trial code |
+| CAL_CLOCKS | 4 | clocks a trim bit |
+| FORCED_HALVES | 32 | forced half periods after the first forced edge |
+| TIMEOUT_CLOCKS | 7 | clocks from the synchronised POL edge to a timeout |
+| LAG_CLOCKS | 2 | further clocks for the first armed half period |
+| LEAD_CODE, LEAD_MAX | 28, 42 | lead up to cycle 64 and its ceiling, in trim steps |
+| PREBIAS_CYCLES | 16 | drive cycles of Pierce and slicer bias before handover |
+| WAIT_CLOCKS, PARK_CLOCKS, SHORT_CLOCKS | 6, 4, 53 | handover counts |
+| READY_CYCLES | 32 | CLK_OUT cycles from the synchronised release to READY |
+
+The sequencer hands over at NCYC, stops its own clock once SHORT has opened, and the clock starts
+again when EN falls. READY is counted on CLK_OUT: the release crosses into the CLK_OUT domain
+through a two-stage synchroniser, and READY rises on the 32nd edge after that, so on the 34th
+rising edge of CLK_OUT after SHORT opens. READY falls at once with EN. It does not fall if
+CLK_OUT stops after it has risen, because no clock is left to time CLK_OUT: CLK is gated off
+after handover to save its energy, and a watchdog on CLK would cost several flip-flops at
+500 MHz for as long as the oscillator runs (see `signoff/pending`).
 
 The sequencer testbench (`tests/logic/sequencer_tb.sv`) runs the RTL in Icarus around its own
-stand-in for the analog part, until the real-number model replaces it. The stand-in holds a
-crystal whose zero crossings follow the first forced edge at the bench crystal's half period,
-a comparator that toggles POL 4 ns after each crossing while armed, a Pierce core that starts
-100 ns after SHORT opens and a slicer that follows the pins. It counts every failed check and
-prints the count as `failures`.
+stand-in for the analog part, until the real-number model replaces it. The stand-in's crystal
+has its zero crossings at the bench crystal's half period from the first forced edge, and VSN is
+a sine of a fixed peak whose sign follows POL. Its comparator evaluates on every clock the VSN
+of 4 ns before against REF + Vtrip(TRIM) plus its own offset, with Vtrip = -6 mV + 0.14 mV x
+TRIM, and reports DEC 1 ns after each evaluation, from a trim that settles in 1.8 ns. It arms on
+an evaluation above the trip level, never on the first one after the 2 ns that follow each POL
+edge, and toggles POL on the first one below it. A listed crossing finds it never armed, and a
+decision while FORCE is high is lost. A Pierce core starts 100 ns after SHORT opens, and a
+slicer follows the pins. The testbench counts every failed check and prints the count as
+`failures`.
 
-| Start | NCYC | Missed decision | Pierce core |
-|---|---|---|---|
-| 1 | 96 | none | runs |
-| 2 | 96 | crossing 81 | runs |
-| 3 | 32 | none | runs |
-| 4 | 256 | none | runs |
-| 5 | 96 | none | dead (no CLK_OUT after release) |
-| 6 | 96 | none | runs, after EN fell near cycle 40 and rose 100 ns later |
+| Start | NCYC | Offset | Sense peak | Missed decisions | Pierce core |
+|---|---|---|---|---|---|
+| 1 | 96 | 0 | 8 mV | none | runs |
+| 2 | 96 | +4.5 mV (+3 sigma) | 8 mV | crossing 81 | runs |
+| 3 | 96 | -4.5 mV (-3 sigma) | 8 mV | crossings 81 and 82 | runs |
+| 4 | 96 | 0 | 8 mV | crossings 151 to 153 | runs |
+| 5 | 32 | 0 | 8 mV | none | runs |
+| 6 | 256 | 0 | 8 mV | none | runs |
+| 7 | 96 | 0 | 8 mV | none | dead (no CLK_OUT after release) |
+| 8 | 96 | -9 mV | 8 mV | none (TRIM saturates at 127) | runs |
+| 9 | 96 | +8 mV | 1.5 mV | every one (the peak is below every trip level) | runs |
+| 10 | 96 | 0 | 3 mV | those before the lead has fallen below the peak | runs |
+| 11 | 96 | 0 | 8 mV | none | runs, after EN fell near cycle 40 and rose 100 ns later |
 
-Each start checks the reset values, the settling time, the 8, 8, 8, 8, 7 clock pattern of the
-33 forced edges, arming, the sense code after each rising edge, pre-bias at NCYC minus 16, the
-drive-cycle count, the WAIT, PARK and SHORT counts, the stopped clocks after release and
-READY. A timeout must either serve a missed decision 20 to 22 ns after the last POL edge
-or come within two clocks of a due decision (see the design notes). The reset test
-(`tests/logic/reset_tb.sv`) drives every input unknown, takes EN low and counts the output
-bits that stay unknown, also while unknown clocks toggle.
+Each start checks the reset values, the 36 clocks of CAL with the bridge held and the code at
+64, the calibrated code (the trip level within one step at or below the inputs, or the end of the
+range), the 8, 8, 8, 8, 7 clock pattern of the 33 forced edges, arming, the sense code and TRIM
+after each rising edge against the testbench's own account of the lead, pre-bias at NCYC minus
+16, the drive-cycle count, the WAIT, PARK and SHORT counts, the stopped clocks after calibration
+and release, and READY. Every zero crossing from the first armed one to that of cycle NCYC must
+get exactly one POL edge. A run's first timeout must come on the 8th clock after the first
+clock that samples its reference edge (the 10th for the last forced edge), and later ones 8, 8,
+8, 8, 7 clocks apart. A FORCE that does not move POL must come one or two clocks after a
+decision. At a normal sense peak the timeouts must serve every listed crossing and no other but the
+first armed one, and the lead must end at its planned value less the timeouts. Start 8 must end with
+TRIM at 127, start 9 with the lead and TRIM at 0, and in start 10 the comparator must decide
+again before crossing 50. The reset test (`tests/logic/reset_tb.sv`) drives every input unknown,
+takes EN low and counts the output bits that stay unknown, also while unknown clocks toggle.
 
 ## Running it
 

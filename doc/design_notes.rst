@@ -658,8 +658,10 @@ Clock gating check and setup after calibration was added
    trim bit's enable, the timeout count to the lead, the POL edge through the timeout branches to
    the state and limit registers, and the lead to the trim sum. The trim bit's enable is now a
    register set a clock ahead, the window for a forced edge comes from FORCE through two
-   registers, the count and limit pair became one count that runs down to zero, and the
-   drive-cycle registers hold on CAL instead of on the POL edge, which had a fan-out of about 40.
+   registers, the count and limit pair became one count that runs down to zero with its zero
+   marked a clock ahead, CAL is a register of its own, and the drive-cycle registers hold on CAL
+   instead of on the POL edge, which had a fan-out of about 40.
    The lead and trim sums are given two clocks, because their registers take a value only at a
    rising POL edge and their inputs settle three or more clocks before it. The flow then closes
-   with 0.022 ns of setup slack and 0.116 ns of hold slack (`make flow`).
+   with 0.069 ns of setup slack, on the enable of the cycle gate, and 0.115 ns of hold slack
+   (`make flow`).

@@ -62,6 +62,7 @@ module hq_sequencer #(
   logic       pol_seen;
   logic       reset_n;
   logic [5:0] count;
+  logic       at_zero;
   logic [2:0] pattern;
   logic [5:0] forced_left;
   logic       edge_seen;
@@ -123,8 +124,8 @@ module hq_sequencer #(
 
   // The timeout comes before the synchroniser can show the next decision, so in most half
   // periods force only repeats the level that a decision has just set. A forced edge reaches the
-  // synchroniser on the clock after force and is seen three clocks after force. An edge seen
-  // earlier was made by a decision, so it counts as self-timed and the force as no timeout.
+  // synchroniser on the clock after force and is seen two clocks later. An edge seen earlier
+  // was made by a decision, so it counts as self-timed and the force as no timeout.
   assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level);
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
@@ -136,11 +137,13 @@ module hq_sequencer #(
   assign pattern_next = (pattern == 3'd4) ? 3'd0 : pattern + 3'd1;
 
   // fast domain
-  // count runs down to zero, where the next step is taken and count is loaded for the one after
+  // count runs down to zero, where the next step is taken and count is loaded for the one after;
+  // at_zero marks zero a clock ahead, and no load is zero
   always_ff @(posedge fast_clk or negedge reset_n)
     if (!reset_n) begin
       state       <= OFF;
       count       <= '0;
+      at_zero     <= 1'b0;
       pattern     <= '0;
       forced_left <= '0;
       arm         <= 1'b0;
@@ -150,11 +153,13 @@ module hq_sequencer #(
       first_half  <= 1'b0;
       missed      <= '0;
       cal_step    <= 1'b0;
+      cal         <= 1'b0;
       force_wait  <= '0;
       released    <= 1'b0;
     end else begin
       count     <= count - 6'd1;
       force_pol <= 1'b0;
+      at_zero   <= (count == 6'd1) && (state != OFF) && !((state == SELF) && edge_seen);
 
       // a trim bit is decided on the clock after this one
       cal_step <= (state == CALIBRATE) && (count == 6'd1);
@@ -170,18 +175,20 @@ module hq_sequencer #(
       case (state)
         OFF: begin
           state <= SETTLE;
+          cal   <= 1'b1;
           count <= 6'(SETTLE_CLOCKS - 1);
         end
         SETTLE:
-          if (count == '0) begin
+          if (at_zero) begin
             state <= CALIBRATE;
             count <= 6'(CAL_CLOCKS - 1);
           end
         CALIBRATE:
-          if (count == '0) begin
+          if (at_zero) begin
             count <= 6'(CAL_CLOCKS - 1);
             if (trial_bit[0]) begin
               state       <= FORCED;
+              cal         <= 1'b0;
               count       <= half_last(pattern);
               force_pol   <= 1'b1;
               level       <= 1'b1;
@@ -189,7 +196,7 @@ module hq_sequencer #(
             end
           end
         FORCED:
-          if (count == '0) begin
+          if (at_zero) begin
             count       <= half_last(pattern_next);
             force_pol   <= 1'b1;
             level       <= !level;
@@ -214,7 +221,7 @@ module hq_sequencer #(
             pattern    <= '0;
             timed_out  <= 1'b0;
             first_half <= 1'b0;
-          end else if (!edge_seen && count == '0) begin
+          end else if (!edge_seen && at_zero) begin
             // further timeouts in a row keep the forced half-period pattern
             count     <= half_last(pattern);
             force_pol <= 1'b1;
@@ -223,17 +230,17 @@ module hq_sequencer #(
             timed_out <= 1'b1;
           end
         WAIT:
-          if (count == '0) begin
+          if (at_zero) begin
             state <= PARKED;
             count <= 6'(PARK_CLOCKS - 1);
           end
         PARKED:
-          if (count == '0) begin
+          if (at_zero) begin
             state <= SHORTED;
             count <= 6'(SHORT_CLOCKS - 1);
           end
         SHORTED:
-          if (count == '0) begin
+          if (at_zero) begin
             state    <= DONE;
             released <= 1'b1;
           end
@@ -339,7 +346,6 @@ module hq_sequencer #(
     end
 
   // outputs
-  assign cal        = (state == SETTLE) || (state == CALIBRATE);
   assign hold       = (state == OFF) || cal;
   assign run        = (state == FORCED) || (state == SELF) || (state == WAIT);
   assign park       = (state == PARKED);

@@ -52,6 +52,7 @@ module bench_sequencer #(
     dut.pol_seen      = 1'b1;
     dut.state         = dut.SELF;
     dut.count         = 6'(dut.TIMEOUT_CLOCKS - 2);
+    dut.at_zero       = 1'b0;
     dut.pattern       = 3'd0;
     dut.arm           = 1'b1;
     dut.force_pol     = 1'b1;
@@ -60,6 +61,7 @@ module bench_sequencer #(
     dut.first_half    = 1'b0;
     dut.force_wait    = 2'b00;
     dut.cal_step      = 1'b0;
+    dut.cal           = 1'b0;
     dut.missed        = 2'd0;
     dut.dec_sync      = 2'b00;
     dut.cal_code      = 7'(ZERO_CODE);

@@ -65,8 +65,8 @@ yet, and its reason is given there.
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
 | Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.022 ns | flow (`make flow` after the calibration and lead were added) |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.116 ns | flow (`make flow` after the calibration and lead were added) |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.069 ns | flow (`make flow` after the calibration and lead were added) |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.115 ns | flow (`make flow` after the calibration and lead were added) |
 | Routed sequencer, detailed-route violations | 0 | 0 | flow (`make flow` after the calibration and lead were added) |
 | Planted faults (Pierce source doubled, sense code one cycle late) | caught | both caught | faults |
 | Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log) |

@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := hq_bridge_leg hq_sense_bank hq_preamp hq_latch hq_phase_gen hq_pierce hq_load_bank hq_slicer hq_bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := rtl/hq_sequencer.sv rtl/hq_clock_gate.sv
-WRAPPERS := startup_sequencer handover_sequencer
+WRAPPERS := startup_sequencer handover_sequencer loop_code_sequencer loop_missed_sequencer loop_lead_sequencer
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
@@ -57,6 +57,15 @@ build/rtl/startup_sequencer.vvp: $(SEQUENCER) bench/common/bench_sequencer.sv
 build/rtl/handover_sequencer.vvp: $(SEQUENCER) bench/common/bench_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -DHANDOVER_PRESET -s bench_sequencer -o $@ $^
+
+# the loop cases start at drive cycle 28, four cycles before the code steps from 31 to 32
+LOOP_code := -DPRESET_CYCLE=28
+LOOP_missed := -DPRESET_CYCLE=28 -DSUPPRESS_CYCLE=33
+LOOP_lead := -DPRESET_CYCLE=28 -DLEAD_START=100
+
+build/rtl/loop_%_sequencer.vvp: $(SEQUENCER) bench/common/bench_sequencer.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall $(LOOP_$*) -s bench_sequencer -o $@ $^
 
 build/rtl/bridge_code.vvp: bench/bridge/bridge_code.sv
 	@mkdir -p build/rtl

@@ -5,6 +5,10 @@
 //   made
 //   HANDOVER_PRESET: registers preset at time zero to drive cycle 93 of 96, with pol high and
 //   calibration done at the nominal zero code; probe is high once handover is done
+//   PRESET_CYCLE=N: the same preset at drive cycle N, before the pre-bias
+//   SUPPRESS_CYCLE=N: arm is held low through the half period after the rising pol edge of
+//   cycle N, so its decision is missed and the timeout must serve it
+//   LEAD_START=N: the lead starts at N steps instead of its schedule
 module bench_sequencer #(
   // trim code of a zero trip level on a nominal die
   parameter int ZERO_CODE = 42
@@ -33,10 +37,25 @@ module bench_sequencer #(
   output logic       probe
 );
 
-  hq_sequencer dut (.*);
+  logic arm_core;
+  logic suppress;
+
+  hq_sequencer dut (.*, .arm(arm_core));
+
+  assign arm = arm_core && !suppress;
+
+`ifdef SUPPRESS_CYCLE
+  assign suppress = (dut.cycle == 9'(`SUPPRESS_CYCLE)) && pol;
+`else
+  assign suppress = 1'b0;
+`endif
 
 `ifdef HANDOVER_PRESET
-  localparam int CYCLE = 93;
+  `define PRESET_CYCLE 93
+`endif
+
+`ifdef PRESET_CYCLE
+  localparam int CYCLE = `PRESET_CYCLE;
 
   // lead after a drive cycle, as the sequencer forms it with no timeout
   function automatic int lead_at(input int cycle);
@@ -46,7 +65,19 @@ module bench_sequencer #(
     return (lead > dut.LEAD_MAX) ? dut.LEAD_MAX : lead;
   endfunction
 
-  initial begin
+  // ncyc is 96: the pre-bias is due from cycle 80 on
+  initial begin : preset
+    int lead, trim_lead;
+
+    // trim follows the lead one drive cycle late
+`ifdef LEAD_START
+    lead      = `LEAD_START;
+    trim_lead = `LEAD_START;
+`else
+    lead      = lead_at(CYCLE);
+    trim_lead = lead_at(CYCLE - 1);
+`endif
+
     dut.reset_sync    = 2'b11;
     dut.pol_sync      = 2'b11;
     dut.pol_seen      = 1'b1;
@@ -69,20 +100,23 @@ module bench_sequencer #(
     dut.cycle         = 9'(CYCLE);
     dut.cycle_ahead   = 10'(CYCLE + 2);
     dut.final_cycle   = 1'b0;
-    dut.sense_code    = 7'd64;
+    dut.sense_code    = 7'((CYCLE >= 64) ? 64 : CYCLE);
     dut.bias_ahead    = 10'(CYCLE + 18);
-    dut.bias_due      = 1'b1;
-    dut.prebias       = 1'b1;
-    dut.lead          = 7'(lead_at(CYCLE));
-    dut.lead_fraction = 6'((dut.LEAD_CODE * (CYCLE + 1)) % 64);
+    dut.bias_due      = (CYCLE + 17 >= 96);
+    dut.prebias       = (CYCLE + 16 >= 96);
+    dut.lead          = 7'(lead);
+    dut.lead_fraction = 6'((CYCLE >= 63) ? (dut.LEAD_CODE * (CYCLE + 1)) % 64 : 0);
     dut.lead_up       = (lead_at(CYCLE + 1) > lead_at(CYCLE));
-    dut.trim_sum      = 7'(ZERO_CODE + lead_at(CYCLE - 1));
+    dut.trim_sum      = 7'((ZERO_CODE + trim_lead > 127) ? 127 : ZERO_CODE + trim_lead);
     dut.released      = 1'b0;
     dut.release_sync  = 2'b00;
     dut.slicer_cycles = 5'd0;
     dut.ready         = 1'b0;
   end
 
+`endif
+
+`ifdef HANDOVER_PRESET
   assign probe = (dut.state == dut.DONE);
 `else
   assign probe = dut.timeout_edge;

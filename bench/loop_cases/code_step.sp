@@ -1,0 +1,4 @@
+hoist-quartz injection loop across the code step from 31 to 32
+.model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loop_code_sequencer.vvp"]
+.include loop_cases.spice
+.end

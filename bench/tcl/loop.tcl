@@ -1,0 +1,55 @@
+# figures of a self-timed injection run
+
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] crystal.tcl]
+
+namespace eval loop {}
+
+# signed lag of each pins crossing after start from the nearest motional current zero crossing of
+# the same direction; a crossing before its zero crossing is a lead. A crossing more than half a
+# period after the last zero crossing is left out, because its own zero crossing is past the end
+# of the run.
+proc loop::lags {time current difference start} {
+    set half [expr {[crystal::loaded_period] / 2}]
+    set lags {}
+    foreach direction {rise fall} {
+        set zeros [measure::crossings $time $current 0 $direction]
+        if {[llength $zeros] == 0} {
+            error "the motional current never crosses zero"
+        }
+        set end [expr {[lindex $zeros end] + $half}]
+        set pins [lmap t [measure::crossings $time $difference 0 $direction $start] {
+            expr {$t <= $end ? $t : [continue]}
+        }]
+        lappend lags {*}[measure::lags $zeros $pins]
+    }
+    return $lags
+}
+
+# motional current gained per drive cycle from the period after first to the last period
+proc loop::growth {time current first} {
+    set period [crystal::loaded_period]
+    set last [expr {[lindex $time end] - $period}]
+    if {$last <= $first + $period} {
+        error "the run ends too soon after [expr {$first * 1e9}] ns"
+    }
+    set im_first [measure::amplitude $time $current $first [expr {$first + $period}]]
+    set im_last [measure::amplitude $time $current $last [expr {$last + $period}]]
+    return [list $im_first $im_last [expr {($im_last - $im_first) / (($last - $first) / $period)}]]
+}
+
+# a square drive of vdd in phase with the current grows it by 2 vdd t / (pi lm) a cycle
+proc loop::ideal_growth {vdd} {
+    return [expr {2 * $vdd * [crystal::loaded_period] / (acos(-1) * $crystal::motional_l)}]
+}
+
+proc loop::print {lags im_first im_last growth vdd} {
+    set degrees [expr {360 / [crystal::loaded_period]}]
+    measure::figure transitions [llength $lags]
+    measure::figure lag_mean_deg [expr {[tcl::mathop::+ {*}$lags] / [llength $lags] * $degrees}]
+    measure::figure lag_deg [expr {[measure::worst_magnitude $lags] * $degrees}]
+    measure::figure im_first_ua [expr {$im_first * 1e6}]
+    measure::figure im_last_ua [expr {$im_last * 1e6}]
+    measure::figure growth_ua [expr {$growth * 1e6}]
+    measure::figure growth_over_ideal [expr {$growth / [ideal_growth $vdd]}]
+}

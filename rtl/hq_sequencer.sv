@@ -72,6 +72,8 @@ module hq_sequencer #(
   logic       first_half;
   logic       timeout_edge;
   logic [1:0] force_wait;
+  logic [3:0] dec_fast;
+  logic       decided;
   logic [1:0] missed;
   logic       cal_step;
   logic [1:0] dec_sync;
@@ -118,6 +120,14 @@ module hq_sequencer #(
       pol_seen <= pol_sync[1];
     end
 
+  // dec through its own synchroniser on the fast clock, with two clocks of history; a decision
+  // raises dec half a nanosecond before the pol edge that it makes
+  always_ff @(posedge fast_clk or negedge reset_n)
+    if (!reset_n) dec_fast <= '0;
+    else          dec_fast <= {dec_fast[2:0], dec};
+
+  assign decided = (dec_fast[1] && !dec_fast[2]) || (dec_fast[2] && !dec_fast[3]);
+
   assign edge_seen  = pol_sync[1] != pol_seen;
   assign rising     = pol_sync[1] && !pol_seen;
   assign last_cycle = rising && final_cycle;
@@ -125,8 +135,10 @@ module hq_sequencer #(
   // The timeout comes before the synchroniser can show the next decision, so in most half
   // periods force only repeats the level that a decision has just set. A forced edge reaches the
   // synchroniser on the clock after force and is seen two clocks later. An edge seen earlier
-  // was made by a decision, so it counts as self-timed and the force as no timeout.
-  assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level);
+  // was made by a decision, so it counts as self-timed and the force as no timeout. A decision
+  // up to two clocks ahead of force is seen at the same clock as a forced edge would be, so an
+  // edge that comes with a rise of dec is self-timed too.
+  assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level) && !decided;
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   function automatic logic [5:0] half_last(input logic [2:0] step);

@@ -95,6 +95,7 @@ module bench_sequencer #(
     dut.cal           = 1'b0;
     dut.missed        = 2'd0;
     dut.dec_sync      = 2'b00;
+    dut.dec_fast      = 4'b0000;
     dut.cal_code      = 7'(ZERO_CODE);
     dut.trial_bit     = 7'd0;
     dut.cycle         = 9'(CYCLE);

@@ -16,7 +16,7 @@ iinit mid1 xp pwl(0 {im_start} 10p 0)
 
 .control
 save time v(xp) v(xn) i(vim) v(xhq.pol) v(xhq.dec) v(xhq.arm) v(probe)
-tran 100p 380n
+tran 100p 380n 0 100p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

@@ -665,3 +665,46 @@ Clock gating check and setup after calibration was added
    rising POL edge and their inputs settle three or more clocks before it. The flow then closes
    with 0.069 ns of setup slack, on the enable of the cycle gate, and 0.115 ns of hold slack
    (`make flow`).
+
+Decisions that race the timeout
+   In the loop testbench with the sequencer at tt, from drive cycle 28, all 24 transitions were
+   counted as timeouts, so the lead fell from 28 steps to 4 within twelve cycles. About two in
+   three POL edges were made by FORCE, 1.1 ns before the decision would have come, and the others
+   by decisions 0.4 to 1.4 ns ahead of FORCE, which the synchroniser shows on the same clock as a
+   forced edge. A miscounted decision also kept the forced 8 and 7 clock pattern running from the
+   previous FORCE, so the next FORCE came only 14.4 ns after the edge. DEC now has a synchroniser
+   of its own on the fast clock with two clocks of history, and an edge that comes with a rise of
+   DEC counts as self-timed. A lead above the sense peak holds DEC high and ARM low stops the
+   latch clock, so in both a missed decision brings no rise and still counts as a timeout. The
+   sequencer testbench's stand-in now drives DEC at every evaluation and holds it for a listed
+   miss. The flow closes with 0.063 ns of setup and 0.101 ns of hold slack.
+
+Testbenches
+-----------
+
+Lags read as most of a period
+   The lag measure paired each event with the latest reference before it, so a toggle 1 ns
+   before its zero crossing counted as nearly a half period in the model's characterisation
+   (ff_hot, 10.4 ns) and as a whole period in the loop testbench (360 degrees at ff_hot). Each
+   pins crossing and each toggle is now signed against the nearest zero crossing of the same
+   direction, and the rows bound its magnitude. The loop testbench's worst lag at ff_hot then
+   reads 133 degrees with a mean of 32, and its growth of 3.76 uA per cycle was unchanged. A
+   crossing more than half a period after the last zero crossing is left out, since its own zero
+   crossing lies past the end of the run.
+
+First transition of the loop testbench
+   The loop testbench's worst lag at tt (141 degrees) is its first self-timed decision, 10 ns
+   after the zero crossing, and the next decision is missed. The transition from the bench's
+   forced edge is the first that the legs make, and its D1 window leaves the falling pin at
+   380 mV where later transitions reach 130 mV, so the sense switch closes with the pin at
+   240 mV and VSN decays from 148 mV over 9 ns through the buffer. In the whole start-up at tt
+   the first self-timed transitions, after sixteen forced cycles, lag 63 and 86 degrees, like
+   the rest. A D1 window of about 0.3 ns, whose gate reaches only 0.77 V at tt, is the weak step.
+
+Start-up testbench that stopped advancing
+   A transient aborted with "Timestep too small" returns to the control loop at the same time
+   point, and each resume then returned at once, so the loop ran until the bench's time limit.
+   The control lines are now one file that the deck includes, and each piece must end later
+   than the last one or the run quits with an error after the simulator's own message. The
+   number of pieces is bounded too. tests/cases/stall holds a small deck whose node has no
+   solution from 2.6 us under the same control lines.

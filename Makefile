@@ -1,7 +1,7 @@
 # hoist-quartz build, testbenches and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := hq_bridge_leg hq_sense_bank hq_preamp hq_latch hq_phase_gen hq_pierce hq_load_bank hq_slicer hq_bias
+CELLS := hq_bridge_leg hq_sense_bank hq_preamp hq_second_stage hq_trim_dac hq_latch hq_phase_gen hq_pierce hq_load_bank hq_slicer hq_bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := rtl/hq_sequencer.sv rtl/hq_clock_gate.sv
 WRAPPERS := startup_sequencer handover_sequencer
@@ -22,7 +22,7 @@ build/netlist/%.spice: design/%.sch
 	rm -f build/netlist/$*.raw.spice
 
 # the drawn core's schematic for its own configuration: the core level with the leaf cells below it
-build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.spice build/netlist/hq_sense_bank.spice build/netlist/hq_preamp.spice build/netlist/hq_latch.spice
+build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.spice build/netlist/hq_sense_bank.spice build/netlist/hq_preamp.spice build/netlist/hq_trim_dac.spice build/netlist/hq_second_stage.spice build/netlist/hq_latch.spice
 	cat $^ > $@
 
 # drawn leaf cells of the core and their schematics for LVS, which leave out the wire-load estimates

@@ -2,10 +2,11 @@
 
 .subckt hq_analog VDDB VDD VSS XP XN IBIAS CLK ARM FORCE LEVEL RUN HOLD PARK STEP_EN
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 PRE_EN PIERCE_EN SLICER_EN CONNECT SHORT L0 L1 L2 L3
-+ POL CLK_OUT
++ CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 POL CLK_OUT DEC
 
 * core
-xcore VDDB VDDB VDDB VDD VSS XPC XNC B1 B2 B3 CLKC IB_PRE PRE_EN S0 S1 S2 S3 S4 S5 S6
+xcore VDDB VDDB VDDB VDD VSS XPC XNC B1 B2 B3 CLKC IB_PRE PRE_EN
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 S0 S1 S2 S3 S4 S5 S6
 + PU_P PDF_P PDS_P C1_P C2_P C3_P D1_P D2_P D3_P
 + PU_N PDF_N PDS_N C1_N C2_N C3_N D1_N D2_N D3_N
 + DEC hq_core
@@ -15,8 +16,9 @@ xcb1 B1 VSS cap_cmim w=302.5u l=302.5u m=1
 xcb2 B2 VSS cap_cmim w=302.5u l=302.5u m=1
 xcb3 B3 VSS cap_cmim w=302.5u l=302.5u m=1
 
-* comparator clock gate, open while sensing and armed
-xgate CLKC CLK LATCH_EN VDD VSS sg13g2_lgcp_1
+* comparator clock gate, open while sensing and armed, and through the offset calibration
+xcalor GATE LATCH_EN CAL VDD VSS sg13g2_or2_1
+xgate CLKC CLK GATE VDD VSS sg13g2_lgcp_1
 
 * phase generator with the drive flip-flop
 xphase VDD VSS POL RUN HOLD PARK STEP_EN
@@ -66,6 +68,14 @@ xcd2n D2_N VSS cparasitic C=15f
 xcd3n D3_N VSS cparasitic C=15f
 * comparator clock, about 150 um
 xcclk CLKC VSS cparasitic C=20f
+* trim code from the sequencer, about 150 um each
+xctrim0 TRIM0 VSS cparasitic C=20f
+xctrim1 TRIM1 VSS cparasitic C=20f
+xctrim2 TRIM2 VSS cparasitic C=20f
+xctrim3 TRIM3 VSS cparasitic C=20f
+xctrim4 TRIM4 VSS cparasitic C=20f
+xctrim5 TRIM5 VSS cparasitic C=20f
+xctrim6 TRIM6 VSS cparasitic C=20f
 * decision to the drive flip-flop and code to the bank, about 100 um each
 xcdec DEC VSS cparasitic C=15f
 xcs0 S0 VSS cparasitic C=15f

@@ -1,8 +1,14 @@
 hoist-quartz comparator decision delay
 
 .include ../../build/netlist/hq_preamp.spice
+.include ../../build/netlist/hq_trim_dac.spice
+.include ../../build/netlist/hq_second_stage.spice
 .include ../../build/netlist/hq_latch.spice
 .param vdd=1.2
+
+* trim dac at the zero code of a die without mismatch
+.param trim=42
+.func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
 * supplies, split to read each block's current
 vpre vddpre 0 {vdd}
@@ -28,8 +34,27 @@ vgate gate 0 pulse(0 1 0.45n 50p 50p 9.9n 40n)
 bclk clkin 0 v={vdd}*(1-v(pulse)*v(gate))
 xdrv clk clkin vddlog 0 sg13g2_inv_1
 
+* trim code through kit buffers
+vtrim6 trimsrc6 0 {vdd * bit(trim, 6)}
+vtrim5 trimsrc5 0 {vdd * bit(trim, 5)}
+vtrim4 trimsrc4 0 {vdd * bit(trim, 4)}
+vtrim3 trimsrc3 0 {vdd * bit(trim, 3)}
+vtrim2 trimsrc2 0 {vdd * bit(trim, 2)}
+vtrim1 trimsrc1 0 {vdd * bit(trim, 1)}
+vtrim0 trimsrc0 0 {vdd * bit(trim, 0)}
+xbt6 trim6 trimsrc6 vddlog 0 sg13g2_buf_1
+xbt5 trim5 trimsrc5 vddlog 0 sg13g2_buf_1
+xbt4 trim4 trimsrc4 vddlog 0 sg13g2_buf_1
+xbt3 trim3 trimsrc3 vddlog 0 sg13g2_buf_1
+xbt2 trim2 trimsrc2 vddlog 0 sg13g2_buf_1
+xbt1 trim1 trimsrc1 vddlog 0 sg13g2_buf_1
+xbt0 trim0 trimsrc0 vddlog 0 sg13g2_buf_1
+
+* the preamplifier's supply also feeds the trim dac and the second stage
 xpre vddpre 0 inp inn outp_pre outn_pre ib vddpre hq_preamp
-xlat vddlat 0 outp_pre outn_pre clk outp outn hq_latch
+xtrim vddpre 0 outp_pre outn_pre ib vddpre trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
+xstage vddpre 0 outp_pre outn_pre outp_stage outn_stage ib vddpre hq_second_stage
+xlat vddlat 0 outp_stage outn_stage clk outp outn hq_latch
 
 * next stage
 cp outp 0 10f

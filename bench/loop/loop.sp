@@ -2,6 +2,10 @@ hoist-quartz injection loop from a forced edge, 0.1 mA, code held at 32
 .param vdd=1.2 vddb=1.2 step_en=1 code=32 load=9
 .param im_start=100u
 .param period=31.29n
+* trim dac: code 42.5 is the zero on a die without mismatch, and each code adds about 0.14 to 0.27 mV
+* (ss_cold to ff_hot) to the trip level; the bench has no mismatch, so the code is the zero plus
+* 23 codes of lead, about 4 mV at tt
+.param trim=66
 * the forced edge comes 45 degrees after the rising zero crossing of the motional current
 .param t_force={period / 4 + period / 8}
 .include ../../design/hq_core.spice
@@ -53,6 +57,7 @@ xbpie pierce_en low vdd 0 sg13g2_buf_1
 xbsli slicer_en low vdd 0 sg13g2_buf_1
 xbcon connect low vdd 0 sg13g2_buf_1
 xbsho short low vdd 0 sg13g2_buf_1
+xbcal cal low vdd 0 sg13g2_buf_1
 vcode6 codesrc6 0 {vdd * bit(code, 6)}
 vcode5 codesrc5 0 {vdd * bit(code, 5)}
 vcode4 codesrc4 0 {vdd * bit(code, 4)}
@@ -75,21 +80,37 @@ xbl3 load3 loadsrc3 vdd 0 sg13g2_buf_1
 xbl2 load2 loadsrc2 vdd 0 sg13g2_buf_1
 xbl1 load1 loadsrc1 vdd 0 sg13g2_buf_1
 xbl0 load0 loadsrc0 vdd 0 sg13g2_buf_1
+vtrim6 trimsrc6 0 {vdd * bit(trim, 6)}
+vtrim5 trimsrc5 0 {vdd * bit(trim, 5)}
+vtrim4 trimsrc4 0 {vdd * bit(trim, 4)}
+vtrim3 trimsrc3 0 {vdd * bit(trim, 3)}
+vtrim2 trimsrc2 0 {vdd * bit(trim, 2)}
+vtrim1 trimsrc1 0 {vdd * bit(trim, 1)}
+vtrim0 trimsrc0 0 {vdd * bit(trim, 0)}
+xbt6 trim6 trimsrc6 vdd 0 sg13g2_buf_1
+xbt5 trim5 trimsrc5 vdd 0 sg13g2_buf_1
+xbt4 trim4 trimsrc4 vdd 0 sg13g2_buf_1
+xbt3 trim3 trimsrc3 vdd 0 sg13g2_buf_1
+xbt2 trim2 trimsrc2 vdd 0 sg13g2_buf_1
+xbt1 trim1 trimsrc1 vdd 0 sg13g2_buf_1
+xbt0 trim0 trimsrc0 vdd 0 sg13g2_buf_1
 
 xana vddb vdd 0 xp xn ibias clk arm force level run hold park step_en
 + code0 code1 code2 code3 code4 code5 code6 pre_en pierce_en slicer_en connect short load0 load1 load2 load3
-+ pol clk_out hq_analog
++ cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 pol clk_out dec hq_analog
 cout clk_out 0 20f
 
-* buffers as ideal charge sharing leaves them after 32 drive cycles
+* buffers as ideal charge sharing leaves them after 32 drive cycles. the latch inputs start at
+* the second stage's output level, without which the operating point at ss_cold fails
 .ic v(xana.b1)={0.060 * vdd} v(xana.b2)={0.218 * vdd} v(xana.b3)={0.507 * vdd}
++ v(xana.xcore.latp)=0.14 v(xana.xcore.latn)=0.14
 
 .control
-save time v(xp) v(xn) i(vim) v(pol) v(xana.xcore.vsn) v(xana.dec) v(arm)
+save time v(xp) v(xn) i(vim) v(pol) v(xana.xcore.vsn) v(dec) v(arm)
 tran 100p 360n
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata loop.dat v(xp) v(xn) i(vim) v(pol) v(xana.xcore.vsn) v(xana.dec) v(arm)
+wrdata loop.dat v(xp) v(xn) i(vim) v(pol) v(xana.xcore.vsn) v(dec) v(arm)
 .endc
 .end

@@ -34,8 +34,12 @@ csense vsn 0 4p
 rref ref 0 260
 cref ref 0 4p
 
+* trim dac at the zero code, 42
+vtrimhigh trimhigh 0 {vdd}
 xpre vddpre 0 ref vsn prep pren ib_pre vdd hq_preamp
-xlatch vddlat 0 prep pren clkc dec decb hq_latch
+xtrim vddpre 0 prep pren ib_pre vdd low trimhigh low trimhigh low trimhigh low hq_trim_dac
+xstage vddpre 0 prep pren latp latn ib_pre vdd hq_second_stage
+xlatch vddlat 0 latp latn clkc dec decb hq_latch
 cdec dec 0 15f
 cdecb decb 0 5f
 

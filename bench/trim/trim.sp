@@ -72,6 +72,7 @@ repeat 128
   let level = (v(prep) - v(pren)) / $gain * 1e3
   if $code = 0
     echo "vtrip_low_mv = $&level"
+    set low = "$&level"
   else
     let step = level - $previous
     if step < $step_min
@@ -87,6 +88,8 @@ repeat 128
   end
   if $code = 127
     echo "vtrip_high_mv = $&level"
+    let step = (level - $low) / 127
+    echo "step_mv = $&step"
   end
   set previous = "$&level"
   let next = $code + 1

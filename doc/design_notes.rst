@@ -619,3 +619,81 @@ Offset left at ff_hot
 The decision delay on the extracted cells is 0.52 ns at tt, 0.97 ns at ss_cold, 0.93 ns at
 ss_hot and 0.36 ns at ff_hot, against 1.0 ns. The margin at ss_cold is small, and most of the
 loss against the schematic's 0.72 ns is the wiring on LN, LP, XN and XP (8 to 10 fF each).
+
+Comparator isolation and trim
+-----------------------------
+
+The preamplifier no longer drives the latch. Its outputs feed a second stage
+(``hq_second_stage``), a PMOS pair of 4 um / 0.3 um on a 20 uA tail mirrored from the
+preamplifier's own bias diode, with cascodes whose gates are on VSS and 14 kohm rppd loads at
+about 0.14 V. The latch's kickback now lands on the second stage's outputs, which settle within
+its 0.5 ns reset, and the cascodes keep it off the preamplifier. The trim DAC (``hq_trim_dac``)
+sinks binary-weighted currents from the preamplifier outputs. A set bit takes its current from
+PREN instead of PREP, and 42 fixed units always sink from PREN, so code 42.5 is the zero and the
+trip level rises with the code. Its unit current is mirrored from the preamplifier's bias diode.
+At the hq_analog level an OR2 opens the comparator's clock gate for LATCH_EN or CAL.
+
+Latch kickback on the preamplifier outputs
+   With the latch on the preamplifier outputs, a static 2 mV input at ff_hot gave 1.9 mV
+   between them at the end of the reset instead of the 6.2 mV of the gain alone, and the
+   difference fell to about 2.6 mV while the latch evaluated, because the outputs never settled
+   between clocks (17.7 kohm with about 65 fF). A second stage between them isolates the
+   preamplifier, as described above.
+
+Second stage without cascodes
+   The first second stage (10 kohm loads, no cascodes) still moved the preamplifier outputs by
+   1.2 mV at the decision instant at ff_hot, 0.39 mV input-referred, because its drains swing
+   by about 0.5 V with each latch clock and the pair's gate-drain capacitance carried that
+   back. With the cascodes the movement is 0.44 mV at ff_hot (0.14 mV input-referred), 0.1 mV
+   at tt (0.02 mV) and under 0.05 mV at ss_cold and ss_hot. These figures come from a
+   preamplifier, second stage and latch with a static 2 mV input and a running clock, compared
+   at the end of the reset and 0.2 ns into the evaluation; that bench is not kept in the project.
+
+Loop testbench stopped in its operating point at ss_cold
+   With the second stage and the trim DAC the loop testbench failed at ss_cold before time
+   zero (gmin and source stepping both failed; the bridge leg's floating C2_LINK node is singular
+   there, as it was before). Holding the latch inputs at the second stage's output level in the
+   initial condition lets it converge; node sets, gmin, step counts and a separate operating point
+   did not.
+
+Trim step follows the pair's transconductance (open)
+   The input-referred step is the unit current over the input pair's transconductance. The unit
+   current is nearly the same at every corner (0.85 uA into the reference diode), but the pair's
+   transconductance is 1.24 times its tt value at ss_cold, 0.79 times at ss_hot and 0.65 times
+   at ff_hot, so the step is sized at ss_cold and grows from there:
+
+   =========  ==========  ==================  =========  ================
+   Corner     Step (mV)   Range (mV)          Zero code  Smallest step
+   =========  ==========  ==================  =========  ================
+   tt         0.171       -7.27 to +14.45     42.43      0.126
+   ss_cold    0.138       -5.86 to +11.65     42.32      0.044
+   ss_hot     0.215       -9.23 to +18.11     42.35      0.100
+   ff_hot     0.265       -11.36 to +22.26    42.44      0.210
+   =========  ==========  ==================  =========  ================
+
+   (trim testbench, ``signoff sim signoff/hoist_quartz.toml trim --corner CORNER``.) The code is
+   monotonic at every corner, and the smallest step is always from code 63 to 64. A lead code
+   that gives 4 mV at tt gives 3.2 mV at ss_cold and 6.2 mV at ff_hot, which is close to the
+   sense peak there (see the loop figures below). Two unit currents that follow the pair were
+   tried on a copy of the cell and not taken: a tenth-size replica of the input pair driven by
+   32 mV across an rppd (step 0.20 to 0.35 mV, because the replica's drains sit lower than the
+   preamplifier outputs and it keeps its transconductance where the pair loses it), and a
+   current set by an rhigh over an rppd through two source followers (0.18 to 0.32 mV, because
+   the followers' gate-source voltages differ by up to 80 mV). A trim pair in parallel with the
+   input pair would follow exactly, but its tail current raised the preamplifier outputs and
+   cut the gain to 1.2 at ss_hot.
+
+Loop early at ff_hot with a 6 mV lead (open)
+   With the trim code at 66 (23 codes of lead, 3.9 mV at tt) the loop testbench at ff_hot, where
+   the same code is 6.2 mV, fired with VSN still 6 to 9 mV above REF from the third self-timed
+   cycle on, the lags walked from +17 to -143 degrees and the run stopped at 203 ns on a time
+   step too small at XP. At code 56 (3.6 mV at ff_hot) it ran to the end with lags of -42 to
+   +92 degrees. A lead code must suit every corner until the step follows the pair.
+
+Decision at 0.5 mV lost on the drawn cells at ff_hot
+   The hq_core configuration simulates the extracted preamplifier and latch with the second stage
+   and the trim DAC from their schematics. At the zero code of the schematic (42) the 0.5 mV
+   step upwards was never decided at ff_hot, because the drawn cells keep about 0.5 mV of
+   offset from their wiring (see "Offset left at ff_hot" above), and the failed measure voided
+   the run. The cmp_delay testbench now runs the sequencer's calibration before its steps, as
+   the product does, and measures the delays with the calibrated code.

@@ -6,8 +6,8 @@ hoist-quartz comparator decision delay
 .include ../../build/netlist/hq_latch.spice
 .param vdd=1.2
 
-* trim dac at the zero code of a die without mismatch
-.param trim=42
+* the trim code comes from the sequencer's calibration, run below with both inputs on the reference
+.param trim=0 calibrate=0
 .func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
 * supplies, split to read each block's current
@@ -20,7 +20,9 @@ ib ib 0 10u
 rib ib 0 1meg
 
 * sense node and reference, 500 ohm and 5 pF each
-vsense src 0 pwl(0 5m 15n 5m 15.05n -5m 55n -5m 55.05n 5m 95n 5m 95.05n -0.5m 135n -0.5m 135.05n 0.5m)
+.param on={1 - calibrate}
+vsense src 0 pwl(0 {5m * on} 15n {5m * on} 15.05n {-5m * on} 55n {-5m * on} 55.05n {5m * on} 95n {5m * on}
++ 95.05n {-0.5m * on} 135n {-0.5m * on} 135.05n {0.5m * on})
 rsense src inp 500
 csense inp 0 5p
 rref inn 0 500
@@ -63,26 +65,57 @@ xbufp bufp outp vddlog 0 sg13g2_buf_1
 xbufn bufn outn vddlog 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
-.tran 5p 170n
+
+.control
+* calibration: one bit a trial from the top over the first clock burst; a high decision means the
+* trip level is above the input, so the bit is cleared
+set code = 0
+foreach weight 64 32 16 8 4 2 1
+  let trial = $code + $weight
+  set trial = "$&trial"
+  alterparam calibrate = 1
+  alterparam trim = $trial
+  reset
+  tran 100p 12n
+  meas tran decision find v(outp) at=11.9n
+  let threshold = mean(v(vddlog)) / 2
+  if decision < threshold
+    set code = $trial
+  end
+end
+echo "trim_code = $code"
+alterparam calibrate = 0
+alterparam trim = $code
+reset
+tran 5p 170n
 
 * 5 mV steps
-.meas tran clk_neg5 when v(clk)='vdd/2' rise=1 td=40.5n
-.meas tran out_neg5 when v(outn)='vdd/2' rise=1 td=40.5n
-.meas tran clk_pos5 when v(clk)='vdd/2' rise=1 td=80.5n
-.meas tran out_pos5 when v(outp)='vdd/2' rise=1 td=80.5n
-.meas tran delay_neg5_ns param='(out_neg5-clk_neg5)*1e9'
-.meas tran delay_pos5_ns param='(out_pos5-clk_pos5)*1e9'
-.meas tran delay_ns param='max(delay_neg5_ns,delay_pos5_ns)'
+let half = mean(v(vddlog)) / 2
+set half = "$&half"
+meas tran clk_neg5 when v(clk)=$half rise=1 td=40.5n
+meas tran out_neg5 when v(outn)=$half rise=1 td=40.5n
+meas tran clk_pos5 when v(clk)=$half rise=1 td=80.5n
+meas tran out_pos5 when v(outp)=$half rise=1 td=80.5n
+let delay_neg5_ns = (out_neg5 - clk_neg5) * 1e9
+let delay_pos5_ns = (out_pos5 - clk_pos5) * 1e9
+let delay_ns = max(delay_neg5_ns, delay_pos5_ns)
+echo "delay_neg5_ns = $&delay_neg5_ns"
+echo "delay_pos5_ns = $&delay_pos5_ns"
+echo "delay_ns = $&delay_ns"
 
 * 0.5 mV steps
-.meas tran clk_neg05 when v(clk)='vdd/2' rise=1 td=120.5n
-.meas tran out_neg05 when v(outn)='vdd/2' rise=1 td=120.5n
-.meas tran clk_pos05 when v(clk)='vdd/2' rise=1 td=160.5n
-.meas tran out_pos05 when v(outp)='vdd/2' rise=1 td=160.5n
-.meas tran delay_05_ns param='max(out_neg05-clk_neg05,out_pos05-clk_pos05)*1e9'
+meas tran clk_neg05 when v(clk)=$half rise=1 td=120.5n
+meas tran out_neg05 when v(outn)=$half rise=1 td=120.5n
+meas tran clk_pos05 when v(clk)=$half rise=1 td=160.5n
+meas tran out_pos05 when v(outp)=$half rise=1 td=160.5n
+let delay_05_ns = max(out_neg05 - clk_neg05, out_pos05 - clk_pos05) * 1e9
+echo "delay_05_ns = $&delay_05_ns"
 
 * currents over one clocked burst
-.meas tran preamp_ua avg par('-i(vpre)*1e6') from=41n to=49n
-.meas tran latch_ua avg par('-i(vlat)*1e6') from=41n to=49n
+let preamp_current = -i(vpre) * 1e6
+let latch_current = -i(vlat) * 1e6
+meas tran preamp_ua avg preamp_current from=41n to=49n
+meas tran latch_ua avg latch_current from=41n to=49n
+.endc
 
 .end

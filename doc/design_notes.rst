@@ -697,3 +697,54 @@ Decision at 0.5 mV lost on the drawn cells at ff_hot
    offset from their wiring (see "Offset left at ff_hot" above), and the failed measure voided
    the run. The cmp_delay testbench now runs the sequencer's calibration before its steps, as
    the product does, and measures the delays with the calibrated code.
+
+Current over the budget (open)
+   The preamplifier, the trim DAC and the second stage draw 69 uA at tt and 66 to 72 uA at the
+   other corners (cmp_delay testbench), against 50 uA for the preamplifier. The preamplifier
+   alone drew 45 to 50 uA before, so the second stage's 20 uA could not fit. The drawn
+   preamplifier was kept unchanged so that its layout still holds.
+
+Figures of the comparator, from ``signoff sim`` runs on the schematic unless noted:
+
+============================================  ========  ========  ========  ========
+Figure                                        tt        ss_cold   ss_hot    ff_hot
+============================================  ========  ========  ========  ========
+Preamplifier gain (trim)                      5.24      6.58      4.42      3.83
+Second stage gain (trim)                      1.64      1.92      1.48      1.33
+Supply of preamplifier, DAC and stage (uA)    69.4      66.2      66.9      71.9
+Decision delay at 5 mV (ns)                   0.376     0.600     0.616     0.266
+Decision delay at 0.5 mV (ns)                 0.484     0.941     0.808     0.330
+Decision delay at 5 mV, drawn cells (ns)      0.497     0.852     0.831     0.344
+Decision delay at 0.5 mV, drawn cells (ns)    0.620     1.287     1.105     0.414
+Untrimmed offset sigma, 30 seeds (mV)         1.12      0.94      1.29      2.47
+Offset after calibration, worst of 30 (mV)    0.22      0.27      0.31      0.42
+============================================  ========  ========  ========  ========
+
+The rows for the drawn cells come from ``signoff run signoff/hq_core.toml``, which simulates the
+extracted preamplifier and latch with the second stage and the trim DAC from their schematics;
+the configuration ends in SIGNOFF FAIL because those two cells are not drawn. The untrimmed
+offset sigma was 1.46, 0.86, 1.47 and 4.67 mV before the second stage.
+
+The loop testbench gave the following (``signoff sim signoff/hoist_quartz.toml loop --corner
+CORNER``, worst and mean lag in degrees, growth in uA per cycle). Before is the commit "Measure
+each lag against the nearest zero crossing of the same direction, signed", without the second
+stage and with no lead, and after has trim code 66.
+
+==============  ======================  ==========================================
+Corner          Before                  After
+==============  ======================  ==========================================
+tt              141, 70.3, 1.39         118, 49.3, 2.73
+ss_cold         148, 86.8, 0.14         144, 76.6, 1.28
+ff_hot          133, 31.7, 3.76         none, time step too small at 203 ns
+==============  ======================  ==========================================
+
+With the same testbench, code 72 (4.0 mV) at ss_cold gave 143, 55.3 and 1.64, with two toggles
+about 120 degrees early, and code 56 (3.6 mV) at ff_hot gave 92, 32.5 and 3.38. Code 62 at
+ff_hot stopped at 171 ns on a time step too small at CLK. The growth over the ideal (3.85 uA at 1.2 V, 3.47 uA
+at 1.08 V, 4.24 uA at 1.32 V) is 0.71 at tt, 0.37 at ss_cold (0.47 with code 72) and 0.80 at
+ff_hot with code 56, against 0.8 and 0.55. The worst lag at tt and ss_cold is the first
+self-timed decision after the forced edge, whose transition leaves VSN at 160 to 290 mV (see
+"First self-timed decision missed"); from the third cycle on the lag stays within 34 to 54
+degrees at tt and 61 to 84 degrees at ss_cold. The comparator decides 3 to 4 ns after VSN
+crosses the trip level on the loop's 1.5 mV/ns slope: up to 2 ns of sampling, the preamplifier's
+output pole (about 1.2 ns), the second stage and the latch.

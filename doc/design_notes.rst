@@ -626,8 +626,8 @@ Comparator isolation and trim
 The preamplifier no longer drives the latch. Its outputs feed a second stage
 (``hq_second_stage``), a PMOS pair of 4 um / 0.3 um on a 20 uA tail mirrored from the
 preamplifier's own bias diode, with cascodes whose gates are on VSS and 14 kohm rppd loads at
-about 0.14 V. The latch's kickback now lands on the second stage's outputs, which settle within
-its 0.5 ns reset, and the cascodes keep it off the preamplifier. The trim DAC (``hq_trim_dac``)
+about 0.14 V. The latch's kickback now lands on the second stage's outputs, which recover with
+about 0.4 ns (14 kohm and about 30 fF), and the cascodes keep it off the preamplifier. The trim DAC (``hq_trim_dac``)
 sinks binary-weighted currents from the preamplifier outputs. A set bit takes its current from
 PREN instead of PREP, and 42 fixed units always sink from PREN, so code 42.5 is the zero and the
 trip level rises with the code. Its unit current is mirrored from the preamplifier's bias diode.
@@ -654,7 +654,8 @@ Loop testbench stopped in its operating point at ss_cold
    zero (gmin and source stepping both failed; the bridge leg's floating C2_LINK node is singular
    there, as it was before). Holding the latch inputs at the second stage's output level in the
    initial condition lets it converge; node sets, gmin, step counts and a separate operating point
-   did not.
+   did not, and a shunt of 1 Gohm on every node did but was not taken, because it changes the
+   whole testbench.
 
 Trim step follows the pair's transconductance (open)
    The input-referred step is the unit current over the input pair's transconductance. The unit
@@ -676,8 +677,8 @@ Trim step follows the pair's transconductance (open)
    that gives 4 mV at tt gives 3.2 mV at ss_cold and 6.2 mV at ff_hot, which is close to the
    sense peak there (see the loop figures below). Two unit currents that follow the pair were
    tried on a copy of the cell and not taken: a tenth-size replica of the input pair driven by
-   32 mV across an rppd (step 0.20 to 0.35 mV, because the replica's drains sit lower than the
-   preamplifier outputs and it keeps its transconductance where the pair loses it), and a
+   32 mV across an rppd (step 0.20 to 0.35 mV; its transconductance rose at ff_hot where the
+   pair's fell, probably because its drains sit lower than the preamplifier outputs), and a
    current set by an rhigh over an rppd through two source followers (0.18 to 0.32 mV, because
    the followers' gate-source voltages differ by up to 80 mV). A trim pair in parallel with the
    input pair would follow exactly, but its tail current raised the preamplifier outputs and
@@ -697,6 +698,15 @@ Decision at 0.5 mV lost on the drawn cells at ff_hot
    offset from their wiring (see "Offset left at ff_hot" above), and the failed measure voided
    the run. The cmp_delay testbench now runs the sequencer's calibration before its steps, as
    the product does, and measures the delays with the calibrated code.
+
+Offset at ff_hot (open)
+   The untrimmed offset sigma at ff_hot fell from 4.67 to 2.47 mV with the second stage, against
+   1.5 mV, while the gain ahead of the latch is only 5.1 there (3.83 and 1.33). On the first ten
+   seeds at ff_hot, where this cell gives 2.98 mV, a second stage pair of 8 um / 0.5 um gave
+   2.72 mV, the same with 24 fF of cap_cmim on each output 2.75 mV, and with 20 kohm loads as
+   well 1.81 mV, but that last stage has 100 to 130 MHz of bandwidth and would add about 1 ns
+   to the loop's latency. None was taken; most of the spread at ff_hot is the latch's own offset
+   over too little gain.
 
 Current over the budget (open)
    The preamplifier, the trim DAC and the second stage draw 69 uA at tt and 66 to 72 uA at the
@@ -735,6 +745,7 @@ Corner          Before                  After
 ==============  ======================  ==========================================
 tt              141, 70.3, 1.39         118, 49.3, 2.73
 ss_cold         148, 86.8, 0.14         144, 76.6, 1.28
+ss_hot          not run                 164, 76.6, 1.14
 ff_hot          133, 31.7, 3.76         none, time step too small at 203 ns
 ==============  ======================  ==========================================
 

@@ -704,9 +704,9 @@ Offset at ff_hot (open)
    1.5 mV, while the gain ahead of the latch is only 5.1 there (3.83 and 1.33). On the first ten
    seeds at ff_hot, where this cell gives 2.98 mV, a second stage pair of 8 um / 0.5 um gave
    2.72 mV, the same with 24 fF of cap_cmim on each output 2.75 mV, and with 20 kohm loads as
-   well 1.81 mV, but that last stage has 100 to 130 MHz of bandwidth and would add about 1 ns
-   to the loop's latency. None was taken; most of the spread at ff_hot is the latch's own offset
-   over too little gain.
+   well 1.81 mV, but that last stage has 100 to 130 MHz of bandwidth, which would add about 1 ns
+   to the loop's latency by its pole. None was taken. The gain is the lever, which points at the latch's own
+   offset over too little gain at ff_hot (not separated by simulation).
 
 Current over the budget (open)
    The preamplifier, the trim DAC and the second stage draw 69 uA at tt and 66 to 72 uA at the

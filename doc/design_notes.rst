@@ -743,7 +743,7 @@ stage and with no lead, and after has trim code 66.
 ==============  ======================  ==========================================
 Corner          Before                  After
 ==============  ======================  ==========================================
-tt              141, 70.3, 1.39         118, 49.3, 2.73
+tt              141, 70.3, 1.39         118, 51.1, 2.63
 ss_cold         148, 86.8, 0.14         144, 76.6, 1.28
 ss_hot          not run                 164, 76.6, 1.14
 ff_hot          133, 31.7, 3.76         none, time step too small at 203 ns
@@ -752,10 +752,10 @@ ff_hot          133, 31.7, 3.76         none, time step too small at 203 ns
 With the same testbench, code 72 (4.0 mV) at ss_cold gave 143, 55.3 and 1.64, with two toggles
 about 120 degrees early, and code 56 (3.6 mV) at ff_hot gave 92, 32.5 and 3.38. Code 62 at
 ff_hot stopped at 171 ns on a time step too small at CLK. The growth over the ideal (3.85 uA at 1.2 V, 3.47 uA
-at 1.08 V, 4.24 uA at 1.32 V) is 0.71 at tt, 0.37 at ss_cold (0.47 with code 72) and 0.80 at
+at 1.08 V, 4.24 uA at 1.32 V) is 0.68 at tt, 0.37 at ss_cold (0.47 with code 72) and 0.80 at
 ff_hot with code 56, against 0.8 and 0.55. The worst lag at tt and ss_cold is the first
 self-timed decision after the forced edge, whose transition leaves VSN at 160 to 290 mV (see
-"First self-timed decision missed"); from the third cycle on the lag stays within 34 to 54
+"First self-timed decision missed"); from the third cycle on the lag stays within 34 to 60
 degrees at tt and 61 to 84 degrees at ss_cold. The comparator decides 3 to 4 ns after VSN
 crosses the trip level on the loop's 1.5 mV/ns slope: up to 2 ns of sampling, the preamplifier's
 output pole (about 1.2 ns), the second stage and the latch.

@@ -708,3 +708,143 @@ Start-up testbench that stopped advancing
    than the last one or the run quits with an error after the simulator's own message. The
    number of pieces is bounded too. tests/cases/stall holds a small deck whose node has no
    solution from 2.6 us under the same control lines.
+
+Comparator isolation and trim
+-----------------------------
+
+The preamplifier no longer drives the latch. Its outputs feed a second stage
+(``hq_second_stage``), a PMOS pair of 4 um / 0.3 um on a 20 uA tail mirrored from the
+preamplifier's own bias diode, with cascodes whose gates are on VSS and 14 kohm rppd loads at
+about 0.14 V. The latch's kickback now lands on the second stage's outputs, which recover with
+about 0.4 ns (14 kohm and about 30 fF), and the cascodes keep it off the preamplifier. The trim DAC (``hq_trim_dac``)
+sinks binary-weighted currents from the preamplifier outputs. A set bit takes its current from
+PREN instead of PREP, and 42 fixed units always sink from PREN, so code 42.5 is the zero and the
+trip level rises with the code. Its unit current is mirrored from the preamplifier's bias diode.
+At the hq_analog level an OR2 opens the comparator's clock gate for LATCH_EN or CAL.
+
+Latch kickback on the preamplifier outputs
+   With the latch on the preamplifier outputs, a static 2 mV input at ff_hot gave 1.9 mV
+   between them at the end of the reset instead of the 6.2 mV of the gain alone, and the
+   difference fell to about 2.6 mV while the latch evaluated, because the outputs never settled
+   between clocks (17.7 kohm with about 65 fF). A second stage between them isolates the
+   preamplifier, as described above.
+
+Second stage without cascodes
+   The first second stage (10 kohm loads, no cascodes) still moved the preamplifier outputs by
+   1.2 mV at the decision instant at ff_hot, 0.39 mV input-referred, because its drains swing
+   by about 0.5 V with each latch clock and the pair's gate-drain capacitance carried that
+   back. With the cascodes the movement is 0.44 mV at ff_hot (0.14 mV input-referred), 0.1 mV
+   at tt (0.02 mV) and under 0.05 mV at ss_cold and ss_hot. These figures come from a
+   preamplifier, second stage and latch with a static 2 mV input and a running clock, compared
+   at the end of the reset and 0.2 ns into the evaluation; that bench is not kept in the project.
+
+Loop testbench stopped in its operating point at ss_cold
+   With the second stage and the trim DAC the loop testbench failed at ss_cold before time
+   zero (gmin and source stepping both failed; the bridge leg's floating C2_LINK node is singular
+   there, as it was before). Holding the latch inputs at the second stage's output level in the
+   initial condition lets it converge; node sets, gmin, step counts and a separate operating point
+   did not, and a shunt of 1 Gohm on every node did but was not taken, because it changes the
+   whole testbench.
+
+Trim step follows the pair's transconductance (open)
+   The input-referred step is the unit current over the input pair's transconductance. The unit
+   current is nearly the same at every corner (0.85 uA into the reference diode), but the pair's
+   transconductance is 1.24 times its tt value at ss_cold, 0.79 times at ss_hot and 0.65 times
+   at ff_hot, so the step is sized at ss_cold and grows from there:
+
+   =========  ==========  ==================  =========  ================
+   Corner     Step (mV)   Range (mV)          Zero code  Smallest step
+   =========  ==========  ==================  =========  ================
+   tt         0.171       -7.27 to +14.45     42.43      0.126
+   ss_cold    0.138       -5.86 to +11.65     42.32      0.044
+   ss_hot     0.215       -9.23 to +18.11     42.35      0.100
+   ff_hot     0.265       -11.36 to +22.26    42.44      0.210
+   =========  ==========  ==================  =========  ================
+
+   (trim testbench, ``signoff sim signoff/hoist_quartz.toml trim --corner CORNER``.) The code is
+   monotonic at every corner, and the smallest step is always from code 63 to 64. A lead code
+   that gives 4 mV at tt gives 3.2 mV at ss_cold and 6.2 mV at ff_hot, which is close to the
+   sense peak there (see the loop figures below). Two unit currents that follow the pair were
+   tried on a copy of the cell and not taken: a tenth-size replica of the input pair driven by
+   32 mV across an rppd (step 0.20 to 0.35 mV; its transconductance rose at ff_hot where the
+   pair's fell, probably because its drains sit lower than the preamplifier outputs), and a
+   current set by an rhigh over an rppd through two source followers (0.18 to 0.32 mV, because
+   the followers' gate-source voltages differ by up to 80 mV). A trim pair in parallel with the
+   input pair would follow exactly, but its tail current raised the preamplifier outputs and
+   cut the gain to 1.2 at ss_hot.
+
+Loop early at ff_hot with a 6 mV lead (open)
+   With the trim code at 66 (23 codes of lead, 3.9 mV at tt) the loop testbench at ff_hot, where
+   the same code is 6.2 mV, fired with VSN still 6 to 9 mV above REF from the third self-timed
+   cycle on, the lags walked from +17 to -143 degrees and the run stopped at 203 ns on a time
+   step too small at XP. At code 56 (3.6 mV at ff_hot) it ran to the end with lags of -42 to
+   +92 degrees. A lead code must suit every corner until the step follows the pair.
+
+Decision at 0.5 mV lost on the drawn cells at ff_hot
+   The hq_core configuration simulates the extracted preamplifier and latch with the second stage
+   and the trim DAC from their schematics. At the zero code of the schematic (42) the 0.5 mV
+   step upwards was never decided at ff_hot, because the drawn cells keep about 0.5 mV of
+   offset from their wiring (see "Offset left at ff_hot" above), and the failed measure voided
+   the run. The cmp_delay testbench now runs the sequencer's calibration before its steps, as
+   the product does, and measures the delays with the calibrated code.
+
+Offset at ff_hot (open)
+   The untrimmed offset sigma at ff_hot fell from 4.67 to 2.47 mV with the second stage, against
+   1.5 mV, while the gain ahead of the latch is only 5.1 there (3.83 and 1.33). On the first ten
+   seeds at ff_hot, where this cell gives 2.98 mV, a second stage pair of 8 um / 0.5 um gave
+   2.72 mV, the same with 24 fF of cap_cmim on each output 2.75 mV, and with 20 kohm loads as
+   well 1.81 mV, but that last stage has 100 to 130 MHz of bandwidth, which would add about 1 ns
+   to the loop's latency by its pole. None was taken. The gain is the lever, which points at the latch's own
+   offset over too little gain at ff_hot (not separated by simulation).
+
+Current over the budget (open)
+   The preamplifier, the trim DAC and the second stage draw 69 uA at tt and 66 to 72 uA at the
+   other corners (cmp_delay testbench), against 50 uA for the preamplifier. The preamplifier
+   alone drew 45 to 50 uA before, so the second stage's 20 uA could not fit. The drawn
+   preamplifier was kept unchanged so that its layout still holds.
+
+Figures of the comparator, from ``signoff sim`` runs on the schematic unless noted:
+
+============================================  ========  ========  ========  ========
+Figure                                        tt        ss_cold   ss_hot    ff_hot
+============================================  ========  ========  ========  ========
+Preamplifier gain (trim)                      5.24      6.58      4.42      3.83
+Second stage gain (trim)                      1.64      1.92      1.48      1.33
+Supply of preamplifier, DAC and stage (uA)    69.4      66.2      66.9      71.9
+Decision delay at 5 mV (ns)                   0.376     0.600     0.616     0.266
+Decision delay at 0.5 mV (ns)                 0.484     0.941     0.808     0.330
+Decision delay at 5 mV, drawn cells (ns)      0.497     0.852     0.831     0.344
+Decision delay at 0.5 mV, drawn cells (ns)    0.620     1.287     1.105     0.414
+Untrimmed offset sigma, 30 seeds (mV)         1.12      0.94      1.29      2.47
+Offset after calibration, worst of 30 (mV)    0.22      0.27      0.31      0.42
+============================================  ========  ========  ========  ========
+
+The rows for the drawn cells come from ``signoff run signoff/hq_core.toml``, which simulates the
+extracted preamplifier and latch with the second stage and the trim DAC from their schematics;
+the configuration ends in SIGNOFF FAIL because those two cells are not drawn. The untrimmed
+offset sigma was 1.46, 0.86, 1.47 and 4.67 mV before the second stage.
+
+The loop testbench gave the following (``signoff sim signoff/hoist_quartz.toml loop --corner
+CORNER``, worst and mean lag in degrees, growth in uA per cycle). Before is the commit "Measure
+each lag against the nearest zero crossing of the same direction, signed", without the second
+stage and with no lead, and after has trim code 66.
+
+==============  ======================  ==========================================
+Corner          Before                  After
+==============  ======================  ==========================================
+tt              141, 70.3, 1.39         118, 51.1, 2.63
+ss_cold         148, 86.8, 0.14         144, 76.6, 1.28
+ss_hot          not run                 164, 76.6, 1.14
+ff_hot          133, 31.7, 3.76         none, time step too small at 203 ns
+==============  ======================  ==========================================
+
+With the same testbench, code 72 (4.0 mV) at ss_cold gave 143, 55.3 and 1.64, with two toggles
+about 120 degrees early, and code 56 (3.6 mV) at ff_hot gave 92, 32.5 and 3.38. Code 62 at
+ff_hot stopped at 171 ns on a time step too small at CLK. The growth over the ideal (3.85 uA at 1.2 V, 3.47 uA
+at 1.08 V, 4.24 uA at 1.32 V) is 0.68 at tt, 0.37 at ss_cold (0.47 with code 72) and 0.80 at
+ff_hot with code 56, against 0.8 and 0.55. The worst lag at tt and ss_cold is the first
+self-timed decision after the forced edge, whose transition leaves VSN at 160 to 290 mV (see
+"First self-timed decision missed"); from the third cycle on the lag stays within 34 to 60
+degrees at tt and 61 to 84 degrees at ss_cold. The comparator decides 3 to 4 ns after VSN
+crosses the trip level on the loop's 1.5 mV/ns slope: up to 2 ns of sampling, the preamplifier's
+output pole (about 1.2 ns), the second stage and the latch.

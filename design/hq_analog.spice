@@ -5,7 +5,7 @@
 + CAL TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 POL CLK_OUT DEC
 
 * core
-xcore VDDB VDDB VDDB VDD VSS XPC XNC B1 B2 B3 CLKC IB_PRE PRE_EN
+xcore VDDB VDDB VDDB VDD VSS XPC XNC B1 B2 B3 CLKC IB_PRE IBIAS PRE_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 S0 S1 S2 S3 S4 S5 S6
 + PU_P PDF_P PDS_P C1_P C2_P C3_P D1_P D2_P D3_P
 + PU_N PDF_N PDS_N C1_N C2_N C3_N D1_N D2_N D3_N

@@ -1,6 +1,6 @@
 * hq_core: two bridge legs, sense bank and comparator (the drawn core)
 
-.subckt hq_core VDDB VDDP VDDS VDD VSS XP XN B1 B2 B3 CLKC IB_PRE PRE_EN
+.subckt hq_core VDDB VDDP VDDS VDD VSS XP XN B1 B2 B3 CLKC IB_PRE IBIAS PRE_EN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 + S0 S1 S2 S3 S4 S5 S6
 + PU_P PDF_P PDS_P C1_P C2_P C3_P D1_P D2_P D3_P
@@ -22,7 +22,7 @@ xcrefd REF VSS cap_cmim w=52u l=52u m=1
 
 * comparator, decision when vsn falls below the reference plus the trim dac's trip level
 xpre VDD VSS REF VSN PREP PREN IB_PRE PRE_EN hq_preamp
-xtrim VDD VSS PREP PREN IB_PRE PRE_EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 hq_trim_dac
+xtrim VDD VSS PREP PREN IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 hq_trim_dac
 
 * the cascoded second stage keeps the latch's kickback off the preamplifier outputs
 xstage VDD VSS PREP PREN LATP LATN IB_PRE PRE_EN hq_second_stage

@@ -9,7 +9,6 @@ C {iopin.sym} -400 -480 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -460 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} -400 -440 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -400 -420 0 0 {name=p5 lab=IB}
-C {ipin.sym} -400 -400 0 0 {name=p6 lab=EN}
 C {ipin.sym} -300 -500 0 0 {name=p7 lab=TRIM0}
 C {ipin.sym} -300 -480 0 0 {name=p8 lab=TRIM1}
 C {ipin.sym} -300 -460 0 0 {name=p9 lab=TRIM2}
@@ -17,32 +16,26 @@ C {ipin.sym} -300 -440 0 0 {name=p10 lab=TRIM3}
 C {ipin.sym} -300 -420 0 0 {name=p11 lab=TRIM4}
 C {ipin.sym} -300 -400 0 0 {name=p12 lab=TRIM5}
 C {ipin.sym} -300 -380 0 0 {name=p13 lab=TRIM6}
-T {enable} -420 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -240 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -210 0 0 {name=l1 lab=ENB}
-C {lab_pin.sym} -420 -240 0 1 {name=l2 lab=EN}
+T {always-on bias from the ibias line} -420 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -240 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 -210 0 0 {name=l1 lab=BIASP}
+C {lab_pin.sym} -420 -240 0 1 {name=l2 lab=BIASP}
 C {lab_pin.sym} -380 -270 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -380 -240 0 0 {name=l4 lab=VDD}
-T {minimum, static control} -370 -204 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -120 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -380 -150 0 0 {name=l5 lab=ENB}
-C {lab_pin.sym} -420 -120 0 1 {name=l6 lab=EN}
+T {2.5 ua diode, 1 um / 1 um like the preamplifier's at 10 ua per 4 um} -370 -204 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -120 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -380 -150 0 0 {name=l5 lab=BIASP}
+C {lab_pin.sym} -420 -120 0 1 {name=l6 lab=IB}
 C {lab_pin.sym} -380 -90 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -120 0 0 {name=l8 lab=VSS}
-T {minimum, static control} -370 -84 0 0 0.15 0.15 {}
+T {a quarter of the ibias diode, 2 um / 2 um} -370 -84 0 0 0.15 0.15 {}
 T {unit current} -170 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -150 -240 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -130 -210 0 0 {name=l9 lab=SWD}
-C {lab_pin.sym} -170 -240 0 1 {name=l10 lab=ENB}
-C {lab_pin.sym} -130 -270 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} -130 -240 0 0 {name=l12 lab=VDD}
-T {off with the preamplifier, whose bias diode then floats} -120 -204 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -120 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -90 0 0 {name=l13 lab=REF}
-C {lab_pin.sym} -170 -120 0 1 {name=l14 lab=IB}
-C {lab_pin.sym} -130 -150 0 0 {name=l15 lab=SWD}
+C {lab_pin.sym} -170 -120 0 1 {name=l14 lab=BIASP}
+C {lab_pin.sym} -130 -150 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} -130 -120 0 0 {name=l16 lab=VDD}
-T {about 0.7 ua from the bias diode} -120 -84 0 0 0.15 0.15 {}
+T {about 0.6 ua; on while en is low, because its gate line takes microseconds to charge} -120 -84 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -150 0 0 0 {name=M5 l=4u w=31u ng=31 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -130 -30 0 0 {name=l17 lab=REF}
 C {lab_pin.sym} -170 0 0 1 {name=l18 lab=REF}

@@ -23,9 +23,11 @@ module hq_sequencer #(
   // switches and the load banks, which shift its phase from the motional current
   parameter int SHORT_CLOCKS   = 53,
   parameter int READY_CYCLES   = 32,
-  // trim steps of about 0.14 mV: 4 mV of lead up to cycle 64, then rising with the cycle to 6 mV
-  parameter int LEAD_CODE      = 28,
-  parameter int LEAD_MAX       = 42
+  // the trim step is 0.14 mV at ss_cold, 0.17 mV at tt and 0.27 mV at ff_hot, so 24 steps lead by
+  // 3.3 to 6.4 mV, under the 7.5 mV sense peak everywhere; from cycle 64 the lead rises with the
+  // cycle to 1.5 times that
+  parameter int LEAD_CODE      = 24,
+  parameter int LEAD_MAX       = 36
 ) (
   input  logic       clk,
   input  logic       en,
@@ -72,8 +74,6 @@ module hq_sequencer #(
   logic       first_half;
   logic       timeout_edge;
   logic [1:0] force_wait;
-  logic [3:0] dec_fast;
-  logic       decided;
   logic [1:0] missed;
   logic       cal_step;
   logic [1:0] dec_sync;
@@ -120,14 +120,6 @@ module hq_sequencer #(
       pol_seen <= pol_sync[1];
     end
 
-  // dec through its own synchroniser on the fast clock, with two clocks of history; a decision
-  // raises dec half a nanosecond before the pol edge that it makes
-  always_ff @(posedge fast_clk or negedge reset_n)
-    if (!reset_n) dec_fast <= '0;
-    else          dec_fast <= {dec_fast[2:0], dec};
-
-  assign decided = (dec_fast[1] && !dec_fast[2]) || (dec_fast[2] && !dec_fast[3]);
-
   assign edge_seen  = pol_sync[1] != pol_seen;
   assign rising     = pol_sync[1] && !pol_seen;
   assign last_cycle = rising && final_cycle;
@@ -135,10 +127,8 @@ module hq_sequencer #(
   // The timeout comes before the synchroniser can show the next decision, so in most half
   // periods force only repeats the level that a decision has just set. A forced edge reaches the
   // synchroniser on the clock after force and is seen two clocks later. An edge seen earlier
-  // was made by a decision, so it counts as self-timed and the force as no timeout. A decision
-  // up to two clocks ahead of force is seen at the same clock as a forced edge would be, so an
-  // edge that comes with a rise of dec is self-timed too.
-  assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level) && !decided;
+  // was made by a decision, so it counts as self-timed and the force as no timeout.
+  assign timeout_edge = force_wait[1] && edge_seen && (pol_sync[1] == level);
 
   // 8, 8, 8, 8, 7 clocks average 7.8, so forced half periods sit within 0.3% of the crystal's
   function automatic logic [5:0] half_last(input logic [2:0] step);

@@ -4,6 +4,7 @@ hoist-quartz comparator decision delay
 .include ../../build/netlist/hq_trim_dac.spice
 .include ../../build/netlist/hq_second_stage.spice
 .include ../../build/netlist/hq_latch.spice
+.include ../../build/netlist/hq_bias.spice
 .param vdd=1.2
 
 * the trim code comes from the sequencer's calibration, run below with both inputs on the reference
@@ -15,9 +16,14 @@ vpre vddpre 0 {vdd}
 vlat vddlat 0 {vdd}
 vlog vddlog 0 {vdd}
 
-* bias from a 10 uA sink with 1 Mohm output resistance
-ib ib 0 10u
-rib ib 0 1meg
+* bias block from a 10 uA reference, with the pierce and slicer branches into mid-rail loads
+ibias vddlog ibias 10u
+rbias vddlog ibias 10meg
+xbias vddlog 0 ibias ib ib_pierce ib_slicer hq_bias
+vpie ib_pierce_load 0 {vdd / 2}
+rpie ib_pierce_load ib_pierce 10k
+vsli ib_slicer_load 0 {vdd / 2}
+rsli ib_slicer_load ib_slicer 10k
 
 * sense node and reference, 500 ohm and 5 pF each
 .param on={1 - calibrate}
@@ -54,7 +60,7 @@ xbt0 trim0 trimsrc0 vddlog 0 sg13g2_buf_1
 
 * the preamplifier's supply also feeds the trim dac and the second stage
 xpre vddpre 0 inp inn outp_pre outn_pre ib vddpre hq_preamp
-xtrim vddpre 0 outp_pre outn_pre ib vddpre trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
+xtrim vddpre 0 outp_pre outn_pre ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
 xstage vddpre 0 outp_pre outn_pre outp_stage outn_stage ib vddpre hq_second_stage
 xlat vddlat 0 outp_stage outn_stage clk outp outn hq_latch
 

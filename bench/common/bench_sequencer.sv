@@ -65,7 +65,9 @@ module bench_sequencer #(
     return (lead > dut.LEAD_MAX) ? dut.LEAD_MAX : lead;
   endfunction
 
-  // ncyc is 96: the pre-bias is due from cycle 80 on
+  // ncyc is 96: the pre-bias is due from cycle 80 on. The motional current is at its peak at time
+  // zero, so the last self-timed edge came about 3 ns before, and the timeout is set 17 ns after
+  // that edge; an earlier one would beat the first decision and lock the forced pattern in.
   initial begin : preset
     int lead, trim_lead;
 
@@ -82,7 +84,7 @@ module bench_sequencer #(
     dut.pol_sync      = 2'b11;
     dut.pol_seen      = 1'b1;
     dut.state         = dut.SELF;
-    dut.count         = 6'(dut.TIMEOUT_CLOCKS - 2);
+    dut.count         = 6'(dut.TIMEOUT_CLOCKS - 1);
     dut.at_zero       = 1'b0;
     dut.pattern       = 3'd0;
     dut.arm           = 1'b1;
@@ -95,7 +97,6 @@ module bench_sequencer #(
     dut.cal           = 1'b0;
     dut.missed        = 2'd0;
     dut.dec_sync      = 2'b00;
-    dut.dec_fast      = 4'b0000;
     dut.cal_code      = 7'(ZERO_CODE);
     dut.trial_bit     = 7'd0;
     dut.cycle         = 9'(CYCLE);

@@ -37,7 +37,7 @@ cref ref 0 4p
 * trim dac at the zero code, 42
 vtrimhigh trimhigh 0 {vdd}
 xpre vddpre 0 ref vsn prep pren ib_pre vdd hq_preamp
-xtrim vddpre 0 prep pren ib_pre vdd low trimhigh low trimhigh low trimhigh low hq_trim_dac
+xtrim vddpre 0 prep pren ibias low trimhigh low trimhigh low trimhigh low hq_trim_dac
 xstage vddpre 0 prep pren latp latn ib_pre vdd hq_second_stage
 xlatch vddlat 0 latp latn clkc dec decb hq_latch
 cdec dec 0 15f

@@ -4,6 +4,7 @@ hoist-quartz comparator input offset, untrimmed and after calibration
 .include ../../build/netlist/hq_trim_dac.spice
 .include ../../build/netlist/hq_second_stage.spice
 .include ../../build/netlist/hq_latch.spice
+.include ../../build/netlist/hq_bias.spice
 .lib cornerMOSlv.lib mos_tt_mismatch
 .param vdd=1.2
 
@@ -14,9 +15,14 @@ hoist-quartz comparator input offset, untrimmed and after calibration
 
 vdd vdd 0 {vdd}
 
-* bias from a 10 uA sink with 1 Mohm output resistance
-ib ib 0 10u
-rib ib 0 1meg
+* bias block from a 10 uA reference, with the pierce and slicer branches into mid-rail loads
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias vdd 0 ibias ib ib_pierce ib_slicer hq_bias
+vpie ib_pierce_load 0 {vdd / 2}
+rpie ib_pierce_load ib_pierce 10k
+vsli ib_slicer_load 0 {vdd / 2}
+rsli ib_slicer_load ib_slicer 10k
 
 * ramp at the sense node behind 500 ohm and 5 pF, 80 mV/us untrimmed; both inputs rest on the
 * reference during calibration, as the sequencer holds them
@@ -48,7 +54,7 @@ xbt0 trim0 trimsrc0 vdd 0 sg13g2_buf_1
 
 * the ramp drives the preamplifier's reference input, so a rising ramp is a falling sense node
 xpre vdd 0 inp inn outp_pre outn_pre ib vdd hq_preamp
-xtrim vdd 0 outp_pre outn_pre ib vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
+xtrim vdd 0 outp_pre outn_pre ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
 xstage vdd 0 outp_pre outn_pre outp_stage outn_stage ib vdd hq_second_stage
 xlat vdd 0 outp_stage outn_stage clk outp outn hq_latch
 

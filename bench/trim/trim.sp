@@ -4,15 +4,21 @@ hoist-quartz trim dac: static trip level over the codes
 .include ../../build/netlist/hq_trim_dac.spice
 .include ../../build/netlist/hq_second_stage.spice
 .include ../../build/netlist/hq_latch.spice
+.include ../../build/netlist/hq_bias.spice
 .param vdd=1.2 trim=0
 
 .func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
 vdd vdd 0 {vdd}
 
-* bias from a 10 uA sink with 1 Mohm output resistance
-ib ib 0 10u
-rib ib 0 1meg
+* bias block from a 10 uA reference, with the pierce and slicer branches into mid-rail loads
+ibias vdd ibias 10u
+rbias vdd ibias 10meg
+xbias vdd 0 ibias ib ib_pierce ib_slicer hq_bias
+vpie ib_pierce_load 0 {vdd / 2}
+rpie ib_pierce_load ib_pierce 10k
+vsli ib_slicer_load 0 {vdd / 2}
+rsli ib_slicer_load ib_slicer 10k
 
 * sense node and reference at vss behind their resistors
 vsense src 0 0
@@ -36,7 +42,7 @@ xbt1 trim1 trimsrc1 vdd 0 sg13g2_buf_1
 xbt0 trim0 trimsrc0 vdd 0 sg13g2_buf_1
 
 xpre vdd 0 ref vsn prep pren ib vdd hq_preamp
-xtrim vdd 0 prep pren ib vdd trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
+xtrim vdd 0 prep pren ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
 xstage vdd 0 prep pren latp latn ib vdd hq_second_stage
 xlatch vdd 0 latp latn clk dec decb hq_latch
 vclk clk 0 0

@@ -9,7 +9,6 @@ module sequencer_tb;
   localparam time TRANSITION     = 2000;
   localparam time TRIM_SETTLE    = 1800;
   localparam time DEC_DELAY      = 1000;
-  localparam time DECISION_DELAY = 100;
   localparam time CORE_START     = 100000;
   localparam int  SETTLE_CLOCKS  = 8;
   localparam int  CAL_CLOCKS     = 4;
@@ -21,8 +20,8 @@ module sequencer_tb;
   localparam int  PARK_CLOCKS    = 4;
   localparam int  SHORT_CLOCKS   = 53;
   localparam int  READY_CYCLES   = 32;
-  localparam int  LEAD_CODE      = 28;
-  localparam int  LEAD_MAX       = 42;
+  localparam int  LEAD_CODE      = 24;
+  localparam int  LEAD_MAX       = 36;
   localparam int  TRIM_ZERO_UV   = -6000;
   localparam int  TRIM_STEP_UV   = 140;
   localparam int  SIGMA_UV       = 1500;
@@ -126,14 +125,11 @@ module sequencer_tb;
     if (!arm || !crystal_running) begin
       latch_armed = 1'b0;
     end else if ($time >= last_pol_edge + TRANSITION) begin
-      sample_time = $time - SENSE_DELAY;
-      sample      = vsn_uv(sample_time);
-      // a missed decision leaves dec where it was, as a latch clock stopped by arm would
-      if (!listed(nearest_crossing(sample_time + HALF_PERIOD / 2)))
-        dec <= #DECISION_DELAY (sample < real'(trip_uv(trim_settled)));
       if (window_fresh) begin
         window_fresh = 1'b0;
       end else begin
+        sample_time = $time - SENSE_DELAY;
+        sample      = vsn_uv(sample_time);
         if (!latch_armed) begin
           if (sample > real'(trip_uv(trim_settled))
               && !listed(nearest_crossing(sample_time + HALF_PERIOD / 2)))

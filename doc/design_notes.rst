@@ -666,18 +666,26 @@ Clock gating check and setup after calibration was added
    with 0.069 ns of setup slack, on the enable of the cycle gate, and 0.115 ns of hold slack
    (`make flow`).
 
-Decisions that race the timeout
+Forced pattern locked in by the preset
    In the loop testbench with the sequencer at tt, from drive cycle 28, all 24 transitions were
-   counted as timeouts, so the lead fell from 28 steps to 4 within twelve cycles. About two in
-   three POL edges were made by FORCE, 1.1 ns before the decision would have come, and the others
-   by decisions 0.4 to 1.4 ns ahead of FORCE, which the synchroniser shows on the same clock as a
-   forced edge. A miscounted decision also kept the forced 8 and 7 clock pattern running from the
-   previous FORCE, so the next FORCE came only 14.4 ns after the edge. DEC now has a synchroniser
-   of its own on the fast clock with two clocks of history, and an edge that comes with a rise of
-   DEC counts as self-timed. A lead above the sense peak holds DEC high and ARM low stops the
-   latch clock, so in both a missed decision brings no rise and still counts as a timeout. The
-   sequencer testbench's stand-in now drives DEC at every evaluation and holds it for a listed
-   miss. The flow closes with 0.063 ns of setup and 0.101 ns of hold slack.
+   counted as timeouts, so the lead fell from 28 steps to 4 within twelve cycles. The preset put
+   the first timeout 12 ns after time zero, about 1 ns before the first decision, and once an edge
+   counts as a timeout the next ones follow the 8 and 7 clock pattern from it. Each FORCE then
+   came about 1 ns before its decision and moved POL, so the run never returned to self-timing.
+   Counting an edge that comes with a rise of DEC as self-timed broke the lock, but it also kept
+   the lead where a rise of DEC comes without arming, which the sequencer testbench rejects, so
+   it was not kept. The preset now times its first timeout from the last self-timed edge, about
+   3 ns before time zero.
+
+Trim DAC reference settled only microseconds after EN
+   The loop testbench with the sequencer tripped about 4 mV lower than the loop testbench at the
+   same trim code at ss_cold, and the preamplifier's output common mode stood 43 mV higher. Its
+   operating point has PRE_EN low, like the start-up from EN, and the DAC's reference diode
+   charges about 10 pF of unit gates (200 fingers of 1 um by 4 um) from 0.7 uA, which takes about
+   3 us. Calibration at EN would have searched with almost no DAC current. The reference branch
+   now runs from its own 2.5 uA mirror of the IBIAS line and is not switched by EN, so its gate
+   line is settled whenever the bias current flows. The cost is about 3 uA from VDD while EN is
+   low.
 
 Testbenches
 -----------

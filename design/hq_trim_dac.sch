@@ -17,18 +17,18 @@ C {ipin.sym} -300 -420 0 0 {name=p11 lab=TRIM4}
 C {ipin.sym} -300 -400 0 0 {name=p12 lab=TRIM5}
 C {ipin.sym} -300 -380 0 0 {name=p13 lab=TRIM6}
 T {always-on bias from the ibias line} -420 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -240 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -240 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -210 0 0 {name=l1 lab=BIASP}
 C {lab_pin.sym} -420 -240 0 1 {name=l2 lab=BIASP}
 C {lab_pin.sym} -380 -270 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -380 -240 0 0 {name=l4 lab=VDD}
-T {2.5 ua diode, 1 um / 1 um like the preamplifier's at 10 ua per 4 um} -370 -204 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 -120 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {5 ua diode, 2 um / 1 um, half the preamplifier's 4 um at 10 ua} -370 -204 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 -120 0 0 {name=M2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -150 0 0 {name=l5 lab=BIASP}
 C {lab_pin.sym} -420 -120 0 1 {name=l6 lab=IB}
 C {lab_pin.sym} -380 -90 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -120 0 0 {name=l8 lab=VSS}
-T {a quarter of the ibias diode, 2 um / 2 um} -370 -84 0 0 0.15 0.15 {}
+T {half the ibias diode, one 2 um finger like its own} -370 -84 0 0 0.15 0.15 {}
 T {unit current} -170 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -120 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -130 -90 0 0 {name=l13 lab=REF}

@@ -683,9 +683,10 @@ Trim DAC reference settled only microseconds after EN
    operating point has PRE_EN low, like the start-up from EN, and the DAC's reference diode
    charges about 10 pF of unit gates (200 fingers of 1 um by 4 um) from 0.7 uA, which takes about
    3 us. Calibration at EN would have searched with almost no DAC current. The reference branch
-   now runs from its own 2.5 uA mirror of the IBIAS line and is not switched by EN, so its gate
-   line is settled whenever the bias current flows. The cost is about 3 uA from VDD while EN is
-   low.
+   now runs from its own 5 uA mirror of the IBIAS line and is not switched by EN, so its gate
+   line is settled whenever the bias current flows. The cost is about 5.6 uA from VDD while EN is
+   low. The step at ss_cold fell from 0.138 to 0.120 mV (trim testbench), because the reference
+   is no longer a copy of the preamplifier's own bias diode.
 
 Testbenches
 -----------

@@ -14,7 +14,8 @@ module hq_model #(
   output logic       pol,
   output logic       clk_out,
   output logic       park,
-  output logic [6:0] code
+  output logic [6:0] code,
+  output logic       ready
 );
 
   // block figures, unset until read
@@ -29,11 +30,12 @@ module hq_model #(
     g_rise_b1 = UNSET, g_rise_b2 = UNSET, g_rise_b3 = UNSET, g_rise_rail = UNSET, g_fall_b3 = UNSET,
     g_fall_b2 = UNSET, g_fall_b1 = UNSET, g_fall_rail = UNSET, e_gates_code1 = UNSET,
     e_gates_code64 = UNSET, e_stepwise_empty = UNSET, e_stepwise_full = UNSET, b3_full = UNSET,
-    e_phase = UNSET, lag_pol = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
+    e_phase = UNSET, sense_unit = UNSET, trip_level = UNSET, latency = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
     e_clock_gate = UNSET, i_preamp = UNSET, i_bias = UNSET, e_flop_clock = UNSET,
     e_flop_toggle = UNSET, rneg_small = UNSET, im_a = UNSET, rneg_a = UNSET, im_b = UNSET,
     rneg_b = UNSET, im_c = UNSET, rneg_c = UNSET, r_short = UNSET, i_pierce = UNSET,
-    i_slicer = UNSET, slicer_threshold = UNSET, slicer_hysteresis = UNSET;
+    i_slicer = UNSET, slicer_threshold = UNSET, slicer_hysteresis = UNSET,
+    slicer_swing = UNSET, settle_rate = UNSET;
 
   function automatic void check(real value, string name);
     if (value == UNSET) $fatal(1, "parameter %s is missing", name);
@@ -87,7 +89,9 @@ module hq_model #(
         "e_stepwise_full":   e_stepwise_full = value;
         "b3_full":           b3_full = value;
         "e_phase":           e_phase = value;
-        "lag_pol":           lag_pol = value;
+        "sense_unit":        sense_unit = value;
+        "trip_level":        trip_level = value;
+        "latency":           latency = value;
         "force_delay":       force_delay = value;
         "e_latch_clock":     e_latch_clock = value;
         "e_clock_gate":      e_clock_gate = value;
@@ -107,6 +111,8 @@ module hq_model #(
         "i_slicer":          i_slicer = value;
         "slicer_threshold":  slicer_threshold = value;
         "slicer_hysteresis": slicer_hysteresis = value;
+        "slicer_swing":      slicer_swing = value;
+        "settle_rate":       settle_rate = value;
         default: $fatal(1, "unknown parameter %0s", name);
       endcase
     end
@@ -130,14 +136,17 @@ module hq_model #(
     check(e_phase, "e_phase");
     // the bridge-only run needs no loop, comparator, pierce or slicer figures
     if (!$test$plusargs("bridge")) begin
-      check(lag_pol, "lag_pol"); check(force_delay, "force_delay");
+      check(sense_unit, "sense_unit"); check(trip_level, "trip_level"); check(latency, "latency");
+      check(force_delay, "force_delay");
       check(e_latch_clock, "e_latch_clock"); check(e_clock_gate, "e_clock_gate");
       check(i_preamp, "i_preamp"); check(i_bias, "i_bias"); check(e_flop_clock, "e_flop_clock");
       check(e_flop_toggle, "e_flop_toggle"); check(rneg_small, "rneg_small"); check(im_a, "im_a");
       check(rneg_a, "rneg_a"); check(im_b, "im_b"); check(rneg_b, "rneg_b"); check(im_c, "im_c");
       check(rneg_c, "rneg_c"); check(r_short, "r_short"); check(i_pierce, "i_pierce");
       check(i_slicer, "i_slicer"); check(slicer_threshold, "slicer_threshold");
-      check(slicer_hysteresis, "slicer_hysteresis");
+      check(slicer_hysteresis, "slicer_hysteresis"); check(slicer_swing, "slicer_swing");
+      check(settle_rate, "settle_rate");
+      if (latency < 0.0) $fatal(1, "negative comparator latency %g s", latency);
     end
   endtask
 
@@ -163,7 +172,9 @@ module hq_model #(
     .pierce_en  (pierce_en),
     .slicer_en  (slicer_en),
     .connect    (connect),
-    .short_core (short_core)
+    .short_core (short_core),
+    .clk_out    (clk_out),
+    .ready      (ready)
   );
 
   // pins, motional arm and buffers
@@ -181,11 +192,23 @@ module hq_model #(
   int   source_p, source_n;
   real  transition_start;
   logic rising_p;
-  logic toggle_pending;
-  real  toggle_at;
-  logic toggle_level;
-  logic armed, sense, force_seen;
-  real  im_previous, vd_previous;
+  logic force_pending, decision_pending;
+  real  force_at, decision_at;
+  logic force_level, decision_level;
+  logic armed, sense, latch_open, force_seen;
+  real  vd_previous;
+
+  // core bias loop after release: the low-passed pin difference drives a differential current
+  // back, critically damped at settle_rate
+  real  c_differential, g_settle, settle_tau, settle_state;
+
+  // slicer input swing over the last period, each pin
+  logic slicer_high;
+  real  p_high, p_low, n_high, n_low;
+
+  // state at the instant the handover testbench starts
+  logic start_due, start_written;
+  real  start_at;
   int   bridge_cycles, bridge_code;
 
   real g_short;
@@ -194,7 +217,7 @@ module hq_model #(
   logic [25:0] fast_state, fast_previous;
   logic [16:0] cycle_state, cycle_previous;
 
-  int edge_file, cycle_file, event_file;
+  int edge_file, cycle_file, event_file, start_file;
 
   initial begin
     read_parameters();
@@ -211,14 +234,24 @@ module hq_model #(
     source_p = LOW; source_n = LOW;
     transition_start = -1.0;
     rising_p = 1'b0;
-    toggle_pending = 1'b0;
-    armed = 1'b0; sense = 1'b0; force_seen = 1'b0;
-    im_previous = 0.0; vd_previous = 0.0;
+    force_pending = 1'b0; decision_pending = 1'b0;
+    armed = 1'b0; sense = 1'b0; latch_open = 1'b0; force_seen = 1'b0;
+    vd_previous = 0.0;
+    slicer_high = 1'b0;
+    p_high = 0.0; p_low = 0.0; n_high = 0.0; n_low = 0.0;
+    settle_state = 0.0;
+    start_due = 1'b0; start_written = 1'b0;
+    if (!$test$plusargs("bridge")) begin
+      c_differential = c0 + 0.5 * (c_pad + c_leg + c_bank);
+      g_settle = 0.5 * settle_rate * c_differential;
+      settle_tau = 0.5 / settle_rate;
+    end
     bridge_cycles = 0;
     fast_previous = '0; cycle_previous = '0;
     edge_file = $fopen("model_edges.dat", "w");
     cycle_file = $fopen("model_cycles.dat", "w");
     event_file = $fopen("model_events.dat", "w");
+    start_file = $fopen("model_start.dat", "w");
     $fdisplay(edge_file, "time");
     $fdisplay(cycle_file, "time vb1 vb2 vb3 im e_bridge e_vdd");
   end
@@ -268,6 +301,35 @@ module hq_model #(
     #1 e_sequencer += e_flop_toggle * $countones(cycle_state ^ cycle_previous);
     cycle_previous = cycle_state;
   end
+
+  // comparator: the latch clock opens at the first low phase of clk after sense rises and stops
+  // with sense, so only a fresh evaluation can set armed; vsn is the sensed motional current
+  // through the bank, and a decision below the trip level toggles pol one latency later
+  always @(negedge clk) latch_open = sense && arm && !bridge_only;
+
+  always @(posedge clk) begin : evaluation
+    real vsn;
+    if (latch_open && sense) begin
+      vsn = (pol ? im : -im) * sense_unit / code;
+      if (vsn > trip_level) begin
+        if (arm && !decision_pending) armed = 1'b1;
+      end else if (armed) begin
+        decision_pending = 1'b1;
+        decision_at = $realtime * 1e-12 + latency;
+        decision_level = !pol;
+        armed = 1'b0;
+      end
+    end
+  end
+
+  // the handover testbench starts two clocks after the synchronised pol edge of drive cycle
+  // ncyc - 3, half a clock period plus 0.475 ns before the next rising clk
+  always @(negedge clk)
+    if (!start_due && !bridge_only && sequencer.state == sequencer.SELF && sequencer.pol_seen
+        && sequencer.cycle == ncyc - 9'd3 && sequencer.count == 6'd2) begin
+      start_due = 1'b1;
+      start_at = $realtime * 1e-12 + 0.475e-9;
+    end
 
   // one leg after a toggle, in the switch windows measured on transistors: the rising pin steps
   // through b1, b2 and b3 to vddb, the falling pin through b3, b2 and b1 to vss, and floats
@@ -324,8 +386,8 @@ module hq_model #(
   always #(step_ps) begin : step
     real elapsed, gp, gn, up, un, gs, cp, r_arm, amplitude;
     real a11, a12, a22, b1, b2, det, vp_new, vn_new, vd, vd_new, im_new, k_old, k_new;
-    real current_p, current_n, crossing, level_up;
-    logic driving;
+    real current_p, current_n, crossing, level_up, settle_current, swing;
+    logic driving, released_core;
 
     t += dt;
     driving = en && (bridge_only || run);
@@ -334,31 +396,30 @@ module hq_model #(
     if (bridge_only) begin
       if (force_in) set_pol(level_in);
     end else if (en && force_pol && !force_seen) begin
-      toggle_pending = 1'b1;
-      toggle_at = t + force_delay;
-      toggle_level = level;
+      force_pending = 1'b1;
+      force_at = t + force_delay;
+      force_level = level;
     end
     force_seen = force_pol;
 
-    // self-timed decision: armed by a fresh sample of the expected sign once both pins are at
-    // the rails, it toggles one loop lag after the motional current reverses
+    // sensing once both pins are at the rails
     elapsed = t - transition_start;
     sense = driving && transition_start >= 0.0
             && elapsed > (rise_on_rail > fall_on_rail ? rise_on_rail : fall_on_rail) + fall_off_b1 - fall_on_b1;
-    if (!arm || bridge_only) armed = 1'b0;
-    else if (sense && !toggle_pending && (pol ? im > 0.0 : im < 0.0)) armed = 1'b1;
-    if (armed && (pol ? im <= 0.0 : im >= 0.0)) begin
-      crossing = t - dt * im / (im - im_previous);
-      toggle_pending = 1'b1;
-      toggle_at = crossing + lag_pol;
-      toggle_level = !pol;
+    if (!arm || bridge_only || !en) begin
       armed = 1'b0;
+      decision_pending = 1'b0;
     end
-    if (toggle_pending && t >= toggle_at) begin
-      toggle_pending = 1'b0;
-      set_pol(toggle_level);
+
+    // force sets the level that the sequence expects, so it never undoes a decision
+    if (decision_pending && t >= decision_at) begin
+      decision_pending = 1'b0;
+      set_pol(decision_level);
     end
-    im_previous = im;
+    if (force_pending && t >= force_at) begin
+      force_pending = 1'b0;
+      set_pol(force_level);
+    end
 
     // leg sources
     if (!en || (!bridge_only && hold)) begin
@@ -389,12 +450,16 @@ module hq_model #(
       r_arm = rm - pierce_resistance(amplitude);
     end
 
-    // pins, backward euler with the motional current of the last step
+    // core bias loop, from release on
+    released_core = pierce_en && connect && !short_core && !bridge_only;
+    settle_current = released_core ? -g_settle * settle_state : 0.0;
+
+    // pins, backward euler with the motional current and settle current of the last step
     a11 = (cp + c0) / dt + gp + gs;
     a22 = (cp + c0) / dt + gn + gs;
     a12 = -c0 / dt - gs;
-    b1 = ((cp + c0) * vp - c0 * vn) / dt - im + gp * up;
-    b2 = ((cp + c0) * vn - c0 * vp) / dt + im + gn * un;
+    b1 = ((cp + c0) * vp - c0 * vn) / dt - im + gp * up + settle_current;
+    b2 = ((cp + c0) * vn - c0 * vp) / dt + im + gn * un - settle_current;
     det = a11 * a22 - a12 * a12;
     vp_new = (b1 * a22 - a12 * b2) / det;
     vn_new = (a11 * b2 - a12 * b1) / det;
@@ -409,6 +474,8 @@ module hq_model #(
     im = im_new;
     vp = vp_new;
     vn = vn_new;
+    if (released_core) settle_state += dt * (vd_new - settle_state) / settle_tau;
+    else settle_state = 0.0;
 
     // switch currents: buffers give up their charge, pull-ups draw theirs from vddb
     current_p = gp * (up - vp);
@@ -438,23 +505,53 @@ module hq_model #(
     e_vddb = e_pins + e_bridge_gates;
     e_vdd = e_preamp + e_latch + e_phase_total + e_bias + e_sequencer + e_pierce + e_slicer;
 
-    // slicer, with its threshold and hysteresis on the pin difference
+    // slicer, with its threshold and hysteresis on the pin difference; below the smallest swing
+    // that its characterisation resolved on both pins it gives no edge
     vd = vp - vn;
+    if (short_core || !slicer_en) begin
+      p_high = vp;  p_low = vp;  n_high = vn;  n_low = vn;
+    end
+    p_high = vp > p_high ? vp : p_high;  p_low = vp < p_low ? vp : p_low;
+    n_high = vn > n_high ? vn : n_high;  n_low = vn < n_low ? vn : n_low;
     if (slicer_en && !bridge_only) begin
       level_up = slicer_threshold + 0.5 * slicer_hysteresis;
-      if (!clk_out && vd > level_up) begin
-        clk_out = 1'b1;
-        crossing = t - dt * (vd - level_up) / (vd - vd_previous);
-        $fdisplay(edge_file, "%.9e", crossing);
-      end else if (clk_out && vd < slicer_threshold - 0.5 * slicer_hysteresis) begin
+      if (!slicer_high && vd > level_up) begin
+        slicer_high = 1'b1;
+        swing = (p_high - p_low < n_high - n_low) ? p_high - p_low : n_high - n_low;
+        if (swing >= slicer_swing) begin
+          clk_out = 1'b1;
+          crossing = t - dt * (vd - level_up) / (vd - vd_previous);
+          $fdisplay(edge_file, "%.9e", crossing);
+        end
+        p_high = vp;  p_low = vp;  n_high = vn;  n_low = vn;
+      end else if (slicer_high && vd < slicer_threshold - 0.5 * slicer_hysteresis) begin
+        slicer_high = 1'b0;
         clk_out = 1'b0;
       end
     end
     vd_previous = vd;
+
+    // starting state of the handover testbench
+    if (start_due && !start_written && t >= start_at) begin
+      start_written = 1'b1;
+      $fdisplay(start_file, "time %.9e", t);
+      $fdisplay(start_file, "im %.9e", im);
+      $fdisplay(start_file, "vcm %.9e", vcm);
+      $fdisplay(start_file, "vp %.9e", vp);
+      $fdisplay(start_file, "vn %.9e", vn);
+      $fdisplay(start_file, "vb1 %.9e", vb1);
+      $fdisplay(start_file, "vb2 %.9e", vb2);
+      $fdisplay(start_file, "vb3 %.9e", vb3);
+      $fdisplay(start_file, "pol %0d", pol);
+    end
   end
 
   // events
   always @(posedge en) $fdisplay(event_file, "en %.9e", t);
+
+  always @(posedge sequencer.released) $fdisplay(event_file, "release %.9e", t);
+
+  always @(posedge ready) $fdisplay(event_file, "ready %.9e", t);
 
   always @(posedge park) begin
     $fdisplay(event_file, "handover %.9e", t);
@@ -469,6 +566,7 @@ module hq_model #(
     $fclose(edge_file);
     $fclose(cycle_file);
     $fclose(event_file);
+    $fclose(start_file);
   end
 
 endmodule

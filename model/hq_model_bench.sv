@@ -11,7 +11,7 @@ module hq_model_bench;
   logic [8:0] ncyc = 9'd96;
   logic       bridge_only = 1'b0;
   logic       level_in = 1'b0;
-  logic       pol, clk_out, park;
+  logic       pol, clk_out, park, ready;
   logic [6:0] code;
   int         cycles;
   real        stop_us;
@@ -26,7 +26,8 @@ module hq_model_bench;
     .pol         (pol),
     .clk_out     (clk_out),
     .park        (park),
-    .code        (code)
+    .code        (code),
+    .ready       (ready)
   );
 
   always #(CLOCK_PS / 2) clk = !clk;
@@ -55,11 +56,11 @@ module hq_model_bench;
     $finish;
   end
 
-  // forty loaded periods after handover are enough for ten valid slicer periods
+  // sixty loaded periods after handover hold the core's settling and ten valid slicer periods
   initial begin
     if (!$test$plusargs("bridge")) begin
       @(posedge park);
-      #(40 * PERIOD_PS);
+      #(60 * PERIOD_PS);
       $finish;
     end
   end

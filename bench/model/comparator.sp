@@ -19,16 +19,20 @@ rpie ib_pierce_load ib_pierce 10k
 vsli ib_slicer_load 0 {vdd / 2}
 rsli ib_slicer_load ib_slicer 10k
 
-* clock as in the loop testbench; the latch clock gate is open for the first 40 ns
+* clock as in the loop testbench; the latch clock gate is open for the first 40 ns and
+* again from 90 ns
 bclk clksrc 0 v={vdd / 2} * (1 + tanh(12 * sin(3.141592653589793e9 * (time - 0.525e-9))))
 rclk clksrc clk 50
-vgate gatesrc 0 pwl(0 {vdd} 40.5n {vdd} 40.55n 0)
+vgate gatesrc 0 pwl(0 {vdd} 40.5n {vdd} 40.55n 0 90n 0 90.05n {vdd})
 xbgate gate gatesrc vdd 0 sg13g2_buf_1
 xgate clkc clk gate vddlat 0 sg13g2_lgcp_1
 cclkc clkc 0 20f
 
-* sense node 3 mV about the reference, reversed every 10 ns
-vsense sense 0 pulse(3m -3m 5n 50p 50p 9.95n 20n)
+* sense node 3 mV about the reference, reversed every 10 ns, then a slow ramp from
+* -8 to 8 mV and back, at 0.1 mV/ns, for the trip level
+vsense sense 0 pwl(0 3m 5n 3m 5.05n -3m 15n -3m 15.05n 3m 25n 3m 25.05n -3m 35n -3m 35.05n 3m
++ 45n 3m 45.05n -3m 55n -3m 55.05n 3m 65n 3m 65.05n -3m 75n -3m 75.05n 3m 85n 3m 85.05n -8m
++ 100n -8m 260n 8m 420n -8m)
 rsense sense vsn 300
 csense vsn 0 4p
 rref ref 0 260
@@ -47,7 +51,7 @@ cqidle qidle 0 2f
 cqtoggle qtoggle 0 2f
 
 .control
-tran 10p 80n
+tran 10p 420n
 meas tran supply avg v(vdd) from=0.5n to=80n
 meas tran preamp_a avg i(vpre) from=0.5n to=80n
 meas tran bias_a avg i(vbias) from=0.5n to=80n
@@ -62,5 +66,16 @@ let e_clock_gate = -supply * latch_closed / 18
 let e_flop_clock = -supply * idle_q / 18
 let e_flop_toggle = -supply * (toggle_q - idle_q) / 18
 print i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle
+* trip level: the sense voltage over the reference where the decision changes, mean of the
+* rising and the falling ramp
+let half = v(vdd)[0] / 2
+meas tran trip_up_time when v(dec)=$&half cross=1 td=100n
+meas tran trip_down_time when v(dec)=$&half cross=1 td=260n
+meas tran vsn_up find v(vsn) at=trip_up_time
+meas tran ref_up find v(ref) at=trip_up_time
+meas tran vsn_down find v(vsn) at=trip_down_time
+meas tran ref_down find v(ref) at=trip_down_time
+let trip_level = (vsn_up - ref_up + vsn_down - ref_down) / 2
+print trip_level
 .endc
 .end

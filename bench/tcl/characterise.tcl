@@ -4,6 +4,15 @@
 namespace eval characterise {
     namespace export *
     variable here [file dirname [info script]]
+
+    # the loop testbench's clock rises through mid-rail at 0.525 ns and every 2 ns after
+    variable clock_first 0.525e-9
+    variable clock_period 2e-9
+    variable sense_unit 2400.0
+
+    # natural frequency of the core's bias loop with its 50 kohm feedback, critically damped;
+    # no deck here measures it
+    variable settle_rate 13e6
 }
 
 source [file join $characterise::here measure.tcl]
@@ -108,34 +117,40 @@ proc characterise::bridge_figures {table vdd vddb} {
     return $result
 }
 
-# injection loop from a forced edge: lag from each motional current reversal to the toggle of
-# the drive flip-flop, and the delay of a forced edge
-proc characterise::loop {root folder vdd} {
-    deck::run $root $folder [loop_deck $root $folder]
-    return [loop_figures [measure::read_table [file join $folder loop.dat]] $vdd]
+# injection loop from a forced edge at a sense code: the comparator's latency from the clock
+# edge that finds the sensed current below the trip level to the toggle of the drive flip-flop,
+# and the delay of a forced edge
+proc characterise::loop {root folder vdd trip {code 32}} {
+    deck::run $root $folder [loop_deck $root $folder $code]
+    return [loop_figures [measure::read_table [file join $folder loop_$code.dat]] $vdd $trip $code]
 }
 
 # the loop testbench itself, on the corner's header and netlist and cut to 220 ns, which holds the
 # forced edge and the first self-timed cycles
-proc characterise::loop_deck {root folder} {
+proc characterise::loop_deck {root folder code} {
     set text [deck::read_text [file join $root bench loop loop.sp]]
-    foreach {pattern replacement} {
-        {\n\.param vdd=[^ ]+ vddb=[^ ]+ } "\n.include header.spice\n.include cells.spice\n.param "
-        {\.\./\.\./design/} {$ROOT/design/}
-        {\ntran 100p [0-9]+n\n} "\ntran 100p 220n\n"
-    } {
+    set substitutions [list \
+        {\n\.param vdd=[^ ]+ vddb=[^ ]+ } "\n.include header.spice\n.include cells.spice\n.param " \
+        { code=32 } " code=$code " \
+        {\.\./\.\./design/} {$ROOT/design/} \
+        {\ntran 100p [0-9]+n\n} "\ntran 100p 220n\n" \
+        {\nwrdata loop\.dat } "\nwrdata loop_$code.dat "]
+    foreach {pattern replacement} $substitutions {
         if {![regsub -all $pattern $text $replacement text]} {
             error "the loop testbench no longer matches '$pattern'"
         }
     }
-    set path [file join $folder loop_source.sp]
+    set path [file join $folder loop_$code.sp]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
     return $path
 }
 
-proc characterise::loop_figures {table vdd} {
+proc characterise::loop_figures {table vdd trip code} {
+    variable clock_first
+    variable clock_period
+    variable sense_unit
     set time [measure::column $table time]
     set half [expr {$vdd / 2}]
     set period 31.29e-9
@@ -153,27 +168,35 @@ proc characterise::loop_figures {table vdd} {
         error "only [llength $toggles] self-timed toggles in the loop run"
     }
 
-    # pol rises, and xp falls, where the motional current falls through zero; each toggle is
-    # signed against the nearest zero crossing of its own direction
+    # pol rises, and xp rises, after the motional current rises through zero, so the sensed
+    # current before a rising pol is the negative of the motional current and before a falling
+    # one the current itself; each toggle is signed against the nearest zero crossing of its own
+    # direction, and timed from the first clock edge after the sensed current fell through the
+    # trip level
+    set level [expr {$trip * $code / $sense_unit}]
     set signed {}
-    foreach {toggle_direction current_direction} {rise fall fall rise} {
+    foreach {toggle_direction current_direction sign} {rise rise -1 fall fall 1} {
         set zeros [measure::crossings $time $current 0 $current_direction]
+        set trips [measure::crossings $time $current [expr {$sign * $level}] $current_direction]
         foreach toggle [measure::crossings $time $pol $half $toggle_direction $armed] {
-            lappend signed [list $toggle [lindex [measure::lags $zeros [list $toggle]] 0]]
+            lappend signed [list $toggle [lindex [measure::lags $zeros [list $toggle]] 0] \
+                                [model::latency $toggle $trips $clock_first $clock_period]]
         }
     }
     set signed [lsort -real -index 0 $signed]
 
     # the first decision after the forced edge is the changeover, and is reported apart
-    set lags [lmap pair [lrange $signed 1 end] {lindex $pair 1}]
+    set lags [lmap entry [lrange $signed 1 end] {lindex $entry 1}]
+    set latencies [lmap entry [lrange $signed 1 end] {lindex $entry 2}]
     set missed 0
     foreach a [lrange $toggles 0 end-1] b [lrange $toggles 1 end] {
         if {$b - $a > 0.75 * $period} {
             incr missed
         }
     }
-    return [dict create lag_pol [model::mean $lags] force_delay [expr {$first - $forced}] \
-                lag_first [lindex $signed 0 1] missed $missed \
+    return [dict create latency [model::median $latencies] lag_mean [model::mean $lags] \
+                latency_spread [expr {[measure::worst $latencies max] - [measure::worst $latencies min]}] \
+                force_delay [expr {$first - $forced}] lag_first [lindex $signed 0 1] missed $missed \
                 toggles [llength $toggles]]
 }
 
@@ -181,7 +204,7 @@ proc characterise::loop_figures {table vdd} {
 proc characterise::comparator {root folder} {
     set values [deck::values [deck::run $root $folder [file join $root bench model comparator.sp]]]
     set result [dict create]
-    foreach name {i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle} {
+    foreach name {i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle trip_level} {
         dict set result $name [deck::value $values $name]
     }
     return $result
@@ -198,12 +221,43 @@ proc characterise::pierce {root folder} {
     return $result
 }
 
-proc characterise::slicer {root folder} {
+# slicer: threshold and hysteresis from a slow triangle, and the smallest swing on both pins
+# from which it gives one clean edge pair in every cycle, counted as the slicer testbench counts
+proc characterise::slicer {root folder vdd} {
     set values [deck::values [deck::run $root $folder [file join $root bench model slicer.sp]]]
     set result [dict create i_slicer [deck::value $values i_slicer]]
     dict set result slicer_threshold [deck::value $values slicer_threshold]
     dict set result slicer_hysteresis [expr {abs([deck::value $values slicer_hysteresis])}]
+    dict set result slicer_swing [slicer_swing [measure::read_table [file join $folder slicer_swing.dat]] $vdd]
     return $result
+}
+
+# the first four cycles are left out while the slicer's bias settles
+proc characterise::slicer_swing {table vdd} {
+    set time [measure::column $table time]
+    set rows {}
+    foreach source {48 36 24 18 12 8} {
+        set p [measure::column $table v(p$source)]
+        set n [measure::column $table v(n$source)]
+        set input [lmap a $p b $n {expr {$a - $b}}]
+        set windows [measure::crossings $time $input 0 rise 125e-9]
+        if {[llength $windows] < 10} {
+            error "only [llength $windows] input cycles from the $source mV source"
+        }
+        set start [lindex $windows 0]
+        set stop [lindex $windows end]
+        set swing [expr {2 * min([measure::amplitude $time $p $start $stop], [measure::amplitude $time $n $start $stop])}]
+        set bad [measure::bad_cycles $time [measure::column $table v(out$source)] $windows [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
+        lappend rows [list $swing $bad]
+    }
+    return [model::smallest_swing $rows]
+}
+
+# core bias loop after release, and the sense bank's unit resistance
+proc characterise::core {} {
+    variable settle_rate
+    variable sense_unit
+    return [dict create settle_rate $settle_rate sense_unit $sense_unit]
 }
 
 proc characterise::write_parameters {path parameters} {
@@ -248,4 +302,20 @@ proc characterise::model_results {folder cycles_needed} {
 # time from enable to ten slicer periods within 500 ppm, after handover
 proc characterise::model_valid_time {run period} {
     return [model::valid_time [dict get $run edges] [dict get $run enable] [dict get $run handover] $period 500 10]
+}
+
+# every block at the corner, as the model reads them; the loop's own figures stay under loop
+proc characterise::parameters {root folder vdd vddb} {
+    set parameters [dict create vdd $vdd vddb $vddb]
+    set parameters [dict merge $parameters [crystal] [core]]
+    set parameters [dict merge $parameters [bridge $root $folder $vdd $vddb]]
+    set parameters [dict merge $parameters [comparator $root $folder]]
+    set loop [loop $root $folder $vdd [dict get $parameters trip_level]]
+    dict set parameters latency [dict get $loop latency]
+    dict set parameters force_delay [dict get $loop force_delay]
+    set parameters [dict merge $parameters [pierce $root $folder] [slicer $root $folder $vdd]]
+
+    # the load bank completes each pin to twice the load capacitance
+    dict set parameters c_bank [expr {2 * $::crystal::load_c - $::crystal::pad_c - [dict get $parameters c_leg]}]
+    return [dict merge $parameters [dict create loop $loop]]
 }

@@ -131,3 +131,49 @@ proc model::valid_time {edges enable handover period ppm count} {
     set after [lmap edge $edges {expr {$edge > $handover ? $edge : [continue]}}]
     return [expr {[measure::first_valid $after $period $ppm $count] - $enable}]
 }
+
+proc model::median {values} {
+    if {[llength $values] == 0} {
+        error "no values for a median"
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {0.5 * ([lindex $sorted $middle-1] + [lindex $sorted $middle])}]
+}
+
+# first clock edge at or after a time, on a grid that starts at first
+proc model::next_edge {time first period} {
+    return [expr {$first + $period * ceil(($time - $first) / $period)}]
+}
+
+# time from the clock edge that first follows the nearest trip crossing to a toggle; it is
+# negative where the toggle comes before that edge
+proc model::latency {toggle trips first period} {
+    set crossing [expr {$toggle - [lindex [measure::lags $trips [list $toggle]] 0]}]
+    return [expr {$toggle - [next_edge $crossing $first $period]}]
+}
+
+# smallest swing of a ladder (pairs of swing and bad cycles) below which no larger swing failed
+proc model::smallest_swing {rows} {
+    if {[llength $rows] == 0} {
+        error "no swings to choose from"
+    }
+    set smallest {}
+    foreach row [lsort -real -decreasing -index 0 $rows] {
+        lassign $row swing bad
+        if {![string is double -strict $swing] || ![string is integer -strict $bad]} {
+            error "unreadable swing row '$row'"
+        }
+        if {$bad > 0} {
+            break
+        }
+        set smallest $swing
+    }
+    if {$smallest eq {}} {
+        error "the slicer failed even at the largest swing, [lindex [lsort -real -decreasing -index 0 $rows] 0 0] V"
+    }
+    return $smallest
+}

@@ -1,24 +1,29 @@
-hoist-quartz handover from four drive cycles before, at 96 cycles
-.param vdd=1.2 vddb=1.2 ncyc=96 load=9 step_en=1
+hoist-quartz handover from the model's state four drive cycles before, at 96 cycles
+.include header.spice
+.include cells.spice
+.param ncyc=96 load=9 step_en=1
 .include initial_state.spice
-.include ../common/board.spice
+.include $ROOT/bench/common/board.spice
 .model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/handover_sequencer.vvp"]
 
 ven ensrc 0 {vdd}
 ren ensrc en 1k
 
-* the motional current starts at its peak: it circulates through lm in the operating point
+* the motional current circulates through lm in the operating point, and a current through rm
+* alone leaves the motional capacitor at its voltage; both sources are gone after 10 ps
 iinit mid1 xp pwl(0 {im_start} 10p 0)
+icharge mid3 mid2 pwl(0 {charge_start} 10p 0)
 
 .ic v(xhq.xana.b1)={b1_start} v(xhq.xana.b2)={b2_start} v(xhq.xana.b3)={b3_start}
+.ic v(xp)={xp_start} v(xn)={xn_start}
 
 .control
-save time v(xp) v(xn) i(vim) v(clk_out) v(xhq.park) v(xhq.short) v(probe)
+save time v(xp) v(xn) i(vim) v(clk_out) v(ready) v(xhq.park) v(xhq.short) v(probe)
 tran 100p 1.4u
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata handover.dat v(xp) v(xn) i(vim) v(clk_out) v(xhq.park) v(xhq.short) v(probe)
+wrdata handover.dat v(xp) v(xn) i(vim) v(clk_out) v(ready) v(xhq.park) v(xhq.short) v(probe)
 * cpu time of the run
 shell tclsh $ROOT/bench/tcl/cpu_time.tcl
 .endc

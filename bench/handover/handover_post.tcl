@@ -1,8 +1,5 @@
-# figures of the handover run, from handover.dat in the run folder
-
-set here [file dirname [info script]]
-source [file join $here .. tcl measure.tcl]
-source [file join $here .. tcl crystal.tcl]
+# figures of the handover run, from handover.dat in the run folder; the command bench sets
+# start_from_en (the model's time from EN to the run's start) and model_valid (from EN)
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) handover.dat]]
 set half [expr {$env(SIGNOFF_VDD) / 2}]
@@ -29,6 +26,7 @@ set im_end [measure::amplitude $time $current [expr {[lindex $time end] - $perio
 set difference [lmap p [measure::column $table v(xp)] n [measure::column $table v(xn)] {expr {$p - $n}}]
 set offset [measure::mean $time $difference $release [expr {$release + $period}]]
 
+measure::figure start_us [expr {$start_from_en * 1e6}]
 measure::figure im_ratio [expr {$im_after / $im_handover}]
 measure::figure im_handover_ua [expr {$im_handover * 1e6}]
 measure::figure im_growth [expr {$im_end / $im_release}]
@@ -39,4 +37,15 @@ set edges [measure::crossings $time [measure::column $table v(clk_out)] $half ri
 set first [measure::first_valid $edges $period 500 1]
 measure::figure first_valid_ns [expr {($first - $handover) * 1e9}]
 set valid [measure::first_valid $edges $period 500 10]
-measure::figure valid_us [expr {([crystal::handover_start] + $valid) * 1e6}]
+set valid_from_en [expr {$start_from_en + $valid}]
+measure::figure valid_us [expr {$valid_from_en * 1e6}]
+measure::figure model_valid_us [expr {$model_valid * 1e6}]
+measure::figure valid_difference_pct [expr {100 * ($model_valid - $valid_from_en) / $valid_from_en}]
+measure::figure valid_error_pct [expr {100 * abs($model_valid - $valid_from_en) / $valid_from_en}]
+
+# ready must not rise before the clock is valid
+set ready [lindex [measure::crossings $time [measure::column $table v(ready)] $half rise] 0]
+if {$ready eq {}} {
+    error "ready never rose in the run"
+}
+measure::figure ready_margin_ns [expr {($ready - $valid) * 1e9}]

@@ -195,7 +195,7 @@ module hq_model #(
   logic force_pending, decision_pending;
   real  force_at, decision_at;
   logic force_level, decision_level;
-  logic armed, sense, latch_open, force_seen;
+  logic armed, seen, sense, latch_open, force_seen;
   real  vd_previous;
 
   // core bias loop after release: the low-passed pin difference drives a differential current
@@ -205,6 +205,10 @@ module hq_model #(
   // slicer input swing over the last period, each pin
   logic slicer_high;
   real  p_high, p_low, n_high, n_low;
+
+  // mean pin difference over the first period after release
+  real  release_at, offset_sum;
+  logic offset_written;
 
   // state at the instant the handover testbench starts
   logic start_due, start_written;
@@ -235,12 +239,13 @@ module hq_model #(
     transition_start = -1.0;
     rising_p = 1'b0;
     force_pending = 1'b0; decision_pending = 1'b0;
-    armed = 1'b0; sense = 1'b0; latch_open = 1'b0; force_seen = 1'b0;
+    armed = 1'b0; seen = 1'b0; sense = 1'b0; latch_open = 1'b0; force_seen = 1'b0;
     vd_previous = 0.0;
     slicer_high = 1'b0;
     p_high = 0.0; p_low = 0.0; n_high = 0.0; n_low = 0.0;
     settle_state = 0.0;
     start_due = 1'b0; start_written = 1'b0;
+    release_at = -1.0; offset_sum = 0.0; offset_written = 1'b0;
     if (!$test$plusargs("bridge")) begin
       c_differential = c0 + 0.5 * (c_pad + c_leg + c_bank);
       g_settle = 0.5 * settle_rate * c_differential;
@@ -303,8 +308,9 @@ module hq_model #(
   end
 
   // comparator: the latch clock opens at the first low phase of clk after sense rises and stops
-  // with sense, so only a fresh evaluation can set armed; vsn is the sensed motional current
-  // through the bank, and a decision below the trip level toggles pol one latency later
+  // with sense; armed is set only by an evaluation above the trip level after one has been seen
+  // in the window, and an evaluation below it while armed toggles pol one latency later; vsn is
+  // the sensed motional current through the bank
   always @(negedge clk) latch_open = sense && arm && !bridge_only;
 
   always @(posedge clk) begin : evaluation
@@ -312,13 +318,16 @@ module hq_model #(
     if (latch_open && sense) begin
       vsn = (pol ? im : -im) * sense_unit / code;
       if (vsn > trip_level) begin
-        if (arm && !decision_pending) armed = 1'b1;
+        if (seen && arm && !decision_pending) armed = 1'b1;
       end else if (armed) begin
         decision_pending = 1'b1;
         decision_at = $realtime * 1e-12 + latency;
         decision_level = !pol;
         armed = 1'b0;
       end
+      seen = 1'b1;
+    end else begin
+      seen = 1'b0;
     end
   end
 
@@ -406,7 +415,7 @@ module hq_model #(
     elapsed = t - transition_start;
     sense = driving && transition_start >= 0.0
             && elapsed > (rise_on_rail > fall_on_rail ? rise_on_rail : fall_on_rail) + fall_off_b1 - fall_on_b1;
-    if (!arm || bridge_only || !en) begin
+    if (!arm || !sense || bridge_only || !en) begin
       armed = 1'b0;
       decision_pending = 1'b0;
     end
@@ -531,6 +540,16 @@ module hq_model #(
     end
     vd_previous = vd;
 
+    // pin offset after release
+    if (released_core && release_at < 0.0) release_at = t;
+    if (release_at >= 0.0 && !offset_written) begin
+      if (t < release_at + 6.283185307 * $sqrt(lm * cm)) offset_sum += vd * dt;
+      else begin
+        offset_written = 1'b1;
+        $fdisplay(event_file, "offset_release %.6e", offset_sum / (6.283185307 * $sqrt(lm * cm)));
+      end
+    end
+
     // starting state of the handover testbench
     if (start_due && !start_written && t >= start_at) begin
       start_written = 1'b1;
@@ -543,6 +562,8 @@ module hq_model #(
       $fdisplay(start_file, "vb2 %.9e", vb2);
       $fdisplay(start_file, "vb3 %.9e", vb3);
       $fdisplay(start_file, "pol %0d", pol);
+      $fdisplay(start_file, "armed %0d", armed);
+      $fdisplay(start_file, "seen %0d", seen);
     end
   end
 

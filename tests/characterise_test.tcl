@@ -87,7 +87,7 @@ fails slicer_swing_missing {characterise::slicer_swing [dict remove $swing_table
 # handover state: the charging current puts the model's capacitor voltage across cm
 set folder [file join [pwd] build tests]
 file mkdir $folder
-set state [dict create time 2.9e-6 im 1.5e-4 vcm -120.0 vp 1.2 vn 0.0 vb1 0.05 vb2 0.3 vb3 0.7 pol 1]
+set state [dict create time 2.9e-6 im 1.5e-4 vcm -120.0 vp 1.2 vn 0.0 vb1 0.05 vb2 0.3 vb3 0.7 pol 1 armed 1 seen 1]
 initial_state::write [file join $folder initial_state.spice] $state 50.0
 set text [deck::read_text [file join $folder initial_state.spice]]
 regexp {charge_start=(\S+)} $text -> charge
@@ -96,3 +96,4 @@ near state_charge $charge [expr {(1.2 + 120.0) / 50.0}] 1e-5
 near state_current $current 1.5e-4 1e-9
 fails state_pol_low {initial_state::write [file join $folder initial_state.spice] [dict replace $state pol 0] 50.0} "*pol is 0*"
 fails state_missing {initial_state::write [file join $folder initial_state.spice] [dict remove $state vcm] 50.0} "*no event vcm*"
+report state_armed [regexp {armed_start=1 seen_start=1} $text] "armed and seen not carried: $text"

@@ -24,5 +24,6 @@ measure::figure deck_cpu_min [deck::value [deck::values $log] cpu_min]
 
 set start_from_en [expr {[model::event $start time] - [dict get $run enable]}]
 set model_valid [characterise::model_valid_time $run $period]
+set model_offset [model::event [dict get $run events] offset_release]
 source [file join $root bench handover handover_post.tcl]
 measure::figure cpu_min [initial_state::cpu_minutes]

@@ -1,5 +1,6 @@
 # figures of the handover run, from handover.dat in the run folder; the command bench sets
-# start_from_en (the model's time from EN to the run's start) and model_valid (from EN)
+# start_from_en (the model's time from EN to the run's start), model_valid (from EN) and
+# model_offset (its mean pin difference over the first period after release)
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) handover.dat]]
 set half [expr {$env(SIGNOFF_VDD) / 2}]
@@ -31,6 +32,7 @@ measure::figure im_ratio [expr {$im_after / $im_handover}]
 measure::figure im_handover_ua [expr {$im_handover * 1e6}]
 measure::figure im_growth [expr {$im_end / $im_release}]
 measure::figure dc_error_mv [expr {abs($offset) * 1e3}]
+measure::figure model_dc_error_mv [expr {abs($model_offset) * 1e3}]
 
 # slicer periods, last, since they fail the run when no period is valid
 set edges [measure::crossings $time [measure::column $table v(clk_out)] $half rise $handover]

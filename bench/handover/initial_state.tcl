@@ -8,7 +8,7 @@ namespace eval initial_state {
 # pins, buffers, motional current and the current through rm that charges the motional
 # capacitor to the model's voltage in the operating point
 proc initial_state::write {path state motional_r} {
-    foreach name {im vcm vp vn vb1 vb2 vb3 pol} {
+    foreach name {im vcm vp vn vb1 vb2 vb3 pol armed seen} {
         set $name [model::event $state $name]
     }
     if {$pol != 1} {
@@ -20,6 +20,7 @@ proc initial_state::write {path state motional_r} {
     puts $channel [format ".param im_start=%.6e charge_start=%.6e" $im $charge]
     puts $channel [format ".param xp_start=%.5f xn_start=%.5f" $vp $vn]
     puts $channel [format ".param b1_start=%.5f b2_start=%.5f b3_start=%.5f" $vb1 $vb2 $vb3]
+    puts $channel [format ".param armed_start=%d seen_start=%d" $armed $seen]
     close $channel
 }
 

@@ -42,6 +42,22 @@ cpadps xps 0 2p
 cpadns xns 0 2p
 itests xns xps dc 0 ac 1
 
+* released core with no crystal: a small differential current step at 500 ns shows its bias
+* loop settling
+irefr vdd ibiasr 10u
+rrefr vdd ibiasr 10meg
+xbiasr vdd 0 ibiasr ib_prer ib_piercer ib_slicerr hq_bias
+rprer ib_pre_load ib_prer 10k
+rslir ib_slicer_load ib_slicerr 10k
+xcorer vdd 0 xpr xnr ib_piercer vdd vdd 0 hq_pierce
+xbankpr vdd 0 xpr vdd vdd 0 0 vdd hq_load_bank
+xbanknr vdd 0 xnr vdd vdd 0 0 vdd hq_load_bank
+c0r xpr xnr 1.5p
+cpadpr xpr 0 2p
+cpadnr xnr 0 2p
+istep xnr xpr pwl(0 0 500n 0 500.1n 0.2u)
+bdr dr 0 v=v(xpr) - v(xnr)
+
 * the motional arm replaced by a sinusoidal current, at three amplitudes
 .subckt driven xp xn vdd amplitude=1m
 iref vdd ibias 10u
@@ -80,6 +96,14 @@ let rneg_b = -2 * inphase_b / (312.8e-9 * 1e-3)
 let rneg_c = -2 * inphase_c / (312.8e-9 * 3e-3)
 let i_pierce = -core_a
 print i_pierce rneg_a rneg_b rneg_c
+meas tran step_before avg v(dr) from=450n to=500n
+meas tran step_after avg v(dr) from=980n to=1001n
+let step_most = step_before + 0.9 * (step_after - step_before)
+meas tran step_time when v(dr)=$&step_most cross=1 td=500n
+* a critically damped pair reaches 90% of its step at 3.89 over its natural frequency; the tail,
+* which sets when the slicer's periods settle, is weighed more than at the half-way point
+let settle_rate = 3.89 / (step_time - 500.1e-9)
+print step_before step_after settle_rate
 alter cm = 1e-24
 ac lin 1 31.97meg 31.97meg
 let rneg_small = -real(v(xp) - v(xn))

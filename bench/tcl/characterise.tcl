@@ -10,9 +10,6 @@ namespace eval characterise {
     variable clock_period 2e-9
     variable sense_unit 2400.0
 
-    # natural frequency of the core's bias loop with its 50 kohm feedback, critically damped;
-    # no deck here measures it
-    variable settle_rate 13e6
 }
 
 source [file join $characterise::here measure.tcl]
@@ -210,12 +207,13 @@ proc characterise::comparator {root folder} {
     return $result
 }
 
-# pierce core: supply current, small-signal negative resistance, and the same with the motional
-# arm replaced by a sinusoidal current of 0.3, 1 and 3 ma
+# pierce core: supply current, small-signal negative resistance, the same with the motional
+# arm replaced by a sinusoidal current of 0.3, 1 and 3 ma, and the natural frequency of its bias
+# loop once released
 proc characterise::pierce {root folder} {
     set values [deck::values [deck::run $root $folder [file join $root bench model pierce.sp]]]
     set result [dict create im_a 0.3e-3 im_b 1e-3 im_c 3e-3]
-    foreach name {i_pierce rneg_small rneg_a rneg_b rneg_c r_short} {
+    foreach name {i_pierce rneg_small rneg_a rneg_b rneg_c r_short settle_rate} {
         dict set result $name [deck::value $values $name]
     }
     return $result
@@ -253,11 +251,10 @@ proc characterise::slicer_swing {table vdd} {
     return [model::smallest_swing $rows]
 }
 
-# core bias loop after release, and the sense bank's unit resistance
+# the sense bank's unit resistance
 proc characterise::core {} {
-    variable settle_rate
     variable sense_unit
-    return [dict create settle_rate $settle_rate sense_unit $sense_unit]
+    return [dict create sense_unit $sense_unit]
 }
 
 proc characterise::write_parameters {path parameters} {

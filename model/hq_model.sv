@@ -146,7 +146,7 @@ module hq_model #(
       check(i_slicer, "i_slicer"); check(slicer_threshold, "slicer_threshold");
       check(slicer_hysteresis, "slicer_hysteresis"); check(slicer_swing, "slicer_swing");
       check(settle_rate, "settle_rate");
-      if (latency < 0.0) $fatal(1, "negative comparator latency %g s", latency);
+      if (latency < 0.0) $fatal(1, "negative comparator latency %g s: the loop toggles before the trip level allows", latency);
     end
   endtask
 

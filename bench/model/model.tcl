@@ -8,6 +8,7 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set vddb $env(SIGNOFF_VDDB)
 set period [crystal::loaded_period]
+set degrees [expr {360 / $period}]
 
 # block parameters
 set parameters [characterise::parameters $root $folder $vdd $vddb]
@@ -17,14 +18,7 @@ set loop [dict get $parameters loop]
 # the latency fitted at code 32, checked on the loop testbench at code 16
 set check [characterise::loop $root $folder $vdd [dict get $parameters trip_level] 16]
 
-# model run
-characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
-set run [characterise::model_results $folder 41]
-set events [dict get $run events]
-set cycles [dict get $run cycles]
-
-# figures
-set degrees [expr {360 / $period}]
+# block figures, printed ahead of the run so that they stand when the model cannot run
 measure::figure trip_level_mv [expr {[dict get $parameters trip_level] * 1e3}]
 measure::figure latency_ns [expr {[dict get $loop latency] * 1e9}]
 measure::figure latency_spread_ns [expr {[dict get $loop latency_spread] * 1e9}]
@@ -42,11 +36,19 @@ measure::figure pierce_limit_ua [expr {1e6 * [model::falls_to \
     [list 0 [dict get $parameters im_a] [dict get $parameters im_b] [dict get $parameters im_c]] \
     [list [dict get $parameters rneg_small] [dict get $parameters rneg_a] [dict get $parameters rneg_b] [dict get $parameters rneg_c]] \
     $crystal::motional_r]}]
+measure::figure settle_mrad_s [expr {[dict get $parameters settle_rate] * 1e-6}]
 measure::figure slicer_threshold_mv [expr {[dict get $parameters slicer_threshold] * 1e3}]
 measure::figure slicer_swing_mv [expr {[dict get $parameters slicer_swing] * 1e3}]
 
+# model run
+characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
+set run [characterise::model_results $folder 41]
+set events [dict get $run events]
+set cycles [dict get $run cycles]
+
 measure::figure handover_us [dict get $run handover_us]
 measure::figure im_handover_ua [dict get $run im_handover_ua]
+measure::figure offset_release_mv [expr {[model::event $events offset_release] * 1e3}]
 measure::figure energy_vddb_nj [expr {[model::event $events energy_vddb] * 1e9}]
 measure::figure energy_vdd_nj [expr {[model::event $events energy_vdd] * 1e9}]
 measure::figure energy_sequencer_nj [expr {[model::event $events energy_sequencer] * 1e9}]

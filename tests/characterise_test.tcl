@@ -81,7 +81,11 @@ for {set index 0} {$index <= 65000} {incr index} {
         dict lappend swing_table v(out$source) [expr {$source >= 18 ? 0.6 + 0.6 * tanh(20 * $phase) : 1.2}]
     }
 }
-near slicer_swing [characterise::slicer_swing $swing_table 1.2] 36e-3 0.2e-3
+set swings [characterise::slicer_swing $swing_table 1.2]
+near slicer_swing_proven [dict get $swings slicer_swing] 96e-3 0.5e-3
+near slicer_swing_smallest [dict get $swings slicer_smallest] 36e-3 0.2e-3
+set stuck [dict replace $swing_table v(out48) [lrepeat [llength [dict get $swing_table time]] 1.2]]
+fails slicer_swing_testbench_fails {characterise::slicer_swing $stuck 1.2} "*at the slicer testbench's own swing*"
 fails slicer_swing_missing {characterise::slicer_swing [dict remove $swing_table v(out12)] 1.2} "*no vector v(out12)*"
 
 # handover state: the charging current puts the model's capacitor voltage across cm

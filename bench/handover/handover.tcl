@@ -12,7 +12,7 @@ set period [crystal::loaded_period]
 
 # model
 set parameters [characterise::parameters $root $folder $vdd $vddb]
-characterise::write_parameters [file join $folder model_parameters.txt] [dict remove $parameters loop]
+characterise::write_parameters [file join $folder model_parameters.txt] [characterise::model_parameters $parameters]
 characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
 set run [characterise::model_results $folder 41]
 set start [model::read_events [file join $folder model_start.dat]]
@@ -21,9 +21,10 @@ initial_state::write [file join $folder initial_state.spice] $start $crystal::mo
 # transistors
 set log [deck::run $root $folder [file join $root bench handover handover.sp]]
 measure::figure deck_cpu_min [deck::value [deck::values $log] cpu_min]
-
-set start_from_en [expr {[model::event $start time] - [dict get $run enable]}]
-set model_valid [characterise::model_valid_time $run $period]
-set model_offset [model::event [dict get $run events] offset_release]
-source [file join $root bench handover handover_post.tcl]
 measure::figure cpu_min [initial_state::cpu_minutes]
+
+# a model without a valid clock fails the comparison only, after the transistors' figures
+set start_from_en [expr {[model::event $start time] - [dict get $run enable]}]
+set model_offset [model::event [dict get $run events] offset_release]
+set model_valid_status [catch {characterise::model_valid_time $run $period} model_valid]
+source [file join $root bench handover handover_post.tcl]

@@ -1,6 +1,7 @@
 # figures of the handover run, from handover.dat in the run folder; the command bench sets
-# start_from_en (the model's time from EN to the run's start), model_valid (from EN) and
-# model_offset (its mean pin difference over the first period after release)
+# start_from_en (the model's time from EN to the run's start), model_offset (its mean pin
+# difference over the first period after release), and model_valid (from EN) with
+# model_valid_status, which is not zero where the model gave no valid clock
 
 set table [measure::read_table [file join $env(SIGNOFF_DIR) handover.dat]]
 set half [expr {$env(SIGNOFF_VDD) / 2}]
@@ -34,6 +35,11 @@ measure::figure im_growth [expr {$im_end / $im_release}]
 measure::figure dc_error_mv [expr {abs($offset) * 1e3}]
 measure::figure model_dc_error_mv [expr {abs($model_offset) * 1e3}]
 
+# the smaller peak-to-peak swing of the two pins 16 periods after handover
+set window [list [expr {$handover + 16 * $period}] [expr {$handover + 17 * $period}]]
+set swing [expr {2 * min([measure::amplitude $time [measure::column $table v(xp)] {*}$window], [measure::amplitude $time [measure::column $table v(xn)] {*}$window])}]
+measure::figure pin_swing_mv [expr {$swing * 1e3}]
+
 # slicer periods, last, since they fail the run when no period is valid
 set edges [measure::crossings $time [measure::column $table v(clk_out)] $half rise $handover]
 set first [measure::first_valid $edges $period 500 1]
@@ -41,9 +47,6 @@ measure::figure first_valid_ns [expr {($first - $handover) * 1e9}]
 set valid [measure::first_valid $edges $period 500 10]
 set valid_from_en [expr {$start_from_en + $valid}]
 measure::figure valid_us [expr {$valid_from_en * 1e6}]
-measure::figure model_valid_us [expr {$model_valid * 1e6}]
-measure::figure valid_difference_pct [expr {100 * ($model_valid - $valid_from_en) / $valid_from_en}]
-measure::figure valid_error_pct [expr {100 * abs($model_valid - $valid_from_en) / $valid_from_en}]
 
 # ready must not rise before the clock is valid
 set ready [lindex [measure::crossings $time [measure::column $table v(ready)] $half rise] 0]
@@ -51,3 +54,11 @@ if {$ready eq {}} {
     error "ready never rose in the run"
 }
 measure::figure ready_margin_ns [expr {($ready - $valid) * 1e9}]
+
+# the model's own valid time
+if {$model_valid_status} {
+    error "the model gave no valid clock: $model_valid"
+}
+measure::figure model_valid_us [expr {$model_valid * 1e6}]
+measure::figure valid_difference_pct [expr {100 * ($model_valid - $valid_from_en) / $valid_from_en}]
+measure::figure valid_error_pct [expr {100 * abs($model_valid - $valid_from_en) / $valid_from_en}]

@@ -12,7 +12,7 @@ set degrees [expr {360 / $period}]
 
 # block parameters
 set parameters [characterise::parameters $root $folder $vdd $vddb]
-characterise::write_parameters [file join $folder model_parameters.txt] [dict remove $parameters loop]
+characterise::write_parameters [file join $folder model_parameters.txt] [characterise::model_parameters $parameters]
 set loop [dict get $parameters loop]
 
 # the latency fitted at code 32, checked on the loop testbench at code 16
@@ -39,6 +39,7 @@ measure::figure pierce_limit_ua [expr {1e6 * [model::falls_to \
 measure::figure settle_mrad_s [expr {[dict get $parameters settle_rate] * 1e-6}]
 measure::figure slicer_threshold_mv [expr {[dict get $parameters slicer_threshold] * 1e3}]
 measure::figure slicer_swing_mv [expr {[dict get $parameters slicer_swing] * 1e3}]
+measure::figure slicer_smallest_mv [expr {[dict get $parameters slicer_smallest] * 1e3}]
 
 # model run
 characterise::run_model $root $folder "+ncyc=96 +stop_us=10"

@@ -219,18 +219,19 @@ proc characterise::pierce {root folder} {
     return $result
 }
 
-# slicer: threshold and hysteresis from a slow triangle, and the smallest swing on both pins
-# from which it gives one clean edge pair in every cycle, counted as the slicer testbench counts
+# slicer: threshold and hysteresis from a slow triangle, and the swing on both pins that the
+# slicer testbench proves (its own drive, 80 mV), with the smallest swing from which the slicer
+# alone still gives one clean edge pair in every cycle, counted as the slicer testbench counts
 proc characterise::slicer {root folder vdd} {
     set values [deck::values [deck::run $root $folder [file join $root bench model slicer.sp]]]
     set result [dict create i_slicer [deck::value $values i_slicer]]
     dict set result slicer_threshold [deck::value $values slicer_threshold]
     dict set result slicer_hysteresis [expr {abs([deck::value $values slicer_hysteresis])}]
-    dict set result slicer_swing [slicer_swing [measure::read_table [file join $folder slicer_swing.dat]] $vdd]
-    return $result
+    return [dict merge $result [slicer_swing [measure::read_table [file join $folder slicer_swing.dat]] $vdd]]
 }
 
-# the first four cycles are left out while the slicer's bias settles
+# the first four cycles are left out while the slicer's bias settles; the 48 mV source is the
+# slicer testbench's own
 proc characterise::slicer_swing {table vdd} {
     set time [measure::column $table time]
     set rows {}
@@ -247,8 +248,19 @@ proc characterise::slicer_swing {table vdd} {
         set swing [expr {2 * min([measure::amplitude $time $p $start $stop], [measure::amplitude $time $n $start $stop])}]
         set bad [measure::bad_cycles $time [measure::column $table v(out$source)] $windows [expr {0.1 * $vdd}] [expr {0.9 * $vdd}]]
         lappend rows [list $swing $bad]
+        if {$source == 48} {
+            if {$bad > 0} {
+                error "$bad bad slicer cycles at the slicer testbench's own swing"
+            }
+            set proven $swing
+        }
     }
-    return [model::smallest_swing $rows]
+    return [dict create slicer_swing $proven slicer_smallest [model::smallest_swing $rows]]
+}
+
+# parameters of the model alone, without the loop's figures and the slicer's smallest swing
+proc characterise::model_parameters {parameters} {
+    return [dict remove $parameters loop slicer_smallest]
 }
 
 # the sense bank's unit resistance

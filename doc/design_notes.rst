@@ -474,12 +474,43 @@ Model
 The real-number model (model/hq_model.sv) integrates the motional arm, C0 and the two pins on
 a fixed 5 ps step (2 ps for the 64-cycle bridge run) and runs rtl/hq_sequencer.sv itself. Each
 leg ties its pin to one source at a time through a conductance, in the switch windows measured
-after a toggle, and the buffers lose the charge that their switches carry. Self-timed toggles
-come one mean loop lag after each reversal of the motional current, the Pierce core is a
-negative resistance in series with the motional arm that falls with amplitude, and the slicer
-places an edge where the pin difference crosses its measured threshold. The model testbench
-characterises every block on transistors at its corner before each run, so no figure is carried
-from one corner or one testbench to another.
+after a toggle, and the buffers lose the charge that their switches carry.
+
+The comparator evaluates on every rising CLK while the latch clock is open, which is from the
+first low phase of CLK after SENSE rises until SENSE falls. Its input is the sensed motional
+current times the bank's resistance, 2400 ohm over the code, against a trip level over REF. An
+evaluation above the trip level sets ARMED once an earlier evaluation of the same window has
+been seen, and an evaluation below it while armed toggles POL one latency later. The sequencer
+RTL times out a missed decision itself. A positive trip level (offset plus lead) makes a toggle
+before its crossing possible.
+
+The Pierce core is a negative resistance in series with the motional arm that falls with
+amplitude. Once SHORT opens, the pin difference low-passed by a pole at half the loop's natural
+frequency drives a differential current back into the pins, which gives the critically damped
+bias loop. The release offset itself comes from the pin equations, as the pins leave SHORT at
+whatever phase of the motional current the sequencer's count gives. The slicer places an edge
+where the pin difference crosses its threshold, but only where both pins swung at least the
+swing that the slicer testbench proves (80 mV peak to peak) over the period before it.
+
+The model testbench characterises every block on transistors at its corner before each run, so
+no figure is carried from one corner or one testbench to another.
+
+===========================  ===================================================================
+Parameter                    Source
+===========================  ===================================================================
+trip_level                   comparator deck: a ramp of 0.1 mV/ns up and down about REF, the
+                             mean of the two sense voltages at which DEC changes
+latency                      loop testbench at code 32, cut to 220 ns: the median time from the
+                             first clock edge after the sensed current fell through the trip
+                             level to the POL toggle, the changeover after the forced edge left out
+settle_rate                  Pierce deck: a released core with no crystal and a 0.2 uA
+                             differential step, 3.89 over the time to 90% of the step
+slicer_swing                 slicer deck: the pins' swing at the slicer testbench's own drive,
+                             which must give no bad cycle
+===========================  ===================================================================
+
+The latency is checked on the loop testbench at code 16 (a 15 mV sense peak at 0.1 mA), which the
+model testbench prints as latency_code16_ns and latency_check_deg.
 
 Step windows from the phase generator's outputs came early
    The first characterisation took each step's window from the phase generator's outputs. The
@@ -498,24 +529,11 @@ Sequencer energy from a kit flip-flop (open)
    the registers are not counted. At tt this comes to 0.96 nJ of the 2.81 nJ to handover, twice
    the 0.45 nJ budget, because 26 registers run on CLK where the budget assumed about eight.
 
-Missed decisions not modelled (open)
-   Every self-timed toggle comes one mean lag after the reversal. In the loop testbench the
-   first decision after the forced edge is late (115 degrees at tt) and the next one is missed,
-   which the model testbench prints as lag_first_deg and loop_missed but does not apply, so the
-   sequencer's timeout never fires in the model.
-
-Handover simplified (open)
-   SHORT is a resistance between the pins, measured at 31.97 MHz with the core biased. The
-   core's bias loop, its trip point and the pin offset after SHORT opens are not modelled, so
-   the model's clock is valid ten periods after release. The handover testbench on transistors
-   gives its first valid period 288 ns after handover at tt.
-
-Slicer amplitude not checked (open)
-   The slicer testbench proves one clean edge pair from 80 mV peak to peak on each pin. The
-   model's slicer has only its threshold and hysteresis, so it gives edges at any swing. At
-   ss_cold and ss_hot the model reaches 64 and 71 uA at handover, which swing each pin about 42
-   and 47 mV peak to peak once the load banks are connected, so its valid time there is not
-   backed by the slicer yet.
+VSN kick not modelled (open)
+   In the loop testbench the first decision after the forced edge is late (115 degrees at tt)
+   and the next one is missed, because the transition after the forced edge kicks VSN. The model
+   has no kick, so it misses a decision only where the sensed current never rises above the trip
+   level in a window. The model testbench prints lag_first_deg and loop_missed.
 
 Buffers higher in the model (open)
    At cycle 40 of the 64-cycle run the model holds B1 at 0.144 V against 0.061 V on

@@ -89,3 +89,14 @@ near log_clean [llength [deck::problems $log]] 0 0
 near log_error [llength [deck::problems "$log\nError: unknown subckt: x1\n"]] 1 0
 near log_timestep [llength [deck::problems "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n"]] 1 0
 near log_failed_measure [llength [deck::problems "meas tran up when v(out)=0.6 rise=1 failed!\n"]] 1 0
+
+# slicer edges of a model run, none at all being a valid answer
+write_file $path "time\n1.0e-06\n1.03128e-06\n"
+near edges_two [llength [model::read_edges $path]] 2 0
+near edges_second [lindex [model::read_edges $path] 1] 1.03128e-06 1e-18
+write_file $path "time\n"
+near edges_none [llength [model::read_edges $path]] 0 0
+write_file $path "time\n1.0e-06 x\n"
+fails edges_garbled {model::read_edges $path} "*unreadable*"
+write_file $path "1.0e-06\n"
+fails edges_no_header {model::read_edges $path} "*no header*"

@@ -302,7 +302,7 @@ proc characterise::model_results {folder cycles_needed} {
     set enable [model::event $events en]
     set handover [model::event $events handover]
     return [dict create events $events cycles $cycles enable $enable handover $handover \
-                edges [measure::column [measure::read_table [file join $folder model_edges.dat]] time] \
+                edges [model::read_edges [file join $folder model_edges.dat]] \
                 handover_us [expr {($handover - $enable) * 1e6}] \
                 im_handover_ua [expr {[model::event $events im_handover] * 1e6}] \
                 energy_nj [expr {([model::event $events energy_vddb] + [model::event $events energy_vdd]) * 1e9}]]

@@ -177,3 +177,24 @@ proc model::smallest_swing {rows} {
     }
     return $smallest
 }
+
+# the model's slicer edges: a header line, then one time a line; a run without edges gives none
+proc model::read_edges {path} {
+    if {![file exists $path]} {
+        error "no edge file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "time"} {
+        error "$path has no header line"
+    }
+    set edges {}
+    foreach line [lrange $lines 1 end] {
+        if {![string is double -strict [string trim $line]]} {
+            error "$path: unreadable line '$line'"
+        }
+        lappend edges [string trim $line]
+    }
+    return $edges
+}

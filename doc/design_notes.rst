@@ -542,13 +542,6 @@ Buffers higher in the model (open)
    starts, is not modelled, and a constant conductance over each window spreads the charge
    differently from a switch that turns on over 0.2 ns.
 
-Loop toggles early at ff_hot (open)
-   At ff_hot the loop testbench's drive flip-flop toggles about every 10 ns, up to 5 ns before
-   the motional current reverses, as its own figures already showed. The model testbench takes
-   this as a mean lag of 118 degrees, so the model's current falls to 3 uA by handover and no
-   valid clock follows. The model places one toggle per half period and cannot reproduce the
-   early toggles themselves.
-
 Figures of the model testbench, from `signoff sim` runs of the commit "Print the rail step's
 delay in place of the step pitch" (tt, ss_cold) and of the commit "Drop the model's debugging
 hooks for preset buffers and waveform traces" (ss_hot, ff_hot), which changes no figure:
@@ -637,3 +630,60 @@ Offset left at ff_hot
 The decision delay on the extracted cells is 0.52 ns at tt, 0.97 ns at ss_cold, 0.93 ns at
 ss_hot and 0.36 ns at ff_hot, against 1.0 ns. The margin at ss_cold is small, and most of the
 loss against the schematic's 0.72 ns is the wiring on LN, LP, XN and XP (8 to 10 fF each).
+
+Model comparator and handover start
+-----------------------------------
+
+Loop lag paired with the opposite crossing
+   The loop characterisation paired each rising POL with a falling zero crossing of the
+   motional current. POL in fact rises, and XP with it, about 4 ns after the current rises
+   through zero, so every lag read as a lead of about half a period less its true value (a mean
+   of -8.7 ns at tt against a lag of 3.8 ns, 44 degrees). A rising POL is now paired with a
+   rising crossing, as the loop testbench's own figures pair the pins.
+
+Model clock valid whatever the amplitude
+   The model's clock came 0.43 to 0.45 us after handover at every corner and drive-cycle count,
+   from 57 to 371 uA. After SHORT opened the pins had no DC path, so the release offset stayed
+   constant and did not move the slicer's edges, and the slicer gave edges from any swing. The
+   core's bias loop now pulls the offset back, critically damped at the rate that the Pierce
+   deck measures (15.4 Mrad/s at tt, 12.0 at ss_cold), and the slicer gives no edge unless both
+   pins swung the slicer testbench's 80 mV over the period before. At tt the model's clock is now
+   valid 0.69 us after handover, against 1.04 us on transistors from the same state.
+
+Slicer resolved less in its own deck than in the circuit
+   The slicer deck's ladder of smaller drives gave clean edges down to 13 mV peak to peak on each
+   pin at tt and ss_cold, with the pins biased through 100 kohm from a shorted core. In the
+   handover testbench at ss_cold the pins swing 36 mV at 69 uA and the slicer gives no valid
+   period at all. The ladder is printed (slicer_smallest_mv) but the model takes the swing of
+   the slicer testbench's own drive, which the row slicer_80mv proves.
+
+Handover started from the crystal equations
+   The handover testbench started from 275 uA at tt and 174 uA at ss_cold, from the ideal growth
+   per cycle, against 188 uA in the whole start-up and 77 uA in the model at ss_cold. It is now a
+   command bench that characterises the blocks and runs the model at its own corner, and starts
+   from the model's motional current, capacitor voltage, pins, buffers and ARMED two clocks after
+   the synchronised POL edge of cycle 93, where the sequencer's preset stands. The motional
+   capacitor's voltage (about 200 V at tt) is set by a current through Rm alone in the operating
+   point, which leaves the current through the arm untouched.
+
+First decision lost at the handover's start (open)
+   The model's state at the preset instant lies 1.7 ns (tt) and 0.1 ns (ss_cold) before the next
+   zero crossing, with ARMED set. In the transistor run every sequencer output is low in the
+   operating point and comes up only at 1.1 ns, so ARM clears the ARMED and SEEN flip-flops that
+   the deck presets, the decision is missed and the timeout toggles POL about 10 ns after the
+   crossing. With today's timeout of 8 clocks after the synchronised edge the loop then stays on
+   timeouts until handover, a drive cycle later than in the model. The sequencer outputs must
+   hold their preset values in the operating point for the state to carry.
+
+Pins swing unequally on transistors (open)
+   Sixteen periods after handover at tt the pins swing 104 mV (XP) and 187 mV (XN) on
+   transistors at 167 uA, while the model's pins swing alike, about 140 mV each at 172 uA. The
+   model's smaller swing is therefore too high, and it gives a valid clock at lower currents
+   than the circuit would.
+
+Latency below zero at ff_hot (open)
+   At ff_hot the loop testbench toggles POL up to 3.2 ns before the motional current reverses,
+   with a mean lag of 0 and a static trip level of 0.13 mV. The fitted latency is -1.04 ns, which
+   no clocked comparator can have, so the model refuses to run there. The early toggles come from
+   the latch's kickback on the preamplifier's outputs, which the static comparator deck does not
+   see.

@@ -9,7 +9,6 @@ namespace eval characterise {
     variable clock_first 0.525e-9
     variable clock_period 2e-9
     variable sense_unit 2400.0
-
 }
 
 source [file join $characterise::here measure.tcl]

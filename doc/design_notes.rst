@@ -542,27 +542,33 @@ Buffers higher in the model (open)
    starts, is not modelled, and a constant conductance over each window spreads the charge
    differently from a switch that turns on over 0.2 ns.
 
-Figures of the model testbench, from `signoff sim` runs of the commit "Print the rail step's
-delay in place of the step pitch" (tt, ss_cold) and of the commit "Drop the model's debugging
-hooks for preset buffers and waveform traces" (ss_hot, ff_hot), which changes no figure:
+Figures of the model testbench, from `signoff sim` runs of the commit "Record the model's
+comparator and handover-start failures in the design notes" (tt of the commit after it, which
+changes no figure). At ff_hot the model does not run, so only the block figures stand:
 
 ===========================================  ============  ============  ============  ============
 Figure                                       tt            ss_cold       ss_hot        ff_hot
 ===========================================  ============  ============  ============  ============
-Mean lag, current reversal to POL (deg)      46.3          54.9          50.4          117.7
-First decision after the forced edge (deg)   115           104           147           44
+Trip level over REF (mV)                     0.026         0.018         0.027         0.128
+Latency, clock edge to POL, code 32 (ns)     3.02          3.87          3.69          -1.04
+Latency at code 16 (ns)                      3.03          3.76          3.66          0.97
+Mean lag, current reversal to POL (deg)      44.2          54.8          48.3          -0.8
+First decision after the forced edge (deg)   115           103           147           111
 Pull-up delay after POL (ns)                 2.67          3.37          4.29          2.46
-Leg capacitance on each pin (pF)             0.57          0.48          0.56          0.66
+Leg capacitance on each pin (pF)             0.61          0.53          0.59          0.70
 Pierce negative resistance (ohm)             356           354           236           306
 Pierce amplitude where it falls to Rm (mA)   0.90          0.84          0.78          0.76
+Core bias loop (Mrad/s)                      15.4          12.0          14.2          21.0
 Slicer threshold (mV)                        -3.5          2.2           0.2           -16.5
-Im at handover (uA)                          167           64            71            3
-Clock valid from EN (us)                     3.47          3.48          3.48          none
-Energy from EN to handover (nJ)              2.81          2.35          2.15          3.91
-Sequencer share of that energy (nJ)          0.96          0.77          0.77          1.55
-B1 at cycle 40 (V)                           0.146         0.192         0.125         0.147
-B2 at cycle 40 (V)                           0.352         0.365         0.309         0.368
-B3 at cycle 40 (V)                           0.629         0.460         0.570         0.722
+Smallest swing the slicer alone takes (mV)   13            13            13            30
+Im at handover (uA)                          172           73            63
+Pin offset after release (mV)                -15.9         -13.3         -5.7
+Clock valid from EN (us)                     3.72          none          none
+Energy from EN to handover (nJ)              2.78          2.23          2.13
+Sequencer share of that energy (nJ)          0.96          0.77          0.77
+B1 at cycle 40 (V)                           0.117         0.108         0.103
+B2 at cycle 40 (V)                           0.323         0.308         0.295
+B3 at cycle 40 (V)                           0.654         0.622         0.588
 ===========================================  ============  ============  ============  ============
 
 The agreement testbench gives 0.890 nJ from the model against 0.855 nJ from the bridge

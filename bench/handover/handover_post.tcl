@@ -40,25 +40,43 @@ set window [list [expr {$handover + 16 * $period}] [expr {$handover + 17 * $peri
 set swing [expr {2 * min([measure::amplitude $time [measure::column $table v(xp)] {*}$window], [measure::amplitude $time [measure::column $table v(xn)] {*}$window])}]
 measure::figure pin_swing_mv [expr {$swing * 1e3}]
 
-# slicer periods, last, since they fail the run when no period is valid
+# slicer periods, READY and the model's valid time; a figure that cannot be measured is left
+# out with its reason, so its row fails as not measured while the figures above still stand
 set edges [measure::crossings $time [measure::column $table v(clk_out)] $half rise $handover]
-set first [measure::first_valid $edges $period 500 1]
-measure::figure first_valid_ns [expr {($first - $handover) * 1e9}]
-set valid [measure::first_valid $edges $period 500 10]
-set valid_from_en [expr {$start_from_en + $valid}]
-measure::figure valid_us [expr {$valid_from_en * 1e6}]
-
-# ready must not rise before the clock is valid
 set ready [lindex [measure::crossings $time [measure::column $table v(ready)] $half rise] 0]
-if {$ready eq {}} {
-    error "ready never rose in the run"
+set steps {
+    first {
+        set first [measure::first_valid $edges $period 500 1]
+        measure::figure first_valid_ns [expr {($first - $handover) * 1e9}]
+    }
+    valid {
+        set valid [measure::first_valid $edges $period 500 10]
+        set valid_from_en [expr {$start_from_en + $valid}]
+        measure::figure valid_us [expr {$valid_from_en * 1e6}]
+    }
+    ready {
+        if {![info exists valid]} {
+            error "no valid clock to time READY against"
+        }
+        if {$ready eq {}} {
+            error "READY never rose in the run"
+        }
+        measure::figure ready_margin_ns [expr {($ready - $valid) * 1e9}]
+    }
+    model {
+        if {$model_valid_status} {
+            error "the model gave no valid clock: $model_valid"
+        }
+        measure::figure model_valid_us [expr {$model_valid * 1e6}]
+        if {![info exists valid]} {
+            error "no valid clock on transistors to compare the model's with"
+        }
+        measure::figure valid_difference_pct [expr {100 * ($model_valid - $valid_from_en) / $valid_from_en}]
+        measure::figure valid_error_pct [expr {100 * abs($model_valid - $valid_from_en) / $valid_from_en}]
+    }
 }
-measure::figure ready_margin_ns [expr {($ready - $valid) * 1e9}]
-
-# the model's own valid time
-if {$model_valid_status} {
-    error "the model gave no valid clock: $model_valid"
+foreach {name script} $steps {
+    if {[catch $script message]} {
+        puts "not measured ($name): $message"
+    }
 }
-measure::figure model_valid_us [expr {$model_valid * 1e6}]
-measure::figure valid_difference_pct [expr {100 * ($model_valid - $valid_from_en) / $valid_from_en}]
-measure::figure valid_error_pct [expr {100 * abs($model_valid - $valid_from_en) / $valid_from_en}]

@@ -38,17 +38,20 @@ real-number model characterised on them at the same corner. The decision delay i
 it is simulated on the extracted netlists of the drawn preamplifier and latch. The
 sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
 another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Widen
-the model figures table's first column so it parses". A row in `signoff/pending` is not met
-yet, and its reason is given there.
+the model figures table's first column so it parses", and the rows of the model and handover
+testbenches from `signoff sim` runs of the commit "Record the model's comparator and
+handover-start failures in the design notes". A row in `signoff/pending` is not met yet, and
+its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
 | Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.01 us | startup, tt |
 | Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 188 uA, 11 timeouts | startup, tt |
 | Energy from EN to handover, whole circuit | reported | VDDB 1.17 nJ, VDD 0.84 nJ | startup, tt |
-| Clock valid from EN, model, every corner | 5 us | 3.47 (tt), 3.48 (ss_cold), 3.48 us (ss_hot); none at ff_hot, where the loop toggles before the current reverses | model |
-| Im at handover, model | reported | 180 (tt), 77 (ss_cold), 85 (ss_hot), 2 uA (ff_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.80 nJ: VDDB 1.19, VDD 1.62, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
+| Clock valid from EN, model, every corner | 5 us | 3.72 us (tt); none at ss_cold and ss_hot, where the pins swing less than the 80 mV that the slicer testbench proves; no run at ff_hot, where the loop toggles before the model's comparator could decide (fitted latency -1.04 ns) | model |
+| Im at handover, model | reported | 172 (tt), 73 (ss_cold), 63 uA (ss_hot) | model |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.78 nJ: VDDB 1.18, VDD 1.60, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
+| Comparator latency, clock edge to POL, fitted at code 32 and checked at code 16 | reported | 3.02 and 3.03 (tt), 3.87 and 3.76 (ss_cold), 3.69 and 3.66 (ss_hot), -1.04 and 0.97 ns (ff_hot) | model |
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 261 (ss_cold, mean 102), 187 (ss_hot, mean 93), 360 degrees (ff_hot, toggles before their crossings) | loop |
 | Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), 0.14 (ss_cold), 0.29 (ss_hot), 3.76 uA (ff_hot) | loop |

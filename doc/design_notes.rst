@@ -542,9 +542,11 @@ Buffers higher in the model (open)
    starts, is not modelled, and a constant conductance over each window spreads the charge
    differently from a switch that turns on over 0.2 ns.
 
-Figures of the model testbench, from `signoff sim` runs of the commit "Record the model's
-comparator and handover-start failures in the design notes" (tt of the commit after it, which
-changes no figure). At ff_hot the model does not run, so only the block figures stand:
+Figures of the model testbench, from `signoff sim` runs of the commits "Read a model run
+without slicer edges as one without a valid clock, and describe the model's comparator, core and
+slicer" (ss_cold, ss_hot) and "Record the model's comparator and handover-start failures in the
+design notes" (tt, ff_hot), which changes no figure of the model. At ff_hot the model does not
+run, so only the block figures stand:
 
 ===========================================  ============  ============  ============  ============
 Figure                                       tt            ss_cold       ss_hot        ff_hot

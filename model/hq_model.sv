@@ -332,7 +332,7 @@ module hq_model #(
   end
 
   // the handover testbench starts two clocks after the synchronised pol edge of drive cycle
-  // ncyc - 3, half a clock period plus 0.475 ns before the next rising clk
+  // ncyc - 3, 0.525 ns before the next rising clk, as its own clock first rises at 0.525 ns
   always @(negedge clk)
     if (!start_due && !bridge_only && sequencer.state == sequencer.SELF && sequencer.pol_seen
         && sequencer.cycle == ncyc - 9'd3 && sequencer.count == 6'd2) begin

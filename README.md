@@ -38,10 +38,11 @@ real-number model characterised on them at the same corner. The decision delay i
 it is simulated on the extracted netlists of the drawn preamplifier and latch. The
 sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
 another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Widen
-the model figures table's first column so it parses", and the rows of the model and handover
-testbenches from `signoff sim` runs of the commit "Record the model's comparator and
-handover-start failures in the design notes". A row in `signoff/pending` is not met yet, and
-its reason is given there.
+the model figures table's first column so it parses". The rows of the model and handover
+testbenches come from `signoff sim` runs of the commits from "Give the model's slicer edges only
+from the swing that the slicer testbench proves" to "Keep the handover testbench's own figures
+when the slicer, READY or the model leave others unmeasured", none of which moves a figure that
+an earlier one gave. A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
@@ -55,10 +56,13 @@ its reason is given there.
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 261 (ss_cold, mean 102), 187 (ss_hot, mean 93), 360 degrees (ff_hot, toggles before their crossings) | loop |
 | Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), 0.14 (ss_cold), 0.29 (ss_hot), 3.76 uA (ff_hot) | loop |
-| Im 16 Pierce cycles after handover over Im at handover | 0.9 or more | 1.006 (tt), 1.002 (ss_hot), 1.007 (ff_hot); no figure at ss_cold | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 3.98 (tt), 4.17 (ss_hot), 4.04 us (ff_hot); none by the end of the run at ss_cold, whose first valid period comes 167 ns after handover but is not followed by ten | handover |
-| Im at end of run over Im at release (project row) | 1 or more | 1.019 (tt), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
-| Pin DC error in the first period after release | reported | 4.1 (tt), 13 (ss_cold), 36 (ss_hot), 107 mV (ff_hot) | handover |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 1.011 (tt), 0.996 (ss_cold), 0.994 (ss_hot); not run at ff_hot, where the model does not run | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.10 (tt), 4.27 us (ss_hot); none at ss_cold, where the pins swing 36 mV and the slicer gives no valid period | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.023 (tt), 1.012 (ss_cold), 1.015 (ss_hot) | handover |
+| Pin DC error in the first period after release, transistors and model | reported | 44 and 16 (tt), 5.1 and 13 (ss_cold), 14 and 5.7 mV (ss_hot) | handover |
+| Smaller pin swing 16 periods after handover | reported | 104 (tt), 36 (ss_cold), 34 mV (ss_hot) | handover |
+| Model's clock valid against the transistors' from its state (project row) | 10% | 9.2% at tt (3.72 against 4.10 us); not measured at ss_cold and ss_hot, where the model gives no valid clock | handover |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 126 ns at tt; not measured at ss_hot, where READY has not risen by the end of the 1.4 us run, nor at ss_cold | handover |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
@@ -109,10 +113,10 @@ budget (see run-time in `signoff/pending`).
 | Testbench | Simulated | Time |
 |---|---|---|
 | startup, tt | 4.05 us, to the tenth valid slicer period | 37.6 min of CPU |
-| handover, each corner | 1.4 us | 7.9 to 8.9 min of CPU |
+| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 10.1 to 10.4 min of CPU, of which the transistor run 4.2 to 4.5 (`signoff sim`) |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
-| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us, bridge 0.13 us, pierce 1 us, comparator, slicer) and the model to 4.3 us | about 8 min |
+| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us, slicer 0.65 us) and the model to 5 us | about 9 min |
 | agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |

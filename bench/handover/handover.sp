@@ -17,7 +17,9 @@ icharge mid3 mid2 pwl(0 {charge_start} 10p 0)
 .ic v(xhq.xana.b1)={b1_start} v(xhq.xana.b2)={b2_start} v(xhq.xana.b3)={b3_start}
 .ic v(xp)={xp_start} v(xn)={xn_start}
 
-* the phase generator's armed and seen flip-flops, master and slave, as the model left them
+* the phase generator's armed and seen flip-flops, master and slave, as the model left them;
+* the sequencer's outputs are still low in the operating point, so ARM low clears both again
+* until the outputs come up at about 1.1 ns
 .ic v(xhq.xana.xphase.xf11.net4)={armed_start * vdd} v(xhq.xana.xphase.xf11.net5)={armed_start * vdd}
 .ic v(xhq.xana.xphase.xf11.net6)={(1 - armed_start) * vdd} v(xhq.xana.xphase.xf11.net2)={(1 - armed_start) * vdd}
 .ic v(xhq.xana.xphase.xf9.net4)={seen_start * vdd} v(xhq.xana.xphase.xf9.net5)={seen_start * vdd}

@@ -113,7 +113,7 @@ budget (see run-time in `signoff/pending`).
 | Testbench | Simulated | Time |
 |---|---|---|
 | startup, tt | 4.05 us, to the tenth valid slicer period | 37.6 min of CPU |
-| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 10.1 to 10.4 min of CPU, of which the transistor run 4.2 to 4.5 (`signoff sim`) |
+| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 10.1 to 12.3 min of CPU, of which the transistor run 4.2 to 5.1 (`signoff sim`, with other runs beside it) |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
 | model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us, slicer 0.65 us) and the model to 5 us | about 9 min |

@@ -56,9 +56,9 @@ an earlier one gave. A row in `signoff/pending` is not met yet, and its reason i
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 261 (ss_cold, mean 102), 187 (ss_hot, mean 93), 360 degrees (ff_hot, toggles before their crossings) | loop |
 | Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), 0.14 (ss_cold), 0.29 (ss_hot), 3.76 uA (ff_hot) | loop |
-| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 1.011 (tt), 0.996 (ss_cold), 0.994 (ss_hot); not run at ff_hot, where the model does not run | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 4.10 (tt), 4.27 us (ss_hot); none at ss_cold, where the pins swing 36 mV and the slicer gives no valid period | handover |
-| Im at end of run over Im at release (project row) | 1 or more | 1.023 (tt), 1.012 (ss_cold), 1.015 (ss_hot) | handover |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 1.011 (tt), 0.996 (ss_cold), 0.994 (ss_hot); no figure at ff_hot, where the model does not run and the testbench stops before its transistor run | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.10 (tt), 4.27 us (ss_hot); none at ss_cold, where the pins swing 36 mV and the slicer gives no valid period; no figure at ff_hot | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.023 (tt), 1.012 (ss_cold), 1.015 (ss_hot); no figure at ff_hot | handover |
 | Pin DC error in the first period after release, transistors and model | reported | 44 and 16 (tt), 5.1 and 13 (ss_cold), 14 and 5.7 mV (ss_hot) | handover |
 | Smaller pin swing 16 periods after handover | reported | 104 (tt), 36 (ss_cold), 34 mV (ss_hot) | handover |
 | Model's clock valid against the transistors' from its state (project row) | 10% | 9.2% at tt (3.72 against 4.10 us); not measured at ss_cold and ss_hot, where the model gives no valid clock | handover |

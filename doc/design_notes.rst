@@ -475,12 +475,43 @@ Model
 The real-number model (model/hq_model.sv) integrates the motional arm, C0 and the two pins on
 a fixed 5 ps step (2 ps for the 64-cycle bridge run) and runs rtl/hq_sequencer.sv itself. Each
 leg ties its pin to one source at a time through a conductance, in the switch windows measured
-after a toggle, and the buffers lose the charge that their switches carry. Self-timed toggles
-come one mean loop lag after each reversal of the motional current, the Pierce core is a
-negative resistance in series with the motional arm that falls with amplitude, and the slicer
-places an edge where the pin difference crosses its measured threshold. The model testbench
-characterises every block on transistors at its corner before each run, so no figure is carried
-from one corner or one testbench to another.
+after a toggle, and the buffers lose the charge that their switches carry.
+
+The comparator evaluates on every rising CLK while the latch clock is open, which is from the
+first low phase of CLK after SENSE rises until SENSE falls. Its input is the sensed motional
+current times the bank's resistance, 2400 ohm over the code, against a trip level over REF. An
+evaluation above the trip level sets ARMED once an earlier evaluation of the same window has
+been seen, and an evaluation below it while armed toggles POL one latency later. The sequencer
+RTL times out a missed decision itself. A positive trip level (offset plus lead) makes a toggle
+before its crossing possible.
+
+The Pierce core is a negative resistance in series with the motional arm that falls with
+amplitude. Once SHORT opens, the pin difference low-passed by a pole at half the loop's natural
+frequency drives a differential current back into the pins, which gives the critically damped
+bias loop. The release offset itself comes from the pin equations, as the pins leave SHORT at
+whatever phase of the motional current the sequencer's count gives. The slicer places an edge
+where the pin difference crosses its threshold, but only where both pins swung at least the
+swing that the slicer testbench proves (80 mV peak to peak) over the period before it.
+
+The model testbench characterises every block on transistors at its corner before each run, so
+no figure is carried from one corner or one testbench to another.
+
+===========================  ===================================================================
+Parameter                    Source
+===========================  ===================================================================
+trip_level                   comparator deck: a ramp of 0.1 mV/ns up and down about REF, the
+                             mean of the two sense voltages at which DEC changes
+latency                      loop testbench at code 32, cut to 220 ns: the median time from the
+                             first clock edge after the sensed current fell through the trip
+                             level to the POL toggle, the changeover after the forced edge left out
+settle_rate                  Pierce deck: a released core with no crystal and a 0.2 uA
+                             differential step, 3.89 over the time to 90% of the step
+slicer_swing                 slicer deck: the pins' swing at the slicer testbench's own drive,
+                             which must give no bad cycle
+===========================  ===================================================================
+
+The latency is checked on the loop testbench at code 16 (a 15 mV sense peak at 0.1 mA), which the
+model testbench prints as latency_code16_ns and latency_check_deg.
 
 Step windows from the phase generator's outputs came early
    The first characterisation took each step's window from the phase generator's outputs. The
@@ -499,24 +530,11 @@ Sequencer energy from a kit flip-flop (open)
    the registers are not counted. At tt this comes to 0.96 nJ of the 2.81 nJ to handover, twice
    the 0.45 nJ budget, because 26 registers run on CLK where the budget assumed about eight.
 
-Missed decisions not modelled (open)
-   Every self-timed toggle comes one mean lag after the reversal. In the loop testbench the
-   first decision after the forced edge is late (115 degrees at tt) and the next one is missed,
-   which the model testbench prints as lag_first_deg and loop_missed but does not apply, so the
-   sequencer's timeout never fires in the model.
-
-Handover simplified (open)
-   SHORT is a resistance between the pins, measured at 31.97 MHz with the core biased. The
-   core's bias loop, its trip point and the pin offset after SHORT opens are not modelled, so
-   the model's clock is valid ten periods after release. The handover testbench on transistors
-   gives its first valid period 288 ns after handover at tt.
-
-Slicer amplitude not checked (open)
-   The slicer testbench proves one clean edge pair from 80 mV peak to peak on each pin. The
-   model's slicer has only its threshold and hysteresis, so it gives edges at any swing. At
-   ss_cold and ss_hot the model reaches 64 and 71 uA at handover, which swing each pin about 42
-   and 47 mV peak to peak once the load banks are connected, so its valid time there is not
-   backed by the slicer yet.
+VSN kick not modelled (open)
+   In the loop testbench the first decision after the forced edge is late (115 degrees at tt)
+   and the next one is missed, because the transition after the forced edge kicks VSN. The model
+   has no kick, so it misses a decision only where the sensed current never rises above the trip
+   level in a window. The model testbench prints lag_first_deg and loop_missed.
 
 Buffers higher in the model (open)
    At cycle 40 of the 64-cycle run the model holds B1 at 0.144 V against 0.061 V on
@@ -525,34 +543,35 @@ Buffers higher in the model (open)
    starts, is not modelled, and a constant conductance over each window spreads the charge
    differently from a switch that turns on over 0.2 ns.
 
-Loop toggles early at ff_hot (open)
-   At ff_hot the loop testbench's drive flip-flop toggles about every 10 ns, up to 5 ns before
-   the motional current reverses, as its own figures already showed. The model testbench takes
-   this as a mean lag of 118 degrees, so the model's current falls to 3 uA by handover and no
-   valid clock follows. The model places one toggle per half period and cannot reproduce the
-   early toggles themselves.
-
-Figures of the model testbench, from `signoff sim` runs of the commit "Print the rail step's
-delay in place of the step pitch" (tt, ss_cold) and of the commit "Drop the model's debugging
-hooks for preset buffers and waveform traces" (ss_hot, ff_hot), which changes no figure:
+Figures of the model testbench, from `signoff sim` runs of the commits "Read a model run
+without slicer edges as one without a valid clock, and describe the model's comparator, core and
+slicer" (ss_cold, ss_hot) and "Record the model's comparator and handover-start failures in the
+design notes" (tt, ff_hot), which changes no figure of the model. At ff_hot the model does not
+run, so only the block figures stand:
 
 ===========================================  ============  ============  ============  ============
 Figure                                       tt            ss_cold       ss_hot        ff_hot
 ===========================================  ============  ============  ============  ============
-Mean lag, current reversal to POL (deg)      46.3          54.9          50.4          117.7
-First decision after the forced edge (deg)   115           104           147           44
+Trip level over REF (mV)                     0.026         0.018         0.027         0.128
+Latency, clock edge to POL, code 32 (ns)     3.02          3.87          3.69          -1.04
+Latency at code 16 (ns)                      3.03          3.76          3.66          0.97
+Mean lag, current reversal to POL (deg)      44.2          54.8          48.3          -0.8
+First decision after the forced edge (deg)   115           103           147           111
 Pull-up delay after POL (ns)                 2.67          3.37          4.29          2.46
-Leg capacitance on each pin (pF)             0.57          0.48          0.56          0.66
+Leg capacitance on each pin (pF)             0.61          0.53          0.59          0.70
 Pierce negative resistance (ohm)             356           354           236           306
 Pierce amplitude where it falls to Rm (mA)   0.90          0.84          0.78          0.76
+Core bias loop (Mrad/s)                      15.4          12.0          14.2          21.0
 Slicer threshold (mV)                        -3.5          2.2           0.2           -16.5
-Im at handover (uA)                          167           64            71            3
-Clock valid from EN (us)                     3.47          3.48          3.48          none
-Energy from EN to handover (nJ)              2.81          2.35          2.15          3.91
-Sequencer share of that energy (nJ)          0.96          0.77          0.77          1.55
-B1 at cycle 40 (V)                           0.146         0.192         0.125         0.147
-B2 at cycle 40 (V)                           0.352         0.365         0.309         0.368
-B3 at cycle 40 (V)                           0.629         0.460         0.570         0.722
+Smallest swing the slicer alone takes (mV)   13            13            13            30
+Im at handover (uA)                          172           73            63
+Pin offset after release (mV)                -15.9         -13.3         -5.7
+Clock valid from EN (us)                     3.72          none          none
+Energy from EN to handover (nJ)              2.78          2.23          2.13
+Sequencer share of that energy (nJ)          0.96          0.77          0.77
+B1 at cycle 40 (V)                           0.117         0.108         0.103
+B2 at cycle 40 (V)                           0.323         0.308         0.295
+B3 at cycle 40 (V)                           0.654         0.622         0.588
 ===========================================  ============  ============  ============  ============
 
 The agreement testbench gives 0.890 nJ from the model against 0.855 nJ from the bridge
@@ -761,7 +780,7 @@ Trim step follows the pair's transconductance (open)
    transconductance is 1.24 times its tt value at ss_cold, 0.79 times at ss_hot and 0.65 times
    at ff_hot, so the step is sized at ss_cold and grows from there:
 
-   =========  ==========  ==================  =========  ================
+   =========  ==========  ==================  =========  =========
    Corner     Step (mV)   Range (mV)          Zero code  Smallest step
    =========  ==========  ==================  =========  ================
    tt         0.171       -7.27 to +14.45     42.43      0.126
@@ -857,3 +876,60 @@ self-timed decision after the forced edge, whose transition leaves VSN at 160 to
 degrees at tt and 61 to 84 degrees at ss_cold. The comparator decides 3 to 4 ns after VSN
 crosses the trip level on the loop's 1.5 mV/ns slope: up to 2 ns of sampling, the preamplifier's
 output pole (about 1.2 ns), the second stage and the latch.
+=======
+Model comparator and handover start
+-----------------------------------
+
+Loop lag paired with the opposite crossing
+   The loop characterisation paired each rising POL with a falling zero crossing of the
+   motional current. POL in fact rises, and XP with it, about 4 ns after the current rises
+   through zero, so every lag read as a lead of about half a period less its true value (a mean
+   of -8.7 ns at tt against a lag of 3.8 ns, 44 degrees). A rising POL is now paired with a
+   rising crossing, as the loop testbench's own figures pair the pins.
+
+Model clock valid whatever the amplitude
+   The model's clock came 0.43 to 0.45 us after handover at every corner and drive-cycle count,
+   from 57 to 371 uA. After SHORT opened the pins had no DC path, so the release offset stayed
+   constant and did not move the slicer's edges, and the slicer gave edges from any swing. The
+   core's bias loop now pulls the offset back, critically damped at the rate that the Pierce
+   deck measures (15.4 Mrad/s at tt, 12.0 at ss_cold), and the slicer gives no edge unless both
+   pins swung the slicer testbench's 80 mV over the period before. At tt the model's clock is now
+   valid 0.69 us after handover, against 1.04 us on transistors from the same state.
+
+Slicer resolved less in its own deck than in the circuit
+   The slicer deck's ladder of smaller drives gave clean edges down to 13 mV peak to peak on each
+   pin at tt and ss_cold, with the pins biased through 100 kohm from a shorted core. In the
+   handover testbench at ss_cold the pins swing 36 mV at 69 uA and the slicer gives no valid
+   period at all. The ladder is printed (slicer_smallest_mv) but the model takes the swing of
+   the slicer testbench's own drive, which the row slicer_80mv proves.
+
+Handover started from the crystal equations
+   The handover testbench started from 275 uA at tt and 174 uA at ss_cold, from the ideal growth
+   per cycle, against 188 uA in the whole start-up and 77 uA in the model at ss_cold. It is now a
+   command bench that characterises the blocks and runs the model at its own corner, and starts
+   from the model's motional current, capacitor voltage, pins, buffers and ARMED two clocks after
+   the synchronised POL edge of cycle 93, where the sequencer's preset stands. The motional
+   capacitor's voltage (about 200 V at tt) is set by a current through Rm alone in the operating
+   point, which leaves the current through the arm untouched.
+
+First decision lost at the handover's start (open)
+   The model's state at the preset instant lies 1.7 ns (tt) and 0.1 ns (ss_cold) before the next
+   zero crossing, with ARMED set. In the transistor run every sequencer output is low in the
+   operating point and comes up only at 1.1 ns, so ARM clears the ARMED and SEEN flip-flops that
+   the deck presets, the decision is missed and the timeout toggles POL about 10 ns after the
+   crossing. With today's timeout of 8 clocks after the synchronised edge the loop then stays on
+   timeouts until handover, a drive cycle later than in the model. The sequencer outputs must
+   hold their preset values in the operating point for the state to carry.
+
+Pins swing unequally on transistors (open)
+   Sixteen periods after handover at tt the pins swing 104 mV (XP) and 187 mV (XN) on
+   transistors at 167 uA, while the model's pins swing alike, about 140 mV each at 172 uA. The
+   model's smaller swing is therefore too high, and it gives a valid clock at lower currents
+   than the circuit would.
+
+Latency below zero at ff_hot (open)
+   At ff_hot the loop testbench toggles POL up to 3.2 ns before the motional current reverses,
+   with a mean lag of 0 and a static trip level of 0.13 mV. The fitted latency is -1.04 ns, which
+   no clocked comparator can have, so the model refuses to run there. The early toggles come from
+   the latch's kickback on the preamplifier's outputs, which the static comparator deck does not
+   see.

@@ -30,7 +30,7 @@ module hq_model #(
     g_rise_b1 = UNSET, g_rise_b2 = UNSET, g_rise_b3 = UNSET, g_rise_rail = UNSET, g_fall_b3 = UNSET,
     g_fall_b2 = UNSET, g_fall_b1 = UNSET, g_fall_rail = UNSET, e_gates_code1 = UNSET,
     e_gates_code64 = UNSET, e_stepwise_empty = UNSET, e_stepwise_full = UNSET, b3_full = UNSET,
-    e_phase = UNSET, sense_unit = UNSET, trip_level = UNSET, latency = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
+    e_phase = UNSET, sense_unit = UNSET, trip_level = UNSET, dac_step = UNSET, latency = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
     e_clock_gate = UNSET, i_preamp = UNSET, i_bias = UNSET, e_flop_clock = UNSET,
     e_flop_toggle = UNSET, rneg_small = UNSET, im_a = UNSET, rneg_a = UNSET, im_b = UNSET,
     rneg_b = UNSET, im_c = UNSET, rneg_c = UNSET, r_short = UNSET, i_pierce = UNSET,
@@ -91,6 +91,7 @@ module hq_model #(
         "e_phase":           e_phase = value;
         "sense_unit":        sense_unit = value;
         "trip_level":        trip_level = value;
+        "dac_step":          dac_step = value;
         "latency":           latency = value;
         "force_delay":       force_delay = value;
         "e_latch_clock":     e_latch_clock = value;
@@ -136,7 +137,8 @@ module hq_model #(
     check(e_phase, "e_phase");
     // the bridge-only run needs no loop, comparator, pierce or slicer figures
     if (!$test$plusargs("bridge")) begin
-      check(sense_unit, "sense_unit"); check(trip_level, "trip_level"); check(latency, "latency");
+      check(sense_unit, "sense_unit"); check(trip_level, "trip_level"); check(dac_step, "dac_step");
+      check(latency, "latency");
       check(force_delay, "force_delay");
       check(e_latch_clock, "e_latch_clock"); check(e_clock_gate, "e_clock_gate");
       check(i_preamp, "i_preamp"); check(i_bias, "i_bias"); check(e_flop_clock, "e_flop_clock");
@@ -152,7 +154,8 @@ module hq_model #(
 
   // sequencer
   logic arm, force_pol, level, run, hold, connect, short_core, pre_en, pierce_en, slicer_en;
-  logic sequencer_en;
+  logic sequencer_en, cal, dec;
+  logic [6:0] trim;
 
   assign sequencer_en = en && !bridge_only;
 
@@ -160,6 +163,7 @@ module hq_model #(
     .clk        (clk),
     .en         (sequencer_en),
     .pol        (pol),
+    .dec        (dec),
     .ncyc       (ncyc),
     .arm        (arm),
     .force_pol  (force_pol),
@@ -168,6 +172,8 @@ module hq_model #(
     .hold       (hold),
     .park       (park),
     .code       (code),
+    .cal        (cal),
+    .trim       (trim),
     .pre_en     (pre_en),
     .pierce_en  (pierce_en),
     .slicer_en  (slicer_en),
@@ -239,7 +245,7 @@ module hq_model #(
     transition_start = -1.0;
     rising_p = 1'b0;
     force_pending = 1'b0; decision_pending = 1'b0;
-    armed = 1'b0; seen = 1'b0; sense = 1'b0; latch_open = 1'b0; force_seen = 1'b0;
+    armed = 1'b0; seen = 1'b0; sense = 1'b0; latch_open = 1'b0; force_seen = 1'b0; dec = 1'b0;
     vd_previous = 0.0;
     slicer_high = 1'b0;
     p_high = 0.0; p_low = 0.0; n_high = 0.0; n_low = 0.0;
@@ -296,7 +302,7 @@ module hq_model #(
     if (sequencer_en) begin
       e_sequencer += $bits(fast_state) * e_flop_clock + e_flop_toggle * $countones(fast_state ^ fast_previous);
       e_latch += e_clock_gate;
-      if (arm && sense) e_latch += e_latch_clock;
+      if (arm && sense || cal) e_latch += e_latch_clock;
     end
     fast_previous <= fast_state;
   end
@@ -311,13 +317,23 @@ module hq_model #(
   // with sense; armed is set only by an evaluation above the trip level after one has been seen
   // in the window, and an evaluation below it while armed toggles pol one latency later; vsn is
   // the sensed motional current through the bank
-  always @(negedge clk) latch_open = sense && arm && !bridge_only;
+  always @(negedge clk) latch_open = (sense && arm || cal) && !bridge_only;
+
+  // trip level of a trim code, measured at code 42 and stepped by the dac's mean step
+  function automatic real trip_at(input logic [6:0] setting);
+    return trip_level + (real'(setting) - 42.0) * dac_step;
+  endfunction
+
+  // during calibration both inputs sit at vss, so dec tells whether the trip level is above them
+  always @(posedge clk)
+    if (latch_open && cal) dec <= (trip_at(trim) > 0.0);
 
   always @(posedge clk) begin : evaluation
     real vsn;
-    if (latch_open && sense) begin
+    if (latch_open && sense && !cal) begin
       vsn = (pol ? im : -im) * sense_unit / code;
-      if (vsn > trip_level) begin
+      dec <= (vsn < trip_at(trim));
+      if (vsn > trip_at(trim)) begin
         if (seen && arm && !decision_pending) armed = 1'b1;
       end else if (armed) begin
         decision_pending = 1'b1;

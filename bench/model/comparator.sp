@@ -38,10 +38,18 @@ csense vsn 0 4p
 rref ref 0 260
 cref ref 0 4p
 
-* trim dac at the zero code, 42
-vtrimhigh trimhigh 0 {vdd}
+* trim dac at a static code, 42 (the zero) unless the characterisation sets another
+.param trim=42
+.func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
+vtrim6 trim6 0 {vdd * bit(trim, 6)}
+vtrim5 trim5 0 {vdd * bit(trim, 5)}
+vtrim4 trim4 0 {vdd * bit(trim, 4)}
+vtrim3 trim3 0 {vdd * bit(trim, 3)}
+vtrim2 trim2 0 {vdd * bit(trim, 2)}
+vtrim1 trim1 0 {vdd * bit(trim, 1)}
+vtrim0 trim0 0 {vdd * bit(trim, 0)}
 xpre vddpre 0 ref vsn prep pren ib_pre vdd hq_preamp
-xtrim vddpre 0 prep pren ibias low trimhigh low trimhigh low trimhigh low hq_trim_dac
+xtrim vddpre 0 prep pren ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 hq_trim_dac
 xstage vddpre 0 prep pren latp latn ib_pre vdd hq_second_stage
 xlatch vddlat 0 latp latn clkc dec decb hq_latch
 cdec dec 0 15f

@@ -197,13 +197,33 @@ proc characterise::loop_figures {table vdd trip code} {
 }
 
 # comparator, bias and sequencer flip-flop
+# the trip level is measured at the zero code, 42, and again 24 codes above it for the dac's step
 proc characterise::comparator {root folder} {
     set values [deck::values [deck::run $root $folder [file join $root bench model comparator.sp]]]
     set result [dict create]
     foreach name {i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle trip_level} {
         dict set result $name [deck::value $values $name]
     }
+    set text [deck::read_text [file join $root bench model comparator.sp]]
+    if {![regsub {\n\.param trim=42\n} $text "\n.param trim=66\n" text]} {
+        error "the comparator deck no longer sets its trim code"
+    }
+    set source [file join $folder comparator_lead_source.sp]
+    set channel [open $source w]
+    puts -nonewline $channel $text
+    close $channel
+    set lead [deck::value [deck::values [deck::run $root $folder $source comparator_lead]] trip_level]
+    dict set result dac_step [expr {($lead - [dict get $result trip_level]) / 24.0}]
     return $result
+}
+
+# trim code that the loop testbench holds
+proc characterise::loop_trim {root} {
+    set text [deck::read_text [file join $root bench loop loop.sp]]
+    if {![regexp {\n\.param trim=([0-9]+)\n} $text -> code]} {
+        error "the loop testbench sets no trim code"
+    }
+    return $code
 }
 
 # pierce core: supply current, small-signal negative resistance, the same with the motional
@@ -318,7 +338,8 @@ proc characterise::parameters {root folder vdd vddb} {
     set parameters [dict merge $parameters [crystal] [core]]
     set parameters [dict merge $parameters [bridge $root $folder $vdd $vddb]]
     set parameters [dict merge $parameters [comparator $root $folder]]
-    set loop [loop $root $folder $vdd [dict get $parameters trip_level]]
+    set trip [expr {[dict get $parameters trip_level] + ([loop_trim $root] - 42) * [dict get $parameters dac_step]}]
+    set loop [loop $root $folder $vdd $trip]
     dict set parameters latency [dict get $loop latency]
     dict set parameters force_delay [dict get $loop force_delay]
     set parameters [dict merge $parameters [pierce $root $folder] [slicer $root $folder $vdd]]

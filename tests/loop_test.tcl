@@ -30,3 +30,13 @@ near lag_first [lindex $signed 0] $lag [expr {2 * $step}]
 near lag_count [llength $signed] 19 1
 near ideal_growth_at_1v2 [loop::ideal_growth 1.2] 3.854e-6 0.01e-6
 fails lags_no_current {loop::lags $times [lrepeat [llength $times] 1e-6] $early 0} "*never crosses zero*"
+
+# pins that wobble across zero twice more within 0.4 ns of each 40-degree-late crossing count once
+set wobble [lmap t $times v $late {
+    set phase [expr {fmod($omega * ($t - $lag), $pi)}]
+    expr {$phase > 0.02 && $phase < 0.06 ? -$v : $v}
+}]
+set signed [lsort -real [loop::lags $times $current $wobble [expr {$period / 2}]]]
+near wobble_count [llength $signed] 19 1
+near wobble_first [lindex $signed 0] $lag [expr {2 * $step}]
+near wobble_last [lindex $signed end] $lag [expr {2 * $step}]

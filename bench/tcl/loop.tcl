@@ -6,20 +6,42 @@ source [file join [file dirname [info script]] crystal.tcl]
 namespace eval loop {}
 
 # signed lag of each pins crossing after start from the nearest motional current zero crossing of
-# the same direction; a crossing before its zero crossing is a lead. A crossing more than half a
-# period after the last zero crossing is left out, because its own zero crossing is past the end
-# of the run.
+# the same direction; a crossing before its zero crossing is a lead. While both pins sit on b2 their
+# difference can cross zero a few times within a fraction of a nanosecond, so crossings closer than
+# an eighth of a period form one transition, timed at its first crossing, and a group that ends
+# where it began is no transition. A transition more than half a period after the last zero
+# crossing is left out, because its own zero crossing is past the end of the run.
 proc loop::lags {time current difference start} {
-    set half [expr {[crystal::loaded_period] / 2}]
+    set period [crystal::loaded_period]
+    set events {}
+    foreach direction {rise fall} {
+        foreach t [measure::crossings $time $difference 0 $direction $start] {
+            lappend events [list $t $direction]
+        }
+    }
+    set transitions {}
+    set group {}
+    foreach event [concat [lsort -real -index 0 $events] [list {{} end}]] {
+        set t [lindex $event 0]
+        if {$group ne {} && ($t eq {} || $t - [lindex $group end 0] > $period / 8)} {
+            if {[llength $group] % 2 == 1} {
+                lappend transitions [lindex $group 0]
+            }
+            set group {}
+        }
+        lappend group $event
+    }
+
     set lags {}
     foreach direction {rise fall} {
         set zeros [measure::crossings $time $current 0 $direction]
         if {[llength $zeros] == 0} {
             error "the motional current never crosses zero"
         }
-        set end [expr {[lindex $zeros end] + $half}]
-        set pins [lmap t [measure::crossings $time $difference 0 $direction $start] {
-            expr {$t <= $end ? $t : [continue]}
+        set end [expr {[lindex $zeros end] + $period / 2}]
+        set pins [lmap transition $transitions {
+            lassign $transition t sense
+            expr {$sense eq $direction && $t <= $end ? $t : [continue]}
         }]
         lappend lags {*}[measure::lags $zeros $pins]
     }

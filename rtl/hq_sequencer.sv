@@ -23,11 +23,11 @@ module hq_sequencer #(
   // switches and the load banks, which shift its phase from the motional current
   parameter int SHORT_CLOCKS   = 53,
   parameter int READY_CYCLES   = 32,
-  // the trim step is 0.14 mV at ss_cold, 0.17 mV at tt and 0.27 mV at ff_hot, so 24 steps lead by
-  // 3.3 to 6.4 mV, under the 7.5 mV sense peak everywhere; from cycle 64 the lead rises with the
-  // cycle to 1.5 times that
-  parameter int LEAD_CODE      = 24,
-  parameter int LEAD_MAX       = 36
+  // the trim step is 0.12 mV at ss_cold and 0.27 mV at ff_hot, so 16 steps lead by 1.9 to 4.3 mV;
+  // more fires the loop early at ff_hot, where the sense peak is 7.5 mV. From cycle 64 the lead
+  // rises with the cycle to 1.5 times that.
+  parameter int LEAD_CODE      = 16,
+  parameter int LEAD_MAX       = 24
 ) (
   input  logic       clk,
   input  logic       en,

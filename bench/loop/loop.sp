@@ -2,10 +2,10 @@ hoist-quartz injection loop from a forced edge, 0.1 mA, code held at 32
 .param vdd=1.2 vddb=1.2 step_en=1 code=32 load=9
 .param im_start=100u
 .param period=31.29n
-* trim dac: code 42.5 is the zero on a die without mismatch, and each code adds about 0.14 to 0.27 mV
+* trim dac: code 42.5 is the zero on a die without mismatch, and each code adds 0.12 to 0.27 mV
 * (ss_cold to ff_hot) to the trip level; the bench has no mismatch, so the code is the zero plus
-* 23 codes of lead, about 4 mV at tt
-.param trim=66
+* the sequencer's 16 codes of lead
+.param trim=58
 * the forced edge comes 45 degrees after the rising zero crossing of the motional current
 .param t_force={period / 4 + period / 8}
 .include ../../design/hq_core.spice
@@ -101,9 +101,14 @@ xana vddb vdd 0 xp xn ibias clk arm force level run hold park step_en
 cout clk_out 0 20f
 
 * buffers as ideal charge sharing leaves them after 32 drive cycles. the latch inputs start at
-* the second stage's output level, without which the operating point at ss_cold fails
+* the second stage's output level and the bootstrap links of the open stepwise switches at their
+* supply, without which the operating point at ss_cold finds no solution
 .ic v(xana.b1)={0.060 * vdd} v(xana.b2)={0.218 * vdd} v(xana.b3)={0.507 * vdd}
 + v(xana.xcore.latp)=0.14 v(xana.xcore.latn)=0.14
++ v(xana.xcore.xlegp.c2_link)={vddb} v(xana.xcore.xlegp.c3_link)={vddb}
++ v(xana.xcore.xlegp.d2_link)={vddb} v(xana.xcore.xlegp.d3_link)={vddb}
++ v(xana.xcore.xlegn.c2_link)={vddb} v(xana.xcore.xlegn.c3_link)={vddb}
++ v(xana.xcore.xlegn.d2_link)={vddb} v(xana.xcore.xlegn.d3_link)={vddb}
 
 .control
 save time v(xp) v(xn) i(vim) v(pol) v(xana.xcore.vsn) v(dec) v(arm)

@@ -20,8 +20,8 @@ module sequencer_tb;
   localparam int  PARK_CLOCKS    = 4;
   localparam int  SHORT_CLOCKS   = 53;
   localparam int  READY_CYCLES   = 32;
-  localparam int  LEAD_CODE      = 24;
-  localparam int  LEAD_MAX       = 36;
+  localparam int  LEAD_CODE      = 16;
+  localparam int  LEAD_MAX       = 24;
   localparam int  TRIM_ZERO_UV   = -6000;
   localparam int  TRIM_STEP_UV   = 140;
   localparam int  SIGMA_UV       = 1500;
@@ -371,7 +371,9 @@ module sequencer_tb;
           moving_count++;
           pending_drops++;
           drops++;
-          if (nearest_crossing($time) < LIMIT) crossing_moved[nearest_crossing($time)]++;
+          // the force comes up to three quarters of a half period after the crossing it serves
+          if (nearest_crossing($time - HALF_PERIOD / 4) < LIMIT)
+            crossing_moved[nearest_crossing($time - HALF_PERIOD / 4)]++;
           last_moved = nearest_crossing($time);
         end else if (clocks - last_decision_clock < 1 || clocks - last_decision_clock > 2) begin
           race_errors++;
@@ -587,7 +589,7 @@ module sequencer_tb;
     start(96, 0, PEAK_UV, 0, 0, 1'b0);
 
     // calibrated code near the top, so the sum saturates at 127
-    start(96, -9000, PEAK_UV, 0, 0, 1'b1);
+    start(96, -11000, PEAK_UV, 0, 0, 1'b1);
     check(calibrated + LEAD_CODE > 127 && final_trim == 127, "trim not saturated at 127");
 
     // calibrated code 0 and a sense peak below every trip level: each transition comes from a

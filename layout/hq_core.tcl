@@ -26,6 +26,35 @@ set lat(reset_w) 0.5
 set lat(set_pw) 1.0
 set lat(set_nw) 0.6
 
+# second stage sizes
+set stage(pair_w) 1.0
+set stage(pair_l) 0.3
+set stage(pair_units) ABBA
+set stage(cascode_w) 2.0
+set stage(load_w) 0.5
+set stage(load_l) 13.5
+set stage(load_pitch) 1.2
+set stage(en_pw) 0.5
+set stage(en_nw) 0.3
+set stage(bias_w) 2.0
+set stage(mirror_l) 1.0
+
+# trim dac sizes; a row holds two-finger units (letters) about shared sources, and a dot marks
+# a single finger at that end of the row
+set dac(unit_w) 1.0
+set dac(unit_l) 4.0
+set dac(rows) {
+    66F6666F66 F656FF656F 65F5665F56 5434FF4345 .R2RRRRRRR10.
+    FRRRRRRRR2 5434FF4345 65F5665F56 F656FF656F 66F6666F66
+}
+set dac(letters) {R REF F SF 6 S6 5 S5 4 S4 3 S3 2 S2 1 S1 0 S0}
+set dac(columns) 40.0
+set dac(switch_w) 0.3
+set dac(en_pw) 0.5
+set dac(en_nw) 0.3
+set dac(mirror_w) 1.0
+set dac(mirror_l) 4.0
+
 set out build/layout
 file mkdir $out
 units microns
@@ -294,6 +323,32 @@ proc rppd {x1 y w l} {
     return [list [expr {$x1 - 0.28}] [expr {$x2 + 0.28}]]
 }
 
+# two loads below the cursor, each in two series halves placed as first second second first,
+# from first and second to VSS
+proc loads {x w l pitch first second} {
+    global cursor
+    set y [expr {$cursor - 1.0}]
+    foreach name {r1a r2a r2b r1b} {
+        lassign [rppd $x $y $w $l] left($name) right($name)
+        set at($name) $y
+        set y [expr {$y - $pitch}]
+    }
+    rect m1 [expr {$left(r2a) - 0.13}] $at(r2b) [expr {$left(r2a) + 0.13}] $at(r2a)
+    via1 $left(r1a) $at(r1a)
+    via1 $left(r1b) $at(r1b)
+    set strap [expr {$x - 1.15}]
+    rect m2 $strap [expr {$at(r1b) - 0.15}] [expr {$strap + 0.3}] [expr {$at(r1a) + 0.15}]
+    rect m2 $strap [expr {$at(r1a) - 0.15}] $left(r1a) [expr {$at(r1a) + 0.15}]
+    rect m2 $strap [expr {$at(r1b) - 0.15}] $left(r1b) [expr {$at(r1b) + 0.15}]
+    foreach {name net} [list r1a $first r2a $second r2b VSS r1b VSS] {
+        via1 $right($name) $at($name)
+        track $net $right($name) $at($name)
+    }
+
+    # magic writes no EXTBlock over a drawn rppd
+    property MASKHINTS_EXTBLOCK [list [expr {$x - 0.61}] [expr {$at(r1b) - 0.43}] [expr {$x + $l + 0.61}] [expr {$at(r1a) + 0.43}]]
+}
+
 # kit cells in a row with their origins on y; a pin goes down (negative level) or up to a track
 proc kitrow {y cells pins} {
     global column
@@ -353,26 +408,7 @@ band enable $pre(en_nw) {EN} {VSS ENB}
 fet enable n 0 $pre(en_nw) 0.13 {VSS ENB} {EN}
 route enable
 
-# loads, each in two series halves placed as R1 R2 R2 R1
-set y [expr {$cursor - 1.0}]
-foreach name {r1a r2a r2b r1b} {
-    lassign [rppd 1.5 $y $pre(load_w) $pre(load_l)] left($name) right($name)
-    set at($name) $y
-    set y [expr {$y - $pre(load_pitch)}]
-}
-rect m1 [expr {$left(r2a) - 0.13}] $at(r2b) [expr {$left(r2a) + 0.13}] $at(r2a)
-via1 $left(r1a) $at(r1a)
-via1 $left(r1b) $at(r1b)
-rect m2 0.35 [expr {$at(r1b) - 0.15}] 0.65 [expr {$at(r1a) + 0.15}]
-rect m2 0.35 [expr {$at(r1a) - 0.15}] $left(r1a) [expr {$at(r1a) + 0.15}]
-rect m2 0.35 [expr {$at(r1b) - 0.15}] $left(r1b) [expr {$at(r1b) + 0.15}]
-foreach {name net} {r1a OUTN r2a OUTP r2b VSS r1b VSS} {
-    via1 $right($name) $at($name)
-    track $net $right($name) $at($name)
-}
-
-# magic writes no EXTBlock over a drawn rppd
-property MASKHINTS_EXTBLOCK [list 0.89 [expr {$at(r1b) - 0.43}] 19.11 [expr {$at(r1a) + 0.43}]]
+loads 1.5 $pre(load_w) $pre(load_l) $pre(load_pitch) OUTN OUTP
 
 finish hq_preamp {VDD VSS INP INN OUTP OUTN IB EN}
 
@@ -418,5 +454,119 @@ kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g
 }
 
 finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}
+
+# second stage, the cascodes below the input pair
+start hq_second_stage {EN ENB IB VDD TAIL INP INN DN DP OUTN OUTP VSS} 3.0 5.75
+
+band pair $stage(pair_w) {INP INN TAIL} {VDD DN TAIL DP}
+pair pair 0 $stage(pair_w) $stage(pair_l) $stage(pair_units) TAIL {INP DN} {INN DP}
+route pair
+
+band cascode $stage(cascode_w) {VSS} {VDD DN OUTN DP OUTP}
+set x [fet cascode p 1.5 $stage(cascode_w) 0.13 {OUTN DN OUTN} {VSS VSS} {1 0}]
+fet cascode p $x $stage(cascode_w) 0.13 {OUTP DP OUTP} {VSS VSS} {0 1}
+route cascode
+
+band bias $stage(bias_w) {EN ENB IB} {VDD ENB SWT TAIL}
+set x [fet bias p 0 $stage(en_pw) 0.13 {ENB VDD} {EN} {1 0}]
+set x [fet bias p $x $stage(bias_w) 0.13 {SWT VDD SWT} {ENB ENB} {0 0}]
+fet bias p $x $stage(bias_w) $stage(mirror_l) {TAIL SWT TAIL SWT TAIL} {IB IB IB IB} {0 1}
+route bias
+
+band enable $stage(en_nw) {EN} {VSS ENB}
+fet enable n 0 $stage(en_nw) 0.13 {VSS ENB} {EN}
+route enable
+
+loads 1.5 $stage(load_w) $stage(load_l) $stage(load_pitch) OUTN OUTP
+
+finish hq_second_stage {VDD VSS INP INN OUTP OUTN IB EN}
+
+# source and drain nets and gates of one row of the dac's source array
+proc sources {pattern} {
+    set letters $::dac(letters)
+    set left {}
+    set right {}
+    if {[string index $pattern 0] eq "."} {
+        set left [dict get $letters [string index $pattern 1]]
+        set pattern [string range $pattern 2 end]
+    }
+    if {[string index $pattern end] eq "."} {
+        set right [dict get $letters [string index $pattern end-1]]
+        set pattern [string range $pattern 0 end-2]
+    }
+
+    # an end dummy is tied to the region beside it, so every dummy is shorted
+    if {$left eq ""} {
+        set sd {VSS VSS}
+        set gates {VSS}
+    } else {
+        set sd [list $left $left VSS]
+        set gates [list $left REF]
+    }
+    foreach letter [split $pattern ""] {
+        lappend gates REF REF
+        lappend sd [dict get $letters $letter] VSS
+    }
+    if {$right eq ""} {
+        lappend gates VSS
+        lappend sd VSS
+    } else {
+        lappend gates REF $right
+        lappend sd $right $right
+    }
+    return [list $sd $gates]
+}
+
+# trim dac, the reference diode in the middle rows of the source array
+start hq_trim_dac {IB ENB REF SF S6 S5 S4 S3 S2 S1 S0 OUTN OUTP TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2
+    TRIM3 TRIMB3 TRIM4 TRIMB4 TRIM5 TRIMB5 TRIM6 TRIMB6 VDD EN VSS} $dac(columns)
+
+set row 0
+foreach pattern $dac(rows) {
+    lassign [sources $pattern] sd gates
+    set levels [concat REF [lsearch -all -inline -not [lsort -unique $gates] REF]]
+    set nets [concat VSS [lsearch -all -inline -not [lsort -unique $sd] VSS]]
+    band row$row $dac(unit_w) $levels $nets
+    fet row$row n 0 $dac(unit_w) $dac(unit_l) $sd $gates
+    route row$row
+    incr row
+}
+
+# switches of every bit in one diffusion, from OUTN through S0 to OUTP and on, then the dummy
+# pair on SF; each gate has its own level
+set gates {}
+foreach bit {0 1 2 3 4 5 6} {
+    if {$bit % 2} {
+        lappend gates TRIMB$bit TRIM$bit
+    } else {
+        lappend gates TRIM$bit TRIMB$bit
+    }
+}
+lappend gates VSS VDD
+band switch $dac(switch_w) [concat $gates EN] {VSS ENB OUTN OUTP S0 S1 S2 S3 S4 S5 S6 SF}
+set x [fet switch n [expr {$dac(columns) + 1.0}] $dac(switch_w) 0.13 \
+    {OUTN S0 OUTP S1 OUTN S2 OUTP S3 OUTN S4 OUTP S5 OUTN S6 OUTP SF OUTN} $gates]
+fet switch n $x $dac(en_nw) 0.13 {VSS ENB} {EN}
+route switch
+
+band bias $dac(mirror_w) {EN ENB IB} {VDD ENB SWD REF}
+set x [fet bias p [expr {$dac(columns) + 1.0}] $dac(en_pw) 0.13 {ENB VDD SWD} {EN ENB} {1 0}]
+fet bias p $x $dac(mirror_w) $dac(mirror_l) {SWD REF} {IB} {0 1}
+route bias
+
+# inverters for the bits' complements, the rails' vias in the first one; a pin further from the
+# columns takes a track further out, so no pin crosses another's track
+set base [expr {$column(VDD) - 0.2}]
+set cells {}
+set pins {}
+foreach bit {0 1 2 3 4 5 6} {
+    set x [expr {$base + 1.44 * $bit}]
+    lappend cells sg13g2_inv_1 $x
+    lappend pins TRIM$bit [expr {$x + 0.47}] 1.685 [expr {-1 - $bit}]
+    lappend pins TRIMB$bit [expr {$x + 0.97}] 2.6 [expr {1 + $bit}]
+}
+kitrow [expr {$cursor - 8.11}] $cells $pins
+
+finish hq_trim_dac {VDD VSS OUTP OUTN IB EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
 
 quit -noprompt

@@ -517,9 +517,10 @@ proc sources {pattern} {
     return [list $sd $gates]
 }
 
-# trim dac, the reference diode in the middle rows of the source array
-start hq_trim_dac {IB ENB REF SF S6 S5 S4 S3 S2 S1 S0 OUTN OUTP TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2
-    TRIM3 TRIMB3 TRIM4 TRIMB4 TRIM5 TRIMB5 TRIM6 TRIMB6 VDD EN VSS} $dac(columns)
+# trim dac, the reference diode in the middle rows of the source array; each bit's switch gates,
+# its inverter's pins and its columns share about 1.5 um of width
+start hq_trim_dac {IB ENB REF EN VSS VDD TRIM0 S0 TRIMB0 TRIM1 S1 TRIMB1 TRIM2 S2 TRIMB2 TRIM3 S3 TRIMB3
+    TRIM4 S4 TRIMB4 TRIM5 S5 TRIMB5 TRIM6 S6 TRIMB6 SF OUTN OUTP} $dac(columns)
 
 set row 0
 foreach pattern $dac(rows) {
@@ -532,40 +533,45 @@ foreach pattern $dac(rows) {
     incr row
 }
 
-# switches of every bit in one diffusion, from OUTN through S0 to OUTP and on, then the dummy
-# pair on SF; each gate has its own level
-set gates {}
-foreach bit {0 1 2 3 4 5 6} {
-    if {$bit % 2} {
-        lappend gates TRIMB$bit TRIM$bit
+# switches two bits a diffusion, from OUTN through the even bit's source to OUTP and through the
+# odd one's back to OUTN; the last holds bit 6 and the dummy pair on SF. The same gate of every
+# diffusion shares a level.
+band switch $dac(switch_w) {TRIM0|TRIM2|TRIM4|TRIM6 TRIMB0|TRIMB2|TRIMB4|TRIMB6 TRIMB1|TRIMB3|TRIMB5
+    TRIM1|TRIM3|TRIM5 VSS VDD EN} {VSS ENB OUTN OUTP S0|S4 S1|S5 S2|S6 S3|SF}
+set x [expr {$column(TRIM0) - 1.1}]
+set taps {1 0}
+foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
+    set bit [string index $even 1]
+    if {$odd eq "SF"} {
+        set gates [list TRIM$bit TRIMB$bit VSS VDD]
     } else {
-        lappend gates TRIM$bit TRIMB$bit
+        set gates [list TRIM$bit TRIMB$bit TRIMB[expr {$bit + 1}] TRIM[expr {$bit + 1}]]
     }
+    set x [fet switch n $x $dac(switch_w) 0.13 [list OUTN $even OUTP $odd OUTN] $gates $taps]
+    set taps {0 0}
 }
-lappend gates VSS VDD
-band switch $dac(switch_w) [concat $gates EN] {VSS ENB OUTN OUTP S0 S1 S2 S3 S4 S5 S6 SF}
-set x [fet switch n [expr {$dac(columns) + 1.0}] $dac(switch_w) 0.13 \
-    {OUTN S0 OUTP S1 OUTN S2 OUTP S3 OUTN S4 OUTP S5 OUTN S6 OUTP SF OUTN} $gates]
-fet switch n $x $dac(en_nw) 0.13 {VSS ENB} {EN}
+fet switch n $x $dac(en_nw) 0.13 {VSS ENB} {EN} {0 1}
 route switch
 
 band bias $dac(mirror_w) {EN ENB IB} {VDD ENB SWD REF}
-set x [fet bias p [expr {$dac(columns) + 1.0}] $dac(en_pw) 0.13 {ENB VDD SWD} {EN ENB} {1 0}]
+set x [fet bias p $dac(columns) $dac(en_pw) 0.13 {ENB VDD SWD} {EN ENB} {1 0}]
 fet bias p $x $dac(mirror_w) $dac(mirror_l) {SWD REF} {IB} {0 1}
 route bias
 
-# inverters for the bits' complements, the rails' vias in the first one; a pin further from the
-# columns takes a track further out, so no pin crosses another's track
-set base [expr {$column(VDD) - 0.2}]
+# inverters for the bits' complements under their columns, every pin on one track level; the
+# rails run on to the supply columns
+set base [expr {$column(TRIM0) - 0.07}]
+set y [expr {$cursor - 5.05}]
 set cells {}
 set pins {}
 foreach bit {0 1 2 3 4 5 6} {
     set x [expr {$base + 1.44 * $bit}]
     lappend cells sg13g2_inv_1 $x
-    lappend pins TRIM$bit [expr {$x + 0.47}] 1.685 [expr {-1 - $bit}]
-    lappend pins TRIMB$bit [expr {$x + 0.97}] 2.6 [expr {1 + $bit}]
+    lappend pins TRIM$bit [expr {$x + 0.47}] 1.685 -1 TRIMB$bit [expr {$x + 0.97}] 2.6 1
 }
-kitrow [expr {$cursor - 8.11}] $cells $pins
+kitrow $y $cells $pins
+rect m1 [expr {$column(VSS) - 0.25}] [expr {$y - 0.22}] [expr {$base + 0.1}] [expr {$y + 0.22}]
+rect m1 [expr {$column(VDD) - 0.25}] [expr {$y + 3.56}] [expr {$base + 0.1}] [expr {$y + 4.0}]
 
 finish hq_trim_dac {VDD VSS OUTP OUTN IB EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
 

@@ -1,7 +1,7 @@
 # generates doc/layout_hq_core.png from the drawn cells in build/layout
 
 set cells {hq_preamp hq_second_stage hq_trim_dac hq_latch}
-set scale 16.0
+set scale 8.0
 set gap 3.0
 set image doc/layout_hq_core.png
 set work build/layout/plot

@@ -324,7 +324,7 @@ proc rppd {x1 y w l} {
 }
 
 # two loads below the cursor, each in two series halves placed as first second second first,
-# from first and second to VSS
+# from first and second to VSS; the cursor moves below them
 proc loads {x w l pitch first second} {
     global cursor
     set y [expr {$cursor - 1.0}]
@@ -347,6 +347,7 @@ proc loads {x w l pitch first second} {
 
     # magic writes no EXTBlock over a drawn rppd
     property MASKHINTS_EXTBLOCK [list [expr {$x - 0.61}] [expr {$at(r1b) - 0.43}] [expr {$x + $l + 0.61}] [expr {$at(r1a) + 0.43}]]
+    set cursor [expr {$at(r1b) - 1.0}]
 }
 
 # kit cells in a row with their origins on y; a pin goes down (negative level) or up to a track
@@ -455,8 +456,9 @@ kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g
 
 finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}
 
-# second stage, the cascodes below the input pair
-start hq_second_stage {EN ENB IB VDD TAIL INP INN DN DP OUTN OUTP VSS} 3.0 5.75
+# second stage, the cascodes below the input pair and the loads below them, their outputs' ends
+# at the output columns; vss runs between the outputs to keep their coupling low
+start hq_second_stage {EN ENB IB VDD TAIL INP INN DN DP OUTN VSS OUTP} 3.0 5.75
 
 band pair $stage(pair_w) {INP INN TAIL} {VDD DN TAIL DP}
 pair pair 0 $stage(pair_w) $stage(pair_l) $stage(pair_units) TAIL {INP DN} {INN DP}
@@ -467,6 +469,8 @@ set x [fet cascode p 1.5 $stage(cascode_w) 0.13 {OUTN DN OUTN} {VSS VSS} {1 0}]
 fet cascode p $x $stage(cascode_w) 0.13 {OUTP DP OUTP} {VSS VSS} {0 1}
 route cascode
 
+loads [expr {$column(OUTP) + 0.5 - $stage(load_l) - 0.28}] $stage(load_w) $stage(load_l) $stage(load_pitch) OUTN OUTP
+
 band bias $stage(bias_w) {EN ENB IB} {VDD ENB SWT TAIL}
 set x [fet bias p 0 $stage(en_pw) 0.13 {ENB VDD} {EN} {1 0}]
 set x [fet bias p $x $stage(bias_w) 0.13 {SWT VDD SWT} {ENB ENB} {0 0}]
@@ -476,8 +480,6 @@ route bias
 band enable $stage(en_nw) {EN} {VSS ENB}
 fet enable n 0 $stage(en_nw) 0.13 {VSS ENB} {EN}
 route enable
-
-loads 1.5 $stage(load_w) $stage(load_l) $stage(load_pitch) OUTN OUTP
 
 finish hq_second_stage {VDD VSS INP INN OUTP OUTN IB EN}
 

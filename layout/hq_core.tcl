@@ -522,7 +522,7 @@ proc sources {pattern} {
 # trim dac, the reference diode in the middle rows of the source array; each bit's switch gates,
 # its inverter's pins and its columns share about 1.5 um of width
 start hq_trim_dac {IB ENB REF EN VSS VDD TRIM0 S0 TRIMB0 TRIM1 S1 TRIMB1 TRIM2 S2 TRIMB2 TRIM3 S3 TRIMB3
-    TRIM4 S4 TRIMB4 TRIM5 S5 TRIMB5 TRIM6 S6 TRIMB6 SF OUTN OUTP} $dac(columns)
+    TRIM4 S4 TRIMB4 TRIM5 S5 TRIMB5 TRIM6 S6 TRIMB6 OUTN SF OUTP} $dac(columns)
 
 set row 0
 foreach pattern $dac(rows) {
@@ -539,7 +539,7 @@ foreach pattern $dac(rows) {
 # odd one's back to OUTN; the last holds bit 6 and the dummy pair on SF. The same gate of every
 # diffusion shares a level.
 band switch $dac(switch_w) {TRIM0|TRIM2|TRIM4|TRIM6 TRIMB0|TRIMB2|TRIMB4|TRIMB6 TRIMB1|TRIMB3|TRIMB5
-    TRIM1|TRIM3|TRIM5 VSS VDD EN} {VSS ENB OUTN OUTP S0|S4 S1|S5 S2|S6 S3|SF}
+    TRIM1|TRIM3|TRIM5 VSS VDD EN} {OUTN VSS OUTP ENB S0|S4 S1|S5 S2|S6 S3|SF}
 set x [expr {$column(TRIM0) - 1.1}]
 set taps {1 0}
 foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {

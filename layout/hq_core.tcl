@@ -535,13 +535,15 @@ foreach pattern $dac(rows) {
     incr row
 }
 
-# switches two bits a diffusion, from OUTN through the even bit's source to OUTP and through the
-# odd one's back to OUTN; the last holds bit 6 and the dummy pair on SF. The same gate of every
-# diffusion shares a level.
-band switch $dac(switch_w) {TRIM0|TRIM2|TRIM4|TRIM6 TRIMB0|TRIMB2|TRIMB4|TRIMB6 TRIMB1|TRIMB3|TRIMB5
-    TRIM1|TRIM3|TRIM5 VSS VDD EN} {OUTN VSS OUTP ENB S0|S4 S1|S5 S2|S6 S3|SF}
-set x [expr {$column(TRIM0) - 1.1}]
+# switches two bits a diffusion, from one output through the even bit's source to the other and
+# through the odd one's back; the last holds bit 6 and the dummy pair on SF. Every other diffusion
+# has OUTP at its ends, so both outputs see the same diffusion and tracks, and the same gate of
+# every diffusion shares a level.
+band switch $dac(switch_w) {TRIM0|TRIMB2|TRIM4|TRIMB6 TRIMB0|TRIM2|TRIMB4|TRIM6 TRIMB1|TRIM3|TRIMB5
+    TRIM1|TRIMB3|TRIM5 VSS VDD EN} {ENB OUTN VSS OUTP S0|S4 S1|S5 S2|S6 S3|SF}
+set x [expr {$column(TRIM0) - 1.2}]
 set taps {1 0}
+set group 0
 foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
     set bit [string index $even 1]
     if {$odd eq "SF"} {
@@ -549,8 +551,15 @@ foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
     } else {
         set gates [list TRIM$bit TRIMB$bit TRIMB[expr {$bit + 1}] TRIM[expr {$bit + 1}]]
     }
-    set x [fet switch n $x $dac(switch_w) 0.13 [list OUTN $even OUTP $odd OUTN] $gates $taps]
+    set ends {OUTN OUTP}
+    if {$group % 2} {
+        set gates [concat {*}[lmap {first second} $gates {list $second $first}]]
+        set ends {OUTP OUTN}
+    }
+    lassign $ends outer inner
+    set x [fet switch n $x $dac(switch_w) 0.13 [list $outer $even $inner $odd $outer] $gates $taps]
     set taps {0 0}
+    incr group
 }
 fet switch n $x $dac(en_nw) 0.13 {VSS ENB} {EN} {0 1}
 route switch

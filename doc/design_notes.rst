@@ -848,3 +848,80 @@ self-timed decision after the forced edge, whose transition leaves VSN at 160 to
 degrees at tt and 61 to 84 degrees at ss_cold. The comparator decides 3 to 4 ns after VSN
 crosses the trip level on the loop's 1.5 mV/ns slope: up to 2 ns of sampling, the preamplifier's
 output pole (about 1.2 ns), the second stage and the latch.
+
+Second stage and trim DAC layout
+--------------------------------
+
+The second stage and the trim DAC are drawn by ``layout/hq_core.tcl`` in the same bands and
+columns as the preamplifier and the latch, and ``make layout`` writes all four cells.
+
+The second stage's input pair is one diffusion of 1 um / 0.3 um fingers in the order ABBA, each
+unit two fingers about its drain, with a dummy tied to TAIL at either end. The two cascodes lie
+side by side in the band below the pair. The loads follow the preamplifier's arrangement of
+series halves (R1 R2 R2 R1, 13.5 um each) directly under the cascodes, with their output ends at
+the OUTN and OUTP columns, and the bias and enable bands are at the bottom. A VSS column runs
+between OUTN and OUTP. The outputs are coupled by 0.4 fF, against 2.0 fF in a first drawing
+with the loads at the bottom and the two output columns side by side.
+
+The trim DAC's current sources are 200 fingers of 1 um / 4 um in ten rows. Every row is one
+diffusion of two-finger units about shared VSS sources, and each unit is one letter of
+``dac(rows)``. The reference diode fills the middle of the two centre rows (15 and 16 fingers).
+Bits 3 to 6 and 20 of the fixed source's 21 units sit in the outer rows, whose patterns are
+palindromes and repeat mirrored about the centre, so their centroids lie at the centre of the
+array, where the reference sits. Bits 0 to 2 and the last fixed unit take the ends of the centre
+rows. Every row ends in dummies tied to the region beside them (VSS, or REF and S0 at the ends
+of the centre row, whose end fingers are single), so LVS drops them.
+
+The switches are four diffusions of two bits each, placed under the bits' columns, with the
+seven sg13g2_inv_1 cells in a row below. Every other diffusion has OUTP at its ends, so the two
+outputs carry the same diffusion and nearly the same wiring (5.80 and 5.74 fF). Each bit's
+switch gates, inverter pins and three columns (TRIM, its source and TRIMB) share about 1.5 um of
+width, so the same gate of every diffusion takes one level and every inverter pin one track. The
+inverters' rails are extended in Metal1 to the VDD and VSS columns at the left of the row.
+
+================  ==========  ================  ================
+Cell              Area (um2)  OUTP wiring (fF)  OUTN wiring (fF)
+================  ==========  ================  ================
+hq_preamp         690.76      22.9              23.7
+hq_second_stage   413.27      3.20              3.43
+hq_trim_dac       6211.4      5.80              5.74
+hq_latch          399.96      2.93              3.09
+================  ==========  ================  ================
+
+The area is signoff's ``CELL.area_um2``. The wiring is the sum of Magic's capacitors on the net
+in ``build/extracted/CELL.spice``, as written by ``signoff extract signoff/hq_core.toml``.
+
+``signoff run signoff/hq_core.toml -j 2`` ends in SIGNOFF PASS with all four cells drawn. DRC is
+clean in the kit's deck (antenna rules are not run), LVS matches, and the cmp_delay testbench
+runs on the extracted netlists of all four cells:
+
+============================================  ========  ========  ========  ========
+Figure                                        tt        ss_cold   ss_hot    ff_hot
+============================================  ========  ========  ========  ========
+Decision delay at 5 mV (ns)                   0.501     0.867     0.841     0.345
+Decision delay at 0.5 mV (ns)                 0.658     1.681     1.117     0.499
+Calibrated trim code                          35        40        37        33
+============================================  ========  ========  ========  ========
+
+The planted fault ``tests/faults/stage_cascode_gate_vdd.patch`` straps the gate of the OUTP
+cascode to VDD. LVS of hq_second_stage catches it, because VDD then has one PMOS gate more and
+VSS one fewer than the schematic.
+
+Calibrated code below the schematic's zero code
+   With the schematic second stage and DAC the calibration settles at 42. With all four cells
+   drawn it settles 5 to 9 codes lower, which is about 1.2 mV at the input at tt. The first drawing
+   of both cells, with the second stage's loads at the bottom and its output columns side by
+   side, settled at 43 to 47 and took 3.67 ns for the 0.5 mV step at ss_cold. The shift was not traced
+   to one part of the wiring. The calibration removes it, but a code that is set as an offset
+   from the zero code, such as the loop's lead code, moves with it.
+
+Short gate buses in the switch band
+   A gate bus whose contact almost meets its via is shorter than the 0.35 um that the Metal1
+   area rule (M1.d) needs at the bus height of 0.26 um. The switch diffusions start 1.2 um to
+   the left of the TRIM0 column, which keeps every bus in the band above that length.
+
+Unused area under the DAC
+   The source array sets the DAC's width at about 99 um, while the switches, the bias band and
+   the inverters below it take less than 20 um of that width, so roughly 80 by 20 um under the
+   array is empty. The bands are stacked in one column, so the switches cannot sit beside the array
+   without tracks that cross them.

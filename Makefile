@@ -10,7 +10,7 @@ CORNER ?= tt
 
 .PHONY: all netlist layout plot rtl tests logic flow signoff startup restart record-restart sweeps clean
 
-all: netlist build/netlist/hq_core.spice layout rtl bench/handover/initial_state.spice
+all: netlist build/netlist/hq_core.spice layout rtl
 
 netlist: $(NETLISTS)
 
@@ -70,9 +70,6 @@ build/rtl/loop_%_sequencer.vvp: $(SEQUENCER) bench/common/bench_sequencer.sv
 build/rtl/bridge_code.vvp: bench/bridge/bridge_code.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s bridge_code -o $@ $^
-
-bench/handover/initial_state.spice: bench/handover/initial_state.tcl bench/tcl/crystal.tcl
-	tclsh $<
 
 tests:
 	tclsh tests/run.tcl

@@ -50,8 +50,10 @@ set dac(rows) {
 set dac(letters) {R REF F SF 6 S6 5 S5 4 S4 3 S3 2 S2 1 S1 0 S0}
 set dac(columns) 40.0
 set dac(switch_w) 0.3
-set dac(en_pw) 0.5
-set dac(en_nw) 0.3
+set dac(sink_w) 2.0
+set dac(sink_l) 2.0
+set dac(diode_w) 2.0
+set dac(diode_l) 1.0
 set dac(mirror_w) 1.0
 set dac(mirror_l) 4.0
 
@@ -521,7 +523,7 @@ proc sources {pattern} {
 
 # trim dac, the reference diode in the middle rows of the source array; each bit's switch gates,
 # its inverter's pins and its columns share about 1.5 um of width
-start hq_trim_dac {IB ENB REF EN VSS VDD TRIM0 S0 TRIMB0 TRIM1 S1 TRIMB1 TRIM2 S2 TRIMB2 TRIM3 S3 TRIMB3
+start hq_trim_dac {IB BIASP REF VSS VDD TRIM0 S0 TRIMB0 TRIM1 S1 TRIMB1 TRIM2 S2 TRIMB2 TRIM3 S3 TRIMB3
     TRIM4 S4 TRIMB4 TRIM5 S5 TRIMB5 TRIM6 S6 TRIMB6 OUTN SF OUTP} $dac(columns)
 
 set row 0
@@ -540,7 +542,7 @@ foreach pattern $dac(rows) {
 # has OUTP at its ends, so both outputs see the same diffusion and tracks, and the same gate of
 # every diffusion shares a level.
 band switch $dac(switch_w) {TRIM0|TRIMB2|TRIM4|TRIMB6 TRIMB0|TRIM2|TRIMB4|TRIM6 TRIMB1|TRIM3|TRIMB5
-    TRIM1|TRIMB3|TRIM5 VSS VDD EN} {ENB OUTN VSS OUTP S0|S4 S1|S5 S2|S6 S3|SF}
+    TRIM1|TRIMB3|TRIM5 VSS VDD} {OUTN VSS OUTP S0|S4 S1|S5 S2|S6 S3|SF}
 set x [expr {$column(TRIM0) - 1.2}]
 set taps {1 0}
 set group 0
@@ -561,12 +563,17 @@ foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
     set taps {0 0}
     incr group
 }
-fet switch n $x $dac(en_nw) 0.13 {VSS ENB} {EN} {0 1}
 route switch
 
-band bias $dac(mirror_w) {EN ENB IB} {VDD ENB SWD REF}
-set x [fet bias p $dac(columns) $dac(en_pw) 0.13 {ENB VDD SWD} {EN ENB} {1 0}]
-fet bias p $x $dac(mirror_w) $dac(mirror_l) {SWD REF} {IB} {0 1}
+# reference from the always-on ibias line: the sink, the diode and the mirror into the array's
+# reference diode
+band sink $dac(sink_w) {IB} {VSS BIASP}
+fet sink n $dac(columns) $dac(sink_w) $dac(sink_l) {VSS BIASP} {IB}
+route sink
+
+band bias $dac(diode_w) {BIASP} {VDD BIASP REF}
+set x [fet bias p $dac(columns) $dac(diode_w) $dac(diode_l) {BIASP VDD} {BIASP} {1 0}]
+fet bias p $x $dac(mirror_w) $dac(mirror_l) {VDD REF} {BIASP} {0 1}
 route bias
 
 # inverters for the bits' complements under their columns, every pin on one track level; the
@@ -584,6 +591,6 @@ kitrow $y $cells $pins
 rect m1 [expr {$column(VSS) - 0.25}] [expr {$y - 0.22}] [expr {$base + 0.1}] [expr {$y + 0.22}]
 rect m1 [expr {$column(VDD) - 0.25}] [expr {$y + 3.56}] [expr {$base + 0.1}] [expr {$y + 4.0}]
 
-finish hq_trim_dac {VDD VSS OUTP OUTN IB EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
+finish hq_trim_dac {VDD VSS OUTP OUTN IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
 
 quit -noprompt

@@ -176,18 +176,20 @@ A review of the revised toggle path added cases 12 to 17.
      - A timeout 12 clocks after the synchronised edge drove the missed half period's polarity
        into the next one, which then never armed.
      - serious
-     - The timeout is 8 clocks from the synchronised edge, and FORCE sets POL to the expected
-       level instead of toggling it.
-     - loop with one decision suppressed at tt and ss_cold
-     - open: the loop testbench has no suppressed-decision case yet
+     - The timeout is 7 clocks from the synchronised edge (finding 18), and FORCE sets POL to
+       the expected level instead of toggling it.
+     - loop_missed, the loop with the sequencer and the decision of cycle 33 suppressed, at tt
+       and ss_cold (row loop_missed_growth)
+     - covered
    * - 14
      - The code register stepped 1.4 to 2.5 ns after SENSE rose, so the bank switched inside
        the sensing window and its channel charge could toggle the bridge.
      - serious
      - The code reaches the bank through kit latches in the phase generator that are open only
        while SENSE is low.
-     - loop across the code step from 31 to 32
-     - open: the loop testbench holds code 32 throughout
+     - loop_code, the loop with the sequencer from drive cycle 28 across the code step from 31
+       to 32 (row loop_code_step_lag)
+     - covered by the testbench; the row is met at tt and not at ss_cold
    * - 15
      - SHORT opens on the 2 ns grid up to 11.5 degrees off the Im peak, and the 50 kohm bias
        loop keeps 60% of the resulting offset after 100 ns.
@@ -211,3 +213,59 @@ A review of the revised toggle path added cases 12 to 17.
      - ARM low clears ARMED, and ARM drops on the synchronised edge of cycle NCYC.
      - handover, startup (drive cycles)
      - covered
+
+A review of the loop lead added cases 18 to 22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 18
+     - A timeout 8 clocks after the synchronised edge lands 85 to 110 degrees behind a missed
+       crossing at ss_cold, and back-to-back timeouts slip 50 degrees each, so one miss costs
+       about four cycles of growth and a sense peak below the lead stalls the current.
+     - serious
+     - The timeout fires 7 clocks after the synchronised edge, a second timeout in a row follows
+       the 8 and 7 clock pattern, and each timeout lowers the lead one step.
+     - loop_missed at tt and ss_cold, loop_lead (lead started at 100 steps) at ss_cold, the
+       sequencer testbench's runs of missed decisions
+     - covered
+   * - 19
+     - A 3 mV lead at ss_cold leaves 68 degrees of lag, and a DAC step that follows the pair's
+       transconductance shrinks the lead in the cold.
+     - minor
+     - A lead of about 4 mV at every corner, with a step that does not shrink in the cold.
+     - trim testbench (step per corner), loop testbench (lead and growth over the ideal)
+     - open: the step is 0.12 mV at ss_cold and 0.27 mV at ff_hot, so the 16-step lead is
+       1.9 to 4.3 mV; a larger lead fires the loop early at ff_hot
+   * - 20
+     - After cycle 64 the code stops while the current grows, so the lead angle falls and the
+       lag climbs to 60 to 71 degrees by cycle 96 at ss_cold.
+     - minor
+     - The lead code rises with the cycle count from cycle 64, to 1.5 times its base.
+     - sequencer testbench (lead after cycle 64)
+     - covered in the logic; no loop testbench at code 64 with 0.25 mA yet
+   * - 21
+     - Offset plus lead span -4.5 to +7.5 mV in steps under 0.2 mV, which a 5-bit DAC cannot
+       cover, and an adder that wraps puts a die at the top of the range 12 mV low.
+     - minor
+     - A 7-bit DAC of about 0.14 mV steps over -6 to +12 mV, and a saturating sum.
+     - offset testbench with the calibration (rows offset_trimmed, offset_trimmed_hot), the
+       sequencer testbench's saturation at both ends
+     - covered; the start-up with the offset at plus and minus 3 sigma is not run yet
+   * - 22
+     - A loop testbench that holds one code at one amplitude cannot fit a trip level and a
+       latency apart, and a fixed latency cannot give the misses of finding 18.
+     - minor
+     - The model's trip level comes from a static comparator testbench at two trim codes, its
+       latency is fitted on the loop testbench and checked at code 16, and it samples on the
+       2 ns grid with the arming rule and the sequencer's own timeout.
+     - model testbench (latency at codes 32 and 16)
+     - covered
+

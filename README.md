@@ -7,9 +7,10 @@ current, which a clocked comparator senses on a binary sense resistor bank. Each
 goes in four steps through three 137 pF buffer capacitors held near a quarter, a half and three
 quarters of the supply, so most of the pin charge is recycled. After a programmed number of
 drive cycles a current-starved CMOS Pierce core takes over. A decision of the comparator clocks
-a drive flip-flop in the phase generator directly, and the SystemVerilog sequencer only arms
-that flip-flop, forces the first sixteen drive cycles from CLK and counts cycles through a
-synchroniser. The technique follows "Energy Efficient Startup of Crystal Oscillators Using
+a drive flip-flop in the phase generator directly, and the SystemVerilog sequencer only trims the
+comparator's offset at EN, arms that flip-flop, forces the first sixteen drive cycles from CLK and
+counts cycles through a synchroniser. The comparator trips a programmed lead above the reference,
+so each decision comes ahead of the current's reversal by about the loop's own latency. The technique follows "Energy Efficient Startup of Crystal Oscillators Using
 Stepwise Charging" (IEEE Journal of Solid-State Circuits, 2021), Sections II and III. The macro
 uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 
@@ -26,9 +27,10 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
               | sense pull-downs                           |
              VSN -- hq_sense_bank 37.5 ohm .. 2.4 kohm     hq_slicer -> CLK_OUT
               |
-   hq_preamp -> hq_latch (CLK 500 MHz, gated) -> DEC -> drive flip-flop (hq_phase_gen) -> POL -> legs
-                                                          ^ ARM, FORCE, LEVEL, code      | POL
-                                                          hq_sequencer (synchronised) <--+
+   hq_preamp + hq_trim_dac -> hq_second_stage -> hq_latch (CLK 500 MHz, gated) -> DEC -> drive flip-flop
+                 ^ TRIM[6:0]                                      |  (hq_phase_gen) -> POL -> legs
+                 |                                                v DEC          ^ ARM, FORCE, LEVEL, code
+                 +------------------------------------------------------ hq_sequencer (synchronised POL, DEC)
 ```
 
 ## Results

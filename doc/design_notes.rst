@@ -849,7 +849,8 @@ Offset after calibration, worst of 30 (mV)    0.22      0.27      0.31      0.42
 
 The rows for the drawn cells come from ``signoff run signoff/hq_core.toml``, which simulates the
 extracted preamplifier and latch with the second stage and the trim DAC from their schematics;
-the configuration ends in SIGNOFF FAIL because those two cells are not drawn. The untrimmed
+the configuration ended in SIGNOFF FAIL until those two cells were drawn (see "Second stage and
+trim DAC layout" below). The untrimmed
 offset sigma was 1.46, 0.86, 1.47 and 4.67 mV before the second stage.
 
 The loop testbench gave the following (``signoff sim signoff/hoist_quartz.toml loop --corner

@@ -146,8 +146,10 @@ The forced cycles follow as before, 33 edges at half periods of 8, 8, 8, 8 and 7
 loop is armed at the last one. From the first rising POL edge on, TRIM is the calibrated code
 plus a lead code, saturated at 127. The lead is applied during the forced cycles already, where
 ARM is low and it has no effect, so that the trim DAC has settled long before the first armed
-evaluation instead of stepping at it. The lead starts at 28 steps (about 4 mV). From cycle 64 it
-follows 28 x cycle / 64, which reaches 42 steps (about 6 mV) at cycle 96 and stays there. Each
+evaluation instead of stepping at it. The lead starts at 16 steps, 1.9 mV at ss_cold and 4.3 mV
+at ff_hot, because the trim DAC's step follows the input pair's transconductance and a larger
+lead fires the loop early at ff_hot. From cycle 64 it follows 16 x cycle / 64, which reaches 24
+steps at cycle 96 and stays there. Each
 timeout takes one step off, and the lead never goes below zero. The lead reaches TRIM one drive
 cycle after it changes.
 
@@ -177,7 +179,7 @@ start-up testbench.
 | FORCED_HALVES | 32 | forced half periods after the first forced edge |
 | TIMEOUT_CLOCKS | 7 | clocks from the synchronised POL edge to a timeout |
 | LAG_CLOCKS | 2 | further clocks for the first armed half period |
-| LEAD_CODE, LEAD_MAX | 28, 42 | lead up to cycle 64 and its ceiling, in trim steps |
+| LEAD_CODE, LEAD_MAX | 16, 24 | lead up to cycle 64 and its ceiling, in trim steps |
 | PREBIAS_CYCLES | 16 | drive cycles of Pierce and slicer bias before handover |
 | WAIT_CLOCKS, PARK_CLOCKS, SHORT_CLOCKS | 6, 4, 53 | handover counts |
 | READY_CYCLES | 32 | CLK_OUT cycles from the synchronised release to READY |
@@ -211,7 +213,7 @@ slicer follows the pins. The testbench counts every failed check and prints the 
 | 5 | 32 | 0 | 8 mV | none | runs |
 | 6 | 256 | 0 | 8 mV | none | runs |
 | 7 | 96 | 0 | 8 mV | none | dead (no CLK_OUT after release) |
-| 8 | 96 | -9 mV | 8 mV | none (TRIM saturates at 127) | runs |
+| 8 | 96 | -11 mV | 8 mV | none (TRIM saturates at 127) | runs |
 | 9 | 96 | +8 mV | 1.5 mV | every one (the peak is below every trip level) | runs |
 | 10 | 96 | 0 | 3 mV | those before the lead has fallen below the peak | runs |
 | 11 | 96 | 0 | 8 mV | none | runs, after EN fell near cycle 40 and rose 100 ns later |
@@ -242,7 +244,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the preamplifier and the latch in Magic and writes `build/layout/CELL.gds` |
+| `make layout` | draws the preamplifier, the trim DAC, the second stage and the latch in Magic and writes `build/layout/CELL.gds` |
 | `make plot` | generates `doc/layout_hq_core.png` from the drawn cells |
 | `make startup` | netlists every cell, runs the whole start-up from EN at tt and writes `doc/startup_tt.png` |
 | `bash .ci/run` | what CI runs: builds from source, runs `make tests`, then `signoff run` on each configuration in `signoff/` |
@@ -262,11 +264,13 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | flow/ | the OpenROAD flow's configuration, constraints and driver script for hq_sequencer |
 | model/ | the real-number model hq_model.sv and its top for Icarus |
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
+| bench/loop_cases/ | the injection loop with the sequencer from drive cycle 28: the code step from 31 to 32, a suppressed decision and a lead above the sense peak |
+| bench/trim/ | the trim DAC's trip level over its 128 codes (run by hand) |
 | bench/model/ | the model testbench and its characterisation decks (its loop deck is bench/loop cut short at run time) |
 | bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
 | bench/sweep/ | the model's drive-cycle and temperature sweeps and their plots |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
-| layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the preamplifier and the latch), and plot.tcl |
-| signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core: the preamplifier and the latch so far), the locked limits copies and the pending list |
-| tests/ | known-answer tests, the sequencer testbenches in logic/, cases/, fixtures/ and planted faults in faults/ |
+| layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the comparator's four cells), and plot.tcl |
+| signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core: the comparator so far), the locked limits copies and the pending list |
+| tests/ | known-answer tests, the sequencer testbenches in logic/, cases/ (among them a small deck that the start-up testbench's control lines must stop on), fixtures/ and planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |

@@ -11,6 +11,10 @@ ren ensrc en 1k
 .csparam vth={vdd / 2}
 .csparam period={2 * 3.141592653589793 * sqrt(6.2m * 4f) / (1 + 4f / (2 * (1.5p + 6p)))}
 
+* a tighter relative tolerance than the other testbenches' own: at 2e-3 the transient stopped on a
+* time step too small at 0.89 us after the lead was cut to 16 trim steps
+.options reltol=1e-3
+
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)
 * the transient ends at the tenth slicer period within 500 ppm of the loaded period after

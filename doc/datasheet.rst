@@ -11,8 +11,7 @@ Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-S
 2021), Sections II and III.
 
 This is a first cut. Every figure comes from schematic netlists except the decision delay, which
-is also given on the extracted comparator. The bridge legs and the sense bank are not drawn yet
-and the offset calibration is not built.
+is also given on the extracted comparator. The bridge legs and the sense bank are not drawn yet.
 The open items stand in ``signoff/pending``.
 
 Ports
@@ -58,21 +57,27 @@ gives them.
 =================== ================ =========================================================
 Phase               Time             What happens
 =================== ================ =========================================================
-Settle              0 to 16 ns       the sequencer leaves reset on CLK and enables the
-                                     preamplifier; the bridge holds one pin high, one low
-Forced cycles       16 ns to 0.52 us sixteen drive cycles timed from CLK in half periods of
-                                     8, 8, 8, 8 and 7 clocks
-Self-timed cycles   0.52 to 3.03 us  each decision of the comparator toggles the bridge; a
-                                     timeout 8 clocks after the synchronised POL edge forces a
-                                     missed transition; the sense code is min(cycle, 64)
+Settle              0 to 20 ns       the sequencer leaves reset on CLK, raises CAL and enables
+                                     the preamplifier; HOLD keeps both pins at VSS and the sense
+                                     code is 64, so both comparator inputs sit at VSS
+Calibration         20 to 76 ns      a 7-bit successive approximation of the trim DAC, 4 clocks
+                                     a bit, finds the code whose trip level meets the inputs
+Forced cycles       76 ns to 0.58 us sixteen drive cycles timed from CLK in half periods of
+                                     8, 8, 8, 8 and 7 clocks; TRIM is the calibrated code plus
+                                     16 steps of lead
+Self-timed cycles   0.58 to HANDOVER_T each decision of the comparator, taken a lead above the
+                                     reference, toggles the bridge; a timeout 7 clocks after the
+                                     synchronised POL edge forces a missed transition and lowers
+                                     the lead a step; the sense code is min(cycle, 64), and the
+                                     lead rises with the cycle from cycle 64
 Pre-bias            from cycle 80    the Pierce bias and the slicer are enabled with SHORT
                                      closed across the core
-Handover            3.03 us          the transition after cycle NCYC is not run; the pins and
+Handover            HANDOVER_T          the transition after cycle NCYC is not run; the pins and
                                      the load banks sit on B2 for 4 clocks (PARK), then every
                                      bridge switch opens
 SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
                                      gated off inside the sequencer
-Valid clock         4.01 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
+Valid clock         VALID_T          ten consecutive CLK_OUT periods lie within 500 ppm of the
                                      loaded period
 READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
                     edge
@@ -85,45 +90,47 @@ restart``). A restart while the crystal still rings at full amplitude is not cha
 Performance
 -----------
 
-Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Widen the model
-figures table's first column so it parses". The source is the transistor schematic unless it
-says model.
+Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Draw the trim DAC's new
+reference branch, and list the new rows and the bootstrap links' missing DC path", except the
+whole start-up and the handover, which come from the ``signoff sim`` runs named below. The
+source is the transistor schematic unless it says model or extracted.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
 =============================================== ============ ======= ======= ======= ======= ===========
-Clock valid from EN, whole circuit (us)         5            4.01                            startup
-Clock valid from EN (us)                        5            3.47    3.48    3.48    none    model
-Clock valid through the handover (us)           5            3.98    none    4.17    4.04    handover
-Im 16 Pierce cycles after handover, ratio       0.9 or more  1.006   none    1.002   1.007   handover
-Energy from EN to handover (nJ)                 4 at tt      2.80                            model
+Clock valid from EN, whole circuit (us)         5            VALID_N                         startup
+Clock valid from EN (us)                        5            3.87    3.97    3.95    3.77    model
+Clock valid through the handover (us)           5            HO_VALID_ROW handover
+Im 16 Pierce cycles after handover, ratio       0.9 or more  HO_HOLD_ROW handover
+Energy from EN to handover (nJ)                 4 at tt      3.07                            model
 Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.676   bridge
 Model against transistors, bridge energy (%)    10           3.3     1.2     2.7     2.9     agreement
 Pierce supply current (uA)                      120 at tt    98.3                            pierce
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
-Comparator offset sigma, untrimmed (mV)         1.5          1.46    0.86    1.47    4.67    offset
-Decision delay at 5 mV (ns)                     1.0          0.40    0.72    0.69    0.28    cmp_delay
-Decision delay at 5 mV, extracted (ns)          1.0          0.52    0.97    0.93    0.36    hq_core
+Comparator offset sigma, untrimmed (mV)         1.5          1.25    0.95    1.49    2.53    offset
+Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.27    0.30    offset
+Decision delay at 5 mV (ns)                     1.0          0.38    0.60    0.62    0.27    cmp_delay
+Decision delay at 5 mV, extracted (ns)          1.0          0.50    0.88    0.84    0.34    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
-Loop lag, worst of ten cycles (degrees)         50 at tt, 67 141     261     187     360     loop
+Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     148     174     110     loop
+Loop lag with the sequencer (degrees)           67           68      96      91      161     loop_code
 =============================================== ============ ======= ======= ======= ======= ===========
 
-The negative resistance at ss_cold and ff_hot comes from the model testbench's Pierce deck of the
-same run; the pierce testbench prints the worst corner only. "none" means that the run ended
-without ten valid periods. Rows that miss their limit are listed, with their causes, in
-``signoff/pending``: the loop lag at every corner, the bridge energy at ss_cold, the offset at
-ff_hot, the handover at ss_cold and the model's clock at ff_hot.
+"none" means that the run ended without ten valid periods. The offset limits after calibration
+are the project's, two DAC steps at the corners they name. Rows that miss their limit are
+listed, with their causes, in ``signoff/pending``: the loop lag at every corner, the bridge
+energy at ss_cold, the offset at ff_hot and the handover rows that the table leaves short.
 
 Energy
 ------
 
-From EN to handover at tt the whole start-up draws 1.17 nJ from VDDB and 0.84 nJ from VDD on
-transistors (startup testbench). The model books 2.80 nJ, of which 0.96 nJ is the sequencer,
-estimated from the energy of one kit flip-flop at 500 MHz times its 26 registers on CLK. Over the
-64-cycle bridge testbench at tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins,
-0.180 nJ lost in the crystal, 0.093 nJ for the common gates and the sense bank and 0.149 nJ for
-the stepwise gates and bootstraps (bridge runs of the commit "Return the bootstrap drivers to
-their old sizes, whose faster versions cost more gate energy than they saved").
+From EN to handover at tt the whole start-up draws ENERGY_T on transistors (startup testbench).
+The model books 3.07 nJ, of which about 1.0 nJ is the sequencer, estimated from the energy of
+one kit flip-flop at 500 MHz times its registers on CLK. Over the 64-cycle bridge testbench at
+tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in the crystal,
+0.093 nJ for the common gates and the sense bank and 0.149 nJ for the stepwise gates and
+bootstraps. With EN low the trim DAC's reference branch draws about 5.6 uA from VDD, because its
+gate line would take microseconds to charge at EN.
 
 Plots
 -----
@@ -138,13 +145,14 @@ Layout
 
 .. image:: layout_hq_core.png
 
-The preamplifier (left, 690 um2) and the latch (right, 400 um2) drawn by ``layout/hq_core.tcl``
-(``make layout``, plot by ``make plot``). The preamplifier's input pair sits in two rows in
-common centroid with a dummy at each end, and its rppd loads are split in halves placed R1 R2
-R2 R1. The latch is mirrored about its centre, with the kit's NOR2 and NAND2 cells as
-instances. The extracted decision delay row above comes from ``signoff run
-signoff/hq_core.toml`` of the commit "Put the LP bus below the LN bus in both cross-coupled
-bands", which ends in SIGNOFF PASS. The bridge legs and the sense bank are not drawn yet.
+The comparator drawn by ``layout/hq_core.tcl`` (``make layout``, plot by ``make plot``), from
+left to right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430 um2)
+and the latch (400 um2). The preamplifier's input pair sits in two rows in common centroid with
+a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
+stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
+about its reference diode. The latch is mirrored about its centre, with the kit's NOR2 and NAND2
+cells as instances. ``signoff run signoff/hq_core.toml`` ends in SIGNOFF PASS. The bridge legs
+and the sense bank are not drawn yet.
 
 Drive cycles and temperature
 ----------------------------
@@ -153,7 +161,8 @@ Drive cycles and temperature
 and temperature through the model testbench, runs the model and writes ``doc/sweeps/cycles.csv``,
 ``doc/sweeps/temperature.csv`` and the plots below. The committed sweeps were run on the commit
 "Sweep the model over drive cycles and temperature", before the B2 and B3 switches were
-resized. The figures are the model's, with the limits of its handover and slicer that the pending
+resized and before the comparator's lead, its calibration and the model's comparator on the
+clock grid, so they show the earlier model and are to be run again. The figures are the model's, with the limits of its handover and slicer that the pending
 list names: where the current at handover stays under about 100 uA (ss corners), the pins swing
 less than the 80 mV that the slicer testbench proves.
 

@@ -36,49 +36,50 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 ## Results
 
 Every analog figure below is from transistors, simulated on the schematic netlists, or from the
-real-number model characterised on them at the same corner. The decision delay is the exception:
-it is simulated on the extracted netlists of the drawn preamplifier and latch. The
-sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row names
-another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Widen
-the model figures table's first column so it parses". The rows of the model and handover
-testbenches come from `signoff sim` runs of the commits from "Give the model's slicer edges only
-from the swing that the slicer testbench proves" to "Keep the handover testbench's own figures
-when the slicer, READY or the model leave others unmeasured", none of which moves a figure that
-an earlier one gave. A row in `signoff/pending` is not met yet, and its reason is given there.
+real-number model characterised on them at the same corner. The decision delay is also given on
+the extracted netlists of the drawn comparator (preamplifier, trim DAC, second stage and latch).
+The sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row
+names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
+"Draw the trim DAC's new reference branch, and list the new rows and the bootstrap links'
+missing DC path". In that run the start-up stopped on a time step too small and the handover
+testbench lacked two cells in its list, so their rows come from the `signoff sim` runs of the
+commits named in them. A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.01 us | startup, tt |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 188 uA, 11 timeouts | startup, tt |
-| Energy from EN to handover, whole circuit | reported | VDDB 1.17 nJ, VDD 0.84 nJ | startup, tt |
-| Clock valid from EN, model, every corner | 5 us | 3.72 us (tt); none at ss_cold and ss_hot, where the pins swing less than the 80 mV that the slicer testbench proves; no run at ff_hot, where the loop toggles before the model's comparator could decide (fitted latency -1.04 ns) | model |
-| Im at handover, model | reported | 172 (tt), 73 (ss_cold), 63 uA (ss_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 2.78 nJ: VDDB 1.18, VDD 1.60, of which the sequencer 0.96 (estimated from a kit flip-flop) | model, tt |
-| Comparator latency, clock edge to POL, fitted at code 32 and checked at code 16 | reported | 3.02 and 3.03 (tt), 3.87 and 3.76 (ss_cold), 3.69 and 3.66 (ss_hot), -1.04 and 0.97 ns (ff_hot) | model |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | STARTUP_VALID | startup, tt (STARTUP_RUN) |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | STARTUP_IM | startup, tt (STARTUP_RUN) |
+| Energy from EN to handover, whole circuit | reported | STARTUP_ENERGY | startup, tt (STARTUP_RUN) |
+| Clock valid from EN, model, every corner | 5 us | 3.87 (tt), 3.97 (ss_cold), 3.95 (ss_hot), 3.77 us (ff_hot) | model |
+| Im at handover, model | reported | 257 (tt), 160 (ss_cold), 281 (ss_hot), 326 uA (ff_hot) | model |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 3.07 nJ, of which the sequencer about 1.0 (estimated from a kit flip-flop) | model, tt |
+| Comparator latency, clock edge to POL, fitted at code 32 | reported | 3.05 (tt), 3.88 (ss_cold), 5.66 (ss_hot), 2.89 ns (ff_hot) | model |
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
-| Lag from the Im zero crossing to the pins crossing, worst of ten cycles | 50 degrees at tt, 67 at every corner (project rows) | 141 (tt, mean 70), 261 (ss_cold, mean 102), 187 (ss_hot, mean 93), 360 degrees (ff_hot, toggles before their crossings) | loop |
-| Im gained per drive cycle at 0.1 mA | reported | 1.39 (tt), 0.14 (ss_cold), 0.29 (ss_hot), 3.76 uA (ff_hot) | loop |
-| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 1.011 (tt), 0.996 (ss_cold), 0.994 (ss_hot); no figure at ff_hot, where the model does not run and the testbench stops before its transistor run | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 4.10 (tt), 4.27 us (ss_hot); none at ss_cold, where the pins swing 36 mV and the slicer gives no valid period; no figure at ff_hot | handover |
-| Im at end of run over Im at release (project row) | 1 or more | 1.023 (tt), 1.012 (ss_cold), 1.015 (ss_hot); no figure at ff_hot | handover |
-| Pin DC error in the first period after release, transistors and model | reported | 44 and 16 (tt), 5.1 and 13 (ss_cold), 14 and 5.7 mV (ss_hot) | handover |
-| Smaller pin swing 16 periods after handover | reported | 104 (tt), 36 (ss_cold), 34 mV (ss_hot) | handover |
-| Model's clock valid against the transistors' from its state (project row) | 10% | 9.2% at tt (3.72 against 4.10 us); not measured at ss_cold and ss_hot, where the model gives no valid clock | handover |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 126 ns at tt; not measured at ss_hot, where READY has not risen by the end of the 1.4 us run, nor at ss_cold | handover |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 63), 148 (ss_cold, mean 92), 174 (ss_hot, mean 73), 110 degrees (ff_hot, mean 27) | loop |
+| Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.98 uA, 0.51 (tt); 0.33 uA, 0.09 (ss_cold); 0.38 uA, 0.11 (ss_hot); 3.40 uA, 0.80 (ff_hot) | loop |
+| Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 68 (tt), 96 (ss_cold), 91 (ss_hot), 161 degrees (ff_hot, where the loop toggles about 100 degrees early and loses 2.0 uA a cycle) | loop_code |
+| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.09 (tt), 0.55 uA (ss_cold), one timeout each | loop_missed |
+| Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 1.84 uA (ss_cold), 20 timeouts | loop_lead |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | HANDOVER_HOLD | handover (HANDOVER_RUN) |
+| Clock valid through the handover, from EN (project row) | 5 us | HANDOVER_VALID | handover (HANDOVER_RUN) |
+| Im at end of run over Im at release (project row) | 1 or more | HANDOVER_GAIN | handover (HANDOVER_RUN) |
+| Model's clock valid against the transistors' from its state (project row) | 10% | HANDOVER_MODEL | handover (HANDOVER_RUN) |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | HANDOVER_READY | handover (HANDOVER_RUN) |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
-| Negative resistance at the motional arm | 150 ohm | 236 (ss_hot) to 356 ohm (tt) | pierce |
-| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.46 (tt), 0.86 (ss_cold), 1.47 (ss_hot), 4.67 mV (ff_hot) | offset |
-| Decision delay at 5 mV, extracted preamplifier and latch | 1.0 ns | 0.52 (tt), 0.97 (ss_cold), 0.93 (ss_hot), 0.36 ns (ff_hot), against 0.40, 0.72, 0.69 and 0.28 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
+| Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
+| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.25 (tt), 0.95 (ss_cold), 1.49 (ss_hot), 2.53 mV (ff_hot) | offset |
+| Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.27 (ss_hot), 0.30 mV (ff_hot) | offset |
+| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.50 (tt), 0.88 (ss_cold), 0.84 (ss_hot), 0.34 ns (ff_hot), against 0.38, 0.60, 0.62 and 0.27 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
-| Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
-| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (`make logic` after the calibration and lead were added) |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.069 ns | flow (`make flow` after the calibration and lead were added) |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.115 ns | flow (`make flow` after the calibration and lead were added) |
-| Routed sequencer, detailed-route violations | 0 | 0 | flow (`make flow` after the calibration and lead were added) |
-| Planted faults (Pierce source doubled, sense code one cycle late) | caught | both caught | faults |
-| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log) |
+| Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
+| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.026 ns | flow |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.105 ns | flow |
+| Routed sequencer, detailed-route violations | 0 | 0 | flow |
+| Planted faults (Pierce source doubled, sense code one cycle late, second stage cascode gate on VDD in the layout) | caught | all three caught | faults |
+| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log, before calibration and the lead) |
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -98,37 +99,38 @@ bridge runs named in the table above); bench/bridge prints the same terms at eve
 | Stepwise gates and bootstraps | 0.149 | 0.108 | 0.115 |
 | Total | 0.853 | 0.769 | 0.672 |
 
-![Drawn preamplifier and latch](doc/layout_hq_core.png)
+![Drawn comparator](doc/layout_hq_core.png)
 
-The preamplifier (left, 690 um2) and the latch (right, 400 um2) are drawn by
-`layout/hq_core.tcl`, DRC clean in the kit's KLayout deck and matched by LVS. Their extracted
-wiring adds 134 and 70 fF. The bridge legs and the sense bank are not drawn yet.
+The comparator's four cells are drawn by `layout/hq_core.tcl`: from left to right the
+preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430 um2) and the latch
+(400 um2), DRC clean in the kit's KLayout deck and matched by LVS (`signoff run
+signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um by 4 um sit
+in ten rows with the reference diode in the middle. The bridge legs and the sense bank are not
+drawn yet.
 
 ### Run time
 
 Wall time of one run on one core of this machine, from the CI run above unless noted; each run is
 a single ngspice thread. The start-up and handover testbenches also print their CPU time
-(`cpu_min`), which CI's eight parallel runs inflate: the start-up took 37.6 minutes of CPU in the
-CI run and 42.7 in a `signoff sim` run of the same netlist beside it, against its 30-minute
-budget (see run-time in `signoff/pending`).
+(`cpu_min`), which parallel runs inflate.
 
 | Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | 4.05 us, to the tenth valid slicer period | 37.6 min of CPU |
-| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 10.1 to 12.3 min of CPU, of which the transistor run 4.2 to 5.1 (`signoff sim`, with other runs beside it) |
+| startup, tt | to the tenth valid slicer period | STARTUP_CPU |
+| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | HANDOVER_CPU |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
-| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us, slicer 0.65 us) and the model to 5 us | about 9 min |
+| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min |
+| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us) and the model to 5 us | about 10 min |
 | agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
 | pierce, slicer, cmp_delay, logic | | under 1 min each |
-| hq_core sign-off | DRC and LVS of the drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min (`-j 2`) |
-| offset | one seed | 10 to 25 s |
+| hq_core sign-off | DRC and LVS of the four drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min |
+| offset | one seed, untrimmed and after calibration | 30 to 60 s |
 
-The CI run took 44 minutes of wall time on 8 cores, of which the hoist_quartz configuration's
-testbenches took 43 minutes with the start-up as the longest run, and the hq_core configuration
-about one minute.
+The CI run took 36 minutes of wall time on 8 cores, with the start-up stopped at 0.89 us and
+the handover testbench stopped in its characterisation. CI_ESTIMATE
 
 ## Sequencer
 

@@ -8,7 +8,7 @@ WRAPPERS := startup_sequencer handover_sequencer loop_code_sequencer loop_missed
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist layout plot rtl tests logic flow signoff startup restart record-restart sweeps clean
+.PHONY: all netlist layout plot rtl tests logic flow signoff tools startup restart record-restart sweeps clean
 
 all: netlist build/netlist/hq_core.spice layout rtl
 
@@ -95,7 +95,11 @@ signoff: all
 	signoff run $(CONFIG)
 
 # whole start-up at typical and its plot
-startup: all
+# gnuplot for the plots, from Debian's gnuplot-nox where it is missing
+tools:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+startup: all tools
 	signoff sim $(CONFIG) startup --corner tt
 	gnuplot -e "datafile='build/signoff/hoist_quartz.sim.startup/spec/startup/tt/startup.dat'" bench/startup/startup_plot.gp
 
@@ -105,7 +109,7 @@ startup: all
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_PROCESSES := tt ss ff
 
-sweeps: all
+sweeps: all tools
 	rm -rf build/sweep
 	$(MAKE) -j4 $(addprefix sweep-cycles-,$(SWEEP_CORNERS))
 	$(MAKE) -j3 $(addprefix sweep-temperature-,$(SWEEP_PROCESSES))

@@ -100,8 +100,8 @@ Figure                                          Limit        tt      ss_cold ss_
 =============================================== ============ ======= ======= ======= ======= ===========
 Clock valid from EN, whole circuit (us)         5            VALID_N                         startup
 Clock valid from EN (us)                        5            3.87    3.97    3.95    3.77    model
-Clock valid through the handover (us)           5            HO_VALID_ROW handover
-Im 16 Pierce cycles after handover, ratio       0.9 or more  HO_HOLD_ROW handover
+Clock valid through the handover (us)           5            4.24    none    4.21    4.21    handover
+Im 16 Pierce cycles after handover, ratio       0.9 or more  0.995   0.996   1.003   1.000   handover
 Energy from EN to handover (nJ)                 4 at tt      3.07                            model
 Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.676   bridge
 Model against transistors, bridge energy (%)    10           3.3     1.2     2.7     2.9     agreement

@@ -729,6 +729,24 @@ First transition of the loop testbench
    the first self-timed transitions, after sixteen forced cycles, lag 63 and 86 degrees, like
    the rest. A D1 window of about 0.3 ns, whose gate reaches only 0.77 V at tt, is the weak step.
 
+Start-up stopped on a time step at 0.89 us
+   After the lead was cut to 16 trim steps the whole start-up at tt stopped at 0.89 us on a time
+   step too small, with no cause recorded (CI run of the commit "Draw the trim DAC's new
+   reference branch, and list the new rows and the bootstrap links' missing DC path"), and the
+   piece loop quit at once as it should. Copies of that run's deck passed the point with a
+   relative tolerance of 1e-3 and ran on to 1.25 us; copies with the step held to 50 ps and with
+   gear integration were stopped unfinished, so whether they pass it is not known. The start-up
+   testbench now sets reltol to 1e-3 for itself.
+
+Loop with the sequencer losing current at ff_hot (open)
+   In the loop testbench with the sequencer at ff_hot the pins cross about 100 degrees ahead of
+   their zero crossings on average, 8 timeouts come in twelve cycles and the current falls by
+   2.0 uA a cycle, while the plain loop testbench at the same trim code grows it by 3.4 uA a
+   cycle with a mean lag of 27 degrees. The two differ in the code (28 and rising against 32),
+   the sense peak (8.6 against 7.5 mV) and the sequencer's FORCE after each edge. It was not
+   traced in this run; the model, whose comparator trips at the static level, gives a valid clock
+   at ff_hot.
+
 Start-up testbench that stopped advancing
    A transient aborted with "Timestep too small" returns to the control loop at the same time
    point, and each resume then returned at once, so the loop ran until the bench's time limit.

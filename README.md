@@ -60,11 +60,11 @@ commits named in them. A row in `signoff/pending` is not met yet, and its reason
 | Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 68 (tt), 96 (ss_cold), 91 (ss_hot), 161 degrees (ff_hot, where the loop toggles about 100 degrees early and loses 2.0 uA a cycle) | loop_code |
 | Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.09 (tt), 0.55 uA (ss_cold), one timeout each | loop_missed |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 1.84 uA (ss_cold), 20 timeouts | loop_lead |
-| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | HANDOVER_HOLD | handover (HANDOVER_RUN) |
-| Clock valid through the handover, from EN (project row) | 5 us | HANDOVER_VALID | handover (HANDOVER_RUN) |
-| Im at end of run over Im at release (project row) | 1 or more | HANDOVER_GAIN | handover (HANDOVER_RUN) |
-| Model's clock valid against the transistors' from its state (project row) | 10% | HANDOVER_MODEL | handover (HANDOVER_RUN) |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | HANDOVER_READY | handover (HANDOVER_RUN) |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.24 (tt), 4.21 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 83 mV and no ten valid periods follow within the run | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
+| Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
+| Model's clock valid against the transistors' from its state (project row) | 10% | 8.9% (tt), 6.0% (ss_hot), 10.5% (ff_hot); not measured at ss_cold | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 64 (tt), 33 (ss_hot), 32 ns (ff_hot); not measured at ss_cold | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
@@ -117,7 +117,7 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | Testbench | Simulated | Time |
 |---|---|---|
 | startup, tt | to the tenth valid slicer period | STARTUP_CPU |
-| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | HANDOVER_CPU |
+| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.0 to 16.4 min of CPU, of which the transistor run 5.6 to 6.2 (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench", four corners side by side) |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
 | loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min |

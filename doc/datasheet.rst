@@ -65,19 +65,19 @@ Calibration         20 to 76 ns      a 7-bit successive approximation of the tri
 Forced cycles       76 ns to 0.58 us sixteen drive cycles timed from CLK in half periods of
                                      8, 8, 8, 8 and 7 clocks; TRIM is the calibrated code plus
                                      16 steps of lead
-Self-timed cycles   0.58 to HANDOVER_T each decision of the comparator, taken a lead above the
+Self-timed cycles   0.58 to 3.07 us  each decision of the comparator, taken a lead above the
                                      reference, toggles the bridge; a timeout 7 clocks after the
                                      synchronised POL edge forces a missed transition and lowers
                                      the lead a step; the sense code is min(cycle, 64), and the
                                      lead rises with the cycle from cycle 64
 Pre-bias            from cycle 80    the Pierce bias and the slicer are enabled with SHORT
                                      closed across the core
-Handover            HANDOVER_T          the transition after cycle NCYC is not run; the pins and
+Handover            3.07 us          the transition after cycle NCYC is not run; the pins and
                                      the load banks sit on B2 for 4 clocks (PARK), then every
                                      bridge switch opens
 SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
                                      gated off inside the sequencer
-Valid clock         VALID_T          ten consecutive CLK_OUT periods lie within 500 ppm of the
+Valid clock         4.02 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
                                      loaded period
 READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
                     edge
@@ -85,20 +85,20 @@ READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
 
 When EN falls, every block is reset and both fast pull-downs hold the pins at VSS. A restart 100
 ns after EN falls at cycle 18 gives a valid clock 1.99 us after EN rises again (``make
-restart``). A restart while the crystal still rings at full amplitude is not characterised yet.
+restart``, recorded before the calibration and the lead were added). A restart while the crystal
+still rings at full amplitude is not characterised yet.
 
 Performance
 -----------
 
-Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Draw the trim DAC's new
-reference branch, and list the new rows and the bootstrap links' missing DC path", except the
-whole start-up and the handover, which come from the ``signoff sim`` runs named below. The
-source is the transistor schematic unless it says model or extracted.
+Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Take the handover hold
+and core gain off the pending list, met at every corner, and give the other handover rows their
+figures". The source is the transistor schematic unless it says model or extracted.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
 =============================================== ============ ======= ======= ======= ======= ===========
-Clock valid from EN, whole circuit (us)         5            VALID_N                         startup
+Clock valid from EN, whole circuit (us)         5            4.02                            startup
 Clock valid from EN (us)                        5            3.87    3.97    3.95    3.77    model
 Clock valid through the handover (us)           5            4.24    none    4.21    4.21    handover
 Im 16 Pierce cycles after handover, ratio       0.9 or more  0.995   0.996   1.003   1.000   handover
@@ -124,7 +124,7 @@ energy at ss_cold, the offset at ff_hot and the handover rows that the table lea
 Energy
 ------
 
-From EN to handover at tt the whole start-up draws ENERGY_T on transistors (startup testbench).
+From EN to handover at tt the whole start-up draws 1.34 nJ from VDDB and 0.99 nJ from VDD on transistors (startup testbench).
 The model books 3.07 nJ, of which about 1.0 nJ is the sequencer, estimated from the energy of
 one kit flip-flop at 500 MHz times its registers on CLK. Over the 64-cycle bridge testbench at
 tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in the crystal,

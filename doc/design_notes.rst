@@ -738,6 +738,16 @@ Start-up stopped on a time step at 0.89 us
    gear integration were stopped unfinished, so whether they pass it is not known. The start-up
    testbench now sets reltol to 1e-3 for itself.
 
+Self-timed cycles run on the timeout's pattern in the start-up (open)
+   In the whole start-up at tt with the lead of 16 steps, 158 transitions after the forced
+   cycles were counted as timeouts (PROBE), against 3 with 24 steps. Each decision comes shortly
+   after the timeout's FORCE, which then makes the edge, and further timeouts follow the 8 and 7
+   clock pattern, so the drive is timed by CLK at the phase of the first timeout and the lead
+   runs down to zero. The current still reached 320 uA at handover and the clock was valid at
+   4.02 us (CI run of the commit "Take the handover hold and core gain off the pending list,
+   met at every corner, and give the other handover rows their figures"), but the loop is not
+   self-timed there.
+
 Loop with the sequencer losing current at ff_hot (open)
    In the loop testbench with the sequencer at ff_hot the pins cross about 100 degrees ahead of
    their zero crossings on average, 8 timeouts come in twelve cycles and the current falls by

@@ -40,16 +40,15 @@ real-number model characterised on them at the same corner. The decision delay i
 the extracted netlists of the drawn comparator (preamplifier, trim DAC, second stage and latch).
 The sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row
 names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
-"Draw the trim DAC's new reference branch, and list the new rows and the bootstrap links'
-missing DC path". In that run the start-up stopped on a time step too small and the handover
-testbench lacked two cells in its list, so their rows come from the `signoff sim` runs of the
-commits named in them. A row in `signoff/pending` is not met yet, and its reason is given there.
+"Take the handover hold and core gain off the pending list, met at every corner, and give the
+other handover rows their figures". A row in `signoff/pending` is not met yet, and its reason is
+given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | STARTUP_VALID | startup, tt (STARTUP_RUN) |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | STARTUP_IM | startup, tt (STARTUP_RUN) |
-| Energy from EN to handover, whole circuit | reported | STARTUP_ENERGY | startup, tt (STARTUP_RUN) |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.02 us | startup, tt |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 320 uA, 158 timeouts | startup, tt |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.34 nJ, VDD 0.99 nJ | startup, tt |
 | Clock valid from EN, model, every corner | 5 us | 3.87 (tt), 3.97 (ss_cold), 3.95 (ss_hot), 3.77 us (ff_hot) | model |
 | Im at handover, model | reported | 257 (tt), 160 (ss_cold), 281 (ss_hot), 326 uA (ff_hot) | model |
 | Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 3.07 nJ, of which the sequencer about 1.0 (estimated from a kit flip-flop) | model, tt |
@@ -60,11 +59,11 @@ commits named in them. A row in `signoff/pending` is not met yet, and its reason
 | Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 68 (tt), 96 (ss_cold), 91 (ss_hot), 161 degrees (ff_hot, where the loop toggles about 100 degrees early and loses 2.0 uA a cycle) | loop_code |
 | Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.09 (tt), 0.55 uA (ss_cold), one timeout each | loop_missed |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 1.84 uA (ss_cold), 20 timeouts | loop_lead |
-| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
-| Clock valid through the handover, from EN (project row) | 5 us | 4.24 (tt), 4.21 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 83 mV and no ten valid periods follow within the run | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
-| Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
-| Model's clock valid against the transistors' from its state (project row) | 10% | 8.9% (tt), 6.0% (ss_hot), 10.5% (ff_hot); not measured at ss_cold | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 64 (tt), 33 (ss_hot), 32 ns (ff_hot); not measured at ss_cold | handover (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench") |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.24 (tt), 4.21 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 83 mV and no ten valid periods follow within the run | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover |
+| Model's clock valid against the transistors' from its state (project row) | 10% | 8.9% (tt), 6.0% (ss_hot), 10.5% (ff_hot); not measured at ss_cold | handover |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 64 (tt), 33 (ss_hot), 32 ns (ff_hot); not measured at ss_cold | handover |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
@@ -116,8 +115,8 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 
 | Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | to the tenth valid slicer period | STARTUP_CPU |
-| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.0 to 16.4 min of CPU, of which the transistor run 5.6 to 6.2 (`signoff sim` of the commit "List the comparator's new cells and the clock gate's or2 for the handover testbench", four corners side by side) |
+| startup, tt | to the tenth valid slicer period | 31.0 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30) |
+| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.3 to 17.4 min of CPU, of which the transistor run 6.5 to 7.0 |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
 | loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min |
@@ -129,8 +128,7 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | hq_core sign-off | DRC and LVS of the four drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min |
 | offset | one seed, untrimmed and after calibration | 30 to 60 s |
 
-The CI run took 36 minutes of wall time on 8 cores, with the start-up stopped at 0.89 us and
-the handover testbench stopped in its characterisation. CI_ESTIMATE
+The CI run took 49 minutes of wall time on 8 cores, with the start-up as the longest run, and exited 0: hoist_quartz ends in SIGNOFF OPEN and hq_core in SIGNOFF PASS.
 
 ## Sequencer
 

@@ -738,6 +738,31 @@ Start-up stopped on a time step at 0.89 us
    gear integration were stopped unfinished, so whether they pass it is not known. The start-up
    testbench now sets reltol to 1e-3 for itself.
 
+Sequencer outputs a nanosecond late in the testbenches
+   d_cosim delays every output of the co-simulated logic by its parameter ``delay``, 1 ns unless
+   set, and the testbenches' models did not set it. Every sequencer output (ARM, FORCE, LEVEL,
+   the codes and TRIM) reached its kit buffer a nanosecond after its clock edge, where the kit's
+   flip-flop takes 0.13 to 0.29 ns. In the whole start-up at tt the trial codes of the
+   calibration then reached the latch 1 ns late and the search ended at code 31, 11 codes (about
+   2 mV) below the comparator's zero code, which took most of the lead away. The first
+   self-timed decision came after the timeout's FORCE and every later edge was forced. The
+   models now set ``delay`` to the flip-flop's clock to Q at its lightest load in the kit's
+   libraries (``bench/common/cosim_delay.spice``: 0.19 ns typical, 0.29 ns slow, 0.13 ns fast,
+   chosen by the supply). With it the loop testbench with the sequencer at tt gave 66 degrees at
+   worst and 2.26 uA per cycle (68 degrees and 2.16 uA before; ``signoff sim`` of loop_code at
+   tt), and the start-up's self-timed edges came without timeouts through its first 0.9 us.
+
+Calibration decided on an unsettled trial code
+   With the output delay set, the start-up's calibration at tt ended at code 48 against the
+   schematic's zero code of 42. A trial code reaches the latch's inputs about 2.3 ns after its
+   clock edge (the second stage's outputs crossed zero 2.3 ns after the code moved from 32 to
+   48), and with four clocks a bit the search decided on the first evaluation after the edge,
+   1.7 ns on. The trial of 48 was kept, and the bits below it could only bring the code back to
+   48. The search now takes six clocks a bit and decides on the third evaluation, 5.7 ns after
+   the edge (CAL is high for 50 clocks, 100 ns, instead of 36). The sequencer testbench's
+   stand-in for the comparator now applies a trial code 3.5 ns after it changes; with four
+   clocks a bit the same testbench ends its calibration at code 31 against 42 and fails.
+
 Self-timed cycles run on the timeout's pattern in the start-up (open)
    In the whole start-up at tt with the lead of 16 steps, 158 transitions after the forced
    cycles were counted as timeouts (PROBE), against 3 with 24 steps. Each decision comes shortly

@@ -2,9 +2,10 @@
 
 module hq_sequencer #(
   parameter int SETTLE_CLOCKS  = 8,
-  // clocks per trim bit: the evaluation after the edge that sets a trial code has had about 2 ns
-  // to settle, and its decision passes the two-stage synchroniser by the fourth edge
-  parameter int CAL_CLOCKS     = 4,
+  // clocks per trim bit: a trial code reaches the latch's inputs about 2.3 ns after its edge at
+  // tt, later at ss_cold, so the bit is decided on the third evaluation after that edge, 5.7 ns
+  // on, whose decision passes the two-stage synchroniser by the sixth edge
+  parameter int CAL_CLOCKS     = 6,
   // 16 forced drive cycles take the current to about 50 uA, where the sense code is 16 and the
   // charge the sense switch injects at each transition drains within one clock
   parameter int FORCED_HALVES  = 32,

@@ -2,7 +2,8 @@ hoist-quartz bridge and buffers over 64 drive cycles, four-step and direct charg
 .include ../../build/netlist/hq_bridge_leg.spice
 .include ../../build/netlist/hq_sense_bank.spice
 .include ../../build/netlist/hq_phase_gen.spice
-.model bridge_code_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bridge_code.vvp"]
+.model bridge_code_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bridge_code.vvp"] delay={tcq}
+.include ../common/cosim_delay.spice
 .param vdd=1.2 vddb=1.2
 
 * supplies: pull-ups, common gates and stepwise gates metered apart for each run

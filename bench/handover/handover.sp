@@ -4,7 +4,8 @@ hoist-quartz handover from the model's state four drive cycles before, at 96 cyc
 .param ncyc=96 load=9 step_en=1
 .include initial_state.spice
 .include $ROOT/bench/common/board.spice
-.model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/handover_sequencer.vvp"]
+.model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/handover_sequencer.vvp"] delay={tcq}
+.include ../common/cosim_delay.spice
 
 ven ensrc 0 {vdd}
 ren ensrc en 1k

@@ -1,7 +1,8 @@
 hoist-quartz whole start-up from EN at 96 drive cycles
 .param vdd=1.2 vddb=1.2 ncyc=96 load=9 step_en=1
 .include ../common/board.spice
-.model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_sequencer.vvp"]
+.model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_sequencer.vvp"] delay={tcq}
+.include ../common/cosim_delay.spice
 
 ven ensrc 0 pwl(0 0 10n 0 10.1n {vdd})
 ren ensrc en 1k

@@ -7,11 +7,11 @@ module sequencer_tb;
   localparam time SENSE_DELAY    = 4000;
   localparam time TOGGLE_DELAY   = 300;
   localparam time TRANSITION     = 2000;
-  localparam time TRIM_SETTLE    = 1800;
+  localparam time TRIM_SETTLE    = 3500;
   localparam time DEC_DELAY      = 1000;
   localparam time CORE_START     = 100000;
   localparam int  SETTLE_CLOCKS  = 8;
-  localparam int  CAL_CLOCKS     = 4;
+  localparam int  CAL_CLOCKS     = 6;
   localparam int  FORCED_HALVES  = 32;
   localparam int  PREBIAS_CYCLES = 16;
   localparam int  TIMEOUT_CLOCKS = 7;
@@ -90,6 +90,8 @@ module sequencer_tb;
     return real'(peak_uv) * $sin(phase) * (pol ? 1.0 : -1.0);
   endfunction
 
+  // a trial code reaches the latch's inputs about 2.3 ns after it changes in the whole start-up
+  // at tt (longer at the slow corners); the stand-in takes 3.5 ns
   always @(trim) trim_settled <= #TRIM_SETTLE trim;
 
   always @(force_pol or level)

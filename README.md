@@ -135,11 +135,11 @@ The CI run took 49 minutes of wall time on 8 cores, with the start-up as the lon
 The sequencer leaves reset two clocks after EN rises and first trims the comparator's offset.
 It raises CAL, holds HOLD high and RUN low and sets the sense code to 64, so both comparator
 inputs sit at VSS, enables the preamplifier and waits 8 clocks for it to settle. A successive
-approximation then finds the 7-bit trim in 4 clocks a bit, starting from code 64: the trial code
-is set on one clock edge, the evaluation after the next edge decides it, and DEC reaches the
-register through a two-stage synchroniser by the fourth. DEC = 1 puts the trip level above the
+approximation then finds the 7-bit trim in 6 clocks a bit, starting from code 64: the trial code
+is set on one clock edge, the evaluation after the third edge decides it, 5.7 ns after the code
+changed, and DEC reaches the register through a two-stage synchroniser by the sixth. DEC = 1 puts the trip level above the
 inputs and clears the trial bit, so the result is the largest code whose trip level is not above
-them. CAL is high for 36 clocks (72 ns), and the first forced edge comes on the clock on which
+them. CAL is high for 50 clocks (100 ns), and the first forced edge comes on the clock on which
 CAL falls.
 
 The forced cycles follow as before, 33 edges at half periods of 8, 8, 8, 8 and 7 clocks, and the
@@ -175,7 +175,7 @@ start-up testbench.
 | Parameter | Value | Meaning |
 |---|---|---|
 | SETTLE_CLOCKS | 8 | preamplifier settling before the first trial code |
-| CAL_CLOCKS | 4 | clocks a trim bit |
+| CAL_CLOCKS | 6 | clocks a trim bit, decided on the third evaluation after the trial code |
 | FORCED_HALVES | 32 | forced half periods after the first forced edge |
 | TIMEOUT_CLOCKS | 7 | clocks from the synchronised POL edge to a timeout |
 | LAG_CLOCKS | 2 | further clocks for the first armed half period |
@@ -218,7 +218,7 @@ slicer follows the pins. The testbench counts every failed check and prints the 
 | 10 | 96 | 0 | 3 mV | those before the lead has fallen below the peak | runs |
 | 11 | 96 | 0 | 8 mV | none | runs, after EN fell near cycle 40 and rose 100 ns later |
 
-Each start checks the reset values, the 36 clocks of CAL with the bridge held and the code at
+Each start checks the reset values, the 50 clocks of CAL with the bridge held and the code at
 64, the calibrated code (the trip level within one step at or below the inputs, or the end of the
 range), the 8, 8, 8, 8, 7 clock pattern of the 33 forced edges, arming, the sense code and TRIM
 after each rising edge against the testbench's own account of the lead, pre-bias at NCYC minus

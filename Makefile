@@ -1,6 +1,8 @@
 # hoist-quartz build, testbenches and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# the kit's own .spiceinit, which the sweeps' temperature points copy, finds its models through PDK
+export PDK := ihp-sg13g2
 CELLS := hq_bridge_leg hq_sense_bank hq_preamp hq_second_stage hq_trim_dac hq_latch hq_phase_gen hq_pierce hq_load_bank hq_slicer hq_bias
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 SEQUENCER := rtl/hq_sequencer.sv rtl/hq_clock_gate.sv

@@ -763,7 +763,7 @@ Calibration decided on an unsettled trial code
    stand-in for the comparator now applies a trial code 3.5 ns after it changes; with four
    clocks a bit the same testbench ends its calibration at code 31 against 42 and fails.
 
-Self-timed cycles run on the timeout's pattern in the start-up (open)
+Self-timed cycles run on the timeout's pattern in the start-up
    In the whole start-up at tt with the lead of 16 steps, 158 transitions after the forced
    cycles were counted as timeouts (PROBE), against 3 with 24 steps. Each decision comes shortly
    after the timeout's FORCE, which then makes the edge, and further timeouts follow the 8 and 7
@@ -772,6 +772,11 @@ Self-timed cycles run on the timeout's pattern in the start-up (open)
    4.02 us (CI run of the commit "Take the handover hold and core gain off the pending list,
    met at every corner, and give the other handover rows their figures"), but the loop is not
    self-timed there.
+   The cause was the sequencer's nanosecond of output delay in the testbenches and the
+   calibration that it upset (the two notes above). With the output delay set, and still four
+   clocks a calibration bit (code 48), the whole start-up at tt counted no timeout after the
+   forced cycles, Im reached 284 uA at handover and the clock was valid at 3.90 us
+   (``signoff sim`` at tt, 29.9 minutes of CPU).
 
 Loop with the sequencer losing current at ff_hot (open)
    In the loop testbench with the sequencer at ff_hot the pins cross about 100 degrees ahead of
@@ -974,6 +979,25 @@ First decision lost at the handover's start (open)
    crossing. With today's timeout of 8 clocks after the synchronised edge the loop then stays on
    timeouts until handover, a drive cycle later than in the model. The sequencer outputs must
    hold their preset values in the operating point for the state to carry.
+
+Settling after SHORT opens (open)
+   In the handover testbench at tt (``signoff sim`` of the commit "Set the co-simulated
+   sequencer's output delay to the kit flip-flop's clock to Q, and give each calibration bit
+   six clocks so that it is decided on a settled trial code") SHORT opens 0.9 ns before a peak
+   of the motional current, as planned, yet the pins' differential mean over the first period
+   is 183 mV; it is 50 mV ten periods later, and the clock is valid 1.19 us after handover. The
+   offset is not the phase of the release: as the core starts to amplify, the drain's swing
+   grows and its mean moves (the inverter's current is starved on one side and exponential on
+   the other), and the 50 kohm loop follows at about 150 ns an e-fold. Two netlist copies of
+   that run added the switched feedback of the architecture, 5 kohm of rhigh (1 um by 3.4 to
+   3.7 um) through an NMOS of 2 um / 0.13 um across the core. Switched on for 300 ns from a
+   bench source, it brought the offset under 3 mV from the third to the ninth period, but
+   switching it off moved the drain's mean again (36 mV, and one period 5% long), and the
+   clock was valid 1.16 us after handover. With its gate held at VDD while SHORT is closed and
+   then falling through 150 kohm into 1 pF (150 ns), the offset swung to -55 mV at the fourth
+   period as the feedback faded and was under 3 mV from the fourteenth; valid 1.03 us after
+   handover. Neither is taken. A fade much slower than the loop, or a feedback that sets the
+   drain's mean rather than the difference, is the next step.
 
 Pins swing unequally on transistors (open)
    Sixteen periods after handover at tt the pins swing 104 mV (XP) and 187 mV (XN) on

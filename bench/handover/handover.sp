@@ -5,7 +5,7 @@ hoist-quartz handover from the model's state four drive cycles before, at 96 cyc
 .include initial_state.spice
 .include $ROOT/bench/common/board.spice
 .model hq_sequencer_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/handover_sequencer.vvp"] delay={tcq}
-.include ../common/cosim_delay.spice
+.include $ROOT/bench/common/cosim_delay.spice
 
 ven ensrc 0 {vdd}
 ren ensrc en 1k

@@ -24,9 +24,17 @@ proc base_run {corner} {
     set out [file join $work base_$corner]
     set folder [file join $out spec model $corner]
     if {![file exists [file join $folder model_parameters.txt]]} {
+        # signoff sim judges every row of the model testbench at the corner it is given, also
+        # the start-up energy that the specification sets at tt only, so a missed row there is
+        # not a failed run; the sweep needs a run that finished, with its valid time printed
+        # or the one failure a point may record
         if {[catch {exec signoff sim [file join $root signoff hoist_quartz.toml] model --corner $corner --out $out >@ stdout 2>@ stderr} message]} {
             set log [file join $folder command.log]
-            if {![file exists $log] || ![no_valid_clock [deck::read_text $log]]} {
+            if {![file exists $log] || ![file exists [file join $folder model_parameters.txt]]} {
+                error "the model testbench failed at $corner: $message"
+            }
+            set text [deck::read_text $log]
+            if {![regexp -line {^valid_us = \S+$} $text] && ![no_valid_clock $text]} {
                 error "the model testbench failed at $corner: $message"
             }
         }

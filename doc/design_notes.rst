@@ -729,7 +729,7 @@ First transition of the loop testbench
    the first self-timed transitions, after sixteen forced cycles, lag 63 and 86 degrees, like
    the rest. A D1 window of about 0.3 ns, whose gate reaches only 0.77 V at tt, is the weak step.
 
-Start-up stopped on a time step at 0.89 us
+Start-up stopped on a time step
    After the lead was cut to 16 trim steps the whole start-up at tt stopped at 0.89 us on a time
    step too small, with no cause recorded (CI run of the commit "Draw the trim DAC's new
    reference branch, and list the new rows and the bootstrap links' missing DC path"), and the
@@ -737,6 +737,16 @@ Start-up stopped on a time step at 0.89 us
    relative tolerance of 1e-3 and ran on to 1.25 us; copies with the step held to 50 ps and with
    gear integration were stopped unfinished, so whether they pass it is not known. The start-up
    testbench now sets reltol to 1e-3 for itself.
+   With the sequencer's output delay set and six clocks a calibration bit, the same testbench at
+   1e-3 stopped at 2.70 us, 0.9 ns into a piece, on a time step of 1.25e-22 s, again with no
+   cause recorded. Copies of that deck at 1.5e-3 and 2e-3 ran to their tenth valid period in
+   28.2 and 28.7 minutes of CPU, with seven other simulations on the machine. The run is
+   deterministic for a given deck, so the stop is not chance from run to run, but any change to
+   the netlist or the steps can move it; the testbench now runs at 1.5e-3. The two tolerances
+   did not agree closely on the loop: 238 uA at handover with 5 timeouts and a valid clock at
+   3.77 us at 1.5e-3, 183 uA with 12 timeouts and 4.06 us at 2e-3. The clocked comparator
+   decides on which side of its trip level VSN lies at each 2 ns edge, and a small difference
+   in VSN can move a decision by a whole clock, after which the runs part.
 
 Sequencer outputs a nanosecond late in the testbenches
    d_cosim delays every output of the co-simulated logic by its parameter ``delay``, 1 ns unless

@@ -12,9 +12,10 @@ ren ensrc en 1k
 .csparam vth={vdd / 2}
 .csparam period={2 * 3.141592653589793 * sqrt(6.2m * 4f) / (1 + 4f / (2 * (1.5p + 6p)))}
 
-* a tighter relative tolerance than the other testbenches' own: at 2e-3 the transient stopped on a
-* time step too small at 0.89 us after the lead was cut to 16 trim steps
-.options reltol=1e-3
+* a tighter relative tolerance than the other testbenches' own: with the six-clock calibration
+* the transient stopped on a time step too small at 2.70 us at 1e-3 and ran through at 1.5e-3 and
+* 2e-3 (design notes, "Start-up stopped on a time step")
+.options reltol=1.5e-3
 
 .control
 save time v(xp) v(xn) i(vim) v(en) v(clk_out) v(xhq.pol) v(xhq.park) v(probe) v(vdd) i(vdd) v(vddb) i(vddb)

@@ -19,6 +19,12 @@ proc no_valid_clock {text} {
     return [regexp {no [0-9]+ consecutive periods lie within} $text]
 }
 
+# a temperature point may also find the loop testbench toggling before its trip level allows,
+# which the model does not represent; the point then records "early" in place of its figures
+proc loop_early {text} {
+    return [regexp {negative comparator latency} $text]
+}
+
 proc base_run {corner} {
     global root work
     set out [file join $work base_$corner]
@@ -109,6 +115,10 @@ proc sweep_temperature {process} {
         set channel [open [file join $folder model_testbench.log] w]
         puts $channel $output
         close $channel
+        if {$status && [loop_early $output]} {
+            write_point [file join $folder point.csv] [list $process $temperature early early early early]
+            continue
+        }
         if {$status && ![no_valid_clock $output]} {
             error "the model testbench failed at $process, $temperature C: see $folder/model_testbench.log"
         }

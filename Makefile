@@ -29,7 +29,7 @@ build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.sp
 
 # drawn leaf cells of the core and their schematics for LVS, which leave out the wire-load estimates
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := hq_preamp hq_second_stage hq_trim_dac hq_latch
+DRAWN := hq_preamp hq_second_stage hq_trim_dac hq_latch hq_sense_bank
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
 layout: $(GDS) $(addprefix build/netlist/,$(addsuffix .lvs.spice,$(DRAWN)))

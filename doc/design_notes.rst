@@ -1027,7 +1027,8 @@ Second stage and trim DAC layout
 --------------------------------
 
 The second stage and the trim DAC are drawn by ``layout/hq_core.tcl`` in the same bands and
-columns as the preamplifier and the latch, and ``make layout`` writes all four cells.
+columns as the preamplifier and the latch, and ``make layout`` writes them with the other drawn
+cells.
 
 The second stage's input pair is one diffusion of 1 um / 0.3 um fingers in the order ABBA, each
 unit two fingers about its drain, with a dummy tied to TAIL at either end. The two cascodes lie
@@ -1099,3 +1100,63 @@ Unused area under the DAC
    the inverters below it take less than 20 um of that width, so roughly 80 by 20 um under the
    array is empty. The bands are stacked in one column, so the switches cannot sit beside the array
    without tracks that cross them.
+
+Sense bank layout
+-----------------
+
+The sense bank (``hq_sense_bank``) is drawn by ``layout/hq_core.tcl`` in the same bands and
+columns as the comparator cells. The seven switches share one band, bit 0 at the left and bit 6
+at the right, with one gate level for each switch and the wide bits' levels nearest the
+diffusion. The 24, 48 and 96 um switches are 6, 12 and 24 fingers of 4 um.
+
+Each segment hangs below its own switch. Its upper contact lies under a Metal2 strap that joins
+the switch's drains, so a segment net is only that strap and the drain contacts. The 33.74 um
+rsil segment of bit 2 is folded into three pieces of 11.245 um joined in Metal1, which LVS merges
+into one resistor. The lower ends of all segments reach down in Metal2 to the VSN bus, 2 um of
+Metal2 and Metal3 joined by a Via2 array across the bank. The sense current returns through the
+switches' sources, so VSS is a Metal2 sheet over the whole switch band with Via1 along every
+source contact. Magic writes EXTBlock over the rsil segments itself, and the two rppd segments
+carry ``MASKHINTS_EXTBLOCK`` as the load resistors do.
+
+The level shifters of bits 4 to 6 lie above the switches in a pull-up band on VDDB and a
+pull-down band. Each bit sits under its own three columns (S, select and switch), so the three
+bits share their gate levels and tracks. The second inverter of a bit is 1, 2 or 4 parallel
+fingers of 1 um (PMOS) and 0.5 um (NMOS).
+
+=========  =======  ====================================================
+Port       Layer    Label
+=========  =======  ====================================================
+VDDB       Metal3   top of its column, over the level shifters
+VSS        Metal2   VSS sheet, at the bit 6 end
+VSN        Metal3   VSN bus, at the bit 6 end
+S0 to S3   Metal3   top of each column, at the switch band's gate levels
+S4 to S6   Metal3   top of each column, over the level shifters
+=========  =======  ====================================================
+
+``signoff run signoff/hq_core.toml -j 2 --out build/signoff/sense_run`` ends in SIGNOFF PASS with
+the sense bank among the drawn cells. The figures below are from that run. The wiring is the sum
+of Magic's capacitors on the net in the run's ``netlists/hq_sense_bank.spice``.
+
+=============================  =============
+Figure                         Value
+=============================  =============
+Area (``area_um2``)            1238.7 um2
+Wiring, all nets               105.6 fF
+Wiring on VSN                  9.05 fF
+Wiring on segment_6            18.8 fF
+Wiring on segment_0 to 3       0.9 to 2.9 fF
+=============================  =============
+
+VSN carries less wiring than the schematic's 15 fF estimate. No testbench of hq_core.toml
+includes the bank, so the extracted bank is not simulated.
+
+Segment contacts close to the drain contacts
+   In the first drawing the segments' upper contacts lay 0.15 um below the ends of the drain
+   contacts in Metal1, against the 0.18 um of M1.b (11 markers). The segments now start 0.05 um
+   lower. LVS matched on the first attempt.
+
+Empty area under the switches
+   The 13 um of bit 6's switch and the 16 um of the longest segments set the bank at about 36 by
+   35 um, and the space beside the narrow segments and to the right of bit 6's segment is empty.
+   Segments laid along x in rows under the band would take less height but lengthen the segment
+   nets. That was not tried.

@@ -57,6 +57,19 @@ set dac(diode_l) 1.0
 set dac(mirror_w) 1.0
 set dac(mirror_l) 4.0
 
+# sense bank sizes; a switch is {finger width, fingers} and its segment {type, width, length, pieces},
+# where the pieces of a long segment are folded in series
+set bank(switches) {{1.5 1} {3.0 1} {3.0 2} {4.0 3} {4.0 6} {4.0 12} {4.0 24}}
+set bank(segments) {
+    {rppd 0.5 3.384 1} {rppd 0.5 1.588 1} {rsil 0.5 33.74 3} {rsil 0.5 16.18 1}
+    {rsil 1.0 15.64 1} {rsil 2.0 15.03 1} {rsil 4.0 14.63 1}
+}
+set bank(driver_pw) 1.0
+set bank(driver_nw) 0.5
+set bank(driver_fingers) {1 2 4}
+set bank(columns) 12.0
+set bank(bus) 2.0
+
 set out build/layout
 file mkdir $out
 units microns
@@ -108,14 +121,16 @@ proc slot {entries net} {
 proc min {values} { lindex [lsort -real $values] 0 }
 proc max {values} { lindex [lsort -real $values] end }
 
-# a new cell with its net columns; a gate via sits beside its column on the side towards the mirror line
-proc start {name columns x0 {mirror 0.0}} {
-    global column reach stripes gatepins band cursor well axis
+# a new cell with its net columns; a gate via sits beside its column on the side towards the mirror line,
+# and supply is the net of the n-well taps
+proc start {name columns x0 {mirror 0.0} {supply VDD}} {
+    global column reach stripes gatepins band cursor well axis pin
     load $name
-    foreach array {column reach stripes gatepins band} { array unset $array }
+    foreach array {column reach stripes gatepins band pin} { array unset $array }
     set cursor 0.0
     set well {}
     set axis $mirror
+    set ::supply $supply
     set x $x0
     foreach net $columns {
         set column($net) $x
@@ -150,7 +165,7 @@ proc tap {name type x} {
     set height [expr {$band($name,top) - $y0}]
     if {$type eq "p"} {
         set layers {nsd nsc}
-        set net VDD
+        set net $::supply
         lappend well $x $y0 [expr {$x + 0.5}] [expr {$y0 + $height}]
     } else {
         set layers {psd psc}
@@ -287,9 +302,10 @@ proc track {net xs y} {
     rect m2 [expr {[min $xs] - $grow}] [expr {$y - 0.1}] [expr {[max $xs] + $grow}] [expr {$y + 0.1}]
 }
 
-# m3 columns, labelled as ports in the schematic's order
+# m3 columns, labelled as ports in the schematic's order; a port with a box in pin is labelled there
+# instead, as {layer x1 y1 x2 y2}
 proc finish {name ports} {
-    global column reach well
+    global column reach well pin
     foreach {x1 y1 x2 y2} $well {
         rect nwell [expr {$x1 - 0.31}] [expr {$y1 - 0.31}] [expr {$x2 + 0.31}] [expr {$y2 + 0.31}]
     }
@@ -302,8 +318,14 @@ proc finish {name ports} {
     }
     set index 1
     foreach net $ports {
-        box values [expr {$column($net) - 0.1}] [expr {$top($net) - 0.3}] [expr {$column($net) + 0.1}] $top($net)
-        label $net c m3
+        if {[info exists pin($net)]} {
+            set place $pin($net)
+        } else {
+            set place [list m3 [expr {$column($net) - 0.1}] [expr {$top($net) - 0.3}] [expr {$column($net) + 0.1}] $top($net)]
+        }
+        lassign $place layer x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        label $net c $layer
         port make $index
         incr index
     }
@@ -592,5 +614,132 @@ rect m1 [expr {$column(VSS) - 0.25}] [expr {$y - 0.22}] [expr {$base + 0.1}] [ex
 rect m1 [expr {$column(VDD) - 0.25}] [expr {$y + 3.56}] [expr {$base + 0.1}] [expr {$y + 4.0}]
 
 finish hq_trim_dac {VDD VSS OUTP OUTN IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
+
+# poly resistor along y, its body from top down, contacted at both ends; returns the two contact heights
+proc resistor {type x top w l} {
+    set bottom [expr {$top - $l}]
+    set h [expr {$w / 2}]
+    rect poly [expr {$x - $h}] $top [expr {$x + $h}] [expr {$top + 0.43}]
+    rect poly [expr {$x - $h}] [expr {$bottom - 0.43}] [expr {$x + $h}] $bottom
+    rect $type [expr {$x - $h}] $bottom [expr {$x + $h}] $top
+    set ends [list [expr {$top + 0.28}] [expr {$bottom - 0.28}]]
+    foreach y $ends {
+        rect m1 [expr {$x - $h + 0.02}] [expr {$y - 0.15}] [expr {$x + $h - 0.02}] [expr {$y + 0.15}]
+        rect pc [expr {$x - $h + 0.07}] [expr {$y - 0.08}] [expr {$x + $h - 0.07}] [expr {$y + 0.08}]
+    }
+    return $ends
+}
+
+# sense bank: the level shifters of the three wide bits above one band of switches, each switch over
+# its segment, and the segments' far ends on a wide VSN bus at the bottom
+proc sense_bank {} {
+    global bank band column cursor stripes well pin SD
+
+    start hq_sense_bank {S4 select_4 switch_4 S0 S1 S2 S5 select_5 switch_5 S3 VDDB VSS S6 select_6 switch_6} \
+        $bank(columns) 0.0 VDDB
+
+    # level shifters, each bit under its own three columns
+    foreach {name type w supply} [list pull_up p $bank(driver_pw) VDDB pull_down n $bank(driver_nw) VSS] {
+        band $name $w {S4|S5|S6 select_4|select_5|select_6} [list $supply select_4|select_5|select_6 switch_4|switch_5|switch_6]
+        set taps {1 0}
+        foreach bit {4 5 6} fingers $bank(driver_fingers) {
+            set sd [list select_$bit $supply]
+            set gates [list S$bit]
+            for {set i 1} {$i <= $fingers} {incr i} {
+                lappend sd [expr {$i % 2 ? "switch_$bit" : $supply}]
+                lappend gates select_$bit
+            }
+            set x [expr {$column(S$bit) - 1.2 - 0.8 * [lindex $taps 0]}]
+            set right [expr {[fet $name $type $x $w 0.13 $sd $gates $taps] - 0.6}]
+            set taps {0 0}
+        }
+        route $name
+        if {$type eq "p"} {
+            set y0 $band($name,y0)
+            lappend well [expr {$column(S4) - 2.0}] $y0 $right [expr {$y0 + $w}]
+        }
+    }
+
+    # switches, each over its segment and clear of the segment before
+    band switch 4.0 {switch_6 switch_5 switch_4 S3 S2 S1 S0} {VSS segment_0|segment_1|segment_2|segment_3|segment_4|segment_5|segment_6}
+    set y0 $band(switch,y0)
+    set head [expr {$cursor - 0.35}]
+    set device 0.0
+    set edge -1.0
+    set ends {}
+    set blocks {}
+    foreach bit {0 1 2 3 4 5 6} size $bank(switches) segment $bank(segments) {
+        lassign $size w fingers
+        lassign $segment type width l pieces
+        switch $bit {
+            0 - 4 { set taps {1 0} }
+            6 { set taps {0 1} }
+            default { set taps {0 0} }
+        }
+        set gate [expr {$bit < 4 ? "S$bit" : "switch_$bit"}]
+        set sd {}
+        for {set i 0} {$i <= $fingers} {incr i} {
+            lappend sd [expr {$i % 2 ? "segment_$bit" : "VSS"}]
+        }
+        set span [expr {$fingers * (0.13 + $SD) + $SD}]
+        set pitch [expr {$width + 0.4}]
+        set left [expr {max($device + 0.8 * [lindex $taps 0], $edge + 0.8 + ($width - $span) / 2)}]
+        set device [fet switch n [expr {$left - 0.8 * [lindex $taps 0]}] $w 0.13 $sd [lrepeat $fingers $gate] $taps]
+        set x [expr {$left + $span / 2}]
+        set edge [expr {$x + $width / 2 + ($pieces - 1) * $pitch}]
+
+        # sources cut along their length into the VSS sheet
+        for {set i 0} {$i <= $fingers} {incr i 2} {
+            set sx [expr {$left + $i * (0.13 + $SD) + $SD / 2}]
+            rect via1 [expr {$sx - 0.1}] [expr {$y0 + 0.15}] [expr {$sx + 0.1}] [expr {$y0 + $w - 0.15}]
+        }
+
+        # pieces joined alternately at the bottom and the top, the first one's top on the drain strap
+        set h [expr {$width / 2 - 0.02}]
+        for {set i 0} {$i < $pieces} {incr i} {
+            set px [expr {$x + $i * $pitch}]
+            lassign [resistor $type $px [expr {$head - 0.28}] $width [expr {$l / $pieces}]] upper lower
+            if {$i > 0} {
+                set y [expr {$i % 2 ? $lower : $upper}]
+                rect m1 [expr {$px - $pitch - $h}] [expr {$y - 0.15}] [expr {$px + $h}] [expr {$y + 0.15}]
+            }
+            if {$type eq "rppd"} {
+                lappend blocks [expr {$px - $width / 2 - 0.18}] [expr {$lower - 0.33}] [expr {$px + $width / 2 + 0.18}] [expr {$upper + 0.33}]
+            }
+        }
+        rect via1 [expr {$x - $h + 0.05}] [expr {$head - 0.1}] [expr {$x + $h - 0.05}] [expr {$head + 0.1}]
+        rect via1 [expr {$px - $h + 0.05}] [expr {$lower - 0.1}] [expr {$px + $h - 0.05}] [expr {$lower + 0.1}]
+        rect m2 [expr {min($left, $x - $h)}] [expr {$head - 0.15}] [expr {max($left + $span, $x + $h)}] [expr {$y0 - 0.76}]
+        lappend ends [list $px $h $lower]
+    }
+    route switch
+
+    # the sense current returns through the switches' sources, so VSS is a sheet over the band rather
+    # than a track, and the segments' far ends reach down to a VSN bus in m2 and m3
+    set xs [lmap stripe $stripes(switch) {lindex $stripe 1}]
+    set x2 [expr {[max $xs] + 0.15}]
+    rect m2 [expr {[min $xs] - 0.15}] [expr {$y0 - 0.45}] $x2 [expr {$band(switch,top) - 0.1}]
+    set pin(VSS) [list m2 [expr {$x2 - 0.6}] [expr {$y0 + 1.0}] [expr {$x2 - 0.3}] [expr {$y0 + 1.3}]]
+
+    set top [expr {[min [lmap end $ends {lindex $end 2}]] + 0.15}]
+    set bottom [expr {$top - $bank(bus)}]
+    foreach end $ends {
+        lassign $end px h y
+        rect m2 [expr {$px - $h}] $bottom [expr {$px + $h}] [expr {$y + 0.15}]
+    }
+    set x1 [expr {[lindex $ends 0 0] - [lindex $ends 0 1]}]
+    set x2 [expr {$px + $h}]
+    rect m2 $x1 $bottom $x2 $top
+    rect m3 $x1 $bottom $x2 $top
+    rect via2 [expr {$x1 + 0.1}] [expr {$bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$top - 0.1}]
+    set pin(VSN) [list m3 [expr {$x2 - 0.6}] [expr {$bottom + 0.5}] [expr {$x2 - 0.3}] [expr {$bottom + 0.8}]]
+
+    # magic writes no EXTBlock over a drawn rppd
+    property MASKHINTS_EXTBLOCK $blocks
+
+    finish hq_sense_bank {VDDB VSS VSN S0 S1 S2 S3 S4 S5 S6}
+}
+
+sense_bank
 
 quit -noprompt

@@ -11,7 +11,8 @@ Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-S
 2021), Sections II and III.
 
 This is a first cut. Every figure comes from schematic netlists except the decision delay, which
-is also given on the extracted comparator. The bridge legs and the sense bank are not drawn yet.
+is also given on the extracted comparator. The comparator and the sense bank are drawn; the bridge
+legs are not drawn yet.
 The open items stand in ``signoff/pending``.
 
 Ports
@@ -145,14 +146,15 @@ Layout
 
 .. image:: layout_hq_core.png
 
-The comparator drawn by ``layout/hq_core.tcl`` (``make layout``, plot by ``make plot``), from
-left to right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430 um2)
-and the latch (400 um2). The preamplifier's input pair sits in two rows in common centroid with
+The comparator and the sense bank drawn by ``layout/hq_core.tcl`` (``make layout``, plot by
+``make plot``), from left to right the preamplifier (690 um2), the second stage (413 um2), the
+trim DAC (6430 um2), the latch (400 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
 a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
 stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
 about its reference diode. The latch is mirrored about its centre, with the kit's NOR2 and NAND2
-cells as instances. ``signoff run signoff/hq_core.toml`` ends in SIGNOFF PASS. The bridge legs
-and the sense bank are not drawn yet.
+cells as instances. The sense bank's seven switches sit in one band with each resistor segment
+below its switch and a wide VSN bus under them all. ``signoff run signoff/hq_core.toml`` ends in
+SIGNOFF PASS. The bridge legs are not drawn yet.
 
 Drive cycles and temperature
 ----------------------------

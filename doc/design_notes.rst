@@ -1021,7 +1021,6 @@ Latency below zero at ff_hot (open)
    no clocked comparator can have, so the model refuses to run there. The early toggles come from
    the latch's kickback on the preamplifier's outputs, which the static comparator deck does not
    see.
-=======
 
 Second stage and trim DAC layout
 --------------------------------
@@ -1059,7 +1058,7 @@ Cell              Area (um2)  OUTP wiring (fF)  OUTN wiring (fF)
 ================  ==========  ================  ================
 hq_preamp         690.76      22.9              23.7
 hq_second_stage   413.27      3.20              3.43
-hq_trim_dac       6211.4      5.80              5.74
+hq_trim_dac       6429.9      5.80              5.74
 hq_latch          399.96      2.93              3.09
 ================  ==========  ================  ================
 

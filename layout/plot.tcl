@@ -1,6 +1,6 @@
 # generates doc/layout_hq_core.png from the drawn cells in build/layout
 
-set cells {hq_preamp hq_second_stage hq_trim_dac hq_latch}
+set cells {hq_preamp hq_second_stage hq_trim_dac hq_latch hq_sense_bank}
 set scale 8.0
 set gap 3.0
 set image doc/layout_hq_core.png

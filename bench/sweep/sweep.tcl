@@ -20,9 +20,19 @@ proc no_valid_clock {text} {
 }
 
 # a temperature point may also find the loop testbench toggling before its trip level allows,
-# which the model does not represent; the point then records "early" in place of its figures
+# which the model does not represent, or a characterisation deck stopped on a time step; the point
+# then records "early" or "stopped" in place of its figures, and doc/sweeps says where
 proc loop_early {text} {
     return [regexp {negative comparator latency} $text]
+}
+
+proc time_step_stop {folder} {
+    foreach log [glob -nocomplain -directory $folder *.log] {
+        if {[regexp {Timestep too small} [deck::read_text $log]]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc base_run {corner} {
@@ -93,6 +103,9 @@ proc sweep_temperature {process} {
     }
     foreach temperature $temperatures {
         set folder [file join $work temperature $process $temperature]
+        if {[file exists [file join $folder point.csv]]} {
+            continue
+        }
         file mkdir $folder
         if {$temperature == $base_temperature} {
             write_point [file join $folder point.csv] [list $process $temperature {*}[point_figures $base 96]]
@@ -117,6 +130,10 @@ proc sweep_temperature {process} {
         close $channel
         if {$status && [loop_early $output]} {
             write_point [file join $folder point.csv] [list $process $temperature early early early early]
+            continue
+        }
+        if {$status && [time_step_stop $folder]} {
+            write_point [file join $folder point.csv] [list $process $temperature stopped stopped stopped stopped]
             continue
         }
         if {$status && ![no_valid_clock $output]} {

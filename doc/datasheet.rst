@@ -162,30 +162,31 @@ Drive cycles and temperature
 ``make sweeps`` (about two hours of CPU) characterises the blocks on transistors at each corner
 and temperature through the model testbench, runs the model and writes ``doc/sweeps/cycles.csv``,
 ``doc/sweeps/temperature.csv`` and the plots below. The committed sweeps were run on the commit
-"Sweep the model over drive cycles and temperature", before the B2 and B3 switches were
-resized and before the comparator's lead, its calibration and the model's comparator on the
-clock grid, so they show the earlier model and are to be run again. The figures are the model's, with the limits of its handover and slicer that the pending
-list names: where the current at handover stays under about 100 uA (ss corners), the pins swing
-less than the 80 mV that the slicer testbench proves.
+"Set the co-simulated sequencer's output delay to the kit flip-flop's clock to Q, and give each
+calibration bit six clocks so that it is decided on a settled trial code", with the model's
+comparator on the clock grid, its calibration and lead, and a valid clock only where each pin
+swings at least what the slicer testbench proves at that corner.
 
 .. image:: sweeps/cycles.png
 
 Valid clock, energy to handover and motional current at handover against NCYC at every corner.
-The clock is valid about 0.44 us after handover at every count, so NCYC sets the start-up time
-(1.46 us at 32 cycles, 3.47 us at 96, 8.49 us at 256, tt). At tt the current grows from 82 uA at
-32 cycles to 371 uA at 256. At ss_cold and ss_hot it grows only from 57 to 83 and 104 uA, and at
-ff_hot the loop toggles before each crossing (see the loop lag above), the current stays at
-about 3 uA and no valid clock follows at any count.
+The clock now depends on the amplitude. At tt it is valid 0.79 us after handover at 96 cycles
+(3.89 us from EN) and 0.63 us after it at 256, and at 32 cycles the pins never swing enough
+(98 uA at handover) and no valid clock follows. At ss_cold no valid clock follows below 96
+cycles (114 uA at 64), and at 96 cycles it is valid at 3.99 us with 160 uA. At ff_hot the
+current reaches 116 uA at 32 cycles and 752 uA at 256, and the energy to handover passes 4 nJ
+from 96 cycles on (the specification sets the energy at tt only).
 
 .. image:: sweeps/temperature.png
 
 The same figures against temperature at 96 cycles for each process corner, at 1.2 V (tt),
-1.08 V (ss) and 1.32 V (ff). The clock is valid between 3.47 and 3.48 us wherever the loop
-runs, because handover comes at a fixed cycle count. The current at handover follows the mean
-loop lag that the model takes from its loop run at each point, and that lag moves with the
-comparator's effective threshold (see the early toggles at ff_hot in the design notes): at tt it
-falls from 4.0 ns at 27 C to 2.2 ns at 125 C and the current rises from 167 to 245 uA, while at
-ff it reaches 6.3 ns at 27 C (76 uA) and at 125 C the loop toggles before the crossing.
+1.08 V (ss) and 1.32 V (ff). At tt the clock is valid 3.89 to 3.96 us from -40 to 85 C,
+with 251 to 259 uA at handover. At ss it is valid at 3.98 to 4.02 us, and the current at
+handover rises from 160 uA at -40 C to 282 uA at 85 C. Points without figures read "early"
+where the loop testbench toggles before its trip level allows, which the model does not
+represent (ff at -40 and 85 C), and "stopped" where a characterisation deck stopped on a time
+step too small at XP (the loop deck at code 32, at 29 ns for tt at 125 C and at 203 ns for ff
+at 27 C). At ff the clock is valid at 3.83 us at 0 C and 3.80 us at 125 C.
 
 Rerunning a figure
 ------------------

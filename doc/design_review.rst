@@ -72,7 +72,8 @@ is not built yet, and the item stands in ``signoff/pending``.
      - minor
      - Budgets corrected; the lag per corner goes into the model.
      - model sweep of 32 to 256 cycles
-     - open
+     - covered: doc/sweeps (``make sweeps``); at ss_cold the model hands over at 72 uA at 32
+       cycles and 160 uA at 96, with no valid clock below 96 cycles
    * - 8
      - A latch that just meets 1.0 ns at 5 mV cannot resolve the first sub-millivolt sample within
        a 1 ns evaluate phase at ss_cold.

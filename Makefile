@@ -10,7 +10,7 @@ WRAPPERS := startup_sequencer handover_sequencer loop_code_sequencer loop_missed
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist layout plot rtl tests logic flow signoff tools startup restart record-restart sweeps clean
+.PHONY: all netlist layout plot rtl tests logic flow sequencer-energy signoff tools startup restart record-restart sweeps clean
 
 all: netlist build/netlist/hq_core.spice layout rtl
 
@@ -88,6 +88,11 @@ build/logic/%.vvp: tests/logic/%.sv $(SEQUENCER)
 # the sequencer through the kit's stock OpenROAD flow, routed and timed at slow and fast
 flow:
 	tclsh flow/run.tcl
+
+# the flow, then the routed netlist in the sequencer testbench and its power at the typ, slow and
+# fast Liberty corners; writes model/sequencer_energy.csv, which the model's characterisation reads
+sequencer-energy:
+	tclsh flow/energy.tcl
 
 # one testbench at one corner, for example: make bench-pierce CORNER=ss_cold
 bench-%: all

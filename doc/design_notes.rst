@@ -523,12 +523,62 @@ Step windows from the phase generator's outputs came early
    transition are taken from the two legs, because the falling pin's first step starts 0.15 ns
    earlier as POL rises than as it falls.
 
-Sequencer energy from a kit flip-flop (open)
-   No routed netlist of the sequencer exists yet. The model charges the clock energy of one
-   sg13g2_dfrbp_1 at 500 MHz for each of the 26 registers on CLK and the 17 on the drive-cycle
-   clock, and its data energy for each bit that changes. The clock tree and the gates between
-   the registers are not counted. At tt this comes to 0.96 nJ of the 2.81 nJ to handover, twice
-   the 0.45 nJ budget, because 26 registers run on CLK where the budget assumed about eight.
+Sequencer energy six times the kit flip-flop estimate (open)
+   The model charged the energy of one sg13g2_dfrbp_1 in SPICE for each sequencer register,
+   19.4 fJ a clock at tt with its data held and 30.7 fJ more for each toggle, on the 26 registers
+   that it counted on CLK and the 17 on the drive-cycle clock. Clock trees and logic were not
+   counted. The model now takes the routed netlist's energies from ``model/sequencer_energy.csv``,
+   which ``make sequencer-energy`` writes in about 3 minutes. The whole sequencer testbench runs
+   on the routed netlist with the kit's cell models (0 failures), and three windows of its first
+   start (NCYC 96, no missed decision) are written as VCD files: calibration (50 clocks with CAL
+   high), drive (1496 clocks from CAL falling to PARK, with 96 drive-cycle clock edges) and idle
+   (1000 clocks after SHORT opens, both gates closed). OpenSTA reads each with the routed netlist
+   and its extracted parasitics at the typ, slow and fast Liberty corners. The cells are grouped
+   by clock into the tree ahead of the gates with the reset synchroniser, each gate, everything
+   behind each gate and the READY counter on CLK_OUT. A logic cell goes with the registers that
+   it feeds.
+
+   On every CLK edge while EN is high the model charges the idle energy, and on top of it the
+   fast domain's energy until release, or the energy of both gated domains while CAL is high. The
+   drive-cycle domain is charged on each of its clock edges after calibration, the READY counter
+   on each rising CLK_OUT and the leakage over time. ss_cold reads the slow corner (125 C) and
+   ff_hot the fast corner (-40 C), because the kit has no others.
+
+   In the model testbench at tt the sequencer now takes 6.22 nJ from EN to handover instead of
+   1.03 nJ, and the start-up 8.27 nJ instead of 3.09 nJ, so the row startup_energy (4 nJ) is not
+   met (``signoff sim`` runs energy_model_tt_before and energy_model_tt, before and after the
+   change). While driving, the routed netlist draws 3.60 pJ a clock at typ, against about 0.5 pJ
+   for 26 kit flip-flops. Its clock trees take 2.13 pJ of that: 1.05 pJ behind the fast gate,
+   0.64 pJ ahead of the gates and 0.44 pJ in five delay buffers that the tree builder inserted to
+   balance the reset synchroniser's two registers against the gated trees. Every buffer of the
+   trees is an sg13g2_buf_8, 41 in all, with 14 small dummy loads. The 35 registers of the fast
+   domain take 1.02 pJ and their logic 0.33 pJ. The tree ahead of the gates keeps drawing 0.59 mW
+   after release for as long as CLK runs.
+
+   The netlist runs without cell delays, so glitches are not counted. The activity is that of the
+   testbench's stand-in for the analog part, not of the model's own start-up. OpenSTA keeps the
+   constraint's rate on the clock trees ahead of the gates, which is right for CLK while EN is
+   high and puts CLK_OUT at 32 MHz.
+
+===========================================================  ========  ========  ========
+Energy of the routed sequencer                               typ       slow      fast
+===========================================================  ========  ========  ========
+Each CLK cycle while EN is high, both gates closed (pJ)      1.176     0.935     1.477
+Fast domain, each CLK cycle until release (pJ)               2.424     1.933     3.035
+Both gated domains, each CLK cycle with CAL high (pJ)        6.003     4.768     7.513
+Drive-cycle domain, each of its clock edges (pJ)             4.675     3.759     5.870
+READY counter, each rising CLK_OUT (pJ)                      0.565     0.456     0.704
+Leakage (uW)                                                 0.19      0.89      0.41
+===========================================================  ========  ========  ========
+
+Register clock energy counted twice by OpenSTA
+   The kit's Liberty gives some input pins, among them the clock, data and reset pins of every
+   register, conditional internal_power groups and one without a condition that repeats one of
+   them as the default. OpenSTA adds the default to the conditional groups, so an idle
+   sg13g2_dfrbpq_1 came to 53 fJ a clock at typ. The power analysis reads a copy of each Liberty
+   without these 57 default groups, which gives 21 fJ, against 19.4 fJ for sg13g2_dfrbp_1 in
+   SPICE. The closed clock gate, whose clock pin has no such default, gives 16 fJ a clock against
+   14.5 fJ in SPICE.
 
 VSN kick not modelled (open)
    In the loop testbench the first decision after the forced edge is late (115 degrees at tt)

@@ -56,9 +56,10 @@ is not built yet, and the item stands in ``signoff/pending``.
      - serious
      - Only the counters and synchronisers run on CLK; the cycle counter and code step through
        a clock gate once per rising POL.
-     - model energy from the routed netlist
-     - open: the model counts 26 registers on CLK at the energy of one kit flip-flop, 0.96 nJ
-       at tt, and the routed netlist's power is not read yet
+     - model energy from the routed netlist's power at each corner (``make sequencer-energy``,
+       model testbench), row startup_energy
+     - covered, not met: the sequencer takes 6.22 of 8.27 nJ to handover at tt (``signoff sim``
+       run energy_model_tt, design notes), mostly in its clock trees
    * - 6
      - Parking the pins on B2 at handover left the core input 100 to 140 mV below its trip
        point at ss_cold, so no clock came for about 200 ns.

@@ -31,10 +31,11 @@ module hq_model #(
     g_fall_b2 = UNSET, g_fall_b1 = UNSET, g_fall_rail = UNSET, e_gates_code1 = UNSET,
     e_gates_code64 = UNSET, e_stepwise_empty = UNSET, e_stepwise_full = UNSET, b3_full = UNSET,
     e_phase = UNSET, sense_unit = UNSET, trip_level = UNSET, dac_step = UNSET, latency = UNSET, force_delay = UNSET, e_latch_clock = UNSET,
-    e_clock_gate = UNSET, i_preamp = UNSET, i_bias = UNSET, e_flop_clock = UNSET,
-    e_flop_toggle = UNSET, rneg_small = UNSET, im_a = UNSET, rneg_a = UNSET, im_b = UNSET,
-    rneg_b = UNSET, im_c = UNSET, rneg_c = UNSET, r_short = UNSET, i_pierce = UNSET,
-    i_slicer = UNSET, slicer_threshold = UNSET, slicer_hysteresis = UNSET,
+    e_clock_gate = UNSET, i_preamp = UNSET, i_bias = UNSET, e_sequencer_idle = UNSET,
+    e_sequencer_fast = UNSET, e_sequencer_calibration = UNSET, e_sequencer_cycle = UNSET,
+    e_sequencer_ready = UNSET, p_sequencer_leakage = UNSET, rneg_small = UNSET, im_a = UNSET,
+    rneg_a = UNSET, im_b = UNSET, rneg_b = UNSET, im_c = UNSET, rneg_c = UNSET, r_short = UNSET,
+    i_pierce = UNSET, i_slicer = UNSET, slicer_threshold = UNSET, slicer_hysteresis = UNSET,
     slicer_swing = UNSET, settle_rate = UNSET;
 
   function automatic void check(real value, string name);
@@ -98,8 +99,12 @@ module hq_model #(
         "e_clock_gate":      e_clock_gate = value;
         "i_preamp":          i_preamp = value;
         "i_bias":            i_bias = value;
-        "e_flop_clock":      e_flop_clock = value;
-        "e_flop_toggle":     e_flop_toggle = value;
+        "e_sequencer_idle":        e_sequencer_idle = value;
+        "e_sequencer_fast":        e_sequencer_fast = value;
+        "e_sequencer_calibration": e_sequencer_calibration = value;
+        "e_sequencer_cycle":       e_sequencer_cycle = value;
+        "e_sequencer_ready":       e_sequencer_ready = value;
+        "p_sequencer_leakage":     p_sequencer_leakage = value;
         "rneg_small":        rneg_small = value;
         "im_a":              im_a = value;
         "rneg_a":            rneg_a = value;
@@ -141,8 +146,12 @@ module hq_model #(
       check(latency, "latency");
       check(force_delay, "force_delay");
       check(e_latch_clock, "e_latch_clock"); check(e_clock_gate, "e_clock_gate");
-      check(i_preamp, "i_preamp"); check(i_bias, "i_bias"); check(e_flop_clock, "e_flop_clock");
-      check(e_flop_toggle, "e_flop_toggle"); check(rneg_small, "rneg_small"); check(im_a, "im_a");
+      check(i_preamp, "i_preamp"); check(i_bias, "i_bias");
+      check(e_sequencer_idle, "e_sequencer_idle"); check(e_sequencer_fast, "e_sequencer_fast");
+      check(e_sequencer_calibration, "e_sequencer_calibration");
+      check(e_sequencer_cycle, "e_sequencer_cycle"); check(e_sequencer_ready, "e_sequencer_ready");
+      check(p_sequencer_leakage, "p_sequencer_leakage");
+      check(rneg_small, "rneg_small"); check(im_a, "im_a");
       check(rneg_a, "rneg_a"); check(im_b, "im_b"); check(rneg_b, "rneg_b"); check(im_c, "im_c");
       check(rneg_c, "rneg_c"); check(r_short, "r_short"); check(i_pierce, "i_pierce");
       check(i_slicer, "i_slicer"); check(slicer_threshold, "slicer_threshold");
@@ -223,10 +232,6 @@ module hq_model #(
 
   real g_short;
 
-  // sequencer registers on clk and on the drive-cycle clock
-  logic [25:0] fast_state, fast_previous;
-  logic [16:0] cycle_state, cycle_previous;
-
   int edge_file, cycle_file, event_file, start_file;
 
   initial begin
@@ -258,7 +263,6 @@ module hq_model #(
       settle_tau = 0.5 / settle_rate;
     end
     bridge_cycles = 0;
-    fast_previous = '0; cycle_previous = '0;
     edge_file = $fopen("model_edges.dat", "w");
     cycle_file = $fopen("model_cycles.dat", "w");
     event_file = $fopen("model_events.dat", "w");
@@ -293,25 +297,21 @@ module hq_model #(
   endtask
 
   // clocked energy
-  assign fast_state = {sequencer.reset_sync, sequencer.pol_sync, sequencer.pol_seen, sequencer.state,
-                       sequencer.count, sequencer.pattern, sequencer.forced_left, sequencer.arm,
-                       sequencer.force_pol, sequencer.level};
-  assign cycle_state = {sequencer.cycle, sequencer.code, sequencer.prebias};
-
-  always @(posedge clk) begin
+  // The sequencer's figures are its routed netlist's, per clock and domain. While cal is high its
+  // fast and drive-cycle domains run on every clock, and e_sequencer_calibration holds both.
+  always @(posedge clk)
     if (sequencer_en) begin
-      e_sequencer += $bits(fast_state) * e_flop_clock + e_flop_toggle * $countones(fast_state ^ fast_previous);
+      e_sequencer += e_sequencer_idle;
+      if (!sequencer.released) e_sequencer += cal ? e_sequencer_calibration : e_sequencer_fast;
       e_latch += e_clock_gate;
       if (arm && sense || cal) e_latch += e_latch_clock;
     end
-    fast_previous <= fast_state;
-  end
 
-  always @(posedge sequencer.cycle_clk) begin
-    e_sequencer += $bits(cycle_state) * e_flop_clock;
-    #1 e_sequencer += e_flop_toggle * $countones(cycle_state ^ cycle_previous);
-    cycle_previous = cycle_state;
-  end
+  always @(posedge sequencer.cycle_clk)
+    if (!cal) e_sequencer += e_sequencer_cycle;
+
+  always @(posedge clk_out)
+    if (sequencer_en) e_sequencer += e_sequencer_ready;
 
   // comparator: the latch clock opens at the first low phase of clk after sense rises and stops
   // with sense; armed is set only by an evaluation above the trip level after one has been seen
@@ -523,6 +523,7 @@ module hq_model #(
     // static currents
     if (sequencer_en) begin
       e_bias += vdd * i_bias * dt;
+      e_sequencer += p_sequencer_leakage * dt;
       if (pre_en) e_preamp += vdd * i_preamp * dt;
       if (pierce_en) e_pierce += vdd * i_pierce * dt;
       if (slicer_en) e_slicer += vdd * i_slicer * dt;

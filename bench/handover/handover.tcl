@@ -6,12 +6,13 @@ source [file join $root bench tcl characterise.tcl]
 source [file join $root bench handover initial_state.tcl]
 
 set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set vddb $env(SIGNOFF_VDDB)
 set period [crystal::loaded_period]
 
 # model
-set parameters [characterise::parameters $root $folder $vdd $vddb]
+set parameters [characterise::parameters $root $folder $corner $vdd $vddb]
 characterise::write_parameters [file join $folder model_parameters.txt] [characterise::model_parameters $parameters]
 characterise::run_model $root $folder "+ncyc=96 +stop_us=10"
 set run [characterise::model_results $folder 41]

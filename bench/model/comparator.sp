@@ -1,4 +1,4 @@
-hoist-quartz model characterisation: comparator, bias and sequencer flip-flop energy per clock
+hoist-quartz model characterisation: comparator and bias currents, latch clock energy and trip level
 .include header.spice
 .include cells.spice
 
@@ -6,8 +6,6 @@ hoist-quartz model characterisation: comparator, bias and sequencer flip-flop en
 vpre vddpre 0 {vdd}
 vlat vddlat 0 {vdd}
 vbias vddbias 0 {vdd}
-vidle vddidle 0 {vdd}
-vtoggle vddtoggle 0 {vdd}
 vlogic vdd 0 {vdd}
 
 * bias, with the pierce and slicer branches into mid-rail loads
@@ -55,13 +53,6 @@ xlatch vddlat 0 latp latn clkc dec decb hq_latch
 cdec dec 0 15f
 cdecb decb 0 5f
 
-* sequencer flip-flops: one holds its data, one toggles on every clock
-xidle qidle qidle_n clk low vdd vddidle 0 sg13g2_dfrbp_1
-xtoggle qtoggle qtoggle_n clk qtoggle_n vdd vddtoggle 0 sg13g2_dfrbp_1
-rlow low 0 1k
-cqidle qidle 0 2f
-cqtoggle qtoggle 0 2f
-
 .control
 tran 10p 420n
 meas tran supply avg v(vdd) from=0.5n to=80n
@@ -69,15 +60,11 @@ meas tran preamp_a avg i(vpre) from=0.5n to=80n
 meas tran bias_a avg i(vbias) from=0.5n to=80n
 meas tran latch_open integ i(vlat) from=2n to=38n
 meas tran latch_closed integ i(vlat) from=44n to=80n
-meas tran idle_q integ i(vidle) from=2n to=38n
-meas tran toggle_q integ i(vtoggle) from=2n to=38n
 let i_preamp = -preamp_a
 let i_bias = -bias_a
 let e_latch_clock = -supply * (latch_open - latch_closed) / 18
 let e_clock_gate = -supply * latch_closed / 18
-let e_flop_clock = -supply * idle_q / 18
-let e_flop_toggle = -supply * (toggle_q - idle_q) / 18
-print i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle
+print i_preamp i_bias e_latch_clock e_clock_gate
 * trip level: the sense voltage over the reference where the decision changes, mean of the
 * rising and the falling ramp
 let half = v(vdd)[0] / 2

@@ -5,13 +5,14 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root bench tcl characterise.tcl]
 
 set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set vddb $env(SIGNOFF_VDDB)
 set period [crystal::loaded_period]
 set degrees [expr {360 / $period}]
 
 # block parameters
-set parameters [characterise::parameters $root $folder $vdd $vddb]
+set parameters [characterise::parameters $root $folder $corner $vdd $vddb]
 characterise::write_parameters [file join $folder model_parameters.txt] [characterise::model_parameters $parameters]
 set loop [dict get $parameters loop]
 

@@ -109,6 +109,7 @@ proc sweep_temperature {process} {
         close $channel
 
         set env(SIGNOFF_DIR) $folder
+        set env(SIGNOFF_CORNER) $corner
         set env(SIGNOFF_VDD) $vdd
         set env(SIGNOFF_VDDB) $vdd
         set status [catch {exec tclsh [file join $root bench model model.tcl] 2>@1} output]

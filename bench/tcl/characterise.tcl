@@ -15,6 +15,7 @@ source [file join $characterise::here measure.tcl]
 source [file join $characterise::here crystal.tcl]
 source [file join $characterise::here deck.tcl]
 source [file join $characterise::here model.tcl]
+source [file join $characterise::here .. .. flow sequencer_energy.tcl]
 
 # bench crystal and board, as the testbenches and the model share them
 proc characterise::crystal {} {
@@ -196,12 +197,12 @@ proc characterise::loop_figures {table vdd trip code} {
                 toggles [llength $toggles]]
 }
 
-# comparator, bias and sequencer flip-flop
+# comparator and bias
 # the trip level is measured at the zero code, 42, and again 24 codes above it for the dac's step
 proc characterise::comparator {root folder} {
     set values [deck::values [deck::run $root $folder [file join $root bench model comparator.sp]]]
     set result [dict create]
-    foreach name {i_preamp i_bias e_latch_clock e_clock_gate e_flop_clock e_flop_toggle trip_level} {
+    foreach name {i_preamp i_bias e_latch_clock e_clock_gate trip_level} {
         dict set result $name [deck::value $values $name]
     }
     set text [deck::read_text [file join $root bench model comparator.sp]]
@@ -215,6 +216,12 @@ proc characterise::comparator {root folder} {
     set lead [deck::value [deck::values [deck::run $root $folder $source comparator_lead]] trip_level]
     dict set result dac_step [expr {($lead - [dict get $result trip_level]) / 24.0}]
     return $result
+}
+
+# sequencer: the routed netlist's energies per clock at the model corner's Liberty corner, from
+# the table that make sequencer-energy writes
+proc characterise::sequencer {root corner} {
+    return [sequencer_energy::read_table [file join $root model sequencer_energy.csv] $root $corner]
 }
 
 # trim code that the loop testbench holds
@@ -333,8 +340,9 @@ proc characterise::model_valid_time {run period} {
 }
 
 # every block at the corner, as the model reads them; the loop's own figures stay under loop
-proc characterise::parameters {root folder vdd vddb} {
-    set parameters [dict create vdd $vdd vddb $vddb]
+# the sequencer's table is read first, so that a stale one stops the run before its transistor runs
+proc characterise::parameters {root folder corner vdd vddb} {
+    set parameters [dict merge [dict create vdd $vdd vddb $vddb] [sequencer $root $corner]]
     set parameters [dict merge $parameters [crystal] [core]]
     set parameters [dict merge $parameters [bridge $root $folder $vdd $vddb]]
     set parameters [dict merge $parameters [comparator $root $folder]]

@@ -251,6 +251,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make tests` | known-answer tests of the waveform measurements, the model's figures and the flow's report reader (prints `N passed, N failed`) |
 | `make logic` | the sequencer testbench and the reset test in Icarus |
 | `make flow` | the sequencer through the OpenROAD flow in `build/flow`, then its slack and route violations |
+| `make sequencer-energy` | the flow, then the sequencer testbench on the routed netlist and its power at the typ, slow and fast Liberty corners, written to `model/sequencer_energy.csv` for the model (about 3 minutes) |
 | `make bench-NAME CORNER=ss_cold` | one testbench at one corner |
 | `make restart` | EN falls during injection and rises again; the result is recorded in `bench/restart/restart_tt.log` |
 | `make sweeps` | the model over drive cycles at every corner and over temperature at 96 cycles (about two hours of CPU); writes the tables and plots in `doc/sweeps/` |

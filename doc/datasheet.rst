@@ -165,7 +165,9 @@ and temperature through the model testbench, runs the model and writes ``doc/swe
 "Set the co-simulated sequencer's output delay to the kit flip-flop's clock to Q, and give each
 calibration bit six clocks so that it is decided on a settled trial code", with the model's
 comparator on the clock grid, its calibration and lead, and a valid clock only where each pin
-swings at least what the slicer testbench proves at that corner.
+swings at least what the slicer testbench proves at that corner. Their energies still count the
+sequencer as one kit flip-flop a register; with the routed netlist's power the model gives
+8.27 nJ at tt and 96 cycles instead of 3.09 nJ.
 
 .. image:: sweeps/cycles.png
 

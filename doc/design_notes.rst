@@ -847,6 +847,13 @@ Loop with the sequencer losing current at ff_hot (open)
    traced in this run; the model, whose comparator trips at the static level, gives a valid clock
    at ff_hot.
 
+Agreement testbench lost the output delay
+   The agreement testbench writes its four-step deck from the bridge testbench's lines into its
+   run folder, where the bridge deck's include of ``../common/cosim_delay.spice`` named no file,
+   so its ngspice run stopped at every corner in the CI run of the commit "List the start-up
+   energy that the routed sequencer's power puts over its limit, and say that the sweeps'
+   energies predate it". The script now writes that include with the project's path.
+
 Start-up testbench that stopped advancing
    A transient aborted with "Timestep too small" returns to the control loop at the same time
    point, and each resume then returned at once, so the loop ran until the bench's time limit.

@@ -47,7 +47,8 @@ proc four_step_deck {root folder} {
             }]
             set line [join $kept " "]
         }
-        lappend result [string map [list {$ROOT/build/rtl/bridge_code.vvp} ./bridge_code.vvp] $line]
+        lappend result [string map [list {$ROOT/build/rtl/bridge_code.vvp} ./bridge_code.vvp \
+            ../common/cosim_delay.spice [file join $root bench common cosim_delay.spice]] $line]
     }
     set path [file join $folder bridge_four_step.sp]
     set channel [open $path w]

@@ -40,30 +40,30 @@ real-number model characterised on them at the same corner. The decision delay i
 the extracted netlists of the drawn comparator (preamplifier, trim DAC, second stage and latch).
 The sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row
 names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
-"Take the handover hold and core gain off the pending list, met at every corner, and give the
-other handover rows their figures". A row in `signoff/pending` is not met yet, and its reason is
+"Give the agreement testbench's four-step deck the output delay from the project's path, and
+list the start-up's CPU time from the CI run". A row in `signoff/pending` is not met yet, and its reason is
 given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.02 us | startup, tt |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 320 uA, 158 timeouts | startup, tt |
-| Energy from EN to handover, whole circuit | reported | VDDB 1.34 nJ, VDD 0.99 nJ | startup, tt |
-| Clock valid from EN, model, every corner | 5 us | 3.87 (tt), 3.97 (ss_cold), 3.95 (ss_hot), 3.77 us (ff_hot) | model |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 3.77 us | startup, tt |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 238 uA, 5 timeouts | startup, tt |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.24 nJ, VDD 0.98 nJ | startup, tt |
+| Clock valid from EN, model, every corner | 5 us | 3.89 (tt), 3.99 (ss_cold), 3.98 (ss_hot), 3.80 us (ff_hot) | model |
 | Im at handover, model | reported | 257 (tt), 160 (ss_cold), 281 (ss_hot), 326 uA (ff_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 3.07 nJ, of which the sequencer about 1.0 (estimated from a kit flip-flop) | model, tt |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 8.27 nJ, of which the sequencer 6.22 nJ from its routed netlist's power (not met) | model, tt |
 | Comparator latency, clock edge to POL, fitted at code 32 | reported | 3.05 (tt), 3.88 (ss_cold), 5.66 (ss_hot), 2.89 ns (ff_hot) | model |
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 63), 148 (ss_cold, mean 92), 174 (ss_hot, mean 73), 110 degrees (ff_hot, mean 27) | loop |
 | Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.98 uA, 0.51 (tt); 0.33 uA, 0.09 (ss_cold); 0.38 uA, 0.11 (ss_hot); 3.40 uA, 0.80 (ff_hot) | loop |
-| Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 68 (tt), 96 (ss_cold), 91 (ss_hot), 161 degrees (ff_hot, where the loop toggles about 100 degrees early and loses 2.0 uA a cycle) | loop_code |
-| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.09 (tt), 0.55 uA (ss_cold), one timeout each | loop_missed |
-| Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 1.84 uA (ss_cold), 20 timeouts | loop_lead |
+| Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 66 (tt), 96 (ss_cold), 90 (ss_hot), 158 degrees (ff_hot, where three early toggles leave the loop ahead of its crossings) | loop_code |
+| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.05 (tt), 0.58 uA (ss_cold) | loop_missed |
+| Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 2.06 uA (ss_cold), 21 timeouts | loop_lead |
 | Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 4.24 (tt), 4.21 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 83 mV and no ten valid periods follow within the run | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.30 (tt), 4.24 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 88 mV and no ten valid periods follow within the run | handover |
 | Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover |
-| Model's clock valid against the transistors' from its state (project row) | 10% | 8.9% (tt), 6.0% (ss_hot), 10.5% (ff_hot); not measured at ss_cold | handover |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 64 (tt), 33 (ss_hot), 32 ns (ff_hot); not measured at ss_cold | handover |
+| Model's clock valid against the transistors' from its state (project row) | 10% | 9.5% (tt), 6.0% (ss_hot), 9.7% (ff_hot); not measured at ss_cold | handover |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 32 (tt), 32 (ss_hot), 63 ns (ff_hot); not measured at ss_cold | handover |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
@@ -78,7 +78,7 @@ given there.
 | Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.105 ns | flow |
 | Routed sequencer, detailed-route violations | 0 | 0 | flow |
 | Planted faults (Pierce source doubled, sense code one cycle late, second stage cascode gate on VDD in the layout) | caught | all three caught | faults |
-| Restart 100 ns after EN falls at cycle 18, 32 cycles | reported | valid clock 1.99 us after EN rises again, Im 143 uA at handover, pins within 2.0 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Merge the real-number model, its characterisation and the agreement testbench", recorded in bench/restart/restart_tt.log, before calibration and the lead) |
+| Restart 100 ns after EN falls at cycle 16, 32 cycles | reported | valid clock 1.92 us after EN rises again, Im 136 uA at handover, pins within 1.9 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Run the start-up at a relative tolerance of 1.5e-3, where the six-clock calibration's deck runs through in 28 minutes, let a temperature sweep point record a loop that toggles early, and give the loop rows their attempts", recorded in bench/restart/restart_tt.log) |
 
 ![Start-up at tt](doc/startup_tt.png)
 
@@ -115,7 +115,7 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 
 | Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | to the tenth valid slicer period | 31.0 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30) |
+| startup, tt | to the tenth valid slicer period | 24.2 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30); 33.5 min in the CI run of the commit before, with more runs beside it |
 | handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.3 to 17.4 min of CPU, of which the transistor run 6.5 to 7.0 |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
 | loop, each corner | 0.36 us | about 4 min |
@@ -128,7 +128,7 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | hq_core sign-off | DRC and LVS of the four drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min |
 | offset | one seed, untrimmed and after calibration | 30 to 60 s |
 
-The CI run took 49 minutes of wall time on 8 cores, with the start-up as the longest run, and exited 0: hoist_quartz ends in SIGNOFF OPEN and hq_core in SIGNOFF PASS.
+The CI run took 42 minutes of wall time on 8 cores, with the start-up as the longest run, and exited 0: hoist_quartz ends in SIGNOFF OPEN and hq_core in SIGNOFF PASS.
 
 ## Sequencer
 

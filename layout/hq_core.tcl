@@ -56,6 +56,12 @@ set dac(diode_w) 2.0
 set dac(diode_l) 1.0
 set dac(mirror_w) 1.0
 set dac(mirror_l) 4.0
+set dac(replica_w) 0.9
+set dac(decap_w) 0.9
+set dac(decap_l) 4.0
+set dac(decap_fingers) 4
+set dac(headroom_l) 28.85
+set dac(row_pitch) 6.0
 
 # sense bank sizes; a switch is {finger width, fingers} and its segment {type, width, length, pieces},
 # where the pieces of a long segment are folded in series
@@ -375,7 +381,7 @@ proc loads {x w l pitch first second} {
 }
 
 # kit cells in a row with their origins on y; a pin goes down (negative level) or up to a track
-proc kitrow {y cells pins} {
+proc kitrow {y cells pins {rails {VSS VDD}}} {
     global column
     foreach {cell x} $cells {
         box values $x $y $x $y
@@ -401,7 +407,7 @@ proc kitrow {y cells pins} {
     }
 
     # rails, each with a stacked via under its column
-    foreach {net ry} [list VSS $y VDD [expr {$y + 3.78}]] {
+    foreach net $rails ry [list $y [expr {$y + 3.78}]] {
         set x $column($net)
         rect m2 [expr {$x - 0.15}] [expr {$ry - 0.25}] [expr {$x + 0.15}] [expr {$ry + 0.25}]
         cut via1 $x $ry
@@ -544,9 +550,10 @@ proc sources {pattern} {
 }
 
 # trim dac, the reference diode in the middle rows of the source array; each bit's switch gates,
-# its inverter's pins and its columns share about 1.5 um of width
-start hq_trim_dac {IB BIASP REF VSS VDD TRIM0 S0 TRIMB0 TRIM1 S1 TRIMB1 TRIM2 S2 TRIMB2 TRIM3 S3 TRIMB3
-    TRIM4 S4 TRIMB4 TRIM5 S5 TRIMB5 TRIM6 S6 TRIMB6 OUTN SF OUTP} $dac(columns)
+# its three inverters' pins and its five columns share 2.5 um of width
+start hq_trim_dac {IB BIASP REF VSS VDD VON VS
+    TRIM0 GN0 S0 GP0 TRIMB0 TRIM1 GN1 S1 GP1 TRIMB1 TRIM2 GN2 S2 GP2 TRIMB2 TRIM3 GN3 S3 GP3 TRIMB3
+    TRIM4 GN4 S4 GP4 TRIMB4 TRIM5 GN5 S5 GP5 TRIMB5 TRIM6 GN6 S6 GP6 TRIMB6 OUTN SF OUTP} $dac(columns)
 
 set row 0
 foreach pattern $dac(rows) {
@@ -559,21 +566,22 @@ foreach pattern $dac(rows) {
     incr row
 }
 
-# switches two bits a diffusion, from one output through the even bit's source to the other and
-# through the odd one's back; the last holds bit 6 and the dummy pair on SF. Every other diffusion
-# has OUTP at its ends, so both outputs see the same diffusion and tracks, and the same gate of
-# every diffusion shares a level.
-band switch $dac(switch_w) {TRIM0|TRIMB2|TRIM4|TRIMB6 TRIMB0|TRIM2|TRIMB4|TRIM6 TRIMB1|TRIM3|TRIMB5
-    TRIM1|TRIMB3|TRIM5 VSS VDD} {OUTN VSS OUTP S0|S4 S1|S5 S2|S6 S3|SF}
-set x [expr {$column(TRIM0) - 1.2}]
+# switches two bits a diffusion under their columns, from one output through the even bit's source
+# to the other and through the odd one's back; the last holds bit 6 and the dummy pair on SF.
+# Every other diffusion has OUTP at its ends, so both outputs see the same diffusion and tracks,
+# and the same gate of every diffusion shares a level.
+band switch $dac(switch_w) {GN0|GP2|GN4|GP6 GP0|GN2|GP4|GN6 GP1|GN3|GP5 GN1|GP3|GN5 VSS VON} \
+    {OUTN VSS OUTP S0|S4 S1|S5 S2|S6 S3|SF}
 set taps {1 0}
 set group 0
 foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
     set bit [string index $even 1]
+    set x [expr {$column(TRIM$bit) - 0.6 - 0.8 * [lindex $taps 0]}]
     if {$odd eq "SF"} {
-        set gates [list TRIM$bit TRIMB$bit VSS VDD]
+        set gates [list GN$bit GP$bit VSS VON]
+        set taps {0 1}
     } else {
-        set gates [list TRIM$bit TRIMB$bit TRIMB[expr {$bit + 1}] TRIM[expr {$bit + 1}]]
+        set gates [list GN$bit GP$bit GP[expr {$bit + 1}] GN[expr {$bit + 1}]]
     }
     set ends {OUTN OUTP}
     if {$group % 2} {
@@ -581,37 +589,71 @@ foreach {even odd} {S0 S1 S2 S3 S4 S5 S6 SF} {
         set ends {OUTP OUTN}
     }
     lassign $ends outer inner
-    set x [fet switch n $x $dac(switch_w) 0.13 [list $outer $even $inner $odd $outer] $gates $taps]
+    fet switch n $x $dac(switch_w) 0.13 [list $outer $even $inner $odd $outer] $gates $taps
     set taps {0 0}
     incr group
 }
 route switch
 
-# reference from the always-on ibias line: the sink, the diode and the mirror into the array's
-# reference diode
+# reference from the always-on ibias line: the sink, the diode, the mirror into the array's
+# reference diode and the copy that feeds the switches' gate level
 band sink $dac(sink_w) {IB} {VSS BIASP}
 fet sink n $dac(columns) $dac(sink_w) $dac(sink_l) {VSS BIASP} {IB}
 route sink
 
-band bias $dac(diode_w) {BIASP} {VDD BIASP REF}
+band bias $dac(diode_w) {BIASP} {VDD BIASP REF VON}
 set x [fet bias p $dac(columns) $dac(diode_w) $dac(diode_l) {BIASP VDD} {BIASP} {1 0}]
-fet bias p $x $dac(mirror_w) $dac(mirror_l) {VDD REF} {BIASP} {0 1}
+set x [fet bias p $x $dac(mirror_w) $dac(mirror_l) {VDD REF} {BIASP} {0 0}]
+fet bias p $x $dac(diode_w) $dac(diode_l) {VDD VON} {BIASP} {0 1}
 route bias
 
-# inverters for the bits' complements under their columns, every pin on one track level; the
-# rails run on to the supply columns
+# gate level: the bit 6 switch's replica and the decoupling under it
+band replica $dac(replica_w) {VON} {VSS VON VS}
+set x [fet replica n $dac(columns) $dac(replica_w) 0.13 {VS VON} {VON} {1 0}]
+fet replica n $x $dac(decap_w) $dac(decap_l) [lrepeat [expr {$dac(decap_fingers) + 1}] VSS] \
+    [lrepeat $dac(decap_fingers) VON] {0 1}
+route replica
+
+# inverters under their bits' columns: the complements on VDD, then the gate drivers of the OUTP
+# and the OUTN switches on VON; the gaps between cells carry the rails and the well
 set base [expr {$column(TRIM0) - 0.07}]
 set y [expr {$cursor - 5.05}]
-set cells {}
-set pins {}
-foreach bit {0 1 2 3 4 5 6} {
-    set x [expr {$base + 1.44 * $bit}]
-    lappend cells sg13g2_inv_1 $x
-    lappend pins TRIM$bit [expr {$x + 0.47}] 1.685 -1 TRIMB$bit [expr {$x + 0.97}] 2.6 1
+foreach {rails inputs outputs} {
+    {VSS VDD} TRIM TRIMB
+    {VSS VON} TRIM GP
+    {VSS VON} TRIMB GN
+} {
+    set cells {}
+    set pins {}
+    foreach bit {0 1 2 3 4 5 6} {
+        set x [expr {$base + 2.5 * $bit}]
+        lappend cells sg13g2_inv_1 $x
+        lappend pins $inputs$bit [expr {$x + 0.47}] 1.685 -1 $outputs$bit [expr {$x + 0.97}] 2.6 1
+    }
+    kitrow $y $cells $pins $rails
+    lassign $rails low high
+    set right [expr {$base + 2.5 * 6 + 1.44}]
+    rect m1 [expr {$column($low) - 0.25}] [expr {$y - 0.22}] $right [expr {$y + 0.22}]
+    rect m1 [expr {$column($high) - 0.25}] [expr {$y + 3.56}] $right [expr {$y + 4.0}]
+    rect nwell $base [expr {$y + 1.75}] $right [expr {$y + 4.17}]
+    set y [expr {$y - $dac(row_pitch)}]
 }
-kitrow $y $cells $pins
-rect m1 [expr {$column(VSS) - 0.25}] [expr {$y - 0.22}] [expr {$base + 0.1}] [expr {$y + 0.22}]
-rect m1 [expr {$column(VDD) - 0.25}] [expr {$y + 3.56}] [expr {$base + 0.1}] [expr {$y + 4.0}]
+
+# 30 kohm under the gate level's replica, in two rppd halves right of the columns
+set x1 [expr {$column(OUTP) + 2.0}]
+set top [expr {$y + 3.0}]
+set bottom [expr {$top - 1.2}]
+lassign [rppd $x1 $top 0.5 $dac(headroom_l)] left_top right_top
+lassign [rppd $x1 $bottom 0.5 $dac(headroom_l)] left_bottom right_bottom
+rect m1 [expr {$right_top - 0.13}] $bottom [expr {$right_top + 0.13}] $top
+via1 $left_top $top
+track VS $left_top $top
+via1 $left_bottom $bottom
+track VSS $left_bottom $bottom
+
+# magic writes no EXTBlock over a drawn rppd
+property MASKHINTS_EXTBLOCK [list [expr {$x1 - 0.61}] [expr {$bottom - 0.43}] \
+    [expr {$x1 + $dac(headroom_l) + 0.61}] [expr {$top + 0.43}]]
 
 finish hq_trim_dac {VDD VSS OUTP OUTN IB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6}
 

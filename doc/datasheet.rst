@@ -131,7 +131,8 @@ one kit flip-flop at 500 MHz times its registers on CLK. Over the 64-cycle bridg
 tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in the crystal,
 0.093 nJ for the common gates and the sense bank and 0.149 nJ for the stepwise gates and
 bootstraps. With EN low the trim DAC's reference branch draws about 5.6 uA from VDD, because its
-gate line would take microseconds to charge at EN.
+gate line would take microseconds to charge at EN, and the DAC's switch gate level takes a copy
+of its 5 uA bias diode more (sized, not simulated with EN low).
 
 Plots
 -----
@@ -148,7 +149,7 @@ Layout
 
 The comparator and the sense bank drawn by ``layout/hq_core.tcl`` (``make layout``, plot by
 ``make plot``), from left to right the preamplifier (690 um2), the second stage (413 um2), the
-trim DAC (6430 um2), the latch (400 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
+trim DAC (8359 um2), the latch (400 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
 a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
 stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
 about its reference diode. The latch is mirrored about its centre, with the kit's NOR2 and NAND2

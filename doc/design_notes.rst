@@ -899,6 +899,25 @@ Loop testbench stopped in its operating point at ss_cold
    did not, and a shunt of 1 Gohm on every node did but was not taken, because it changes the
    whole testbench.
 
+Drawn trim DAC slowed the preamplifier outputs
+   With the drawn trim DAC in the comparator, DEC followed the falling crossing of a 32 MHz,
+   8 mV sine 5.7 to 6.9 ns late at tt, against 2.8 to 4.2 ns with the schematic DAC, and the
+   self-timed loop ran on timeouts. The preamplifier's output averaged over a clock period
+   lagged the input by 4.3 ns with a gain of 3.0 (1.6 ns and 5.0 on the schematic), and swapping
+   the DAC alone between its drawn and schematic netlists moved the whole difference. The DAC's
+   switches had their gates on VDD, so they conducted in triode and each source node followed
+   its output. The array's source wiring (S6 128 fF, S5 106 fF, SF 91 fF, about 450 fF in all)
+   was then a load on the preamplifier outputs, on top of the preamplifier's own 17.7 kohm.
+   The switch gates now swing between VSS and VON, which a copy of the 5 uA bias diode sets
+   through a replica of the bit 6 switch and 30 kohm of rppd. Each source node then sits 0.12 to
+   0.28 V up (S6 lowest), below the outputs at 0.27 to 0.31 V, and the large bits' switches work
+   as cascodes. Fourteen kit inverters on VON drive the gates, and a 14 um2 NMOS holds VON while
+   they switch. With the drawn DAC, DEC came 2.5 to 3.6 ns after the falling crossing at tt
+   (rising 4.1 ns), and the DAC is 8359 um2 instead of 6430. These figures come from a private
+   deck of the extracted comparator as the core wires it, with the trim from a burst-clock
+   calibration, which is not kept in the project. The gate level adds 5 uA to what the DAC
+   draws from VDD, also while EN is low.
+
 Trim step follows the pair's transconductance (open)
    The input-referred step is the unit current over the input pair's transconductance. The unit
    current is nearly the same at every corner (0.85 uA into the reference diode), but the pair's
@@ -1103,19 +1122,23 @@ array, where the reference sits. Bits 0 to 2 and the last fixed unit take the en
 rows. Every row ends in dummies tied to the region beside them (VSS, or REF and S0 at the ends
 of the centre row, whose end fingers are single), so LVS drops them.
 
-The switches are four diffusions of two bits each, placed under the bits' columns, with the
-seven sg13g2_inv_1 cells in a row below. Every other diffusion has OUTP at its ends, so the two
-outputs carry the same diffusion and nearly the same wiring (5.80 and 5.74 fF). Each bit's
-switch gates, inverter pins and three columns (TRIM, its source and TRIMB) share about 1.5 um of
-width, so the same gate of every diffusion takes one level and every inverter pin one track. The
-inverters' rails are extended in Metal1 to the VDD and VSS columns at the left of the row.
+The switches are four diffusions of two bits each, each under its two bits' columns, with the
+sg13g2_inv_1 cells in three rows below: the seven complements on VDD, then the drivers of the
+OUTP switches and those of the OUTN switches, both on VON. Every other diffusion has OUTP at
+its ends, so the two outputs carry the same diffusion and nearly the same wiring (6.61 and
+5.22 fF). Each bit's switch gates, inverter pins and five columns (TRIM, GN, its source, GP and
+TRIMB) share 2.5 um of width, so the same gate of every diffusion takes one level and every
+inverter pin one track. The gaps between the inverters carry Metal1 rails and NWell, and the
+rails run on in Metal1 to the supply columns at the left of the rows. The gate level's bias
+copy, replica and decoupling sit in two bands above the rows, and its 30 kohm lies right of
+the columns in two rppd halves.
 
 ================  ==========  ================  ================
 Cell              Area (um2)  OUTP wiring (fF)  OUTN wiring (fF)
 ================  ==========  ================  ================
 hq_preamp         690.76      22.9              23.7
 hq_second_stage   413.27      3.20              3.43
-hq_trim_dac       6429.9      5.80              5.74
+hq_trim_dac       8358.6      6.61              5.22
 hq_latch          399.96      2.93              3.09
 ================  ==========  ================  ================
 

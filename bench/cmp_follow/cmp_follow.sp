@@ -116,7 +116,7 @@ while segment < 8
   let sample = 20e-9 + (segment + 1) * 10e-9 - 0.2e-9
   meas tran level find v(dec) at=$&sample
   let expected = 1 - (segment - 2 * floor(segment / 2))
-  let high = level > half
+  let high = level gt half
   if high ne expected
     let missed = missed + 1
   end

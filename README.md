@@ -101,7 +101,7 @@ bridge runs named in the table above); bench/bridge prints the same terms at eve
 ![Drawn comparator](doc/layout_hq_core.png)
 
 The comparator's four cells and the sense bank are drawn by `layout/hq_core.tcl`: from left to
-right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430 um2), the latch
+right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (8359 um2), the latch
 (400 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
 by 4 um sit in ten rows with the reference diode in the middle. The bridge legs are not drawn

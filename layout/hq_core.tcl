@@ -15,14 +15,14 @@ set pre(mirror_l) 1.0
 
 # latch sizes
 set lat(delay_w) 0.3
-set lat(delay_l) 0.45
+set lat(delay_l) 0.2
 set lat(tail_w) 2.0
 set lat(pair_w) 2.0
 set lat(pair_l) 0.2
 set lat(pair_units) ABBA
 set lat(cross_pw) 2.0
 set lat(cross_nw) 1.0
-set lat(reset_w) 0.5
+set lat(reset_w) 1.0
 set lat(set_pw) 1.0
 set lat(set_nw) 0.6
 

@@ -111,7 +111,7 @@ Negative resistance at the motional arm (ohm)   150 or more  356     354     236
 Comparator offset sigma, untrimmed (mV)         1.5          1.25    0.95    1.49    2.53    offset
 Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.27    0.30    offset
 Decision delay at 5 mV (ns)                     1.0          0.38    0.60    0.62    0.27    cmp_delay
-Decision delay at 5 mV, extracted (ns)          1.0          0.50    0.88    0.84    0.34    hq_core
+Decision delay at 5 mV, extracted (ns)          1.0          0.51    0.87    0.86    0.36    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
 Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     148     174     110     loop
 Loop lag with the sequencer (degrees)           67           68      96      91      161     loop_code
@@ -148,7 +148,7 @@ Layout
 
 The comparator and the sense bank drawn by ``layout/hq_core.tcl`` (``make layout``, plot by
 ``make plot``), from left to right the preamplifier (690 um2), the second stage (413 um2), the
-trim DAC (6430 um2), the latch (400 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
+trim DAC (6430 um2), the latch (405 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
 a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
 stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
 about its reference diode. The latch is mirrored about its centre, with the kit's NOR2 and NAND2

@@ -184,7 +184,7 @@ Comparator and phase generator
 Latch reset missing with a running clock
    The two delay inverters (L = 1 um) gave about 1 ns, so NOR(CLK, delayed CLK) never rose and
    the latch was never reset. A testbench with a burst clock hid this. The delay inverters are
-   L = 0.6 um, which gave 0.51 ns of delay and 0.54 ns of reset at tt (0.45 um since "Latch
+   L = 0.6 um, which gave 0.51 ns of delay and 0.54 ns of reset at tt (0.2 um since "Drawn latch
    kept its last decision at ss_hot" below).
 
 Low preamplifier gain
@@ -387,6 +387,56 @@ Latch kept its last decision at ss_hot
    reference, so some toggles came before the crossing and the start-up needed 25 timeouts.
    The larger reset devices probably kick the preamplifier outputs harder (not checked), and
    the shorter delay stays.
+
+Drawn latch kept its last decision at ss_hot
+   The extracted latch, clocked without a break at 500 MHz, kept its last decision at ss_hot.
+   Its wiring (2.5 fF on CLKM, 2.8 fF on CLKD and the NOR2's inputs) slowed the two delay
+   inverters of 0.3 um / 0.45 um, so CLKD fell 0.67 ns after CLK against 0.47 ns on the
+   schematic. RST was then high for 0.29 ns and reached only 0.93 V, LP and LN stayed above
+   0.81 V and XP and XN above 0.89 V, and 14 of 24 decisions on a 5 mV input were wrong. At
+   ss_cold the reset lasted 0.47 ns and left XP and XN at 0.31 V, because their reset devices
+   also drain the tail node (11.6 fF of wire and the pair's sources) through the input pair,
+   and the cmp_delay testbench took 7.4 ns to follow the 0.5 mV step. The delay inverters are
+   now L = 0.2 um and the four reset devices 1 um wide. The schematic's reset line is the
+   extracted 13 fF.
+
+   Dropping the extension (RST = NOT CLK) resets fully as well, but the extracted comparator
+   needed 1.19 ns at ss_cold and 1.14 ns at ss_hot for the 0.5 mV step before the change,
+   longer than the 1 ns of clock high, so a shorter extension is kept. With L = 0.2 um and
+   0.5 um reset devices the nodes need 0.43 ns after RST rises at ss_hot, out of 0.66 ns. The
+   1 um devices need 0.28 ns. The reset and the decisions were measured on the extracted latch
+   alone, driven through 14 kohm and 25 fF per side at 0.14 V with 5 mV alternating every
+   10 ns, and clocked through the kit's buf_4 and lgcp_1 with 20 fF (a deck outside the
+   project, 60 ns per run):
+
+   ==================  =========  ========  ===========  ===========  ===============
+   Corner              RST high   RST peak  LP, LN low   XP, XN low   Below 50 mV
+   ==================  =========  ========  ===========  ===========  ===============
+   tt                  0.79 ns    1.22 V    0 mV         0 mV         0.18 ns
+   ss_cold             0.70 ns    1.10 V    0 mV         1 mV         0.26 ns
+   ss_hot              0.66 ns    1.09 V    0 mV         3 mV         0.28 ns
+   ff_hot              0.83 ns    1.33 V    0 mV         0 mV         0.15 ns
+   ff, 1.32 V, -40 C   0.86 ns    1.34 V    0 mV         0 mV         0.13 ns
+   ff, 1.08 V, 125 C   0.78 ns    1.09 V    0 mV         1 mV         0.19 ns
+   ==================  =========  ========  ===========  ===========  ===============
+
+   "Below 50 mV" is the worst time from RST's rise until LP, LN, XP and XN are all below 50 mV.
+   The extracted comparator (``signoff sim`` of cmp_delay) gives:
+
+   ==========================  =======  =======  =======  =======
+   Figure                      tt       ss_cold  ss_hot   ff_hot
+   ==========================  =======  =======  =======  =======
+   Decision delay, 5 mV (ns)   0.51     0.87     0.86     0.36
+   Decision delay, 0.5 mV (ns) 0.70     1.45     1.14     2.43
+   Calibrated trim code        31       35       34       28
+   ==========================  =======  =======  =======  =======
+
+   The wider reset devices did not move the untrimmed offset on the schematic offset
+   testbench at tt (samples 1 to 3: 2.88, 0.95 and 1.28 mV against 3.03, 0.64 and 1.27 mV
+   before). The 0.5 mV figure at ff_hot is the second clock after the step, and the latch
+   alone now decides one way on plus and minus 5 mV at tt and ff (8 and 14 wrong of 24),
+   where the earlier drawing followed. Its clock band moved with the shorter gates, and CLKM
+   now couples 0.03 fF to LN where it coupled to LP (open, not traced further).
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
@@ -1116,7 +1166,7 @@ Cell              Area (um2)  OUTP wiring (fF)  OUTN wiring (fF)
 hq_preamp         690.76      22.9              23.7
 hq_second_stage   413.27      3.20              3.43
 hq_trim_dac       6429.9      5.80              5.74
-hq_latch          399.96      2.93              3.09
+hq_latch          404.87      2.95              3.09
 ================  ==========  ================  ================
 
 The area is signoff's ``CELL.area_um2``. The wiring is the sum of Magic's capacitors on the net

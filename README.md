@@ -70,7 +70,7 @@ given there.
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.25 (tt), 0.95 (ss_cold), 1.49 (ss_hot), 2.53 mV (ff_hot) | offset |
 | Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.27 (ss_hot), 0.30 mV (ff_hot) | offset |
-| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.50 (tt), 0.88 (ss_cold), 0.84 (ss_hot), 0.34 ns (ff_hot), against 0.38, 0.60, 0.62 and 0.27 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
+| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.51 (tt), 0.87 (ss_cold), 0.86 (ss_hot), 0.36 ns (ff_hot), against 0.38, 0.60, 0.62 and 0.27 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
 | Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
@@ -102,7 +102,7 @@ bridge runs named in the table above); bench/bridge prints the same terms at eve
 
 The comparator's four cells and the sense bank are drawn by `layout/hq_core.tcl`: from left to
 right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430 um2), the latch
-(400 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
+(405 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
 by 4 um sit in ten rows with the reference diode in the middle. The bridge legs are not drawn
 yet, and no testbench simulates the drawn sense bank yet.

@@ -436,7 +436,9 @@ Drawn latch kept its last decision at ss_hot
    before). The 0.5 mV figure at ff_hot is the second clock after the step, and the latch
    alone now decides one way on plus and minus 5 mV at tt and ff (8 and 14 wrong of 24),
    where the earlier drawing followed. Its clock band moved with the shorter gates, and CLKM
-   now couples 0.03 fF to LN where it coupled to LP (open, not traced further).
+   now couples 0.03 fF to LN where it coupled to LP, and the calibrated code at tt fell from
+   35 to 31. The whole comparator on a running clock (cmp_follow at ss_hot) still misses 8 of
+   8 segments with trim code 34. Neither is traced further (open).
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

@@ -75,3 +75,49 @@ proc loop::print {lags im_first im_last growth vdd} {
     measure::figure growth_ua [expr {$growth * 1e6}]
     measure::figure growth_over_ideal [expr {$growth / [ideal_growth $vdd]}]
 }
+
+# drive edges after the first that came from a decision, as {decided edges}: dec rose within
+# 3 ns before the pol edge and force did not rise within 1.5 ns before it. A flat dec or force
+# is refused, because it is far more likely a lost probe than a loop without decisions or timeouts.
+proc loop::decided {time pol dec force level} {
+    set count [llength $time]
+    foreach name {time pol dec force} {
+        set values [set $name]
+        if {[llength $values] != $count} {
+            error "$name has [llength $values] samples, not $count"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "$name holds '$value', which is not a number"
+            }
+        }
+    }
+    foreach earlier [lrange $time 0 end-1] later [lrange $time 1 end] {
+        if {$later < $earlier} {
+            error "time runs backwards at $later"
+        }
+    }
+
+    set edges [lsort -real [concat [measure::crossings $time $pol $level rise] [measure::crossings $time $pol $level fall]]]
+    if {[llength $edges] < 2} {
+        error "pol has [llength $edges] edges, so no drive edge follows the first"
+    }
+    set decisions [measure::crossings $time $dec $level rise]
+    if {[llength $decisions] == 0} {
+        error "dec never rises"
+    }
+    set timeouts [measure::crossings $time $force $level rise]
+    if {[llength $timeouts] == 0} {
+        error "force never rises"
+    }
+
+    set decided 0
+    foreach edge [lrange $edges 1 end] {
+        set fresh [lmap t $decisions {expr {$t >= $edge - 3e-9 && $t <= $edge ? $t : [continue]}}]
+        set forced [lmap t $timeouts {expr {$t >= $edge - 1.5e-9 && $t <= $edge ? $t : [continue]}}]
+        if {[llength $fresh] > 0 && [llength $forced] == 0} {
+            incr decided
+        }
+    }
+    return [list $decided [expr {[llength $edges] - 1}]]
+}

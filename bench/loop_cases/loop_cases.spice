@@ -15,10 +15,10 @@ iinit mid1 xp pwl(0 {im_start} 10p 0)
 + v(xhq.xana.xcore.latp)=0.14 v(xhq.xana.xcore.latn)=0.14
 
 .control
-save time v(xp) v(xn) i(vim) v(xhq.pol) v(xhq.dec) v(xhq.arm) v(probe)
+save time v(xp) v(xn) i(vim) v(xhq.pol) v(xhq.dec) v(xhq.arm) v(xhq.force) v(probe)
 tran 100p 380n 0 100p
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-wrdata loop_cases.dat v(xp) v(xn) i(vim) v(xhq.pol) v(xhq.dec) v(xhq.arm) v(probe)
+wrdata loop_cases.dat v(xp) v(xn) i(vim) v(xhq.pol) v(xhq.dec) v(xhq.arm) v(xhq.force) v(probe)
 .endc

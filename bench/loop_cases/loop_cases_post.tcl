@@ -1,4 +1,5 @@
-# figures of a loop case run with the sequencer, from loop_cases.dat in the run folder
+# figures of a loop case run with the sequencer, from loop_cases.dat in the run folder; the
+# argument decided adds the share of drive edges that came from a decision
 
 source [file join [file dirname [info script]] .. tcl loop.tcl]
 
@@ -19,3 +20,10 @@ loop::print $lags $im_first $im_last $growth $env(SIGNOFF_VDDB)
 
 # transitions that a timeout made
 measure::figure timeouts [llength [measure::crossings $time [measure::column $table v(probe)] $half rise]]
+
+if {"decided" in $argv} {
+    lassign [loop::decided $time [measure::column $table v(xhq.pol)] [measure::column $table v(xhq.dec)] \
+        [measure::column $table v(xhq.force)] $half] decided edges
+    measure::figure drive_edges $edges
+    measure::figure decided_pct [expr {100.0 * $decided / $edges}]
+}

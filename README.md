@@ -41,8 +41,11 @@ the extracted netlists of the drawn comparator (preamplifier, trim DAC, second s
 The sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row
 names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
 "Give the agreement testbench's four-step deck the output delay from the project's path, and
-list the start-up's CPU time from the CI run". A row in `signoff/pending` is not met yet, and its reason is
-given there.
+list the start-up's CPU time from the CI run". Since the commit "Simulate the drawn preamplifier,
+trim DAC, second stage, latch and sense bank extracted from their layouts in hoist_quartz.toml,
+against their schematics without wire-load estimates", the testbenches of hoist_quartz.toml
+simulate those five cells extracted, and only the rows that name a later run were measured so.
+A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
@@ -57,6 +60,7 @@ given there.
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 63), 148 (ss_cold, mean 92), 174 (ss_hot, mean 73), 110 degrees (ff_hot, mean 27) | loop |
 | Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.98 uA, 0.51 (tt); 0.33 uA, 0.09 (ss_cold); 0.38 uA, 0.11 (ss_hot); 3.40 uA, 0.80 (ff_hot) | loop |
 | Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 66 (tt), 96 (ss_cold), 90 (ss_hot), 158 degrees (ff_hot, where three early toggles leave the loop ahead of its crossings) | loop_code |
+| Drive edges from a decision rather than a timeout, with the sequencer, drawn cells extracted | 90% (project row) | 91.3 (tt), 0 (ss_cold), 0 (ss_hot), 44% (ff_hot), against 100% at ss_hot with every cell on its schematic | loop_code (`signoff sim` of the commit "Save FORCE in the loop case testbenches, print the share of drive edges that came from a decision in loop_code, and add the loop_decided row at 90% or more") |
 | Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.05 (tt), 0.58 uA (ss_cold) | loop_missed |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 2.06 uA (ss_cold), 21 timeouts | loop_lead |
 | Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover |
@@ -105,7 +109,7 @@ right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (6430
 (400 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
 by 4 um sit in ten rows with the reference diode in the middle. The bridge legs are not drawn
-yet, and no testbench simulates the drawn sense bank yet.
+yet. The testbenches of hoist_quartz.toml simulate the five drawn cells extracted.
 
 ### Run time
 
@@ -118,8 +122,8 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | startup, tt | to the tenth valid slicer period | 24.2 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30); 33.5 min in the CI run of the commit before, with more runs beside it |
 | handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.3 to 17.4 min of CPU, of which the transistor run 6.5 to 7.0 |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
-| loop, each corner | 0.36 us | about 4 min |
-| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min |
+| loop, each corner | 0.36 us | about 4 min; at tt 7.5 min of CPU with the drawn cells extracted against 5.4 min on the schematics (`signoff sim`, beside one or two other runs) |
+| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min; loop_code with the drawn cells extracted 8.3 (tt), 7.6 (ss_cold), 7.2 (ss_hot) and 9.1 min of CPU (ff_hot), against 5.9 min at ss_hot on the schematics |
 | model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us) and the model to 5 us | about 10 min |
 | agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |

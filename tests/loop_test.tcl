@@ -72,7 +72,8 @@ lassign [loop::decided $times $inverted $drive(dec) $drive(force) 0.6] decided e
 near decided_count_inverted $decided 2 0
 near decided_edges_inverted $edges 5 0
 
-# one decision ahead of the edge at 35 ns, against a force 3 ns ahead or 0.4 ns before or after it
+# one decision 1.4 ns ahead of the edge at 35 ns, against a force far off, 3 ns ahead of the edge,
+# or 0.4 ns after or before the decision
 proc pulses {rises t} {
     return [switched [concat {*}[lmap rise $rises {list $rise [expr {$rise + 0.5e-9}]}]] $t]
 }

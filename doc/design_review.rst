@@ -271,3 +271,30 @@ A review of the loop lead added cases 18 to 22.
      - model testbench (latency at codes 32 and 16)
      - covered
 
+
+Simulating the drawn comparator extracted on a running clock added cases 23 and 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 16 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 23
+     - At ss_hot the drawn latch's delayed clock fell 0.67 ns after CLK, leaving 0.3 ns of
+       reset, so the latch kept its last decision.
+     - serious
+     - Delay inverters at L = 0.2 um, reset devices of 1 um.
+     - cmp_follow (decisions_missed)
+     - covered
+   * - 24
+     - The drawn trim DAC's triode switches loaded the preamplifier with 450 fF of source
+       wiring, so decisions came 2.6 ns late and timeouts made the drive edges.
+     - serious
+     - Switch gates on a replica level, so the switches saturate.
+     - loop_code (loop_decided), cmp_follow
+     - covered

@@ -129,7 +129,7 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
 | pierce, slicer, cmp_delay, logic | | under 1 min each |
-| hq_core sign-off | DRC and LVS of the four drawn cells, then cmp_delay on the extracted netlists at four corners | about 4 min |
+| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay and cmp_follow on the extracted netlists at four corners | about 15 min |
 | offset | one seed, untrimmed and after calibration | 30 to 60 s |
 
 The CI run took 42 minutes of wall time on 8 cores, with the start-up as the longest run, and exited 0: hoist_quartz ends in SIGNOFF OPEN and hq_core in SIGNOFF PASS.
@@ -248,7 +248,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the preamplifier, the trim DAC, the second stage and the latch in Magic and writes `build/layout/CELL.gds` |
+| `make layout` | draws the preamplifier, the trim DAC, the second stage, the latch and the sense bank in Magic and writes `build/layout/CELL.gds` |
 | `make plot` | generates `doc/layout_hq_core.png` from the drawn cells |
 | `make startup` | netlists every cell, runs the whole start-up from EN at tt and writes `doc/startup_tt.png` |
 | `bash .ci/run` | what CI runs: builds from source, runs `make tests`, then `signoff run` on each configuration in `signoff/` |
@@ -275,7 +275,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
 | bench/sweep/ | the model's drive-cycle and temperature sweeps and their plots |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
-| layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the comparator's four cells), and plot.tcl |
+| layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the comparator's four cells and the sense bank), and plot.tcl |
 | signoff/ | hoist_quartz.toml, hq_core.toml (the drawn core: the comparator so far), the locked limits copies and the pending list |
 | tests/ | known-answer tests, the sequencer testbenches in logic/, cases/ (among them a small deck that the start-up testbench's control lines must stop on), fixtures/ and planted faults in faults/ |
 | doc/ | datasheet, design review, design notes and plots |

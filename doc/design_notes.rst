@@ -421,24 +421,27 @@ Drawn latch kept its last decision at ss_hot
    ==================  =========  ========  ===========  ===========  ===============
 
    "Below 50 mV" is the worst time from RST's rise until LP, LN, XP and XN are all below 50 mV.
-   The extracted comparator (``signoff sim`` of cmp_delay) gives:
+   The extracted comparator with the trim DAC's gate level (see "Drawn trim DAC slowed the
+   preamplifier outputs") gives, in ``signoff run signoff/hq_core.toml`` of the commit "Merge
+   the latch's reset repair":
 
-   ==========================  =======  =======  =======  =======
-   Figure                      tt       ss_cold  ss_hot   ff_hot
-   ==========================  =======  =======  =======  =======
-   Decision delay, 5 mV (ns)   0.51     0.87     0.86     0.36
-   Decision delay, 0.5 mV (ns) 0.70     1.45     1.14     2.43
-   Calibrated trim code        31       35       34       28
-   ==========================  =======  =======  =======  =======
+   ==============================  =======  =======  =======  =======
+   Figure                          tt       ss_cold  ss_hot   ff_hot
+   ==============================  =======  =======  =======  =======
+   Decision delay, 5 mV (ns)       0.51     0.86     0.85     0.35
+   Decision delay, 0.5 mV (ns)     0.66     1.42     1.09     0.55
+   Calibrated trim code            30       34       33       26
+   Missed segments, cmp_follow     0        0        0        0
+   ==============================  =======  =======  =======  =======
 
    The wider reset devices did not move the untrimmed offset on the schematic offset
    testbench at tt (samples 1 to 3: 2.88, 0.95 and 1.28 mV against 3.03, 0.64 and 1.27 mV
-   before). The 0.5 mV figure at ff_hot is the second clock after the step, and the latch
-   alone now decides one way on plus and minus 5 mV at tt and ff (8 and 14 wrong of 24),
-   where the earlier drawing followed. Its clock band moved with the shorter gates, and CLKM
-   now couples 0.03 fF to LN where it coupled to LP, and the calibrated code at tt fell from
-   35 to 31. The whole comparator on a running clock (cmp_follow at ss_hot) still misses 8 of
-   8 segments with trim code 34. Neither is traced further (open).
+   before). The latch alone now decides one way on plus and minus 5 mV at its own inputs at tt
+   and ff (8 and 14 wrong of 24), where the earlier drawing followed, so the new drawing has
+   several millivolts of its own offset. Its clock band moved with the shorter gates, and CLKM
+   now couples 0.03 fF to LN where it coupled to LP. Behind the preamplifier and the second
+   stage that offset is under a millivolt at the input and the calibration takes it out, but
+   its cause is not traced (open).
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
@@ -968,7 +971,12 @@ Drawn trim DAC slowed the preamplifier outputs
    (rising 4.1 ns), and the DAC is 8359 um2 instead of 6430. These figures come from a private
    deck of the extracted comparator as the core wires it, with the trim from a burst-clock
    calibration, which is not kept in the project. The gate level adds 5 uA to what the DAC
-   draws from VDD, also while EN is low.
+   draws from VDD, also while EN is low. In the loop with the sequencer (loop_code) and the
+   drawn comparator and sense bank extracted, the share of drive edges that come from a
+   decision rose from 91% at tt, none at ss_cold and ss_hot and 44% at ff_hot to 100% at tt,
+   ss_cold and ss_hot and 83% at ff_hot, with the repaired latch as well (``signoff sim`` of
+   the commits "Give the README the share of decided drive edges and the loop testbenches'
+   CPU time with the drawn cells extracted" and "Merge branch 'decided'").
 
 Trim step follows the pair's transconductance (open)
    The input-referred step is the unit current over the input pair's transconductance. The unit

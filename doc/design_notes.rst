@@ -975,8 +975,9 @@ Drawn trim DAC slowed the preamplifier outputs
    drawn comparator and sense bank extracted, the share of drive edges that come from a
    decision rose from 91% at tt, none at ss_cold and ss_hot and 44% at ff_hot to 100% at tt,
    ss_cold and ss_hot and 83% at ff_hot, with the repaired latch as well (``signoff sim`` of
-   the commits "Give the README the share of decided drive edges and the loop testbenches'
-   CPU time with the drawn cells extracted" and "Merge branch 'decided'").
+   the commits "Save FORCE in the loop case testbenches, print the share of drive edges that
+   came from a decision in loop_code, and add the loop_decided row at 90% or more" and "Merge
+   branch 'decided'").
 
 Trim step follows the pair's transconductance (open)
    The input-referred step is the unit current over the input pair's transconductance. The unit

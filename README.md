@@ -108,8 +108,8 @@ The comparator's four cells and the sense bank are drawn by `layout/hq_core.tcl`
 right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (8359 um2), the latch
 (405 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
-by 4 um sit in ten rows with the reference diode in the middle. The bridge legs are not drawn
-yet. The testbenches of hoist_quartz.toml simulate the five drawn cells extracted.
+by 4 um sit in ten rows with the reference diode in the middle, and its switches' gate level and
+three rows of kit inverters lie below them. The bridge legs are not drawn yet. The testbenches of hoist_quartz.toml simulate the five drawn cells extracted.
 
 ### Run time
 

@@ -12,7 +12,7 @@ CORNER ?= tt
 
 .PHONY: all netlist layout plot rtl tests logic flow sequencer-energy signoff tools startup restart record-restart sweeps clean
 
-all: netlist build/netlist/hq_core.spice layout rtl
+all: netlist layout rtl
 
 netlist: $(NETLISTS)
 
@@ -23,16 +23,16 @@ build/netlist/%.spice: design/%.sch
 	sed -e 's/^\*+/+/' -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$*.raw.spice > $@
 	rm -f build/netlist/$*.raw.spice
 
-# the drawn core's schematic for its own configuration: the core level with the leaf cells below it
-build/netlist/hq_core.spice: design/hq_core.spice build/netlist/hq_bridge_leg.spice build/netlist/hq_sense_bank.spice build/netlist/hq_preamp.spice build/netlist/hq_trim_dac.spice build/netlist/hq_second_stage.spice build/netlist/hq_latch.spice
-	cat $^ > $@
-
 # drawn leaf cells of the core and their schematics for LVS, which leave out the wire-load estimates
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := hq_preamp hq_second_stage hq_trim_dac hq_latch hq_sense_bank
 GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
 
-layout: $(GDS) $(addprefix build/netlist/,$(addsuffix .lvs.spice,$(DRAWN)))
+# the trim dac and the sense bank extracted with their parallel fingers merged, which the testbenches
+# simulate in place of magic's finger-by-finger netlist
+MERGED := build/layout/hq_trim_dac.merged.spice build/layout/hq_sense_bank.merged.spice
+
+layout: $(GDS) $(addprefix build/netlist/,$(addsuffix .lvs.spice,$(DRAWN))) $(MERGED)
 
 # magic stops at a script error without failing, so the written files are checked
 $(GDS) &: layout/hq_core.tcl
@@ -43,6 +43,10 @@ $(GDS) &: layout/hq_core.tcl
 
 build/netlist/%.lvs.spice: build/netlist/%.spice
 	sed '/ cparasitic /d' $< > $@
+
+build/layout/%.merged.spice: build/layout/%.gds build/netlist/%.lvs.spice layout/merge.tcl
+	signoff extract signoff/hq_core.toml $* --to build/layout/extracted --out build/layout/extract/$* > build/layout/extract_$*.log 2>&1 || { tail -5 build/layout/extract_$*.log; exit 1; }
+	tclsh layout/merge.tcl build/layout/extracted/$*.spice $@
 
 # generates doc/layout_hq_core.png from the drawn cells
 plot: $(GDS)

@@ -1,8 +1,5 @@
-# tclsh layout/merge.tcl IN OUT: an extracted subcircuit with its parallel mos fingers merged
-#
-# fingers with the same terminals, model, width and length become one device of ng fingers with
-# their summed width and junctions, which the kit's mos subcircuits take as one device, also for
-# mismatch. Capacitors and every other line are kept as they are.
+# parallel mos fingers of an extracted subcircuit become one device of ng fingers with their
+# summed width and junctions, which the kit's mos subcircuits also take as one for mismatch
 
 # a length in um or an area in um2 from a spice value in m or m2
 proc size {value power} {

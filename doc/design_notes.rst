@@ -239,6 +239,18 @@ Whole-circuit runs too slow
    trapezoidal integration with reltol 2e-3, abstol 0.1 nA and vntol 10 uV instead of gear at
    reltol 1e-3, which took the same profile from about 60 s to 25 s of CPU.
 
+Extracted cells over the CI budget (open)
+   With the five drawn cells extracted in every testbench of hoist_quartz.toml, an offset
+   sample took 5.1 min of CPU at tt against 0.5 to 1 min on the schematics, because Magic's
+   netlist of the trim DAC holds 289 transistors, one a finger, where the schematic has 33
+   devices. A CI run with them was stopped by hand after 58 minutes, before any loop testbench
+   had started. ``layout/merge.tcl`` now merges the parallel fingers of the extracted trim DAC
+   and sense bank into one device of ng fingers each (78 and 28 devices, every capacitor kept),
+   which halves the offset sample (2.7 min), but the whole configuration would still take well
+   over an hour. hoist_quartz.toml therefore keeps the schematics, and hq_core.toml runs the
+   drawn comparator and sense bank extracted in cmp_delay, cmp_follow, loop_code and loop_lead.
+   The offset rows, the handover and the whole start-up are not run on the drawn cells.
+
 Sparse solver slow on the whole circuit (open)
    A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse
    solver and 74 s with KLU (1152 time points and about 5500 iterations either way), so every

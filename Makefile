@@ -45,7 +45,7 @@ build/netlist/%.lvs.spice: build/netlist/%.spice
 	sed '/ cparasitic /d' $< > $@
 
 build/layout/%.merged.spice: build/layout/%.gds build/netlist/%.lvs.spice layout/merge.tcl
-	signoff extract signoff/hq_core.toml $* --to build/layout/extracted --out build/layout/extract/$* > build/layout/extract_$*.log 2>&1 || { tail -5 build/layout/extract_$*.log; exit 1; }
+	signoff extract signoff/hq_core.toml -D merged= $* --to build/layout/extracted --out build/layout/extract/$* > build/layout/extract_$*.log 2>&1 || { tail -5 build/layout/extract_$*.log; exit 1; }
 	tclsh layout/merge.tcl build/layout/extracted/$*.spice $@
 
 # generates doc/layout_hq_core.png from the drawn cells

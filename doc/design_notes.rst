@@ -991,6 +991,17 @@ Drawn trim DAC slowed the preamplifier outputs
    came from a decision in loop_code, and add the loop_decided row at 90% or more" and "Merge
    branch 'decided'").
 
+High lead armed by the sense switch's kick (open)
+   With the lead started at 100 steps (loop_lead at ss_cold), TRIM saturates at 127, about
+   11.7 mV above REF and above the sense peak, so every half period should end on a timeout
+   that lowers the lead. With the repaired comparator extracted, the sense switch's kick
+   (VSN peaks at hundreds of millivolts when PDS closes) arms the comparator, and its decay
+   through the trip level gives a decision 9.5 to 10 ns after each edge. Most half periods then
+   end early, few timeouts come to lower the lead, and the current falls by 0.22 uA a cycle
+   (hq_core's loop_lead), where the schematics gain 1.04 uA with 19 timeouts. The slower
+   comparator before the trim DAC's repair did not follow the kick's decay. A smaller kick, or
+   an early edge that lowers the lead as a timeout does, would mend it.
+
 Trim step follows the pair's transconductance (open)
    The input-referred step is the unit current over the input pair's transconductance. The unit
    current is nearly the same at every corner (0.85 uA into the reference diode), but the pair's

@@ -36,15 +36,13 @@ uses sg13_lv devices only, at 1.08 to 1.32 V and -40 to 125 C.
 ## Results
 
 Every analog figure below is from transistors, simulated on the schematic netlists, or from the
-real-number model characterised on them at the same corner. The decision delay is also given on
-the extracted netlists of the drawn comparator (preamplifier, trim DAC, second stage and latch).
-The sequencer's figures come from its RTL in Icarus and from its routed netlist. Unless the row
-names another run, it comes from the CI run (`bash .ci/run` on a clean clone) of the commit
-"Give the agreement testbench's four-step deck the output delay from the project's path, and
-list the start-up's CPU time from the CI run". Since the commit "Simulate the drawn preamplifier,
-trim DAC, second stage, latch and sense bank extracted from their layouts in hoist_quartz.toml,
-against their schematics without wire-load estimates", the testbenches of hoist_quartz.toml
-simulate those five cells extracted, and only the rows that name a later run were measured so.
+real-number model characterised on them at the same corner, unless it says extracted. The drawn
+comparator (preamplifier, trim DAC, second stage and latch) and sense bank are simulated on their
+extracted netlists in the testbenches of `signoff/hq_core.toml`: the decision delay, the decisions
+on a running clock and the loop with the sequencer. The sequencer's figures come from its RTL in
+Icarus and from its routed netlist. Unless the row names another run, it comes from the CI run
+(`bash .ci/run` on a clean clone) of the commit "Extract the trim DAC and the sense bank for their
+finger merge with the merged netlists taken away, so that a clean build does not need them first".
 A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
@@ -109,7 +107,9 @@ right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (8359
 (405 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
 by 4 um sit in ten rows with the reference diode in the middle, and its switches' gate level and
-three rows of kit inverters lie below them. The bridge legs are not drawn yet. The testbenches of hoist_quartz.toml simulate the five drawn cells extracted.
+three rows of kit inverters lie below them. The bridge legs are not drawn yet. The testbenches of
+hoist_quartz.toml still simulate the schematics, because with the drawn cells extracted its run
+would take well over an hour (design notes, "Extracted cells over the CI budget").
 
 ### Run time
 

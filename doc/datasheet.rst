@@ -94,7 +94,11 @@ Performance
 
 Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Take the handover hold
 and core gain off the pending list, met at every corner, and give the other handover rows their
-figures". The source is the transistor schematic unless it says model or extracted.
+figures". The source is the transistor schematic unless it says model or extracted. The extracted
+rows (source hq_core) come from the hq_core configuration of the CI run of the commit "Extract the
+trim DAC and the sense bank for their finger merge with the merged netlists taken away, so that a
+clean build does not need them first", with the trim DAC's gate level and the repaired latch; the
+schematic rows predate both.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
@@ -111,7 +115,9 @@ Negative resistance at the motional arm (ohm)   150 or more  356     354     236
 Comparator offset sigma, untrimmed (mV)         1.5          1.25    0.95    1.49    2.53    offset
 Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.27    0.30    offset
 Decision delay at 5 mV (ns)                     1.0          0.38    0.60    0.62    0.27    cmp_delay
-Decision delay at 5 mV, extracted (ns)          1.0          0.51    0.87    0.86    0.36    hq_core
+Decision delay at 5 mV, extracted (ns)          1.0          0.51    0.86    0.85    0.35    hq_core
+Missed segments, running clock, extracted       0            0       0       0       0       hq_core
+Drive edges from a decision, extracted (%)      90           100     100     100     45.8    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
 Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     148     174     110     loop
 Loop lag with the sequencer (degrees)           67           68      96      91      161     loop_code

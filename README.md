@@ -39,10 +39,14 @@ Every analog figure below is from transistors, simulated on the schematic netlis
 real-number model characterised on them at the same corner, unless it says extracted. The drawn
 comparator (preamplifier, trim DAC, second stage and latch) and sense bank are simulated on their
 extracted netlists in the testbenches of `signoff/hq_core.toml`: the decision delay, the decisions
-on a running clock and the loop with the sequencer. The sequencer's figures come from its RTL in
-Icarus and from its routed netlist. Unless the row names another run, it comes from the CI run
-(`bash .ci/run` on a clean clone) of the commit "Extract the trim DAC and the sense bank for their
-finger merge with the merged netlists taken away, so that a clean build does not need them first".
+on a running clock and the loop with the sequencer. Those rows come from the hq_core configuration
+of the CI run (`bash .ci/run` on a clean clone) of the commit "Extract the trim DAC and the sense
+bank for their finger merge with the merged netlists taken away, so that a clean build does not
+need them first", which ended in SIGNOFF OPEN. Unless a row names another run, the other rows come
+from the CI run of the commit "Give the agreement testbench's four-step deck the output delay from
+the project's path, and list the start-up's CPU time from the CI run", before the trim DAC's gate
+level and the latch's reset repair, so the rows that depend on the comparator predate both. The
+sequencer's figures come from its RTL in Icarus and from its routed netlist.
 A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
@@ -58,9 +62,10 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 63), 148 (ss_cold, mean 92), 174 (ss_hot, mean 73), 110 degrees (ff_hot, mean 27) | loop |
 | Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.98 uA, 0.51 (tt); 0.33 uA, 0.09 (ss_cold); 0.38 uA, 0.11 (ss_hot); 3.40 uA, 0.80 (ff_hot) | loop |
 | Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 66 (tt), 96 (ss_cold), 90 (ss_hot), 158 degrees (ff_hot, where three early toggles leave the loop ahead of its crossings) | loop_code |
-| Drive edges from a decision rather than a timeout, with the sequencer, drawn cells extracted | 90% (project row) | 91.3 (tt), 0 (ss_cold), 0 (ss_hot), 44% (ff_hot), against 100% at ss_hot with every cell on its schematic | loop_code (`signoff sim` of the commit "Save FORCE in the loop case testbenches, print the share of drive edges that came from a decision in loop_code, and add the loop_decided row at 90% or more") |
+| Drive edges from a decision rather than a timeout, with the sequencer, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 45.8% (ff_hot, where the loop runs ahead of its crossings) | loop_code in hq_core |
 | Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.05 (tt), 0.58 uA (ss_cold) | loop_missed |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 2.06 uA (ss_cold), 21 timeouts | loop_lead |
+| Im gained per cycle with the lead started at 100 steps, drawn comparator and sense bank extracted | 0 or more (project row) | -0.22 uA (ss_cold), 8 timeouts, the sense switch's kick arming the comparator | loop_lead in hq_core |
 | Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover |
 | Clock valid through the handover, from EN (project row) | 5 us | 4.30 (tt), 4.24 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 88 mV and no ten valid periods follow within the run | handover |
 | Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover |
@@ -72,7 +77,8 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.25 (tt), 0.95 (ss_cold), 1.49 (ss_hot), 2.53 mV (ff_hot) | offset |
 | Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.27 (ss_hot), 0.30 mV (ff_hot) | offset |
-| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.51 (tt), 0.87 (ss_cold), 0.86 (ss_hot), 0.36 ns (ff_hot), against 0.38, 0.60, 0.62 and 0.27 ns on the schematic; the hq_core configuration ends in SIGNOFF PASS | cmp_delay |
+| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.51 (tt), 0.86 (ss_cold), 0.85 (ss_hot), 0.35 ns (ff_hot) | cmp_delay in hq_core |
+| Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0 at every corner | cmp_follow in hq_core |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
 | Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
@@ -122,17 +128,17 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 | startup, tt | to the tenth valid slicer period | 24.2 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30); 33.5 min in the CI run of the commit before, with more runs beside it |
 | handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.3 to 17.4 min of CPU, of which the transistor run 6.5 to 7.0 |
 | bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
-| loop, each corner | 0.36 us | about 4 min; at tt 7.5 min of CPU with the drawn cells extracted against 5.4 min on the schematics (`signoff sim`, beside one or two other runs) |
-| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min; loop_code with the drawn cells extracted 8.3 (tt), 7.6 (ss_cold), 7.2 (ss_hot) and 9.1 min of CPU (ff_hot), against 5.9 min at ss_hot on the schematics |
+| loop, each corner | 0.36 us | about 4 min |
+| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min on the schematics; 7.9 min of CPU for hq_core's loop_code at tt with the drawn cells extracted (`signoff sim`) |
 | model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us) and the model to 5 us | about 10 min |
 | agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
 | restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
 | pierce, slicer, cmp_delay, logic | | under 1 min each |
-| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay and cmp_follow on the extracted netlists at four corners | about 15 min |
+| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay, cmp_follow and loop_code at four corners and loop_lead at ss_cold on the extracted netlists | 19 min for its testbenches in the CI run above, beside the hoist_quartz configuration |
 | offset | one seed, untrimmed and after calibration | 30 to 60 s |
 
-The CI run took 42 minutes of wall time on 8 cores, with the start-up as the longest run, and exited 0: hoist_quartz ends in SIGNOFF OPEN and hq_core in SIGNOFF PASS.
+CI runs both configurations at once. The CI run of the commit named above ran its hq_core configuration in 23 minutes, and its hoist_quartz configuration had not finished after 40 minutes, when these figures were written. The CI run before it took 42 minutes of wall time on 8 cores with the two configurations one after the other.
 
 ## Sequencer
 

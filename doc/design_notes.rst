@@ -251,6 +251,24 @@ Extracted cells over the CI budget (open)
    drawn comparator and sense bank extracted in cmp_delay, cmp_follow, loop_code and loop_lead.
    The offset rows, the handover and the whole start-up are not run on the drawn cells.
 
+CI over its hour
+   The CI run of the commit "Extract the trim DAC and the sense bank for their finger merge with
+   the merged netlists taken away, so that a clean build does not need them first" took 98
+   minutes and failed, because the model testbench at tt did not finish in its 30 minutes. The
+   block characterisation for the model (about 12 minutes of CPU a corner) ran three times at
+   each corner, in the model, handover and agreement testbenches. The offset deck integrated by
+   gear at reltol 1e-4, which took 106 s a seed at tt against 35 s by trapezoidal integration at
+   the configuration's 2e-3, with the untrimmed offset within 0.003 mV and the same code. The
+   comparator characterisation stepped at 10 ps, 150 s against 39 s at 50 ps with the trip level
+   within 0.3 uV. With both configurations at full priority, the start-up took 55 minutes of CPU
+   against 24 in an earlier, quieter run. The three testbenches now share one characterisation a
+   corner in build/characterise, keyed on the corner's header, the netlists and the sources, so
+   the first to ask runs it and the others wait. The offset deck runs trapezoidal at the
+   configuration's tolerances, the comparator deck at 50 ps, and .ci/run starts hq_core.toml at
+   nice 10. On two seeds each at ss_cold and ff_hot the trapezoidal offset moved by up to one
+   clock of the ramp (0.16 mV) and the code by up to two steps. A 50 ps step in the bridge
+   characterisation was tried and not kept, because the switch conductances moved by up to 11%.
+
 Sparse solver slow on the whole circuit (open)
    A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse
    solver and 74 s with KLU (1152 time points and about 5500 iterations either way), so every

@@ -101,3 +101,40 @@ near state_current $current 1.5e-4 1e-9
 fails state_pol_low {initial_state::write [file join $folder initial_state.spice] [dict replace $state pol 0] 50.0} "*pol is 0*"
 fails state_missing {initial_state::write [file join $folder initial_state.spice] [dict remove $state vcm] 50.0} "*no event vcm*"
 report state_armed [regexp {armed_start=1 seen_start=1} $text] "armed and seen not carried: $text"
+
+# shared results: the first call runs its script, a second with the same inputs reads its result,
+# a changed header runs again, a stale owner is cleared and a failure is passed on
+set shared_root [file join [pwd] build tests shared]
+file delete -force $shared_root
+foreach path {bench/tcl bench/model bench/loop design model flow run} {
+    file mkdir [file join $shared_root $path]
+}
+foreach path {bench/tcl/deck.tcl bench/model/bridge.sp design/core.spice bench/loop/loop.sp
+              model/sequencer_energy.csv flow/sequencer_energy.tcl} {
+    write_file [file join $shared_root $path] "$path\n"
+}
+set shared_folder [file join $shared_root run]
+write_file [file join $shared_folder header.spice] ".temp 27\n"
+write_file [file join $shared_folder cells.spice] "* The cells of bench model\n.subckt a\n.ends\n"
+set shared_runs 0
+proc shared_case {root folder} {
+    return [characterise::shared $root $folder demo {
+        incr ::shared_runs
+        dict create figure 1.5
+    }]
+}
+near shared_first [dict get [shared_case $shared_root $shared_folder] figure] 1.5 0
+write_file [file join $shared_folder cells.spice] "* The cells of bench handover\n.subckt a\n.ends\n"
+near shared_second [dict get [shared_case $shared_root $shared_folder] figure] 1.5 0
+report shared_ran_once [expr {$shared_runs == 1}] "ran $shared_runs times"
+report shared_noted [file exists [file join $shared_folder shared_demo.txt]] "no note of the shared run"
+write_file [file join $shared_folder header.spice] ".temp 125\n"
+set place [file join $shared_root build characterise demo-[characterise::input_key $shared_root $shared_folder]]
+file mkdir $place
+write_file [file join $place owner] "999999999 elsewhere\n"
+shared_case $shared_root $shared_folder
+report shared_stale_owner [expr {$shared_runs == 2}] "ran $shared_runs times"
+write_file [file join $shared_folder header.spice] ".temp -40\n"
+fails shared_failure {characterise::shared $shared_root $shared_folder demo {error "no deck"}} "no deck"
+report shared_failure_released [expr {![file exists [file join $shared_root build characterise demo-[characterise::input_key $shared_root $shared_folder] owner]]}] "owner left behind"
+file delete -force $shared_root

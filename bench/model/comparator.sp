@@ -54,7 +54,7 @@ cdec dec 0 15f
 cdecb decb 0 5f
 
 .control
-tran 10p 420n
+tran 50p 420n
 meas tran supply avg v(vdd) from=0.5n to=80n
 meas tran preamp_a avg i(vpre) from=0.5n to=80n
 meas tran bias_a avg i(vbias) from=0.5n to=80n

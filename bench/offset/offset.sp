@@ -64,7 +64,6 @@ cn outn 0 10f
 xbufp bufp outp vdd 0 sg13g2_buf_1
 xbufn bufn outn vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
 
 * start with the low decision so that the first high one ends the run
 .ic v(outp)=0 v(outn)={vdd}

@@ -23,11 +23,89 @@ proc characterise::crystal {} {
                 c0 $::crystal::shunt_c c_pad $::crystal::pad_c c_buffer 137e-12]
 }
 
+# results that the model, handover and agreement testbenches share at one corner, because the
+# characterisation takes about ten minutes of CPU. The first to ask runs it and the others wait.
+# The key covers the corner's header, the netlists and every source the runs read, so a changed
+# input never reuses an old result.
+proc characterise::shared {root folder name script} {
+    set place [file join $root build characterise $name-[input_key $root $folder]]
+    file mkdir $place
+    set result [file join $place result]
+    set owner [file join $place owner]
+    set failed [file join $place failed]
+    set asked [clock seconds]
+    set ran 0
+    while {![file exists $result]} {
+        if {[claim $owner $folder]} {
+            file delete $failed
+            if {[catch {uplevel 1 $script} value options]} {
+                write_text $failed "$folder: $value"
+                file delete $owner
+                return -options $options $value
+            }
+            write_text [file join $place folder] $folder
+            write_text $result.[pid] $value
+            file rename -force $result.[pid] $result
+            file delete $owner
+            set ran 1
+            break
+        }
+        if {[file exists $failed] && [file mtime $failed] >= $asked} {
+            error "the shared $name run failed in [deck::read_text $failed]"
+        }
+        after 5000
+    }
+    if {!$ran} {
+        write_text [file join $folder shared_$name.txt] "run in [deck::read_text [file join $place folder]]\n"
+    }
+    return [deck::read_text $result]
+}
+
+# the owner's process id and run folder; an owner whose process has gone is cleared
+proc characterise::claim {owner folder} {
+    if {[file exists $owner]} {
+        set process [lindex [deck::read_text $owner] 0]
+        if {$process eq {} || [file exists /proc/$process]} {
+            return 0
+        }
+        file delete $owner
+    }
+    if {[catch {open $owner {WRONLY CREAT EXCL}} channel]} {
+        return 0
+    }
+    puts $channel "[pid] $folder"
+    close $channel
+    return 1
+}
+
+# the first line of cells.spice names the testbench, so it is left out of the key
+proc characterise::input_key {root folder} {
+    set text [deck::read_text [file join $folder header.spice]]
+    append text [join [lrange [split [deck::read_text [file join $folder cells.spice]] "\n"] 1 end] "\n"]
+    set sources [concat [glob -directory [file join $root bench tcl] *.tcl] \
+                     [glob -directory [file join $root bench model] *.sp] \
+                     [glob -directory [file join $root design] *.spice] \
+                     [list [file join $root bench loop loop.sp] [file join $root model sequencer_energy.csv] \
+                          [file join $root flow sequencer_energy.tcl]]]
+    foreach path [lsort $sources] {
+        append text "\n$path\n" [deck::read_text $path]
+    }
+    return [lindex [exec md5sum << $text] 0]
+}
+
+proc characterise::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # bridge legs, sense bank, buffers and phase generator: step timing, switch conductances, pin
 # capacitance and energy per drive cycle, at two buffer states and codes
 proc characterise::bridge {root folder vdd vddb} {
-    deck::run $root $folder [file join $root bench model bridge.sp]
-    return [bridge_figures [measure::read_table [file join $folder bridge.dat]] $vdd $vddb]
+    return [shared $root $folder bridge {
+        deck::run $root $folder [file join $root bench model bridge.sp]
+        bridge_figures [measure::read_table [file join $folder bridge.dat]] $vdd $vddb
+    }]
 }
 
 proc characterise::bridge_figures {table vdd vddb} {
@@ -342,6 +420,12 @@ proc characterise::model_valid_time {run period} {
 # every block at the corner, as the model reads them; the loop's own figures stay under loop
 # the sequencer's table is read first, so that a stale one stops the run before its transistor runs
 proc characterise::parameters {root folder corner vdd vddb} {
+    return [shared $root $folder parameters {
+        blocks $root $folder $corner $vdd $vddb
+    }]
+}
+
+proc characterise::blocks {root folder corner vdd vddb} {
     set parameters [dict merge [dict create vdd $vdd vddb $vddb] [sequencer $root $corner]]
     set parameters [dict merge $parameters [crystal] [core]]
     set parameters [dict merge $parameters [bridge $root $folder $vdd $vddb]]

@@ -473,6 +473,25 @@ Drawn latch kept its last decision at ss_hot
    stage that offset is under a millivolt at the input and the calibration takes it out, but
    its cause is not traced (open).
 
+DEC fell late through the set-reset latch
+   The cmp_delay testbench now clocks the latch through the kit's clock gate with 20 fF, as
+   hq_analog does, loads DEC with the phase generator's and2_1 and inv_1 and 15 fF of wire, and
+   times both edges of DEC from decisions that alternate 5 mV either side of the calibrated trip
+   level. With the NAND set-reset latch, DEC fell 1.15 ns after CLKC at ss_cold (rose 0.99 ns),
+   because a falling DEC waited for RESETN, then for DECB to rise through one NAND, and then for
+   the other NAND's series NMOS to discharge the DEC load. The output stage now pulls each output
+   down directly from the other side's StrongARM node (OUTP from LN, OUTN from LP) and up through
+   its own set or reset inverter, with a cross-coupled hold pair that keeps the decision through
+   reset. The set and reset inverters' NMOS grew from 0.6 to 1 um to drive the new pull-ups, and
+   the latch from 405 to 505 um2. Before the choice, on the extracted latch at ss_cold, a nand2_2
+   in place of each nand2_1 gave 1.11 ns, weak long-channel keepers 0.97 ns and two NOR forms
+   1.02 and 1.06 ns (ss with bcs passives), against 0.94 ns for this stage. The extracted
+   comparator gives 0.985 ns with ss devices at 1.08 V, -40 C and bcs passives, 0.534 ns with ff
+   devices at 1.08 V, 125 C and bcs passives and 0.552 ns with wcs passives (``signoff sim`` on a
+   configuration outside the project with these corners added, the same cells and rows). The
+   margin at the first is 15 ps. LP and LN climbing from half supply to about 0.8 V while they
+   regenerate set what remains, which the output stage can no longer shorten.
+
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too
    small" on XP under trapezoidal integration (CI run), as the bridge testbench had at cycle

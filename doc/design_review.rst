@@ -272,7 +272,8 @@ A review of the loop lead added cases 18 to 22.
      - covered
 
 
-Simulating the drawn comparator extracted on a running clock added cases 23 and 24.
+Simulating the drawn comparator extracted on a running clock added cases 23 and 24, and timing
+DEC in both directions with the top level's loads added case 25.
 
 .. list-table::
    :header-rows: 1
@@ -297,4 +298,12 @@ Simulating the drawn comparator extracted on a running clock added cases 23 and 
      - serious
      - Switch gates on a replica level, so the switches saturate.
      - loop_code (loop_decided), cmp_follow
+     - covered
+   * - 25
+     - With the top level's loads DEC fell 1.15 ns after CLKC at ss_cold, through two NANDs of
+       the set-reset latch.
+     - serious
+     - Each output pulled down from the other side's node and up through its own inverter,
+       with a hold pair.
+     - cmp_delay (decision_delay, both edges of DEC)
      - covered

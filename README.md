@@ -72,7 +72,7 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 | Model's clock valid against the transistors' from its state (project row) | 10% | 9.5% (tt), 6.0% (ss_hot), 9.7% (ff_hot); not measured at ss_cold | handover |
 | READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 32 (tt), 32 (ss_hot), 63 ns (ff_hot); not measured at ss_cold | handover |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
-| B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt), 0.035, 0.229, 0.610 V (ss_cold) | bridge |
+| B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.25 (tt), 0.95 (ss_cold), 1.49 (ss_hot), 2.53 mV (ff_hot) | offset |

@@ -10,7 +10,7 @@ WRAPPERS := startup_sequencer handover_sequencer loop_code_sequencer loop_missed
 CONFIG := signoff/hoist_quartz.toml
 CORNER ?= tt
 
-.PHONY: all netlist layout plot rtl tests logic flow sequencer-energy signoff tools startup restart record-restart sweeps clean
+.PHONY: all netlist layout plot rtl tests logic flow sequencer-energy signoff tools startup restart record-restart supply-en record-supply-en sweeps clean
 
 all: netlist layout rtl
 
@@ -142,6 +142,16 @@ record-restart:
 	{ echo "# recorded by make restart from the restart testbench at tt"; \
 	  grep -E '^[a-z_0-9]+ = |^no |^error' build/signoff/hoist_quartz.sim.restart/spec/restart/tt/post.log; \
 	  grep -E '^restart tt:' build/restart.log; } > bench/restart/restart_tt.log
+
+# calibration code with EN 1 us after a supply ramp, at tt and ss_cold; the recorded result is
+# committed, failures too
+supply-en: all
+	-signoff sim $(CONFIG) supply_en --corner tt,ss_cold > build/supply_en.log
+	$(MAKE) record-supply-en
+
+record-supply-en:
+	{ echo "# recorded by make supply-en from the supply_en testbench at tt and ss_cold"; \
+	  grep -E '^supply_en |^error|^row ' build/supply_en.log; } > bench/supply_en/supply_en.log
 
 clean:
 	rm -rf build

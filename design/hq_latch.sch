@@ -110,81 +110,41 @@ C {lab_pin.sym} 530 200 0 1 {name=l61 lab=RST}
 C {lab_pin.sym} 570 230 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 570 200 0 0 {name=l63 lab=VSS}
 T {matched to the xn reset} 580 236 0 0 0.15 0.15 {}
-T {set and reset inverters} 680 -250 0 0 0.2 0.2 {}
+T {set-reset latch} 680 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -40 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 0 {name=l64 lab=SETN}
 C {lab_pin.sym} 680 -40 0 1 {name=l65 lab=LP}
 C {lab_pin.sym} 720 -70 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 720 -40 0 0 {name=l67 lab=VDD}
-T {trips above the 0.3 v common-mode rise of lp} 730 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong pull-up, high threshold} 730 -4 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=M42 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 50 0 0 {name=l68 lab=SETN}
 C {lab_pin.sym} 680 80 0 1 {name=l69 lab=LP}
 C {lab_pin.sym} 720 110 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 720 80 0 0 {name=l71 lab=VSS}
-T {drives the gate of M46; 0.6 u took 0.23 ns at ss_cold} 730 116 0 0 0.15 0.15 {}
+T {weak, ignores common-mode rise} 730 116 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 -40 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -10 0 0 {name=l72 lab=RESETN}
 C {lab_pin.sym} 830 -40 0 1 {name=l73 lab=LN}
 C {lab_pin.sym} 870 -70 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 870 -40 0 0 {name=l75 lab=VDD}
-T {matched to M41} 880 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 80 0 0 {name=M44 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong pull-up, high threshold} 880 -4 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 80 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 50 0 0 {name=l76 lab=RESETN}
 C {lab_pin.sym} 830 80 0 1 {name=l77 lab=LN}
 C {lab_pin.sym} 870 110 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 870 80 0 0 {name=l79 lab=VSS}
-T {matched to M42} 880 116 0 0 0.15 0.15 {}
-T {output stage} 1000 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=M45 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 50 0 0 {name=l80 lab=OUTP}
-C {lab_pin.sym} 980 80 0 1 {name=l81 lab=LN}
-C {lab_pin.sym} 1020 110 0 0 {name=l82 lab=VSS}
-C {lab_pin.sym} 1020 80 0 0 {name=l83 lab=VSS}
-T {falls 0.25 ns after ln with the 20 ff load at ss_cold} 1030 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -40 0 0 {name=M46 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -10 0 0 {name=l84 lab=OUTP}
-C {lab_pin.sym} 980 -40 0 1 {name=l85 lab=SETN}
-C {lab_pin.sym} 1020 -70 0 0 {name=l92 lab=VDD}
-C {lab_pin.sym} 1020 -40 0 0 {name=l93 lab=VDD}
-T {as M45, for the same load rising} 1030 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -40 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1170 -10 0 0 {name=l94 lab=OUTP}
-C {lab_pin.sym} 1130 -40 0 1 {name=l95 lab=OUTN}
-C {lab_pin.sym} 1170 -70 0 0 {name=l96 lab=VDD}
-C {lab_pin.sym} 1170 -40 0 0 {name=l97 lab=VDD}
-T {half of M46, helps it once outn falls} 1180 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 80 0 0 {name=M48 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1170 50 0 0 {name=l98 lab=OUTP}
-C {lab_pin.sym} 1130 80 0 1 {name=l99 lab=OUTN}
-C {lab_pin.sym} 1170 110 0 0 {name=l100 lab=VSS}
-C {lab_pin.sym} 1170 80 0 0 {name=l101 lab=VSS}
-T {minimum, holds outp through reset} 1180 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 80 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 50 0 0 {name=l102 lab=OUTN}
-C {lab_pin.sym} 1280 80 0 1 {name=l103 lab=LP}
-C {lab_pin.sym} 1320 110 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 1320 80 0 0 {name=l105 lab=VSS}
-T {matched to M45 for the lp and ln loads} 1330 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -40 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -10 0 0 {name=l106 lab=OUTN}
-C {lab_pin.sym} 1280 -40 0 1 {name=l107 lab=RESETN}
-C {lab_pin.sym} 1320 -70 0 0 {name=l108 lab=VDD}
-C {lab_pin.sym} 1320 -40 0 0 {name=l109 lab=VDD}
-T {matched to M46} 1330 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -40 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 -10 0 0 {name=l110 lab=OUTN}
-C {lab_pin.sym} 1430 -40 0 1 {name=l111 lab=OUTP}
-C {lab_pin.sym} 1470 -70 0 0 {name=l112 lab=VDD}
-C {lab_pin.sym} 1470 -40 0 0 {name=l113 lab=VDD}
-T {matched to M47} 1480 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 80 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 50 0 0 {name=l114 lab=OUTN}
-C {lab_pin.sym} 1430 80 0 1 {name=l115 lab=OUTP}
-C {lab_pin.sym} 1470 110 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} 1470 80 0 0 {name=l117 lab=VSS}
-T {matched to M48} 1480 116 0 0 0.15 0.15 {}
-T {each output falls in one stage from the other side's node; a nand latch took two for a falling outp} 1000 170 0 0 0.15 0.15 {}
+T {weak, ignores common-mode rise} 880 116 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1050 -40 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 990 -60 0 1 {name=l80 lab=SETN}
+C {lab_pin.sym} 990 -20 0 1 {name=l81 lab=OUTN}
+C {lab_pin.sym} 1110 -40 0 0 {name=l82 lab=OUTP}
+T {drives 10 ff and a buffer} 1080 -4 0 0 0.15 0.15 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1050 120 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 990 100 0 1 {name=l83 lab=RESETN}
+C {lab_pin.sym} 990 140 0 1 {name=l84 lab=OUTP}
+C {lab_pin.sym} 1110 120 0 0 {name=l85 lab=OUTN}
+T {drives 10 ff and a buffer} 1080 156 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -160 0 0 {name=C1 model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 400 -190 0 0 {name=l86 lab=RST}
 C {lab_pin.sym} 400 -130 0 0 {name=l87 lab=VSS}
@@ -192,8 +152,8 @@ T {reset line as extracted} 430 -124 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 700 200 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 700 170 0 0 {name=l88 lab=LP}
 C {lab_pin.sym} 700 230 0 0 {name=l89 lab=VSS}
-T {to the output stage, 8 um} 730 236 0 0 0.15 0.15 {}
+T {to set-reset latch, 8 um} 730 236 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l90 lab=LN}
 C {lab_pin.sym} 800 230 0 0 {name=l91 lab=VSS}
-T {to the output stage, 8 um} 830 236 0 0 0.15 0.15 {}
+T {to set-reset latch, 8 um} 830 236 0 0 0.15 0.15 {}

@@ -473,24 +473,38 @@ Drawn latch kept its last decision at ss_hot
    stage that offset is under a millivolt at the input and the calibration takes it out, but
    its cause is not traced (open).
 
-DEC fell late through the set-reset latch
-   The cmp_delay testbench now clocks the latch through the kit's clock gate with 20 fF, as
+DEC falls late through the set-reset latch (open)
+   The cmp_delay testbench clocks the latch through the kit's clock gate with 20 fF, as
    hq_analog does, loads DEC with the phase generator's and2_1 and inv_1 and 15 fF of wire, and
    times both edges of DEC from decisions that alternate 5 mV either side of the calibrated trip
-   level. With the NAND set-reset latch, DEC fell 1.15 ns after CLKC at ss_cold (rose 0.99 ns),
-   because a falling DEC waited for RESETN, then for DECB to rise through one NAND, and then for
-   the other NAND's series NMOS to discharge the DEC load. The output stage now pulls each output
-   down directly from the other side's StrongARM node (OUTP from LN, OUTN from LP) and up through
-   its own set or reset inverter, with a cross-coupled hold pair that keeps the decision through
-   reset. The set and reset inverters' NMOS grew from 0.6 to 1 um to drive the new pull-ups, and
-   the latch from 405 to 505 um2. Before the choice, on the extracted latch at ss_cold, a nand2_2
-   in place of each nand2_1 gave 1.11 ns, weak long-channel keepers 0.97 ns and two NOR forms
-   1.02 and 1.06 ns (ss with bcs passives), against 0.94 ns for this stage. The extracted
-   comparator gives 0.985 ns with ss devices at 1.08 V, -40 C and bcs passives, 0.534 ns with ff
-   devices at 1.08 V, 125 C and bcs passives and 0.552 ns with wcs passives (``signoff sim`` on a
-   configuration outside the project with these corners added, the same cells and rows). The
-   margin at the first is 15 ps. LP and LN climbing from half supply to about 0.8 V while they
-   regenerate set what remains, which the output stage can no longer shorten.
+   level. With the NAND set-reset latch the extracted comparator's DEC falls 1.15 ns after CLKC
+   at ss_cold (rises 0.99 ns) and 1.08 ns at ss_hot (rises 0.94 ns), because a falling DEC waits
+   for RESETN, then for DECB to rise through one NAND, and then for the other NAND's series NMOS
+   to discharge the DEC load. Tried on the extracted comparator, with the outcome at ss_cold:
+
+   - a nand2_2 in place of each nand2_1: 1.11 ns;
+   - two NOR forms of the output latch: 1.02 and 1.06 ns with ss devices and bcs passives;
+   - each output pulled down directly from the other side's StrongARM node and up through its
+     own set or reset inverter, with a cross-coupled hold pair: 0.93 ns (0.89 ns at ss_hot,
+     0.985 ns with ss devices and bcs passives). Its CI run (commit "Time both edges of DEC in
+     the decision-delay testbench with the clock gate and the phase generator's loads of
+     hq_analog, and drive the latch's outputs down directly from the other side's node and up
+     through their own inverters with a hold pair, in the schematic and the layout") left 17 of
+     60 calibrated offsets at tt and ss_cold over 0.35 mV, about 0.34 mV at every seed at tt
+     and 0.8 to 0.9 mV at ff_hot, and the loop testbench at ff_hot fitted a latency of -3.3 ns.
+     A pull-down that starts to conduct into a high output couples its Miller charge into its
+     gate, so the node of the side that lost the last decision rose more slowly and the
+     comparator favoured its last decision (seed 7 at tt: residual 0.459 mV and code 37,
+     against 0.179 mV and code 35 with the NAND latch);
+   - the same pull-downs gated through an inverter from RESETN and SETN: residual 0.179 mV and
+     code 35 at that seed, and 0.10 and 0.14 mV (tt) and 0.10 and 0.10 mV (ff_hot) on seeds 1
+     and 2, but 1.013 ns at ss_cold and 0.946 ns at ss_hot extracted, the latch 586 um2.
+
+   The NAND latch is kept. What remains after the output stage is LP and LN climbing from half
+   supply to about 0.8 V while they regenerate, so a faster regeneration in the StrongARM is the
+   next step, with the offset and the kickback checked again.
+   On the extracted comparator with either latch, DEC follows neither of the testbench's 0.5 mV
+   steps at ff_hot.
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

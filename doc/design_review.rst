@@ -300,10 +300,9 @@ DEC in both directions with the top level's loads added case 25.
      - loop_code (loop_decided), cmp_follow
      - covered
    * - 25
-     - With the top level's loads DEC fell 1.15 ns after CLKC at ss_cold, through two NANDs of
+     - With the top level's loads DEC falls 1.15 ns after CLKC at ss_cold, through two NANDs of
        the set-reset latch.
      - serious
-     - Each output pulled down from the other side's node and up through its own inverter,
-       with a hold pair.
+     - None yet: faster output stages gave hysteresis or stayed over 1 ns (design notes).
      - cmp_delay (decision_delay, both edges of DEC)
-     - covered
+     - open

@@ -24,11 +24,7 @@ set lat(cross_pw) 2.0
 set lat(cross_nw) 1.0
 set lat(reset_w) 1.0
 set lat(set_pw) 1.0
-set lat(set_nw) 1.0
-set lat(drive_pw) 2.0
-set lat(drive_nw) 2.0
-set lat(hold_pw) 1.0
-set lat(hold_nw) 0.3
+set lat(set_nw) 0.6
 
 # second stage sizes
 set stage(pair_w) 1.0
@@ -474,31 +470,18 @@ set x [fet reset n 1.44 $lat(reset_w) 0.13 {XN VSS LN} {RST RST}]
 fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}
 route reset
 
-# output stage: each output is pulled down from the other side's node and up through its own
-# inverter, and the hold pair sits in the middle
-band drive_p $lat(drive_pw) {SETN|RESETN OUTN OUTP} {OUTP|OUTN VDD}
-set x [fet drive_p p 0.44 $lat(drive_pw) 0.13 {OUTP VDD} {SETN} {1 0}]
-set x [fet drive_p p $x $lat(hold_pw) 0.13 {VDD OUTP} {OUTN} {0 0}]
-set x [fet drive_p p $x $lat(hold_pw) 0.13 {OUTN VDD} {OUTP} {0 0}]
-fet drive_p p $x $lat(drive_pw) 0.13 {VDD OUTN} {RESETN} {0 1}
-route drive_p
-
-band drive_n $lat(drive_nw) {LN|LP OUTN OUTP} {OUTP|OUTN VSS}
-set x [fet drive_n n 0.44 $lat(drive_nw) 0.13 {OUTP VSS} {LN} {1 0}]
-set x [fet drive_n n $x $lat(hold_nw) 0.13 {VSS OUTP} {OUTN} {0 0}]
-set x [fet drive_n n $x $lat(hold_nw) 0.13 {OUTN VSS} {OUTP} {0 0}]
-fet drive_n n $x $lat(drive_nw) 0.13 {VSS OUTN} {LP} {0 1}
-route drive_n
-
 # the clock delay sits on the reset gate's pins; its wiring sets the reset pulse
 band clock $lat(delay_w) {CLK CLKM} {VDD CLKM VSS CLKD}
 set x [fet clock p 1.5 $lat(delay_w) $lat(delay_l) {CLKM VDD CLKD} {CLK CLKM} {1 0}]
 fet clock n [expr {$x + 0.2}] $lat(delay_w) $lat(delay_l) {CLKM VSS CLKD} {CLK CLKM} {0 1}
 route clock
 
-# reset pulse gate, pins as in the kit's LEF
-kitrow [expr {$cursor - 5.05}] {sg13g2_nor2_2 2.56} {
+# reset pulse gate between the two gates of the set-reset latch, the left one mirrored;
+# pins as in the kit's LEF
+kitrow [expr {$cursor - 5.56}] {{sg13g2_nand2_1 h} 0.64 sg13g2_nor2_2 2.56 sg13g2_nand2_1 5.44} {
+    SETN 1.125 1.685 -1  OUTP 1.6 2.6 2  OUTN 2.085 1.685 -3
     CLK 3.5 1.685 -1  CLKD 4.52 1.685 1  RST 5.08 1.7 -2
+    OUTP 5.915 1.685 2  OUTN 6.4 2.6 -3  RESETN 6.875 1.685 1
 }
 
 finish hq_latch {VDD VSS INP INN CLK OUTP OUTN}

@@ -138,3 +138,31 @@ write_file [file join $shared_folder header.spice] ".temp -40\n"
 fails shared_failure {characterise::shared $shared_root $shared_folder demo {error "no deck"}} "no deck"
 report shared_failure_released [expr {![file exists [file join $shared_root build characterise demo-[characterise::input_key $shared_root $shared_folder] owner]]}] "owner left behind"
 file delete -force $shared_root
+
+# the bridge testbench on the corner's header: netlist includes and the supply parameters give
+# way to header.spice and cells.spice, the direct run stays and the table is renamed
+set bridge_root [file join [pwd] build tests bridge]
+file delete -force $bridge_root
+file mkdir [file join $bridge_root bench bridge] [file join $bridge_root run]
+write_file [file join $bridge_root bench bridge bridge.sp] [join {
+    "bridge title"
+    ".include ../../build/netlist/hq_bridge_leg.spice"
+    ".model bridge_code_cosim d_cosim sim_args=\[\"\$ROOT/build/rtl/bridge_code.vvp\"\]"
+    ".include ../common/cosim_delay.spice"
+    ".param vdd=1.2 vddb=1.2"
+    "* direct run"
+    "xlegpd a b hq_bridge_leg"
+    ""
+    ".control"
+    "wrdata bridge.dat v(pol) v(xpd)"
+    ".endc"
+} "\n"]
+set bridge_text [deck::read_text [characterise::bridge_deck $bridge_root [file join $bridge_root run]]]
+report bridge_deck_header [string match "bridge title\n.include header.spice\n.include cells.spice\n*" $bridge_text] $bridge_text
+report bridge_deck_netlist [expr {![string match *build/netlist* $bridge_text] && ![string match *.param* $bridge_text]}] $bridge_text
+report bridge_deck_direct [string match "*xlegpd a b hq_bridge_leg*" $bridge_text] $bridge_text
+report bridge_deck_table [string match "*wrdata bridge_run.dat v(pol) v(xpd)*" $bridge_text] $bridge_text
+report bridge_deck_cosim [string match {*sim_args=\["./bridge_code.vvp"\]*} $bridge_text] $bridge_text
+write_file [file join $bridge_root bench bridge bridge.sp] "bridge title\n.control\n.endc\n"
+fails bridge_deck_no_table {characterise::bridge_deck $bridge_root [file join $bridge_root run]} "*no longer writes bridge.dat*"
+file delete -force $bridge_root

@@ -1,5 +1,6 @@
 # agreement testbench: bridge energy over 64 drive cycles, four steps, on transistors (the
-# bridge testbench's four-step run) and in the model characterised at the same corner
+# bridge testbench's four-step run, shared with it) and in the model characterised at the same
+# corner
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root bench tcl characterise.tcl]
@@ -7,55 +8,6 @@ source [file join $root bench tcl characterise.tcl]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set vddb $env(SIGNOFF_VDDB)
-
-# the bridge testbench without its direct run, on the corner's header and netlist
-proc four_step_deck {root folder} {
-    set cosim [file join $root build rtl bridge_code.vvp]
-    if {![file exists $cosim]} {
-        error "no $cosim: run make rtl first"
-    }
-    file delete [file join $folder bridge_code.vvp]
-    file link -symbolic [file join $folder bridge_code.vvp] $cosim
-
-    set lines [split [deck::read_text [file join $root bench bridge bridge.sp]] "\n"]
-    set joined {}
-    foreach line $lines {
-        if {[string match +* $line] && [llength $joined]} {
-            lset joined end "[lindex $joined end] [string range $line 1 end]"
-        } else {
-            lappend joined $line
-        }
-    }
-    set result [list [lindex $joined 0] ".include header.spice" ".include cells.spice"]
-    set direct 0
-    foreach line [lrange $joined 1 end] {
-        if {[string match "\\* direct run*" $line]} {
-            set direct 1
-        }
-        if {$direct} {
-            if {[string trim $line] eq {}} {
-                set direct 0
-            }
-            continue
-        }
-        set first [lindex [split [string trim $line]] 0]
-        if {$first in {vddpd vddbd vddsd}} continue
-        if {[regexp {^\.include .*build/netlist/} $line] || [regexp {^\.param vdd=} $line]} continue
-        if {$first in {.ic save wrdata}} {
-            set kept [lmap word [regexp -all -inline {\S+} $line] {
-                expr {[regexp {^[vi]\((b[123]d|xpd|xnd|vimd|vdd[pbs]d)\)} $word] ? [continue] : $word}
-            }]
-            set line [join $kept " "]
-        }
-        lappend result [string map [list {$ROOT/build/rtl/bridge_code.vvp} ./bridge_code.vvp \
-            ../common/cosim_delay.spice [file join $root bench common cosim_delay.spice]] $line]
-    }
-    set path [file join $folder bridge_four_step.sp]
-    set channel [open $path w]
-    puts $channel [join $result "\n"]
-    close $channel
-    return $path
-}
 
 # model
 set parameters [dict merge [dict create vdd $vdd vddb $vddb] [characterise::crystal] \
@@ -70,9 +22,8 @@ if {[llength $energy] < 65} {
 }
 set model_energy [expr {[lindex $energy 64] - [lindex $energy 0]}]
 
-# transistors
-deck::run $root $folder [four_step_deck $root $folder]
-set table [measure::read_table [file join $folder bridge.dat]]
+# transistors, the four-step half of the bridge testbench's run
+set table [measure::read_table [characterise::bridge_run $root $folder]]
 set time [measure::column $table time]
 set starts [measure::crossings $time [measure::column $table v(pol)] [expr {$vdd / 2}] rise]
 if {[llength $starts] < 65} {

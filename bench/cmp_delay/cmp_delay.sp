@@ -134,13 +134,10 @@ echo "rise_ns = $&rise_ns"
 echo "fall_ns = $&fall_ns"
 echo "delay_ns = $&delay_ns"
 
-* 0.5 mV, rising at 50.985 ns and falling at 60.985 ns
-meas tran clk_rise05 when v(clkc)=$half rise=1 td=50n
-meas tran dec_rise05 when v(dec)=$half rise=1 td=50n
-meas tran clk_fall05 when v(clkc)=$half rise=1 td=60n
-meas tran dec_fall05 when v(dec)=$half fall=1 td=60n
-let delay_05_ns = max(dec_rise05 - clk_rise05, dec_fall05 - clk_fall05) * 1e9
-echo "delay_05_ns = $&delay_05_ns"
+* 0.5 mV, rising at 50.985 ns and falling at 60.985 ns, in seconds. these two may find no edge,
+* because the drawn comparator follows neither step at ff_hot
+meas tran rise05_s trig v(clkc) val=$half rise=1 td=50n targ v(dec) val=$half rise=1 td=50n
+meas tran fall05_s trig v(clkc) val=$half rise=1 td=60n targ v(dec) val=$half fall=1 td=60n
 .endc
 
 .end

@@ -9,7 +9,7 @@ hoist-quartz comparator input offset, untrimmed and after calibration
 .param vdd=1.2
 
 * the untrimmed offset is taken at the zero code of a die without mismatch
-.param trim=42 calibrate=0 span=10m rate=80k
+.param trim=42 calibrate=0 span=10m rate=160k
 
 .func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
@@ -24,8 +24,9 @@ rpie ib_pierce_load ib_pierce 10k
 vsli ib_slicer_load 0 {vdd / 2}
 rsli ib_slicer_load ib_slicer 10k
 
-* ramp at the sense node behind 500 ohm and 5 pF, 80 mV/us untrimmed; both inputs rest on the
-* reference during calibration, as the sequencer holds them
+* ramp at the sense node behind 500 ohm and 5 pF, 160 mV/us untrimmed; both inputs rest on the
+* reference during calibration, as the sequencer holds them. a clock of the untrimmed ramp is
+* 0.32 mV, which adds under 0.01 mV to a sigma of 1 mV
 vsense src 0 pwl(0 {-span * (1 - calibrate)} 10n {-span * (1 - calibrate)} {10n + 2 * span / rate} {span * (1 - calibrate)})
 rsense src inp 500
 csense inp 0 5p
@@ -64,7 +65,6 @@ cn outn 0 10f
 xbufp bufp outp vdd 0 sg13g2_buf_1
 xbufn bufn outn vdd 0 sg13g2_buf_1
 
-
 * start with the low decision so that the first high one ends the run
 .ic v(outp)=0 v(outn)={vdd}
 
@@ -72,7 +72,7 @@ xbufn bufn outn vdd 0 sg13g2_buf_1
 * untrimmed: the run ends at the first high decision after 5 ns, which halves the average run
 * time; the first evaluations after time zero are left out, as the measures below leave them out
 stop when time > 5n
-tran 100p 270n
+tran 100p 140n
 delete all
 stop when v(outp) > 0.9
 resume

@@ -27,8 +27,8 @@ proc characterise::crystal {} {
 # characterisation takes about ten minutes of CPU. The first to ask runs it and the others wait.
 # The key covers the corner's header, the netlists and every source the runs read, so a changed
 # input never reuses an old result.
-proc characterise::shared {root folder name script} {
-    set place [file join $root build characterise $name-[input_key $root $folder]]
+proc characterise::shared {root folder name script {sources {}}} {
+    set place [file join $root build characterise $name-[input_key $root $folder $sources]]
     file mkdir $place
     set result [file join $place result]
     set owner [file join $place owner]
@@ -79,14 +79,14 @@ proc characterise::claim {owner folder} {
 }
 
 # the first line of cells.spice names the testbench, so it is left out of the key
-proc characterise::input_key {root folder} {
+proc characterise::input_key {root folder {more {}}} {
     set text [deck::read_text [file join $folder header.spice]]
     append text [join [lrange [split [deck::read_text [file join $folder cells.spice]] "\n"] 1 end] "\n"]
     set sources [concat [glob -directory [file join $root bench tcl] *.tcl] \
                      [glob -directory [file join $root bench model] *.sp] \
                      [glob -directory [file join $root design] *.spice] \
                      [list [file join $root bench loop loop.sp] [file join $root model sequencer_energy.csv] \
-                          [file join $root flow sequencer_energy.tcl]]]
+                          [file join $root flow sequencer_energy.tcl]] $more]
     foreach path [lsort $sources] {
         append text "\n$path\n" [deck::read_text $path]
     }
@@ -97,6 +97,45 @@ proc characterise::write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# the bridge testbench's run of 64 drive cycles, four steps and direct side by side, which the
+# bridge and agreement testbenches share; returns the path of its table
+proc characterise::bridge_run {root folder} {
+    set cosim [file join $root build rtl bridge_code.vvp]
+    if {![file exists $cosim]} {
+        error "no $cosim: run make rtl first"
+    }
+    set deck [file join $root bench bridge bridge.sp]
+    set sources [list $deck $cosim [file join $root bench common cosim_delay.spice]]
+    set kept [file join $root build characterise bridge_run-[input_key $root $folder $sources] bridge_run.dat]
+    return [shared $root $folder bridge_run {
+        file delete [file join $folder bridge_code.vvp]
+        file link -symbolic [file join $folder bridge_code.vvp] $cosim
+        deck::run $root $folder [bridge_deck $root $folder]
+        file copy -force [file join $folder bridge_run.dat] $kept
+        set kept
+    } $sources]
+}
+
+# the bridge testbench on the corner's header and netlist
+proc characterise::bridge_deck {root folder} {
+    set text [deck::read_text [file join $root bench bridge bridge.sp]]
+    set lines [split $text "\n"]
+    set result [list [lindex $lines 0] ".include header.spice" ".include cells.spice"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include .*build/netlist/} $line] || [regexp {^\.param vdd=} $line]} continue
+        set line [string map [list {$ROOT/build/rtl/bridge_code.vvp} ./bridge_code.vvp \
+            ../common/cosim_delay.spice [file join $root bench common cosim_delay.spice]] $line]
+        regsub {^wrdata bridge\.dat } $line {wrdata bridge_run.dat } line
+        lappend result $line
+    }
+    if {[lsearch -regexp $result {^wrdata bridge_run\.dat }] < 0} {
+        error "the bridge testbench no longer writes bridge.dat"
+    }
+    set path [file join $folder bridge_run.sp]
+    write_text $path "[join $result "\n"]\n"
+    return $path
 }
 
 # bridge legs, sense bank, buffers and phase generator: step timing, switch conductances, pin

@@ -1,9 +1,11 @@
-# figures of the bridge run, from bridge.dat in the run folder
+# bridge testbench: the four-step and direct runs side by side over 64 drive cycles, on the
+# corner's header and netlist; the agreement testbench reads the same run
 
-set here [file dirname [info script]]
-source [file join $here .. tcl measure.tcl]
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root bench tcl characterise.tcl]
 
-set table [measure::read_table [file join $env(SIGNOFF_DIR) bridge.dat]]
+set folder $env(SIGNOFF_DIR)
+set table [measure::read_table [characterise::bridge_run $root $folder]]
 set half [expr {$env(SIGNOFF_VDD) / 2}]
 set time [measure::column $table time]
 set supply [measure::column $table v(vddps)]

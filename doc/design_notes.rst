@@ -266,8 +266,24 @@ CI over its hour
    the first to ask runs it and the others wait. The offset deck runs trapezoidal at the
    configuration's tolerances, the comparator deck at 50 ps, and .ci/run starts hq_core.toml at
    nice 10. On two seeds each at ss_cold and ff_hot the trapezoidal offset moved by up to one
-   clock of the ramp (0.16 mV) and the code by up to two steps. A 50 ps step in the bridge
+   clock of the ramp (0.16 mV) and the code by up to two steps. In a later CI run three of the
+   120 offset seeds then stopped on a time step too small at IBIAS, which the deck fed from
+   10 Mohm with no capacitance, and at ff_hot seed 18 the untrimmed offset came out 0.63 mV from
+   its gear figure. With IBIAS from 5 Mohm and 0.3 pF, as in the other testbenches, and reltol
+   5e-4, the three seeds ran through, within 0.005 mV of gear at 1e-4 on their untrimmed offset,
+   in 40 s against 72 to 78 s. A 50 ps step in the bridge
    characterisation was tried and not kept, because the switch conductances moved by up to 11%.
+
+   The next CI run (commit "Time both edges of DEC in the decision-delay testbench with the
+   clock gate and the phase generator's loads of hq_analog, and drive the latch's outputs down
+   directly from the other side's node and up through their own inverters with a hold pair, in
+   the schematic and the layout") took 70 minutes, and hq_core's loop testbenches, starved at
+   nice 10, did not finish in their 30 minutes. The start-up took 46 minutes of CPU. The
+   agreement testbench now reads the bridge testbench's run through the same shared results
+   (both list the model testbench's cells, so their keys agree), the untrimmed offset ramp runs
+   at 160 mV/us, whose clock of 0.32 mV adds under 0.01 mV to a sigma of 1 mV, and the code-step
+   and high-lead loop cases run once, in hq_core.toml on the drawn comparator, where hq_core's
+   loop testbenches may take 60 minutes.
 
 Sparse solver slow on the whole circuit (open)
    A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse

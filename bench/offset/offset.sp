@@ -15,9 +15,11 @@ hoist-quartz comparator input offset, untrimmed and after calibration
 
 vdd vdd 0 {vdd}
 
-* bias block from a 10 uA reference, with the pierce and slicer branches into mid-rail loads
+* bias block from a 10 uA reference of 5 Mohm and 0.3 pF, with the pierce and slicer branches
+* into mid-rail loads
 ibias vdd ibias 10u
-rbias vdd ibias 10meg
+rbias vdd ibias 5meg
+cbias ibias 0 0.3p
 xbias vdd 0 ibias ib ib_pierce ib_slicer hq_bias
 vpie ib_pierce_load 0 {vdd / 2}
 rpie ib_pierce_load ib_pierce 10k
@@ -64,6 +66,10 @@ cp outp 0 10f
 cn outn 0 10f
 xbufp bufp outp vdd 0 sg13g2_buf_1
 xbufn bufn outn vdd 0 sg13g2_buf_1
+
+* trapezoidal at a tighter tolerance than the configuration's: at 2e-3 an ff_hot seed moved by
+* two clocks of the ramp, and gear at 1e-4 takes twice as long for the same offsets
+.options reltol=5e-4
 
 * start with the low decision so that the first high one ends the run
 .ic v(outp)=0 v(outn)={vdd}

@@ -10,8 +10,8 @@ Pierce core takes over, and a slicer delivers CLK_OUT. The technique follows "En
 Startup of Crystal Oscillators Using Stepwise Charging" (IEEE Journal of Solid-State Circuits,
 2021), Sections II and III.
 
-This is a first cut. Every figure comes from schematic netlists except the decision delay, which
-is also given on the extracted comparator. The comparator and the sense bank are drawn; the bridge
+This is a first cut. Every figure comes from schematic netlists except the rows marked hq_core,
+which simulate the drawn comparator and sense bank extracted. The comparator and the sense bank are drawn; the bridge
 legs are not drawn yet.
 The open items stand in ``signoff/pending``.
 
@@ -40,6 +40,9 @@ Operating conditions
 
 ============================ =========================================================
 Supply (VDD and VDDB)        1.08 to 1.32 V
+Supplies to EN               EN must rise at least 1 us after VDD and VDDB have both
+                             reached 1.08 V, so that the trim DAC's reference line has
+                             charged before the calibration
 Temperature                  -40 to 125 C
 Devices                      sg13_lv only
 Crystal                      32 MHz fundamental; characterised with Rm = 50 ohm,
@@ -61,24 +64,23 @@ Phase               Time             What happens
 Settle              0 to 20 ns       the sequencer leaves reset on CLK, raises CAL and enables
                                      the preamplifier; HOLD keeps both pins at VSS and the sense
                                      code is 64, so both comparator inputs sit at VSS
-Calibration         20 to 76 ns      a 7-bit successive approximation of the trim DAC, 4 clocks
+Calibration         20 to 104 ns     a 7-bit successive approximation of the trim DAC, 6 clocks
                                      a bit, finds the code whose trip level meets the inputs
-Forced cycles       76 ns to 0.58 us sixteen drive cycles timed from CLK in half periods of
-                                     8, 8, 8, 8 and 7 clocks; TRIM is the calibrated code plus
-                                     16 steps of lead
-Self-timed cycles   0.58 to 3.07 us  each decision of the comparator, taken a lead above the
+Forced cycles       0.10 to 0.62 us  33 edges timed from CLK in half periods of 8, 8, 8, 8 and
+                                     7 clocks; TRIM is the calibrated code plus 16 steps of lead
+Self-timed cycles   0.62 to 3.11 us  each decision of the comparator, taken a lead above the
                                      reference, toggles the bridge; a timeout 7 clocks after the
                                      synchronised POL edge forces a missed transition and lowers
                                      the lead a step; the sense code is min(cycle, 64), and the
                                      lead rises with the cycle from cycle 64
 Pre-bias            from cycle 80    the Pierce bias and the slicer are enabled with SHORT
                                      closed across the core
-Handover            3.07 us          the transition after cycle NCYC is not run; the pins and
+Handover            3.11 us          the transition after cycle NCYC is not run; the pins and
                                      the load banks sit on B2 for 4 clocks (PARK), then every
                                      bridge switch opens
 SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
                                      gated off inside the sequencer
-Valid clock         4.02 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
+Valid clock         4.05 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
                                      loaded period
 READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
                     edge
@@ -92,35 +94,36 @@ still rings at full amplitude is not characterised yet.
 Performance
 -----------
 
-Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Take the handover hold
-and core gain off the pending list, met at every corner, and give the other handover rows their
-figures". The source is the transistor schematic unless it says model or extracted. The extracted
-rows (source hq_core) come from the hq_core configuration of the CI run of the commit "Extract the
-trim DAC and the sense bank for their finger merge with the merged netlists taken away, so that a
-clean build does not need them first", with the trim DAC's gate level and the repaired latch; the
-schematic rows predate both.
+Figures from the CI run (``bash .ci/run`` on a clean clone) of the commit "Feed the offset
+testbench's bias from 5 Mohm and 0.3 pF as the other testbenches do, and integrate it
+trapezoidal at reltol 5e-4, where three seeds had stopped on a time step too small at IBIAS".
+The source is the transistor schematic unless it says model or extracted (hq_core). The
+decision delay runs from CLKC at half supply to DEC at half supply, the worse of both edges,
+with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF.
+The offsets come from the offset testbench's trapezoidal deck, on which two of 30 seeds at
+ff_hot stopped in their calibrated part; it has run on gear integration since.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
 =============================================== ============ ======= ======= ======= ======= ===========
-Clock valid from EN, whole circuit (us)         5            4.02                            startup
-Clock valid from EN (us)                        5            3.87    3.97    3.95    3.77    model
-Clock valid through the handover (us)           5            4.24    none    4.21    4.21    handover
-Im 16 Pierce cycles after handover, ratio       0.9 or more  0.995   0.996   1.003   1.000   handover
-Energy from EN to handover (nJ)                 4 at tt      3.07                            model
-Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.676   bridge
-Model against transistors, bridge energy (%)    10           3.3     1.2     2.7     2.9     agreement
+Clock valid from EN, whole circuit (us)         5            4.05                            startup
+Clock valid from EN (us)                        5            3.83    4.03    3.99    3.83    model
+Clock valid through the handover (us)           5            4.21    none    4.25    4.27    handover
+Im 16 Pierce cycles after handover, ratio       0.9 or more  0.995   1.003   1.008   1.005   handover
+Energy from EN to handover (nJ), not met        4 at tt      8.29                            model
+Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.677   bridge
+Model against transistors, bridge energy (%)    10           3.0     1.1     2.5     2.6     agreement
 Pierce supply current (uA)                      120 at tt    98.3                            pierce
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
-Comparator offset sigma, untrimmed (mV)         1.5          1.25    0.95    1.49    2.53    offset
-Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.27    0.30    offset
-Decision delay at 5 mV (ns)                     1.0          0.38    0.60    0.62    0.27    cmp_delay
-Decision delay at 5 mV, extracted (ns)          1.0          0.51    0.86    0.85    0.35    hq_core
+Comparator offset sigma, untrimmed (mV)         1.5          1.09    0.86    1.23    2.34    offset
+Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.23    0.30    offset
+Decision delay at 5 mV (ns)                     1.0          0.55    0.91    0.89    0.39    cmp_delay
+Decision delay at 5 mV, extracted (ns)          1.0          0.66    1.15    1.08    0.45    hq_core
 Missed segments, running clock, extracted       0            0       0       0       0       hq_core
 Drive edges from a decision, extracted (%)      90           100     100     100     45.8    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
-Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     148     174     110     loop
-Loop lag with the sequencer (degrees)           67           68      96      91      161     loop_code
+Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     145     165     177     loop
+Loop lag with the sequencer, extracted (deg.)   67           51      95      78      156     hq_core
 =============================================== ============ ======= ======= ======= ======= ===========
 
 "none" means that the run ended without ten valid periods. The offset limits after calibration
@@ -131,11 +134,12 @@ energy at ss_cold, the offset at ff_hot and the handover rows that the table lea
 Energy
 ------
 
-From EN to handover at tt the whole start-up draws 1.34 nJ from VDDB and 0.99 nJ from VDD on transistors (startup testbench).
-The model books 3.07 nJ, of which about 1.0 nJ is the sequencer, estimated from the energy of
-one kit flip-flop at 500 MHz times its registers on CLK. Over the 64-cycle bridge testbench at
-tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in the crystal,
-0.093 nJ for the common gates and the sense bank and 0.149 nJ for the stepwise gates and
+From EN to handover at tt the whole start-up draws 1.25 nJ from VDDB and 1.02 nJ from VDD on
+transistors (startup testbench in the CI run named above). The model books 8.29 nJ, which does
+not meet the specification's 4 nJ. Of it 6.23 nJ is the sequencer, taken from the routed
+netlist's power at the typ Liberty corner (``make sequencer-energy``). Over the 64-cycle bridge
+testbench at tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in
+the crystal, 0.094 nJ for the common gates and the sense bank and 0.149 nJ for the stepwise gates and
 bootstraps. With EN low the trim DAC's reference branch draws about 5.6 uA from VDD, because its
 gate line would take microseconds to charge at EN, and the DAC's switch gate level takes a copy
 of its 5 uA bias diode more (sized, not simulated with EN low).

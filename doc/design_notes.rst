@@ -270,8 +270,14 @@ CI over its hour
    120 offset seeds then stopped on a time step too small at IBIAS, which the deck fed from
    10 Mohm with no capacitance, and at ff_hot seed 18 the untrimmed offset came out 0.63 mV from
    its gear figure. With IBIAS from 5 Mohm and 0.3 pF, as in the other testbenches, and reltol
-   5e-4, the three seeds ran through, within 0.005 mV of gear at 1e-4 on their untrimmed offset,
-   in 40 s against 72 to 78 s. A 50 ps step in the bridge
+   5e-4, those three seeds ran through, but in the CI run of the commit "Feed the offset
+   testbench's bias from 5 Mohm and 0.3 pF as the other testbenches do, and integrate it
+   trapezoidal at reltol 5e-4, where three seeds had stopped on a time step too small at IBIAS"
+   two other ff_hot seeds stopped the same way. That CI run took 62 minutes, with two runs of the
+   supply_en testbench beside it for its last 20. The offset deck is back on gear at reltol
+   1e-4, with the 5 Mohm and 0.3 pF bias and the 160 mV/us ramp, which ran both seeds through in
+   69 and 85 s; at about 75 s a seed against 40 s it adds some 70 minutes of CPU, which was not
+   run in CI here. A 50 ps step in the bridge
    characterisation was tried and not kept, because the switch conductances moved by up to 11%.
 
    The next CI run (commit "Time both edges of DEC in the decision-delay testbench with the

@@ -67,9 +67,9 @@ cn outn 0 10f
 xbufp bufp outp vdd 0 sg13g2_buf_1
 xbufn bufn outn vdd 0 sg13g2_buf_1
 
-* trapezoidal at a tighter tolerance than the configuration's: at 2e-3 an ff_hot seed moved by
-* two clocks of the ramp, and gear at 1e-4 takes twice as long for the same offsets
-.options reltol=5e-4
+* gear at reltol 1e-4: trapezoidal integration stopped on a time step too small at ibias on some
+* ff_hot seeds, at 2e-3 and at 5e-4 alike
+.options method=gear reltol=1e-4
 
 * start with the low decision so that the first high one ends the run
 .ic v(outp)=0 v(outn)={vdd}

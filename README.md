@@ -39,51 +39,53 @@ Every analog figure below is from transistors, simulated on the schematic netlis
 real-number model characterised on them at the same corner, unless it says extracted. The drawn
 comparator (preamplifier, trim DAC, second stage and latch) and sense bank are simulated on their
 extracted netlists in the testbenches of `signoff/hq_core.toml`: the decision delay, the decisions
-on a running clock and the loop with the sequencer. Those rows come from the hq_core configuration
-of the CI run (`bash .ci/run` on a clean clone) of the commit "Extract the trim DAC and the sense
-bank for their finger merge with the merged netlists taken away, so that a clean build does not
-need them first", which ended in SIGNOFF OPEN. Unless a row names another run, the other rows come
-from the CI run of the commit "Give the agreement testbench's four-step deck the output delay from
-the project's path, and list the start-up's CPU time from the CI run", before the trim DAC's gate
-level and the latch's reset repair, so the rows that depend on the comparator predate both. The
-sequencer's figures come from its RTL in Icarus and from its routed netlist.
+on a running clock and the loop with the sequencer. Unless a row names another run, every row
+comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Feed the offset
+testbench's bias from 5 Mohm and 0.3 pF as the other testbenches do, and integrate it
+trapezoidal at reltol 5e-4, where three seeds had stopped on a time step too small at IBIAS",
+whose hq_core configuration ended in SIGNOFF OPEN and hoist_quartz configuration in SIGNOFF FAIL,
+because two offset seeds at ff_hot stopped on a time step too small. The offset testbench has
+run on gear integration since (design notes, "CI over its hour"), which no CI run has covered
+yet. The decision delay is timed from CLKC at half supply to DEC at half supply on both edges,
+with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF,
+as in hq_analog. The sequencer's figures come from its RTL in Icarus and from its routed netlist.
 A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | 3.77 us | startup, tt |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 238 uA, 5 timeouts | startup, tt |
-| Energy from EN to handover, whole circuit | reported | VDDB 1.24 nJ, VDD 0.98 nJ | startup, tt |
-| Clock valid from EN, model, every corner | 5 us | 3.89 (tt), 3.99 (ss_cold), 3.98 (ss_hot), 3.80 us (ff_hot) | model |
-| Im at handover, model | reported | 257 (tt), 160 (ss_cold), 281 (ss_hot), 326 uA (ff_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 8.27 nJ, of which the sequencer 6.22 nJ from its routed netlist's power (not met) | model, tt |
-| Comparator latency, clock edge to POL, fitted at code 32 | reported | 3.05 (tt), 3.88 (ss_cold), 5.66 (ss_hot), 2.89 ns (ff_hot) | model |
-| Bridge energy over 64 cycles, model against transistors | 10% | 3.3 (tt), 1.2 (ss_cold), 2.7 (ss_hot), 2.9% (ff_hot) | agreement |
-| Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 63), 148 (ss_cold, mean 92), 174 (ss_hot, mean 73), 110 degrees (ff_hot, mean 27) | loop |
-| Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.98 uA, 0.51 (tt); 0.33 uA, 0.09 (ss_cold); 0.38 uA, 0.11 (ss_hot); 3.40 uA, 0.80 (ff_hot) | loop |
-| Lag with the sequencer across the code step from 31 to 32, worst | 67 degrees (project row) | 66 (tt), 96 (ss_cold), 90 (ss_hot), 158 degrees (ff_hot, where three early toggles leave the loop ahead of its crossings) | loop_code |
-| Drive edges from a decision rather than a timeout, with the sequencer, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 45.8% (ff_hot, where the loop runs ahead of its crossings) | loop_code in hq_core |
-| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.05 (tt), 0.58 uA (ss_cold) | loop_missed |
-| Im gained per cycle with the lead started at 100 steps, above the sense peak | 0 or more (project row) | 2.06 uA (ss_cold), 21 timeouts | loop_lead |
-| Im gained per cycle with the lead started at 100 steps, drawn comparator and sense bank extracted | 0 or more (project row) | -0.22 uA (ss_cold), 8 timeouts, the sense switch's kick arming the comparator | loop_lead in hq_core |
-| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 0.996 (ss_cold), 1.003 (ss_hot), 1.000 (ff_hot), from 239, 148, 275 and 312 uA at handover | handover |
-| Clock valid through the handover, from EN (project row) | 5 us | 4.30 (tt), 4.24 (ss_hot), 4.21 us (ff_hot); none at ss_cold, where the pins swing 88 mV and no ten valid periods follow within the run | handover |
-| Im at end of run over Im at release (project row) | 1 or more | 1.020 (tt), 1.010 (ss_cold), 1.012 (ss_hot), 1.011 (ff_hot) | handover |
-| Model's clock valid against the transistors' from its state (project row) | 10% | 9.5% (tt), 6.0% (ss_hot), 9.7% (ff_hot); not measured at ss_cold | handover |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 32 (tt), 32 (ss_hot), 63 ns (ff_hot); not measured at ss_cold | handover |
-| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.676 (ff_hot) | bridge |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.05 us | startup, tt |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 245 uA, 11 timeouts | startup, tt |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.25 nJ, VDD 1.02 nJ | startup, tt |
+| Clock valid from EN, model, every corner | 5 us | 3.83 (tt), 4.03 (ss_cold), 3.99 (ss_hot), 3.83 us (ff_hot) | model |
+| Im at handover, model | reported | 241 (tt), 144 (ss_cold), 167 (ss_hot), 308 uA (ff_hot) | model |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 8.29 nJ, of which the sequencer 6.23 nJ from its routed netlist's power (not met) | model, tt |
+| Comparator latency, clock edge to POL, fitted at code 32 | reported | 3.11 (tt), 3.89 (ss_cold), 3.81 (ss_hot), 2.93 ns (ff_hot) | model |
+| Bridge energy over 64 cycles, model against transistors | 10% | 3.0 (tt), 1.1 (ss_cold), 2.5 (ss_hot), 2.6% (ff_hot) | agreement |
+| Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 61), 145 (ss_cold, mean 88), 165 (ss_hot, mean 83), 177 (ff_hot, mean -2) degrees | loop |
+| Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.96 uA, 0.51 (tt); 0.58 uA, 0.17 (ss_cold); 0.80 uA, 0.23 (ss_hot); -0.36 uA, -0.08 (ff_hot) | loop |
+| Lag with the sequencer across the code step from 31 to 32, worst, drawn comparator and sense bank extracted | 67 degrees (project row) | 51 (tt, mean 39), 95 (ss_cold, mean 83), 78 (ss_hot, mean 68), 156 (ff_hot, mean -50) degrees | loop_code in hq_core |
+| Drive edges from a decision rather than a timeout, with the sequencer, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 45.8% (ff_hot), where at ff_hot the loop runs ahead of its crossings | loop_code in hq_core |
+| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.31 (tt), 0.90 uA (ss_cold) | loop_missed |
+| Im gained per cycle with the lead started at 100 steps, above the sense peak, drawn comparator and sense bank extracted | 0 or more (project row) | -0.22 uA (ss_cold), 8 timeouts, the sense switch's kick arming the comparator | loop_lead in hq_core |
+| Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 1.003 (ss_cold), 1.008 (ss_hot), 1.005 (ff_hot), from 224, 138, 164, 303 uA at handover | handover |
+| Clock valid through the handover, from EN (project row) | 5 us | 4.21 (tt), none (ss_cold, no valid clock), 4.25 (ss_hot), 4.27 us (ff_hot) | handover |
+| Im at end of run over Im at release (project row) | 1 or more | 1.021 (tt), 1.010 (ss_cold), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
+| Model's clock valid against the transistors' from its state (project row) | 10% | 9.0 (tt), none (ss_cold, no valid clock), 6.0 (ss_hot), 10.3% (ff_hot) | handover |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 126 (tt), none (ss_cold, no valid clock), none (ss_hot), 32 ns (ff_hot) | handover |
+| Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.677 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
-| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.25 (tt), 0.95 (ss_cold), 1.49 (ss_hot), 2.53 mV (ff_hot) | offset |
-| Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.27 (ss_hot), 0.30 mV (ff_hot) | offset |
-| Decision delay at 5 mV, extracted comparator | 1.0 ns | 0.51 (tt), 0.86 (ss_cold), 0.85 (ss_hot), 0.35 ns (ff_hot) | cmp_delay in hq_core |
-| Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0 at every corner | cmp_follow in hq_core |
-| Slicer cycles without one clean edge pair, 80 mV | 0 | 0 at every corner | slicer |
+| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.09 (tt), 0.86 (ss_cold), 1.23 (ss_hot), 2.34 mV (ff_hot), trapezoidal deck | offset |
+| Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.23 (ss_hot), 0.30 mV (ff_hot, 28 seeds; two stopped on a time step), trapezoidal deck | offset |
+| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, schematics | 1.0 ns | 0.55 (tt), 0.91 (ss_cold), 0.89 (ss_hot), 0.39 ns (ff_hot) | cmp_delay |
+| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, extracted comparator | 1.0 ns | 0.66 (tt, rising 0.58), 1.15 (ss_cold, rising 0.99), 1.08 (ss_hot, rising 0.94), 0.45 (ff_hot, rising 0.39) ns | cmp_delay in hq_core |
+| Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | cmp_follow in hq_core |
+| Slicer cycles without one clean edge pair, 80 mV | 0 | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | slicer |
 | Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
 | Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.026 ns | flow |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.105 ns | flow |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.010 ns | flow |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.119 ns | flow |
 | Routed sequencer, detailed-route violations | 0 | 0 | flow |
 | Planted faults (Pierce source doubled, sense code one cycle late, second stage cascode gate on VDD in the layout) | caught | all three caught | faults |
 | Restart 100 ns after EN falls at cycle 16, 32 cycles | reported | valid clock 1.92 us after EN rises again, Im 136 uA at handover, pins within 1.9 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Run the start-up at a relative tolerance of 1.5e-3, where the six-clock calibration's deck runs through in 28 minutes, let a temperature sweep point record a loop that toggles early, and give the loop rows their attempts", recorded in bench/restart/restart_tt.log) |
@@ -92,7 +94,7 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 
 The plot shows the pins, the motional current and CLK_OUT of the whole start-up at tt, from the
 CI run above (`bench/startup/startup_plot.gp` on its startup.dat). The slicer is enabled 16
-cycles before handover, so CLK_OUT toggles from about 2.5 us while the bridge still drives the
+cycles before handover, so CLK_OUT toggles from about 2.6 us while the bridge still drives the
 pins.
 
 The bridge testbench splits its energy as follows (nJ over 64 cycles, four steps, from the
@@ -125,20 +127,22 @@ a single ngspice thread. The start-up and handover testbenches also print their 
 
 | Testbench | Simulated | Time |
 |---|---|---|
-| startup, tt | to the tenth valid slicer period | 24.2 min of CPU (its own `cpu_min`, with the other CI runs beside it; budget 30); 33.5 min in the CI run of the commit before, with more runs beside it |
-| handover, each corner | the model's characterisation and run, then 1.4 us on transistors | 16.3 to 17.4 min of CPU, of which the transistor run 6.5 to 7.0 |
-| bridge, each corner (gear) | 2.04 us, two runs side by side | about 14 min |
+| startup, tt | to the tenth valid slicer period | 52.2 min of CPU (its own `cpu_min`, with the other CI runs beside it) |
+| handover, each corner | 1.4 us on transistors from the model's state, after the shared characterisation | 9.6 to 10.2 min of CPU for the transistor run (`deck_cpu_min`, CI run before the one above) |
+| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us), shared with handover and agreement, and the model to 10 us | about 12 min of CPU for the characterisation (`signoff sim` of model, handover and agreement at tt took 37.5 min of CPU together) |
+| bridge, each corner (gear) | 2.04 us, the four-step and direct runs side by side, shared with agreement | about 13 min of CPU (`signoff sim` of bridge and agreement at tt took 24 min of CPU together) |
 | loop, each corner | 0.36 us | about 4 min |
-| loop_code, loop_missed, loop_lead, each corner | 0.38 us with the sequencer | about 7 min on the schematics; 7.9 min of CPU for hq_core's loop_code at tt with the drawn cells extracted (`signoff sim`) |
-| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us) and the model to 5 us | about 10 min |
-| agreement, each corner | the bridge testbench's four-step run (2.04 us), the bridge characterisation and the model's 64-cycle run | about 14 min |
-| restart, tt | 3.0 us | 26 min (`make restart`, with other runs beside it) |
+| loop_missed, tt and ss_cold | 0.38 us with the sequencer | about 5 min |
+| offset, each seed | untrimmed ramp, calibration and trimmed ramp | 69 and 85 s on gear at reltol 1e-4 for two ff_hot seeds outside CI |
+| supply_en, each corner | two decks of the whole circuit to the end of the calibration, the second 1.2 us | about 10 min of CPU (`make supply-en`) |
 | flow | the sequencer from RTL to routed and timed layout | about 6 min |
-| pierce, slicer, cmp_delay, logic | | under 1 min each |
-| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay, cmp_follow and loop_code at four corners and loop_lead at ss_cold on the extracted netlists | 19 min for its testbenches in the CI run above, beside the hoist_quartz configuration |
-| offset | one seed, untrimmed and after calibration | 30 to 60 s |
+| pierce, slicer, cmp_delay, logic | | under 2 min each |
+| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay, cmp_follow and loop_code at four corners and loop_lead at ss_cold on the extracted netlists | about 37 min of wall time at nice 10 beside the hoist_quartz configuration |
 
-CI runs both configurations at once. The CI run of the commit named above ran its hq_core configuration in 23 minutes, and its hoist_quartz configuration had not finished after 40 minutes, when these figures were written. The CI run before it took 42 minutes of wall time on 8 cores with the two configurations one after the other.
+CI runs both configurations at once, hq_core.toml at nice 10. The CI run named above took 62
+minutes of wall time on 8 cores, over the 60-minute limit, with two supply_en runs beside it for
+its last 20 minutes; the one before it took 55. The offset testbench's return to gear adds about
+70 minutes of CPU that no CI run has covered yet (`signoff/pending`, ci-time).
 
 ## Sequencer
 
@@ -264,6 +268,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | `make sequencer-energy` | the flow, then the sequencer testbench on the routed netlist and its power at the typ, slow and fast Liberty corners, written to `model/sequencer_energy.csv` for the model (about 3 minutes) |
 | `make bench-NAME CORNER=ss_cold` | one testbench at one corner |
 | `make restart` | EN falls during injection and rises again; the result is recorded in `bench/restart/restart_tt.log` |
+| `make supply-en` | the calibration with EN 1 us after a 50 ns supply ramp, at tt and ss_cold; the result is recorded in `bench/supply_en/supply_en.log` |
 | `make sweeps` | the model over drive cycles at every corner and over temperature at 96 cycles (about two hours of CPU); writes the tables and plots in `doc/sweeps/` |
 
 ## Files
@@ -275,10 +280,12 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 | flow/ | the OpenROAD flow's configuration, constraints and driver script for hq_sequencer |
 | model/ | the real-number model hq_model.sv and its top for Icarus |
 | bench/loop/ | the injection loop from a forced edge, the quick test of every change to the loop |
-| bench/loop_cases/ | the injection loop with the sequencer from drive cycle 28: the code step from 31 to 32, a suppressed decision and a lead above the sense peak |
+| bench/loop_cases/ | the injection loop with the sequencer from drive cycle 28: a suppressed decision on the schematics, and the code step from 31 to 32 and a lead above the sense peak on the drawn comparator (hq_core.toml) |
 | bench/trim/ | the trim DAC's trip level over its 128 codes (run by hand) |
 | bench/model/ | the model testbench and its characterisation decks (its loop deck is bench/loop cut short at run time) |
-| bench/agreement/ | the bridge testbench's four-step run against the model's 64-cycle run |
+| bench/bridge/ | the bridge and buffers over 64 drive cycles, four steps and direct side by side, with the energy terms |
+| bench/agreement/ | the four-step half of the bridge testbench's run, which the two testbenches share at each corner, against the model's 64-cycle run |
+| bench/supply_en/ | the offset calibration with EN a set time after the supplies ramp up, against the supplies up from time zero (`make supply-en`) |
 | bench/sweep/ | the model's drive-cycle and temperature sweeps and their plots |
 | bench/ | ngspice testbenches, one folder each, and the Tcl measurements in bench/tcl |
 | layout/ | hq_core.tcl, the Magic script that draws the core's leaf cells (so far the comparator's four cells and the sense bank), and plot.tcl |

@@ -495,14 +495,15 @@ Drawn latch kept its last decision at ss_hot
    stage that offset is under a millivolt at the input and the calibration takes it out, but
    its cause is not traced (open).
 
-DEC falls late through the set-reset latch (open)
+DEC fell late through the set-reset latch
    The cmp_delay testbench clocks the latch through the kit's clock gate with 20 fF, as
    hq_analog does, loads DEC with the phase generator's and2_1 and inv_1 and 15 fF of wire, and
    times both edges of DEC from decisions that alternate 5 mV either side of the calibrated trip
-   level. With the NAND set-reset latch the extracted comparator's DEC falls 1.15 ns after CLKC
-   at ss_cold (rises 0.99 ns) and 1.08 ns at ss_hot (rises 0.94 ns), because a falling DEC waits
-   for RESETN, then for DECB to rise through one NAND, and then for the other NAND's series NMOS
-   to discharge the DEC load. Tried on the extracted comparator, with the outcome at ss_cold:
+   level. With the first NAND set-reset latch the extracted comparator's DEC fell 1.15 ns after
+   CLKC at ss_cold (rose 0.99 ns) and 1.08 ns at ss_hot (rose 0.94 ns), because a falling DEC
+   waits for RESETN, then for DECB to rise through one NAND, and then for the other NAND's
+   series NMOS to discharge the DEC load. Tried on the extracted comparator, with the outcome at
+   ss_cold:
 
    - a nand2_2 in place of each nand2_1: 1.11 ns;
    - two NOR forms of the output latch: 1.02 and 1.06 ns with ss devices and bcs passives;
@@ -522,11 +523,27 @@ DEC falls late through the set-reset latch (open)
      code 35 at that seed, and 0.10 and 0.14 mV (tt) and 0.10 and 0.10 mV (ff_hot) on seeds 1
      and 2, but 1.013 ns at ss_cold and 0.946 ns at ss_hot extracted, the latch 586 um2.
 
-   The NAND latch is kept. What remains after the output stage is LP and LN climbing from half
-   supply to about 0.8 V while they regenerate, so a faster regeneration in the StrongARM is the
-   next step, with the offset and the kickback checked again.
-   On the extracted comparator with either latch, DEC follows neither of the testbench's 0.5 mV
-   steps at ff_hot.
+   Timing each node of the extracted latch at ss_cold (a copy of the testbench's deck with
+   probes) split the falling edge into 177 ps from CLKC to the reset line's fall, 431 ps to LN
+   at half supply, 223 ps to RESETN, 81 ps to DECB and 237 ps to DEC. Scaling devices of the
+   extracted netlist one group at a time showed where the time went: the tail, the reset
+   line's pull-down and the cross-coupled PMOS set how soon LN climbs, and the DEC NAND was
+   too weak for its load. Fix, in the schematic and the drawing: the tail doubled to 8 um, the
+   cross-coupled PMOS to 4 um, a 3 um NMOS on the reset line driven by CLK beside the nor2_2,
+   the set and reset inverters at 2 um / 1.8 um, and a second NAND of the kit nand2_1's sizes
+   in parallel with the one that drives DEC, OUTN's input at its output. The latch is 499 um2
+   (405 before). Extracted, ``signoff sim signoff/hq_core.toml cmp_delay`` of the commit that
+   made the change gave 0.52 (tt), 0.92 (ss_cold, rising 0.79), 0.84 (ss_hot) and 0.34 ns
+   (ff_hot). The same netlist scaled back to a 4 um tail gave 1.01 ns at ss_cold, so the tail
+   stays doubled. On the schematic offset testbench at ff_hot, an intermediate drawing (a
+   1.5 um pull-down and 1.2 um inverter NMOS) left calibrated residuals of 0.016 to 0.30 mV on
+   15 of seeds 1 to 16, with none of the hysteresis of the direct pull-downs, and an untrimmed
+   sigma of 2.78 mV, against 2.50 mV for the same drawing with a 4 um tail; 16 seeds do not
+   resolve that difference. Seed 7 stopped on a time step too small at IBIAS in its calibrated
+   part on gear integration; with 0.01 fF on every node (the shunt option) the same seed ran
+   through, so the offset deck now sets it.
+   On the extracted comparator, DEC still follows neither of the testbench's 0.5 mV steps at
+   ff_hot.
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

@@ -44,12 +44,12 @@ T {drives tail and resets} -220 -64 0 0 0.15 0.15 {}
 T {reset ends with the rising clock edge and starts with the falling clkd, 0.2 to 0.4 ns after clk;} -620 40 0 0 0.15 0.15 {}
 T {the drawn chain leaves 0.65 ns of reset at ss_hot, twice what the nodes need} -620 55 0 0 0.15 0.15 {}
 T {strongarm} -20 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M30 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -160 0 0 {name=M30 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l20 lab=TAIL}
 C {lab_pin.sym} -20 -160 0 1 {name=l21 lab=RST}
 C {lab_pin.sym} 20 -190 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 20 -160 0 0 {name=l23 lab=VDD}
-T {evaluation current for 1 ns at ss_cold} 30 -124 0 0 0.15 0.15 {}
+T {fast evaluation current} 30 -124 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=M31 l=0.2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -10 0 0 {name=l24 lab=XN}
 C {lab_pin.sym} -20 -40 0 1 {name=l25 lab=INP}
@@ -62,18 +62,18 @@ C {lab_pin.sym} 180 -40 0 1 {name=l29 lab=INN}
 C {lab_pin.sym} 220 -70 0 0 {name=l30 lab=TAIL}
 C {lab_pin.sym} 220 -40 0 0 {name=l31 lab=VDD}
 T {matched to M31} 230 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M33 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 80 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 0 {name=l32 lab=LN}
 C {lab_pin.sym} -20 80 0 1 {name=l33 lab=LP}
 C {lab_pin.sym} 20 50 0 0 {name=l34 lab=XN}
 C {lab_pin.sym} 20 80 0 0 {name=l35 lab=VDD}
-T {pulls the winner up, minimum l} 30 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=M34 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regeneration, minimum l} 30 116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 80 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 110 0 0 {name=l36 lab=LP}
 C {lab_pin.sym} 180 80 0 1 {name=l37 lab=LN}
 C {lab_pin.sym} 220 50 0 0 {name=l38 lab=XP}
 C {lab_pin.sym} 220 80 0 0 {name=l39 lab=VDD}
-T {pulls the winner up, minimum l} 230 116 0 0 0.15 0.15 {}
+T {regeneration, minimum l} 230 116 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l40 lab=LN}
 C {lab_pin.sym} -20 200 0 1 {name=l41 lab=LP}
@@ -111,40 +111,40 @@ C {lab_pin.sym} 570 230 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 570 200 0 0 {name=l63 lab=VSS}
 T {matched to the xn reset} 580 236 0 0 0.15 0.15 {}
 T {set-reset latch} 680 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -40 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -40 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -10 0 0 {name=l64 lab=SETN}
 C {lab_pin.sym} 680 -40 0 1 {name=l65 lab=LP}
 C {lab_pin.sym} 720 -70 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 720 -40 0 0 {name=l67 lab=VDD}
 T {strong pull-up, high threshold} 730 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=M42 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 80 0 0 {name=M42 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 50 0 0 {name=l68 lab=SETN}
 C {lab_pin.sym} 680 80 0 1 {name=l69 lab=LP}
 C {lab_pin.sym} 720 110 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 720 80 0 0 {name=l71 lab=VSS}
-T {trips below the pull-ups, above the common-mode rise} 730 116 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -40 0 0 {name=M43 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, ignores common-mode rise} 730 116 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -40 0 0 {name=M43 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 -10 0 0 {name=l72 lab=RESETN}
 C {lab_pin.sym} 830 -40 0 1 {name=l73 lab=LN}
 C {lab_pin.sym} 870 -70 0 0 {name=l74 lab=VDD}
 C {lab_pin.sym} 870 -40 0 0 {name=l75 lab=VDD}
 T {strong pull-up, high threshold} 880 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 80 0 0 {name=M44 l=0.13u w=1.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 80 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 50 0 0 {name=l76 lab=RESETN}
 C {lab_pin.sym} 830 80 0 1 {name=l77 lab=LN}
 C {lab_pin.sym} 870 110 0 0 {name=l78 lab=VSS}
 C {lab_pin.sym} 870 80 0 0 {name=l79 lab=VSS}
-T {trips below the pull-ups, above the common-mode rise} 880 116 0 0 0.15 0.15 {}
+T {weak, ignores common-mode rise} 880 116 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1050 -40 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 990 -60 0 1 {name=l80 lab=SETN}
 C {lab_pin.sym} 990 -20 0 1 {name=l81 lab=OUTN}
 C {lab_pin.sym} 1110 -40 0 0 {name=l82 lab=OUTP}
-T {with M46 to M49 drives dec: an and2, an inverter and 15 ff} 1080 -4 0 0 0.15 0.15 {}
+T {drives 10 ff and a buffer} 1080 -4 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1050 120 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 990 100 0 1 {name=l83 lab=RESETN}
 C {lab_pin.sym} 990 140 0 1 {name=l84 lab=OUTP}
 C {lab_pin.sym} 1110 120 0 0 {name=l85 lab=OUTN}
-T {drives x2 and M46 to M49} 1080 156 0 0 0.15 0.15 {}
+T {drives 10 ff and a buffer} 1080 156 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -160 0 0 {name=C1 model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 400 -190 0 0 {name=l86 lab=RST}
 C {lab_pin.sym} 400 -130 0 0 {name=l87 lab=VSS}
@@ -157,34 +157,3 @@ C {sg13g2_pr/cap_cpara.sym} 800 200 0 0 {name=C3 model=cparasitic C=1f spicepref
 C {lab_pin.sym} 800 170 0 0 {name=l90 lab=LN}
 C {lab_pin.sym} 800 230 0 0 {name=l91 lab=VSS}
 T {to set-reset latch, 8 um} 830 236 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 80 0 0 {name=M45 l=0.13u w=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -230 50 0 0 {name=l95 lab=RST}
-C {lab_pin.sym} -270 80 0 1 {name=l96 lab=CLK}
-C {lab_pin.sym} -230 110 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} -230 80 0 0 {name=l98 lab=VSS}
-T {ends the reset sooner than the nor alone} -220 116 0 0 0.15 0.15 {}
-T {second nand on dec, beside x2} 1230 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -160 0 0 {name=M46 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 -130 0 0 {name=l99 lab=OUTP}
-C {lab_pin.sym} 1230 -160 0 1 {name=l100 lab=OUTN}
-C {lab_pin.sym} 1270 -190 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 1270 -160 0 0 {name=l102 lab=VDD}
-T {as the kit nand2_1} 1280 -124 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -160 0 0 {name=M47 l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 0 {name=l103 lab=OUTP}
-C {lab_pin.sym} 1380 -160 0 1 {name=l104 lab=SETN}
-C {lab_pin.sym} 1420 -190 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 1420 -160 0 0 {name=l106 lab=VDD}
-T {as the kit nand2_1} 1430 -124 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -40 0 0 {name=M48 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 -70 0 0 {name=l107 lab=OUTP}
-C {lab_pin.sym} 1230 -40 0 1 {name=l108 lab=OUTN}
-C {lab_pin.sym} 1270 -10 0 0 {name=l109 lab=MID}
-C {lab_pin.sym} 1270 -40 0 0 {name=l110 lab=VSS}
-T {outn comes last, so it sits at the output} 1280 -4 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 80 0 0 {name=M49 l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 50 0 0 {name=l111 lab=MID}
-C {lab_pin.sym} 1230 80 0 1 {name=l112 lab=SETN}
-C {lab_pin.sym} 1270 110 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 1270 80 0 0 {name=l114 lab=VSS}
-T {as the kit nand2_1} 1280 116 0 0 0.15 0.15 {}

@@ -117,8 +117,8 @@ Pierce supply current (uA)                      120 at tt    98.3               
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
 Comparator offset sigma, untrimmed (mV)         1.5          1.09    0.86    1.23    2.34    offset
 Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.23    0.30    offset
-Decision delay at 5 mV (ns) [1]_                1.0          0.44    0.74    0.68    0.29    cmp_delay
-Decision delay at 5 mV, extracted (ns) [1]_     1.0          0.52    0.92    0.84    0.34    hq_core
+Decision delay at 5 mV (ns)                     1.0          0.55    0.91    0.89    0.39    cmp_delay
+Decision delay at 5 mV, extracted (ns)          1.0          0.66    1.15    1.08    0.45    hq_core
 Missed segments, running clock, extracted       0            0       0       0       0       hq_core
 Drive edges from a decision, extracted (%)      90           100     100     100     45.8    hq_core
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
@@ -130,10 +130,6 @@ Loop lag with the sequencer, extracted (deg.)   67           51      95      78 
 are the project's, two DAC steps at the corners they name. Rows that miss their limit are
 listed, with their causes, in ``signoff/pending``: the loop lag at every corner, the bridge
 energy at ss_cold, the offset at ff_hot and the handover rows that the table leaves short.
-
-.. [1] From ``signoff sim signoff/hq_core.toml cmp_delay`` (with ``--schematic`` for the first
-   row) of the commit "Speed the latch's decision for the decision delay at the slow corners,
-   and shunt every node of the offset deck with 0.01 fF", not from the CI run named above.
 
 Energy
 ------
@@ -163,7 +159,7 @@ Layout
 
 The comparator and the sense bank drawn by ``layout/hq_core.tcl`` (``make layout``, plot by
 ``make plot``), from left to right the preamplifier (690 um2), the second stage (413 um2), the
-trim DAC (8359 um2), the latch (499 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
+trim DAC (8359 um2), the latch (405 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
 a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
 stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
 about its reference diode, above its switches, their gate level and three rows of gate drivers. The latch is mirrored about its centre, with the kit's NOR2 and NAND2

@@ -495,12 +495,12 @@ Drawn latch kept its last decision at ss_hot
    stage that offset is under a millivolt at the input and the calibration takes it out, but
    its cause is not traced (open).
 
-DEC fell late through the set-reset latch
+DEC falls late through the set-reset latch (open)
    The cmp_delay testbench clocks the latch through the kit's clock gate with 20 fF, as
    hq_analog does, loads DEC with the phase generator's and2_1 and inv_1 and 15 fF of wire, and
    times both edges of DEC from decisions that alternate 5 mV either side of the calibrated trip
-   level. With the first NAND set-reset latch the extracted comparator's DEC fell 1.15 ns after
-   CLKC at ss_cold (rose 0.99 ns) and 1.08 ns at ss_hot (rose 0.94 ns), because a falling DEC
+   level. With the NAND set-reset latch the extracted comparator's DEC falls 1.15 ns after
+   CLKC at ss_cold (rises 0.99 ns) and 1.08 ns at ss_hot (rises 0.94 ns), because a falling DEC
    waits for RESETN, then for DECB to rise through one NAND, and then for the other NAND's
    series NMOS to discharge the DEC load. Tried on the extracted comparator, with the outcome at
    ss_cold:
@@ -524,26 +524,35 @@ DEC fell late through the set-reset latch
      and 2, but 1.013 ns at ss_cold and 0.946 ns at ss_hot extracted, the latch 586 um2.
 
    Timing each node of the extracted latch at ss_cold (a copy of the testbench's deck with
-   probes) split the falling edge into 177 ps from CLKC to the reset line's fall, 431 ps to LN
+   probes) splits the falling edge into 177 ps from CLKC to the reset line's fall, 431 ps to LN
    at half supply, 223 ps to RESETN, 81 ps to DECB and 237 ps to DEC. Scaling devices of the
-   extracted netlist one group at a time showed where the time went: the tail, the reset
-   line's pull-down and the cross-coupled PMOS set how soon LN climbs, and the DEC NAND was
-   too weak for its load. Fix, in the schematic and the drawing: the tail doubled to 8 um, the
-   cross-coupled PMOS to 4 um, a 3 um NMOS on the reset line driven by CLK beside the nor2_2,
-   the set and reset inverters at 2 um / 1.8 um, and a second NAND of the kit nand2_1's sizes
-   in parallel with the one that drives DEC, OUTN's input at its output. The latch is 499 um2
-   (405 before). Extracted, ``signoff sim signoff/hq_core.toml cmp_delay`` of the commit that
-   made the change gave 0.52 (tt), 0.92 (ss_cold, rising 0.79), 0.84 (ss_hot) and 0.34 ns
-   (ff_hot). The same netlist scaled back to a 4 um tail gave 1.01 ns at ss_cold, so the tail
-   stays doubled. On the schematic offset testbench at ff_hot, an intermediate drawing (a
-   1.5 um pull-down and 1.2 um inverter NMOS) left calibrated residuals of 0.016 to 0.30 mV on
-   15 of seeds 1 to 16, with none of the hysteresis of the direct pull-downs, and an untrimmed
-   sigma of 2.78 mV, against 2.50 mV for the same drawing with a 4 um tail; 16 seeds do not
-   resolve that difference. Seed 7 stopped on a time step too small at IBIAS in its calibrated
-   part on gear integration; with 0.01 fF on every node (the shunt option) the same seed ran
-   through, so the offset deck now sets it.
-   On the extracted comparator, DEC still follows neither of the testbench's 0.5 mV steps at
-   ff_hot.
+   extracted netlist one group at a time showed that the tail, the reset line's pull-down and
+   the cross-coupled PMOS set how soon LN climbs, and that the DEC NAND is too weak for its
+   load. The fourth attempt, drawn and run in CI (commit "Speed the latch's decision for the
+   decision delay at the slow corners, and shunt every node of the offset deck with 0.01 fF"):
+   the tail doubled to 8 um, the cross-coupled PMOS to 4 um, a 3 um NMOS on the reset line
+   gated by CLK, the set and reset inverters at 2 um / 1.8 um, and a second NAND of the kit
+   nand2_1's sizes beside the one that drives DEC (latch 499 um2, DRC and LVS clean).
+
+   - Extracted decision delay 0.52 (tt), 0.92 (ss_cold, rising 0.79), 0.84 (ss_hot) and
+     0.34 ns (ff_hot); no missed segments in cmp_follow. The same netlist scaled back to a 4 um
+     tail gave 1.01 ns at ss_cold, so the doubled tail carries the gain.
+   - Schematic offset testbench: 1.42 mV sigma at ss_hot on 30 seeds (1.23 mV with the old
+     latch), calibrated residuals 0.07 to 0.23 mV there, so no hysteresis.
+   - But loop_code at ss_cold lost every decision: 0% of 23 drive edges, against 100% with the
+     old latch. After the forced cycles DEC stays low from 181 ns to the end of the run, so
+     every half period ends on a timeout (not traced; a reset pulse that no longer clears the
+     larger nodes at ss_cold, or a trip level moved by the larger tail's kickback, are the
+     first suspects). At ff_hot 53.8% of the edges were decided, and the high-lead case
+     passed its row.
+
+   The change was withdrawn, because loop_decided held at ss_cold before it. The next steps
+   are to find why DEC sticks low in the loop at ss_cold with the faster latch, with the
+   loop_code deck at ss_cold as the test, before the latch is changed again. In the same run an
+   intermediate drawing stopped on a time step too small at IBIAS on one ff_hot offset seed on
+   gear integration; the ngspice shunt option of 0.01 fF per node let that seed run through
+   (a copy of its deck), but the offset deck is left as it was with the latch it was run on.
+   On the extracted comparator, DEC follows neither of the testbench's 0.5 mV steps at ff_hot.
 
 Start-up stopped by a time step too small
    With the new stepwise switches the whole start-up stopped at 2.08 us with "timestep too

@@ -300,10 +300,10 @@ DEC in both directions with the top level's loads added case 25.
      - loop_code (loop_decided), cmp_follow
      - covered
    * - 25
-     - With the top level's loads DEC fell 1.15 ns after CLKC at ss_cold, through two NANDs of
+     - With the top level's loads DEC falls 1.15 ns after CLKC at ss_cold, through two NANDs of
        the set-reset latch.
      - serious
-     - Doubled tail and cross-coupled PMOS, a clocked pull-down on the reset line, stronger set
-       and reset inverters, a second NAND on DEC.
+     - None yet: faster output stages gave hysteresis or stayed over 1 ns, and a faster
+       StrongARM (0.92 ns) lost the loop's decisions at ss_cold (design notes).
      - cmp_delay (decision_delay, both edges of DEC)
-     - covered
+     - open

@@ -23,11 +23,8 @@ set lat(pair_units) ABBA
 set lat(cross_pw) 2.0
 set lat(cross_nw) 1.0
 set lat(reset_w) 1.0
-set lat(set_pw) 2.0
-set lat(set_nw) 0.9
-set lat(pull_w) 0.75
-set lat(drive_pw) 1.12
-set lat(drive_nw) 0.74
+set lat(set_pw) 1.0
+set lat(set_nw) 0.6
 
 # second stage sizes
 set stage(pair_w) 1.0
@@ -451,28 +448,26 @@ start hq_latch {XN LN SETN INP OUTP TAIL CLK VDD RST VSS CLKD CLKM OUTN INN RESE
 
 band input $lat(pair_w) {VDD INP INN VDD TAIL RST} {VDD XN TAIL XP VDD} {0.0 8.0}
 set x [pair input 0 $lat(pair_w) $lat(pair_l) $lat(pair_units) TAIL {INP XN} {INN XP}]
-fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD TAIL VDD} {RST RST RST RST}
+fet input p $x $lat(tail_w) 0.13 {VDD TAIL VDD} {RST RST}
 route input
 
 band cross_p $lat(cross_pw) {LP - LN} {SETN|RESETN XN|XP LN|LP VDD}
 set x [fet cross_p p 0.44 $lat(set_pw) 0.13 {SETN VDD} {LP} {1 0}]
-set x [fet cross_p p $x $lat(cross_pw) 0.13 {XN LN XN} {LP LP} {0 0}]
-set x [fet cross_p p $x $lat(cross_pw) 0.13 {XP LP XP} {LN LN} {0 0}]
+set x [fet cross_p p $x $lat(cross_pw) 0.13 {XN LN} {LP} {0 0}]
+set x [fet cross_p p $x $lat(cross_pw) 0.13 {LP XP} {LN} {0 0}]
 fet cross_p p $x $lat(set_pw) 0.13 {VDD RESETN} {LN} {0 1}
 route cross_p
 
 band cross_n $lat(cross_nw) {LP - LN} {SETN|RESETN LN|LP VSS}
-set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS SETN} {LP LP} {1 0}]
+set x [fet cross_n n 0.44 $lat(set_nw) 0.13 {SETN VSS} {LP} {1 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {VSS LN} {LP} {0 0}]
 set x [fet cross_n n $x $lat(cross_nw) 0.13 {LP VSS} {LN} {0 0}]
-fet cross_n n $x $lat(set_nw) 0.13 {RESETN VSS RESETN} {LN LN} {0 1}
+fet cross_n n $x $lat(set_nw) 0.13 {VSS RESETN} {LN} {0 1}
 route cross_n
 
-# with the clock's own pull-down on the reset line beside them
-band reset $lat(reset_w) {RST CLK} {VSS XN|XP LN|LP RST}
+band reset $lat(reset_w) {RST} {VSS XN|XP LN|LP}
 set x [fet reset n 1.44 $lat(reset_w) 0.13 {XN VSS LN} {RST RST}]
-set x [fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}]
-fet reset n $x $lat(pull_w) 0.13 {RST VSS RST VSS RST} {CLK CLK CLK CLK}
+fet reset n $x $lat(reset_w) 0.13 {LP VSS XP} {RST RST}
 route reset
 
 # the clock delay sits on the reset gate's pins; its wiring sets the reset pulse
@@ -480,12 +475,6 @@ band clock $lat(delay_w) {CLK CLKM} {VDD CLKM VSS CLKD}
 set x [fet clock p 1.5 $lat(delay_w) $lat(delay_l) {CLKM VDD CLKD} {CLK CLKM} {1 0}]
 fet clock n [expr {$x + 0.2}] $lat(delay_w) $lat(delay_l) {CLKM VSS CLKD} {CLK CLKM} {0 1}
 route clock
-
-# a second nand on dec beside the kit's, outn at the output because it comes last
-band drive $lat(drive_pw) {OUTN SETN} {VDD OUTP VSS}
-set x [fet drive p 1.5 $lat(drive_pw) 0.13 {VDD OUTP VDD} {OUTN SETN} {1 0}]
-fet drive n [expr {$x + 0.2}] $lat(drive_nw) 0.13 {OUTP MID VSS} {OUTN SETN} {0 1}
-route drive
 
 # reset pulse gate between the two gates of the set-reset latch, the left one mirrored;
 # pins as in the kit's LEF

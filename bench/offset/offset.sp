@@ -67,9 +67,9 @@ cn outn 0 10f
 xbufp bufp outp vdd 0 sg13g2_buf_1
 xbufn bufn outn vdd 0 sg13g2_buf_1
 
-* gear at reltol 1e-4, with 0.01 ff on every node: without that shunt, trapezoidal integration
-* at 2e-3 and 5e-4 and gear at 1e-4 each stopped on a time step too small at ibias at some ff_hot seed
-.options method=gear reltol=1e-4 cshunt=1e-17
+* gear at reltol 1e-4: trapezoidal integration stopped on a time step too small at ibias on some
+* ff_hot seeds, at 2e-3 and at 5e-4 alike
+.options method=gear reltol=1e-4
 
 * start with the low decision so that the first high one ends the run
 .ic v(outp)=0 v(outn)={vdd}

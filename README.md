@@ -78,8 +78,8 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
 | Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.09 (tt), 0.86 (ss_cold), 1.23 (ss_hot), 2.34 mV (ff_hot), trapezoidal deck | offset |
 | Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.23 (ss_hot), 0.30 mV (ff_hot, 28 seeds; two stopped on a time step), trapezoidal deck | offset |
-| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, schematics | 1.0 ns | 0.44 (tt), 0.74 (ss_cold), 0.68 (ss_hot), 0.29 ns (ff_hot) (`signoff sim signoff/hq_core.toml cmp_delay --schematic` of the commit "Speed the latch's decision for the decision delay at the slow corners, and shunt every node of the offset deck with 0.01 fF") | cmp_delay |
-| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, extracted comparator | 1.0 ns | 0.52 (tt, rising 0.45), 0.92 (ss_cold, rising 0.79), 0.84 (ss_hot, rising 0.72), 0.34 (ff_hot, rising 0.29) ns (`signoff sim signoff/hq_core.toml cmp_delay` of the commit "Speed the latch's decision for the decision delay at the slow corners, and shunt every node of the offset deck with 0.01 fF") | cmp_delay in hq_core |
+| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, schematics | 1.0 ns | 0.55 (tt), 0.91 (ss_cold), 0.89 (ss_hot), 0.39 ns (ff_hot) | cmp_delay |
+| Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, extracted comparator | 1.0 ns | 0.66 (tt, rising 0.58), 1.15 (ss_cold, rising 0.99), 1.08 (ss_hot, rising 0.94), 0.45 (ff_hot, rising 0.39) ns | cmp_delay in hq_core |
 | Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | cmp_follow in hq_core |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | slicer |
 | Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
@@ -112,7 +112,7 @@ bridge runs named in the table above); bench/bridge prints the same terms at eve
 
 The comparator's four cells and the sense bank are drawn by `layout/hq_core.tcl`: from left to
 right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (8359 um2), the latch
-(499 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
+(405 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
 (`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
 by 4 um sit in ten rows with the reference diode in the middle, and its switches' gate level and
 three rows of kit inverters lie below them. The bridge legs are not drawn yet. The testbenches of

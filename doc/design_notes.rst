@@ -537,8 +537,9 @@ DEC falls late through the set-reset latch (open)
    - Extracted decision delay 0.52 (tt), 0.92 (ss_cold, rising 0.79), 0.84 (ss_hot) and
      0.34 ns (ff_hot); no missed segments in cmp_follow. The same netlist scaled back to a 4 um
      tail gave 1.01 ns at ss_cold, so the doubled tail carries the gain.
-   - Schematic offset testbench: 1.42 mV sigma at ss_hot on 30 seeds (1.23 mV with the old
-     latch), calibrated residuals 0.07 to 0.23 mV there, so no hysteresis.
+   - Schematic offset testbench (``signoff sim`` of that commit's latch, ss_hot, 30 seeds):
+     1.42 mV sigma (1.23 mV with the old latch in CI), calibrated residuals 0.07 to 0.23 mV,
+     so no hysteresis. The CI run was stopped before its own offset figures.
    - But loop_code at ss_cold lost every decision: 0% of 23 drive edges, against 100% with the
      old latch. After the forced cycles DEC stays low from 181 ns to the end of the run, so
      every half period ends on a timeout (not traced; a reset pulse that no longer clears the
@@ -548,8 +549,8 @@ DEC falls late through the set-reset latch (open)
 
    The change was withdrawn, because loop_decided held at ss_cold before it. The next steps
    are to find why DEC sticks low in the loop at ss_cold with the faster latch, with the
-   loop_code deck at ss_cold as the test, before the latch is changed again. In the same run an
-   intermediate drawing stopped on a time step too small at IBIAS on one ff_hot offset seed on
+   loop_code deck at ss_cold as the test, before the latch is changed again. In a ``signoff sim``
+   of the offset testbench at ff_hot, an intermediate drawing stopped on a time step too small at IBIAS on one ff_hot offset seed on
    gear integration; the ngspice shunt option of 0.01 fF per node let that seed run through
    (a copy of its deck), but the offset deck is left as it was with the latch it was run on.
    On the extracted comparator, DEC follows neither of the testbench's 0.5 mV steps at ff_hot.

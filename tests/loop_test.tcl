@@ -66,6 +66,12 @@ lassign [loop::decided $times $drive(pol) $drive(dec) $drive(force) 0.6] decided
 near decided_count $decided 2 0
 near decided_edges $edges 5 0
 
+# a window from 19 to 70 ns takes the edges at 20, 35, 50 and 65 ns and counts the last three,
+# of which only the one at 65 ns is decided
+lassign [loop::decided $times $drive(pol) $drive(dec) $drive(force) 0.6 19e-9 70e-9] decided edges
+near decided_window_count $decided 1 0
+near decided_window_edges $edges 3 0
+
 # pol that starts high gives the same count
 set inverted [lmap v $drive(pol) {expr {1.2 - $v}}]
 lassign [loop::decided $times $inverted $drive(dec) $drive(force) 0.6] decided edges

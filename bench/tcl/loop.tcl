@@ -77,9 +77,11 @@ proc loop::print {lags im_first im_last growth vdd} {
 }
 
 # drive edges after the first that came from a decision, as {decided edges}: dec rose within
-# 3 ns before the pol edge and force did not rise within 1.5 ns before it. A flat dec or force
-# is refused, because it is far more likely a lost probe than a loop without decisions or timeouts.
-proc loop::decided {time pol dec force level} {
+# 3 ns before the pol edge and force did not rise within 1.5 ns before it. Given a window, only
+# the edges from start to stop are taken, and again the first of them is not counted. A flat
+# dec or force is refused, because it is far more likely a lost probe than a loop without
+# decisions or timeouts.
+proc loop::decided {time pol dec force level {start {}} {stop {}}} {
     set count [llength $time]
     foreach name {time pol dec force} {
         set values [set $name]
@@ -99,6 +101,9 @@ proc loop::decided {time pol dec force level} {
     }
 
     set edges [lsort -real [concat [measure::crossings $time $pol $level rise] [measure::crossings $time $pol $level fall]]]
+    if {$start ne {}} {
+        set edges [lmap t $edges {expr {$t > $start && $t < $stop ? $t : [continue]}}]
+    }
     if {[llength $edges] < 2} {
         error "pol has [llength $edges] edges, so no drive edge follows the first"
     }

@@ -882,6 +882,35 @@ Timeout before the synchroniser shows the decision
    is exactly three clocks after FORCE. An edge seen before that came from a decision, and it
    restarts the timeout as a self-timed edge.
 
+Start-up from EN held on the forced pattern at the slow corners
+   In the start-up from EN with the drawn comparator and sense bank extracted (handoff
+   testbench, 32 drive cycles, one corner a `signoff sim` run of the commit "Add a start-up from
+   EN to PARK at 32 drive cycles to hq_core, with the drawn comparator and sense bank extracted,
+   and its row of drive edges from a decision"), none of the 30 drive edges from ARM to PARK came
+   from a decision at ss_cold and ss_hot, 13 did at ff_hot and all 30 at tt. The loop testbench
+   with the sequencer had missed it, because its preset starts in the self-timed state. The
+   forced edges do not fall on the zero crossings: the motional current lags the forced drive,
+   and its crossings came 2.8 to 3.1 ns (tt) and 4.1 to 4.4 ns (ss_cold) after the forced POL
+   edges. At ss_cold the first armed timeout fired 1.9 ns after its crossing and DEC rose 2.9 ns
+   after it. Every later timeout followed the forced pattern 15.5 ns on, 2.0 to 2.5 ns after the
+   next crossing, and DEC rose 0.5 to 0.7 ns after the POL edge that the timeout had made, too
+   late to toggle. Each timeout took a step off the lead, so the decisions fell further behind.
+   A first armed timeout four clocks longer (LAG_CLOCKS 4) gave 30 of 30 decided edges at
+   ss_cold and ss_hot, but it left every later run on the pattern, where a decision a fraction of
+   a nanosecond late still loses, and with the sense peak below the trip level it put the
+   timeouts 6 to 7 ns after their crossings (the sequencer testbench's start 9 then failed its
+   one-edge-per-crossing check). It was not kept. The sequencer now reads DEC through its own
+   two-stage synchroniser and holds a due timeout while DEC is low, since the comparator then
+   still finds VSN above its trip level and the crossing has not come, for at most 4 clocks; a
+   missed crossing, with DEC high, is timed out as before. The handoff testbench then gave 30 of
+   30 decided edges at tt, ss_cold, ss_hot and ff_hot with no timeout (`signoff sim` runs of the
+   commit "Wait with a due timeout while the comparator has not yet seen its crossing, so that
+   the decisions take the drive from the forced cycles at every corner"). The sequencer
+   testbench's stand-in now lags its crystal 3.5 ns behind the forced drive and reports DEC on
+   every evaluation; with it the earlier sequencer decided none of the 158 armed edges of the
+   first start. The two synchroniser registers raise the routed sequencer's energy per fast
+   clock from 2.42 to 2.66 pJ at typ (`make sequencer-energy`).
+
 Clock gating check and setup after calibration was added
    With a third clock gate for the calibration registers, the routed sequencer missed the
    gating check of the cycle gate by 0.22 ns at the slow corner. The tree builder balanced each

@@ -307,3 +307,11 @@ DEC in both directions with the top level's loads added case 25.
        StrongARM (0.92 ns) lost the loop's decisions at ss_cold (design notes).
      - cmp_delay (decision_delay, both edges of DEC)
      - open
+   * - 26
+     - In the start-up from EN the forced edges came 2.8 to 4.4 ns before the current's
+       crossings, so at the slow corners every timeout beat its decision and no edge from ARM to
+       PARK was decided.
+     - serious
+     - A due timeout waits up to 4 clocks while DEC is low.
+     - handoff (startup_decided), logic
+     - covered

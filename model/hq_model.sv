@@ -315,7 +315,8 @@ module hq_model #(
 
   // comparator: the latch clock opens at the first low phase of clk after sense rises and stops
   // with sense; armed is set only by an evaluation above the trip level after one has been seen
-  // in the window, and an evaluation below it while armed toggles pol one latency later; vsn is
+  // in the window, and an evaluation below it while armed toggles pol one latency later; dec
+  // follows each evaluation one latency later too, as the sequencer's timeout reads it; vsn is
   // the sensed motional current through the bank
   always @(negedge clk) latch_open = (sense && arm || cal) && !bridge_only;
 
@@ -332,7 +333,7 @@ module hq_model #(
     real vsn;
     if (latch_open && sense && !cal) begin
       vsn = (pol ? im : -im) * sense_unit / code;
-      dec <= (vsn < trip_at(trim));
+      dec <= #(latency * 1e12) (vsn < trip_at(trim));
       if (vsn > trip_at(trim)) begin
         if (seen && arm && !decision_pending) armed = 1'b1;
       end else if (armed) begin

@@ -13,9 +13,12 @@ module hq_sequencer #(
   // counted from the synchronised pol edge, so a missed transition is forced 16.3 to 18.3 ns
   // after the last one
   parameter int TIMEOUT_CLOCKS = 7,
-  // the last forced edge falls on a zero crossing, and a decision comes a loop lag after one, so
-  // the first armed timeout waits two clocks more
+  // the first armed half period lasts a half period, the 2.8 to 4.4 ns by which the motional
+  // current lags the forced drive, and a loop lag, so its timeout waits two clocks more
   parameter int LAG_CLOCKS     = 2,
+  // a due timeout waits while the comparator still finds vsn above its trip level, so a decision
+  // that comes up to this many clocks late makes the edge; a missed crossing is past by then
+  parameter int DEFER_CLOCKS   = 4,
   // the synchronised edge of cycle ncyc comes about two clocks after pol, so six more clocks
   // reach the instant of the transition that is not run
   parameter int WAIT_CLOCKS    = 6,
@@ -76,6 +79,9 @@ module hq_sequencer #(
   logic       timeout_edge;
   logic [1:0] force_wait;
   logic [1:0] missed;
+  logic [1:0] dec_fast;
+  logic       due;
+  logic [2:0] defer_left;
   logic       cal_step;
   logic [1:0] dec_sync;
   logic [6:0] cal_code;
@@ -121,6 +127,11 @@ module hq_sequencer #(
       pol_seen <= pol_sync[1];
     end
 
+  // dec, also asynchronous, for the timeout: high once vsn is below the comparator's trip level
+  always_ff @(posedge fast_clk or negedge reset_n)
+    if (!reset_n) dec_fast <= '0;
+    else          dec_fast <= {dec_fast[0], dec};
+
   assign edge_seen  = pol_sync[1] != pol_seen;
   assign rising     = pol_sync[1] && !pol_seen;
   assign last_cycle = rising && final_cycle;
@@ -155,6 +166,8 @@ module hq_sequencer #(
       timed_out   <= 1'b0;
       first_half  <= 1'b0;
       missed      <= '0;
+      due         <= 1'b0;
+      defer_left  <= 3'(DEFER_CLOCKS);
       cal_step    <= 1'b0;
       cal         <= 1'b0;
       force_wait  <= '0;
@@ -224,13 +237,23 @@ module hq_sequencer #(
             pattern    <= '0;
             timed_out  <= 1'b0;
             first_half <= 1'b0;
-          end else if (!edge_seen && at_zero) begin
-            // further timeouts in a row keep the forced half-period pattern
-            count     <= half_last(pattern);
-            force_pol <= 1'b1;
-            level     <= !pol_sync[1];
-            pattern   <= pattern_next;
-            timed_out <= 1'b1;
+            due        <= 1'b0;
+            defer_left <= 3'(DEFER_CLOCKS);
+          end else if (!edge_seen && (at_zero || due)) begin
+            if (!dec_fast[1] && defer_left != 3'd0) begin
+              // the comparator has not yet seen the crossing: its decision is awaited
+              due        <= 1'b1;
+              defer_left <= defer_left - 3'd1;
+            end else begin
+              // further timeouts in a row keep the forced half-period pattern
+              count      <= half_last(pattern);
+              force_pol  <= 1'b1;
+              level      <= !pol_sync[1];
+              pattern    <= pattern_next;
+              timed_out  <= 1'b1;
+              due        <= 1'b0;
+              defer_left <= 3'(DEFER_CLOCKS);
+            end
           end
         WAIT:
           if (at_zero) begin

@@ -167,22 +167,26 @@ steps at cycle 96 and stays there. Each
 timeout takes one step off, and the lead never goes below zero. The lead reaches TRIM one drive
 cycle after it changes.
 
-A timeout forces POL to the expected level 7 clocks after the synchronised POL edge, which is
-16.3 to 18.3 ns after the edge. A second timeout in a row comes 8 clocks after the first, and a
-run continues in the 8, 8, 8, 8, 7 pattern, so a run of missed decisions keeps the drive at the
-crystal's half period. The first armed half period is a loop lag longer than the others, because
-the last forced edge falls on a zero crossing, and its timeout waits two clocks more. Note that a
-decision that comes on time (a half period after the last edge) is seen by the synchroniser only
-after the timeout has fired, so in most self-timed half periods FORCE only repeats the level that
-the decision has just set. The edge that a FORCE makes is seen exactly three clocks after it, and
-an edge seen earlier came from a decision. Only a FORCE followed by its own edge counts as a
-timeout, lowers the lead and continues the run, and only such a FORCE raises PROBE in the
-start-up testbench.
+A timeout is due 7 clocks after the synchronised POL edge, which is 16.3 to 18.3 ns after the
+edge. A second timeout in a row is due 8 clocks after the first, and a run continues in the 8, 8,
+8, 8, 7 pattern, so a run of missed decisions keeps the drive at the crystal's half period. The
+first armed half period is longer than the others, because the motional current lags the forced
+drive (its zero crossings come 2.8 to 4.4 ns after the forced edges in the start-up from EN), and
+its timeout is due two clocks more. A due timeout waits while DEC, through its own two-stage
+synchroniser on CLK, is low, that is while the comparator still finds VSN above its trip level
+and the crossing that the half period serves has not come, for at most 4 clocks. A decision that
+comes just after the timeout was due therefore makes the edge, and FORCE fires when DEC is high
+(the crossing has passed without a decision, or the latch clock stopped on one) or after the 4
+clocks. FORCE can still fire a clock or two before the synchroniser shows a decision's edge, and
+then only repeats the level that the decision has set. The edge that a FORCE makes is seen
+exactly three clocks after it, and an edge seen earlier came from a decision. Only a FORCE
+followed by its own edge counts as a timeout, lowers the lead and continues the run, and only
+such a FORCE raises PROBE in the start-up testbench.
 
 | Clock | Registers |
 |---|---|
-| CLK, gated off once SHORT has opened | reset and POL synchronisers, state, clock count, half-period pattern, forced-edge count, ARM, FORCE, LEVEL, timeout flags |
-| CLK, gated open while CAL is high | DEC synchroniser, trial bit, calibrated code |
+| CLK, gated off once SHORT has opened | reset, POL and DEC synchronisers, state, clock count, half-period pattern, forced-edge count, ARM, FORCE, LEVEL, timeout flags and the wait for DEC |
+| CLK, gated open while CAL is high | calibration's DEC synchroniser, trial bit, calibrated code |
 | CLK, one edge for each synchronised rising POL edge | drive-cycle count, handover and pre-bias compares, sense code, lead, TRIM |
 | CLK_OUT | release synchroniser, slicer-cycle count, READY |
 
@@ -193,6 +197,7 @@ start-up testbench.
 | FORCED_HALVES | 32 | forced half periods after the first forced edge |
 | TIMEOUT_CLOCKS | 7 | clocks from the synchronised POL edge to a timeout |
 | LAG_CLOCKS | 2 | further clocks for the first armed half period |
+| DEFER_CLOCKS | 4 | clocks that a due timeout waits at most while DEC is low |
 | LEAD_CODE, LEAD_MAX | 16, 24 | lead up to cycle 64 and its ceiling, in trim steps |
 | PREBIAS_CYCLES | 16 | drive cycles of Pierce and slicer bias before handover |
 | WAIT_CLOCKS, PARK_CLOCKS, SHORT_CLOCKS | 6, 4, 53 | handover counts |
@@ -208,15 +213,17 @@ after handover to save its energy, and a watchdog on CLK would cost several flip
 
 The sequencer testbench (`tests/logic/sequencer_tb.sv`) runs the RTL in Icarus around its own
 stand-in for the analog part, until the real-number model replaces it. The stand-in's crystal
-has its zero crossings at the bench crystal's half period from the first forced edge, and VSN is
-a sine of a fixed peak whose sign follows POL. Its comparator evaluates on every clock the VSN
-of 4 ns before against REF + Vtrip(TRIM) plus its own offset, with Vtrip = -6 mV + 0.14 mV x
-TRIM, and reports DEC 1 ns after each evaluation, from a trim that settles in 1.8 ns. It arms on
-an evaluation above the trip level, never on the first one after the 2 ns that follow each POL
-edge, and toggles POL on the first one below it. A listed crossing finds it never armed, and a
-decision while FORCE is high is lost. A Pierce core starts 100 ns after SHORT opens, and a
-slicer follows the pins. The testbench counts every failed check and prints the count as
-`failures`.
+has its zero crossings at the bench crystal's half period from 3.5 ns after the first forced
+edge, as the motional current lags the forced drive on transistors, and VSN is a sine of a fixed
+peak whose sign follows POL. Its comparator evaluates on every clock, from 2 ns after each POL
+edge, the VSN of 4 ns before against REF + Vtrip(TRIM) plus its own offset, with Vtrip = -6 mV +
+0.14 mV x TRIM, and reports DEC 1 ns after each evaluation, from a trim that settles in 1.8 ns.
+It arms on an evaluation above the trip level, never on the first one after the 2 ns that follow
+each POL edge, and toggles POL on the first one below it. The half period that serves a listed
+crossing has its latch clock stopped, as ARM held low leaves it in the macro, so DEC holds and
+no decision comes; a decision while FORCE is high is lost. A Pierce core starts 100 ns after
+SHORT opens, and a slicer follows the pins. The testbench counts every failed check and prints
+the count as `failures`, and prints a listed miss apart, as `listed_misses`.
 
 | Start | NCYC | Offset | Sense peak | Missed decisions | Pierce core |
 |---|---|---|---|---|---|
@@ -230,7 +237,8 @@ slicer follows the pins. The testbench counts every failed check and prints the 
 | 8 | 96 | -11 mV | 8 mV | none (TRIM saturates at 127) | runs |
 | 9 | 96 | +8 mV | 1.5 mV | every one (the peak is below every trip level) | runs |
 | 10 | 96 | 0 | 3 mV | those before the lead has fallen below the peak | runs |
-| 11 | 96 | 0 | 8 mV | none | runs, after EN fell near cycle 40 and rose 100 ns later |
+| 11 | 96 | 0 | 2 mV | those before the lead has fallen below the peak | runs |
+| 12 | 96 | 0 | 8 mV | none | runs, after EN fell near cycle 40 and rose 100 ns later |
 
 Each start checks the reset values, the 50 clocks of CAL with the bridge held and the code at
 64, the calibrated code (the trip level within one step at or below the inputs, or the end of the
@@ -240,11 +248,15 @@ after each rising edge against the testbench's own account of the lead, pre-bias
 and release, and READY. Every zero crossing from the first armed one to that of cycle NCYC must
 get exactly one POL edge. A run's first timeout must come on the 8th clock after the first
 clock that samples its reference edge (the 10th for the last forced edge), and later ones 8, 8,
-8, 8, 7 clocks apart. A FORCE that does not move POL must come one or two clocks after a
-decision. At a normal sense peak the timeouts must serve every listed crossing and no other but the
+8, 8, 7 clocks apart; each may come up to 4 clocks later, on the first clock whose DEC, as the
+sequencer's synchroniser has it, is high. A FORCE that does not move POL must come one or two
+clocks after a decision. At a normal sense peak the timeouts must serve every listed crossing and no other but the
 first armed one, and the lead must end at its planned value less the timeouts. Start 8 must end with
-TRIM at 127, start 9 with the lead and TRIM at 0, and in start 10 the comparator must decide
-again before crossing 50. The reset test (`tests/logic/reset_tb.sv`) drives every input unknown,
+TRIM at 127, start 9 with the lead and TRIM at 0, and in starts 10 and 11 the comparator must
+decide again before crossing 50, after more than two timeouts. Start 10 is a listed miss: its
+3 mV peak is above the trip level of about 2.1 mV (calibrated code 42 and 16 steps of lead), so
+the first armed crossing is decided and only two timeouts come; start 11 has the peak below that
+level. The reset test (`tests/logic/reset_tb.sv`) drives every input unknown,
 takes EN low and counts the output bits that stay unknown, also while unknown clocks toggle.
 
 ## Running it

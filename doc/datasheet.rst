@@ -70,10 +70,11 @@ Forced cycles       0.10 to 0.62 us  33 edges timed from CLK in half periods of 
                                      7 clocks; TRIM is the calibrated code plus 16 steps of lead
 Self-timed cycles   0.62 to 3.11 us  each decision of the comparator, taken a lead above the
                                      reference, toggles the bridge; a timeout 7 clocks after the
-                                     synchronised POL edge, held up to 4 clocks while DEC shows
-                                     that the crossing has not come, forces a missed transition
-                                     and lowers the lead a step; the sense code is min(cycle,
-                                     64), and the lead rises with the cycle from cycle 64
+                                     synchronised POL edge forces a missed transition and lowers
+                                     the lead a step, held while DEC shows that the crossing has
+                                     not come (up to 4 clocks after a forced edge, 1 after a
+                                     decision); the sense code is min(cycle, 64), and the lead
+                                     rises with the cycle from cycle 64
 Pre-bias            from cycle 80    the Pierce bias and the slicer are enabled with SHORT
                                      closed across the core
 Handover            3.11 us          the transition after cycle NCYC is not run; the pins and

@@ -897,19 +897,32 @@ Start-up from EN held on the forced pattern at the slow corners
    late to toggle. Each timeout took a step off the lead, so the decisions fell further behind.
    A first armed timeout four clocks longer (LAG_CLOCKS 4) gave 30 of 30 decided edges at
    ss_cold and ss_hot, but it left every later run on the pattern, where a decision a fraction of
-   a nanosecond late still loses, and with the sense peak below the trip level it put the
-   timeouts 6 to 7 ns after their crossings (the sequencer testbench's start 9 then failed its
-   one-edge-per-crossing check). It was not kept. The sequencer now reads DEC through its own
-   two-stage synchroniser and holds a due timeout while DEC is low, since the comparator then
-   still finds VSN above its trip level and the crossing has not come, for at most 4 clocks; a
-   missed crossing, with DEC high, is timed out as before. The handoff testbench then gave 30 of
-   30 decided edges at tt, ss_cold, ss_hot and ff_hot with no timeout (`signoff sim` runs of the
-   commit "Wait with a due timeout while the comparator has not yet seen its crossing, so that
-   the decisions take the drive from the forced cycles at every corner"). The sequencer
-   testbench's stand-in now lags its crystal 3.5 ns behind the forced drive and reports DEC on
-   every evaluation; with it the earlier sequencer decided none of the 158 armed edges of the
-   first start. The two synchroniser registers raise the routed sequencer's energy per fast
-   clock from 2.42 to 2.66 pJ at typ (`make sequencer-energy`).
+   a nanosecond late still loses. With the sense peak below the trip level it would also put a
+   run's timeouts about 6 ns (ss_cold) to 7.6 ns (tt) after their crossings, as estimated from
+   the crossing times above and not run on transistors, and the sequencer testbench's start 9
+   failed its one-edge-per-crossing check. It was not kept. The sequencer now reads DEC through
+   its own two-stage synchroniser, and a due timeout waits while DEC is low, since the comparator
+   then still finds VSN above its trip level and the crossing has not come. In a first cut every
+   timeout waited up to 4 clocks, and the handoff testbench gave 30 of 30 decided edges at every
+   corner (`signoff sim` runs of the commit "Wait with a due timeout while the comparator has not
+   yet seen its crossing, so that the decisions take the drive from the forced cycles at every
+   corner"), but in that commit's CI run the loop with the decision of cycle 33 suppressed lost
+   1.35 uA a cycle at tt (it had gained 2.31). With ARM held low the latch clock stops, and DEC
+   keeps the value of the evaluations just after the last edge, when the sense switch's kick
+   holds VSN above the trip level; the timeout waited its 4 clocks, came about 12 ns after the
+   missed crossing, and the run that followed drove against the current. Waiting only after a
+   forced edge then cured that, but left 80% at ff_hot, where decisions jitter by about 2 ns
+   about the 7-clock timeout of a decided edge. A timeout timed from a forced edge (the last
+   forced edge or a timeout) now waits up to 4 clocks, and one timed from a decision 1 clock.
+   The handoff testbench gives 30 of 30 decided edges at tt, ss_cold and ss_hot and 28 of 30 at
+   ff_hot, and the suppressed decision gains 2.19 uA a cycle at tt and 0.86 uA at ss_cold
+   (`signoff sim` runs, one corner a run, of the commit "Wait for a late decision before a
+   timeout, four clocks after a forced edge and one after a decision, so that the decisions take
+   the drive from the forced cycles at every corner"). The sequencer testbench's stand-in now
+   lags its crystal 3.5 ns behind the forced drive and reports DEC on every evaluation; with it
+   the earlier sequencer decided none of the 158 armed edges of the first start. The routed
+   sequencer closes with 0.080 ns of setup slack (`make flow`), and its energy per fast clock
+   rises from 2.42 to 2.74 pJ at typ (`make sequencer-energy`).
 
 Clock gating check and setup after calibration was added
    With a third clock gate for the calibration registers, the routed sequencer missed the

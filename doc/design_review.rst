@@ -308,10 +308,9 @@ DEC in both directions with the top level's loads added case 25.
      - cmp_delay (decision_delay, both edges of DEC)
      - open
    * - 26
-     - In the start-up from EN the forced edges came 2.8 to 4.4 ns before the current's
-       crossings, so at the slow corners every timeout beat its decision and no edge from ARM to
-       PARK was decided.
+     - Start-up from EN: forced edges came 2.8 to 4.4 ns before the current's crossings, so at
+       ss_cold and ss_hot every timeout beat its decision.
      - serious
-     - A due timeout waits up to 4 clocks while DEC is low.
+     - A timeout waits for DEC: 4 clocks after a forced edge, 1 after a decision.
      - handoff (startup_decided), logic
      - covered

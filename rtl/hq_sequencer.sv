@@ -16,9 +16,13 @@ module hq_sequencer #(
   // the first armed half period lasts a half period, the 2.8 to 4.4 ns by which the motional
   // current lags the forced drive, and a loop lag, so its timeout waits two clocks more
   parameter int LAG_CLOCKS     = 2,
-  // a due timeout waits while the comparator still finds vsn above its trip level, so a decision
-  // that comes up to this many clocks late makes the edge; a missed crossing is past by then
+  // a due timeout waits while the comparator still finds vsn above its trip level, so a late
+  // decision makes the edge: up to four clocks when it is timed from a forced edge (the last
+  // forced edge or a timeout), whose phase the decisions need not share, and one clock when it
+  // is timed from a decision, after which dec may hold a value from before that edge if the
+  // latch clock has stopped since (arm low)
   parameter int DEFER_CLOCKS   = 4,
+  parameter int DEFER_DECIDED  = 1,
   // the synchronised edge of cycle ncyc comes about two clocks after pol, so six more clocks
   // reach the instant of the transition that is not run
   parameter int WAIT_CLOCKS    = 6,
@@ -224,6 +228,7 @@ module hq_sequencer #(
               count      <= 6'(TIMEOUT_CLOCKS + LAG_CLOCKS);
               timed_out  <= 1'b0;
               first_half <= 1'b1;
+              defer_left <= 3'(DEFER_CLOCKS);
             end
           end
         SELF:
@@ -238,7 +243,8 @@ module hq_sequencer #(
             timed_out  <= 1'b0;
             first_half <= 1'b0;
             due        <= 1'b0;
-            defer_left <= 3'(DEFER_CLOCKS);
+            // the first armed timeout is still timed from the last forced edge
+            defer_left <= first_half ? 3'(DEFER_CLOCKS) : 3'(DEFER_DECIDED);
           end else if (!edge_seen && (at_zero || due)) begin
             if (!dec_fast[1] && defer_left != 3'd0) begin
               // the comparator has not yet seen the crossing: its decision is awaited

@@ -98,7 +98,7 @@ module bench_sequencer #(
     dut.missed        = 2'd0;
     dut.dec_fast      = 2'b00;
     dut.due           = 1'b0;
-    dut.defer_left    = 3'(dut.DEFER_CLOCKS);
+    dut.defer_left    = 3'(dut.DEFER_DECIDED);
     dut.dec_sync      = 2'b00;
     dut.cal_code      = 7'(ZERO_CODE);
     dut.trial_bit     = 7'd0;

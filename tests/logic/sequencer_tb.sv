@@ -18,6 +18,7 @@ module sequencer_tb;
   localparam int  TIMEOUT_CLOCKS = 7;
   localparam int  LAG_CLOCKS     = 2;
   localparam int  DEFER_CLOCKS   = 4;
+  localparam int  DEFER_DECIDED  = 1;
   localparam int  WAIT_CLOCKS    = 6;
   localparam int  PARK_CLOCKS    = 4;
   localparam int  SHORT_CLOCKS   = 53;
@@ -329,12 +330,15 @@ module sequencer_tb;
     end
 
   // A timeout due at clock due may wait while the sequencer's dec synchroniser, which acts on dec
-  // as sampled two clocks earlier, still shows dec low, for at most DEFER_CLOCKS clocks.
-  function automatic bit deferral_ok(input int due, input int at);
-    if (at < due || at > due + DEFER_CLOCKS) return 1'b0;
+  // as sampled two clocks earlier, still shows dec low, for at most DEFER_CLOCKS clocks when it is
+  // timed from a forced edge and DEFER_DECIDED clocks when it is timed from a decision.
+  function automatic bit deferral_ok(input int due, input int at, input bit forced);
+    int limit;
+    limit = forced ? DEFER_CLOCKS : DEFER_DECIDED;
+    if (at < due || at > due + limit) return 1'b0;
     for (int j = due; j < at; j++)
       if (dec_at[(j - 2) % 16] !== 1'b0) return 1'b0;
-    if (at < due + DEFER_CLOCKS && dec_at[(at - 2) % 16] !== 1'b1) return 1'b0;
+    if (at < due + limit && dec_at[(at - 2) % 16] !== 1'b1) return 1'b0;
     return 1'b1;
   endfunction
 
@@ -384,14 +388,14 @@ module sequencer_tb;
         if (run_length == 0) begin
           allowed  = TIMEOUT_CLOCKS + (reference_forced ? LAG_CLOCKS : 0);
           deferred = clocks - (reference_e0 + allowed + 1);
-          if (!deferral_ok(reference_e0 + allowed + 1, clocks)
+          if (!deferral_ok(reference_e0 + allowed + 1, clocks, reference_forced)
               || $time - CLOCK / 2 - reference_time <= (allowed + 1 + deferred) * CLOCK
               || $time - CLOCK / 2 - reference_time > (allowed + 2 + deferred) * CLOCK) begin
             timing_errors++;
             $display("FAIL at %0t ps: timeout at clock %0d, %0t ps after its reference edge", $time,
                      clocks, $time - CLOCK / 2 - reference_time);
           end
-        end else if (!deferral_ok(last_force_clock + (((run_length - 1) % 5 == 4) ? 7 : 8), clocks)) begin
+        end else if (!deferral_ok(last_force_clock + (((run_length - 1) % 5 == 4) ? 7 : 8), clocks, 1'b1)) begin
           timing_errors++;
           $display("FAIL at %0t ps: timeout %0d of a run %0d clocks after the previous one", $time,
                    run_length + 1, clocks - last_force_clock);

@@ -174,10 +174,12 @@ first armed half period is longer than the others, because the motional current 
 drive (its zero crossings come 2.8 to 4.4 ns after the forced edges in the start-up from EN), and
 its timeout is due two clocks more. A due timeout waits while DEC, through its own two-stage
 synchroniser on CLK, is low, that is while the comparator still finds VSN above its trip level
-and the crossing that the half period serves has not come, for at most 4 clocks. A decision that
-comes just after the timeout was due therefore makes the edge, and FORCE fires when DEC is high
-(the crossing has passed without a decision, or the latch clock stopped on one) or after the 4
-clocks. FORCE can still fire a clock or two before the synchroniser shows a decision's edge, and
+and the crossing that the half period serves has not come: up to 4 clocks when it is timed from
+a forced edge (the last forced edge or a timeout), whose phase the decisions need not share, and
+1 clock when it is timed from a decision, after which DEC may still hold a value from before
+that edge if the latch clock has stopped since (ARM low). A decision that comes just after the
+timeout was due therefore makes the edge, and FORCE fires when DEC is high or the wait is over.
+FORCE can still fire a clock or two before the synchroniser shows a decision's edge, and
 then only repeats the level that the decision has set. The edge that a FORCE makes is seen
 exactly three clocks after it, and an edge seen earlier came from a decision. Only a FORCE
 followed by its own edge counts as a timeout, lowers the lead and continues the run, and only
@@ -197,7 +199,7 @@ such a FORCE raises PROBE in the start-up testbench.
 | FORCED_HALVES | 32 | forced half periods after the first forced edge |
 | TIMEOUT_CLOCKS | 7 | clocks from the synchronised POL edge to a timeout |
 | LAG_CLOCKS | 2 | further clocks for the first armed half period |
-| DEFER_CLOCKS | 4 | clocks that a due timeout waits at most while DEC is low |
+| DEFER_CLOCKS, DEFER_DECIDED | 4, 1 | clocks that a timeout timed from a forced edge, or from a decision, waits at most while DEC is low |
 | LEAD_CODE, LEAD_MAX | 16, 24 | lead up to cycle 64 and its ceiling, in trim steps |
 | PREBIAS_CYCLES | 16 | drive cycles of Pierce and slicer bias before handover |
 | WAIT_CLOCKS, PARK_CLOCKS, SHORT_CLOCKS | 6, 4, 53 | handover counts |
@@ -248,8 +250,8 @@ after each rising edge against the testbench's own account of the lead, pre-bias
 and release, and READY. Every zero crossing from the first armed one to that of cycle NCYC must
 get exactly one POL edge. A run's first timeout must come on the 8th clock after the first
 clock that samples its reference edge (the 10th for the last forced edge), and later ones 8, 8,
-8, 8, 7 clocks apart; each may come up to 4 clocks later, on the first clock whose DEC, as the
-sequencer's synchroniser has it, is high. A FORCE that does not move POL must come one or two
+8, 8, 7 clocks apart; each may come up to 4 clocks later (1 when timed from a decision), on the
+first clock whose DEC, as the sequencer's synchroniser has it, is high. A FORCE that does not move POL must come one or two
 clocks after a decision. At a normal sense peak the timeouts must serve every listed crossing and no other but the
 first armed one, and the lead must end at its planned value less the timeouts. Start 8 must end with
 TRIM at 127, start 9 with the lead and TRIM at 0, and in starts 10 and 11 the comparator must

@@ -82,7 +82,7 @@ Handover            3.11 us          the transition after cycle NCYC is not run;
                                      bridge switch opens
 SHORT release       53 clocks later  SHORT opens near a peak of the motional current and CLK is
                                      gated off inside the sequencer
-Valid clock         4.05 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
+Valid clock         3.83 us          ten consecutive CLK_OUT periods lie within 500 ppm of the
                                      loaded period
 READY               34th CLK_OUT     counted on CLK_OUT after SHORT opens
                     edge
@@ -103,16 +103,19 @@ The source is the transistor schematic unless it says model or extracted (hq_cor
 decision delay runs from CLKC at half supply to DEC at half supply, the worse of both edges,
 with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF.
 The offsets come from the offset testbench's trapezoidal deck, on which two of 30 seeds at
-ff_hot stopped in their calibrated part; it has run on gear integration since.
+ff_hot stopped in their calibrated part; it has run on gear integration since. Rows marked (W)
+come instead from the CI run of the commit "Wait for a late decision before a timeout, four
+clocks after a forced edge and one after a decision, so that the decisions take the drive from
+the forced cycles at every corner"; the start-up sequence above is from the same run.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
 =============================================== ============ ======= ======= ======= ======= ===========
-Clock valid from EN, whole circuit (us)         5            4.05                            startup
-Clock valid from EN (us)                        5            3.83    4.03    3.99    3.83    model
+Clock valid from EN, whole circuit (us)         5            3.83                            startup (W)
+Clock valid from EN (us)                        5            3.83    4.03    3.96    3.83    model (W)
 Clock valid through the handover (us)           5            4.21    none    4.25    4.27    handover
 Im 16 Pierce cycles after handover, ratio       0.9 or more  0.995   1.003   1.008   1.005   handover
-Energy from EN to handover (nJ), not met        4 at tt      8.29                            model
+Energy from EN to handover (nJ), not met        4 at tt      8.76                            model (W)
 Bridge energy, four steps over direct           0.7          0.671   0.767   0.685   0.677   bridge
 Model against transistors, bridge energy (%)    10           3.0     1.1     2.5     2.6     agreement
 Pierce supply current (uA)                      120 at tt    98.3                            pierce
@@ -122,13 +125,16 @@ Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.2
 Decision delay at 5 mV (ns)                     1.0          0.55    0.91    0.89    0.39    cmp_delay
 Decision delay at 5 mV, extracted (ns)          1.0          0.66    1.15    1.08    0.45    hq_core
 Missed segments, running clock, extracted       0            0       0       0       0       hq_core
-Drive edges from a decision, extracted (%)      90           100     100     100     45.8    hq_core
+Drive edges from a decision, start-up (%)       90           100     100     100     93.3    hq_core (W)
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
 Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     145     165     177     loop
-Loop lag with the sequencer, extracted (deg.)   67           51      95      78      156     hq_core
+Loop lag with the sequencer, extracted (deg.)   67           50      93      78      none    hq_core (W)
 =============================================== ============ ======= ======= ======= ======= ===========
 
-"none" means that the run ended without ten valid periods. The offset limits after calibration
+"none" means that the run ended without ten valid periods, or, for the loop lag with the
+sequencer at ff_hot, that the run stopped on a time step too small at 143 ns. The start-up's
+decided edges are the drive edges from ARM to PARK in a start-up from EN at 32 drive cycles (30
+edges), with the drawn comparator and sense bank extracted. The offset limits after calibration
 are the project's, two DAC steps at the corners they name. Rows that miss their limit are
 listed, with their causes, in ``signoff/pending``: the loop lag at every corner, the bridge
 energy at ss_cold, the offset at ff_hot and the handover rows that the table leaves short.
@@ -136,9 +142,9 @@ energy at ss_cold, the offset at ff_hot and the handover rows that the table lea
 Energy
 ------
 
-From EN to handover at tt the whole start-up draws 1.25 nJ from VDDB and 1.02 nJ from VDD on
-transistors (startup testbench in the CI run named above). The model books 8.29 nJ, which does
-not meet the specification's 4 nJ. Of it 6.23 nJ is the sequencer, taken from the routed
+From EN to handover at tt the whole start-up draws 1.28 nJ from VDDB and 1.01 nJ from VDD on
+transistors (startup testbench in the CI run marked (W) above). The model books 8.76 nJ in the
+same run, which does not meet the specification's 4 nJ. Of it 6.69 nJ is the sequencer, taken from the routed
 netlist's power at the typ Liberty corner (``make sequencer-energy``). Over the 64-cycle bridge
 testbench at tt the four-step bridge takes 0.853 nJ: 0.431 nJ for the pins, 0.180 nJ lost in
 the crystal, 0.094 nJ for the common gates and the sense bank and 0.149 nJ for the stepwise gates and

@@ -922,7 +922,12 @@ Start-up from EN held on the forced pattern at the slow corners
    lags its crystal 3.5 ns behind the forced drive and reports DEC on every evaluation; with it
    the earlier sequencer decided none of the 158 armed edges of the first start. The routed
    sequencer closes with 0.080 ns of setup slack (`make flow`), and its energy per fast clock
-   rises from 2.42 to 2.74 pJ at typ (`make sequencer-energy`).
+   rises from 2.42 to 2.74 pJ at typ (`make sequencer-energy`). That commit's CI run gave the
+   same handoff and loop_missed figures, a whole start-up at tt with no timeout after the forced
+   cycles (a valid clock at 3.83 us, against 4.05 us with 11 timeouts before), and 8.76 nJ from
+   the model at tt (8.29 nJ before). In the same run the loop testbench with the sequencer
+   (loop_code) stopped at ff_hot on a time step too small at 143 ns, so it gave no ff_hot
+   figure; not traced yet.
 
 Clock gating check and setup after calibration was added
    With a third clock gate for the calibration registers, the routed sequencer missed the

@@ -49,29 +49,35 @@ run on gear integration since (design notes, "CI over its hour"), which no CI ru
 yet. The decision delay is timed from CLKC at half supply to DEC at half supply on both edges,
 with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF,
 as in hq_analog. The sequencer's figures come from its RTL in Icarus and from its routed netlist.
-A row in `signoff/pending` is not met yet, and its reason is given there.
+Rows marked (W) come instead from the CI run of the commit "Wait for a late decision before a
+timeout, four clocks after a forced edge and one after a decision, so that the decisions take
+the drive from the forced cycles at every corner", whose two configurations ended in SIGNOFF
+OPEN, with only rows of `signoff/pending` failing; the rows without the mark were not changed
+by that commit's circuits. A row in `signoff/pending` is not met yet, and its reason is given
+there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
-| Clock valid from EN, whole circuit at 96 cycles | 5 us | 4.05 us | startup, tt |
-| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 245 uA, 11 timeouts | startup, tt |
-| Energy from EN to handover, whole circuit | reported | VDDB 1.25 nJ, VDD 1.02 nJ | startup, tt |
-| Clock valid from EN, model, every corner | 5 us | 3.83 (tt), 4.03 (ss_cold), 3.99 (ss_hot), 3.83 us (ff_hot) | model |
-| Im at handover, model | reported | 241 (tt), 144 (ss_cold), 167 (ss_hot), 308 uA (ff_hot) | model |
-| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 8.29 nJ, of which the sequencer 6.23 nJ from its routed netlist's power (not met) | model, tt |
+| Clock valid from EN, whole circuit at 96 cycles | 5 us | 3.83 us | startup, tt (W) |
+| Im at cycle 8 and at handover, timeouts after the forced cycles | reported | 27.7 and 263 uA, 0 timeouts | startup, tt (W) |
+| Energy from EN to handover, whole circuit | reported | VDDB 1.28 nJ, VDD 1.01 nJ | startup, tt (W) |
+| Clock valid from EN, model, every corner | 5 us | 3.83 (tt), 4.03 (ss_cold), 3.96 (ss_hot), 3.83 us (ff_hot) | model (W) |
+| Im at handover, model | reported | 241 (tt), 155 (ss_cold), 176 (ss_hot), 308 uA (ff_hot) | model (W) |
+| Energy from EN to handover, model | 4 nJ (stretch 3 nJ), tt | 8.76 nJ, of which the sequencer 6.69 nJ from its routed netlist's power (not met) | model, tt (W) |
 | Comparator latency, clock edge to POL, fitted at code 32 | reported | 3.11 (tt), 3.89 (ss_cold), 3.81 (ss_hot), 2.93 ns (ff_hot) | model |
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.0 (tt), 1.1 (ss_cold), 2.5 (ss_hot), 2.6% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 61), 145 (ss_cold, mean 88), 165 (ss_hot, mean 83), 177 (ff_hot, mean -2) degrees | loop |
 | Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.96 uA, 0.51 (tt); 0.58 uA, 0.17 (ss_cold); 0.80 uA, 0.23 (ss_hot); -0.36 uA, -0.08 (ff_hot) | loop |
-| Lag with the sequencer across the code step from 31 to 32, worst, drawn comparator and sense bank extracted | 67 degrees (project row) | 51 (tt, mean 39), 95 (ss_cold, mean 83), 78 (ss_hot, mean 68), 156 (ff_hot, mean -50) degrees | loop_code in hq_core |
-| Drive edges from a decision rather than a timeout, with the sequencer, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 45.8% (ff_hot), where at ff_hot the loop runs ahead of its crossings | loop_code in hq_core |
-| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.31 (tt), 0.90 uA (ss_cold) | loop_missed |
+| Lag with the sequencer across the code step from 31 to 32, worst, drawn comparator and sense bank extracted | 67 degrees (project row) | 50 (tt, mean 38), 93 (ss_cold, mean 80), 78 (ss_hot, mean 68) degrees, none at ff_hot (the run stopped on a time step too small at 143 ns) | loop_code in hq_core (W) |
+| Drive edges from ARM to PARK that come from a decision rather than a timeout, start-up from EN at 32 drive cycles, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 93.3% (ff_hot), 30 edges each | handoff in hq_core (W) |
+| Drive edges from a decision rather than a timeout, with the sequencer from drive cycle 28 across the code step, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100% (ss_hot), none at ff_hot (the run stopped on a time step too small at 143 ns) | loop_code in hq_core (W) |
+| Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.19 (tt), 0.86 uA (ss_cold) | loop_missed (W) |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak, drawn comparator and sense bank extracted | 0 or more (project row) | -0.22 uA (ss_cold), 8 timeouts, the sense switch's kick arming the comparator | loop_lead in hq_core |
 | Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 1.003 (ss_cold), 1.008 (ss_hot), 1.005 (ff_hot), from 224, 138, 164, 303 uA at handover | handover |
 | Clock valid through the handover, from EN (project row) | 5 us | 4.21 (tt), none (ss_cold, no valid clock), 4.25 (ss_hot), 4.27 us (ff_hot) | handover |
 | Im at end of run over Im at release (project row) | 1 or more | 1.021 (tt), 1.010 (ss_cold), 1.014 (ss_hot), 1.011 (ff_hot) | handover |
 | Model's clock valid against the transistors' from its state (project row) | 10% | 9.0 (tt), none (ss_cold, no valid clock), 6.0 (ss_hot), 10.3% (ff_hot) | handover |
-| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 126 (tt), none (ss_cold, no valid clock), none (ss_hot), 32 ns (ff_hot) | handover |
+| READY's rise less the end of the first ten valid periods (project row) | 0 ns or more | 125 (tt), none (ss_cold, no valid clock), none (ss_hot), 0.33 ns (ff_hot) | handover (W) |
 | Bridge energy, four steps over direct, 64 cycles | 0.7 (stretch 0.6) | 0.671 (tt), 0.767 (ss_cold), 0.685 (ss_hot), 0.677 (ff_hot) | bridge |
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
@@ -82,18 +88,18 @@ A row in `signoff/pending` is not met yet, and its reason is given there.
 | Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, extracted comparator | 1.0 ns | 0.66 (tt, rising 0.58), 1.15 (ss_cold, rising 0.99), 1.08 (ss_hot, rising 0.94), 0.45 (ff_hot, rising 0.39) ns | cmp_delay in hq_core |
 | Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | cmp_follow in hq_core |
 | Slicer cycles without one clean edge pair, 80 mV | 0 | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | slicer |
-| Failed checks in the sequencer testbench, eleven starts (RTL around the bench's stand-in) | 0 | 0 | logic |
-| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic |
-| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.010 ns | flow |
-| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.119 ns | flow |
-| Routed sequencer, detailed-route violations | 0 | 0 | flow |
+| Failed checks in the sequencer testbench, twelve starts (RTL around the bench's stand-in) | 0 | 0, and start 10 a listed miss (`signoff/pending`) | logic (W) |
+| Unknown output bits after reset from unknown inputs (RTL) | 0 | 0 | logic (W) |
+| Routed sequencer, worst setup slack at slow and fast, 5% derate | 0 ns or more | 0.080 ns | flow (W) |
+| Routed sequencer, worst hold slack at slow and fast, 5% derate | 0 ns or more | 0.117 ns | flow (W) |
+| Routed sequencer, detailed-route violations | 0 | 0 | flow (W) |
 | Planted faults (Pierce source doubled, sense code one cycle late, second stage cascode gate on VDD in the layout) | caught | all three caught | faults |
 | Restart 100 ns after EN falls at cycle 16, 32 cycles | reported | valid clock 1.92 us after EN rises again, Im 136 uA at handover, pins within 1.9 mV of VSS while EN is low | restart, tt (`make restart` of the commit "Run the start-up at a relative tolerance of 1.5e-3, where the six-clock calibration's deck runs through in 28 minutes, let a temperature sweep point record a loop that toggles early, and give the loop rows their attempts", recorded in bench/restart/restart_tt.log) |
 
 ![Start-up at tt](doc/startup_tt.png)
 
 The plot shows the pins, the motional current and CLK_OUT of the whole start-up at tt, from the
-CI run above (`bench/startup/startup_plot.gp` on its startup.dat). The slicer is enabled 16
+CI run marked (W) above (`bench/startup/startup_plot.gp` on its startup.dat). The slicer is enabled 16
 cycles before handover, so CLK_OUT toggles from about 2.6 us while the bridge still drives the
 pins.
 

@@ -170,10 +170,11 @@ The comparator and the sense bank drawn by ``layout/hq_core.tcl`` (``make layout
 trim DAC (8359 um2), the latch (405 um2) and the sense bank (1239 um2). The preamplifier's input pair sits in two rows in common centroid with
 a dummy at each end, and its rppd loads are split in halves placed R1 R2 R2 R1; the second
 stage's pair is interdigitated with dummies, and the DAC's 200 unit sources sit in ten rows
-about its reference diode, above its switches, their gate level and three rows of gate drivers. The latch is mirrored about its centre, with the kit's NOR2 and NAND2
+about its reference diode, each row with a substrate tie along the channel below it, above its
+switches, their gate level and three rows of gate drivers. The latch is mirrored about its centre, with the kit's NOR2 and NAND2
 cells as instances. The sense bank's seven switches sit in one band with each resistor segment
-below its switch and a wide VSN bus under them all. ``signoff run signoff/hq_core.toml`` ends in
-SIGNOFF PASS. The bridge legs are not drawn yet.
+below its switch and a wide VSN bus under them all. ``signoff run signoff/hq_core.toml`` passes
+its drc and lvs checks. The bridge legs are not drawn yet.
 
 Drive cycles and temperature
 ----------------------------

@@ -1351,7 +1351,9 @@ Bits 3 to 6 and 20 of the fixed source's 21 units sit in the outer rows, whose p
 palindromes and repeat mirrored about the centre, so their centroids lie at the centre of the
 array, where the reference sits. Bits 0 to 2 and the last fixed unit take the ends of the centre
 rows. Every row ends in dummies tied to the region beside them (VSS, or REF and S0 at the ends
-of the centre row, whose end fingers are single), so LVS drops them.
+of the centre row, whose end fingers are single), so LVS drops them. Each row has a substrate tap
+at either end and a p+ tie along the channel below it, 0.35 um from the diffusion and contacted
+under every VSS source stripe (see "Source rows far from a substrate tie").
 
 The switches are four diffusions of two bits each, each under its two bits' columns, with the
 sg13g2_inv_1 cells in three rows below: the seven complements on VDD, then the drivers of the
@@ -1404,6 +1406,17 @@ Short gate buses in the switch band
    A gate bus whose contact almost meets its via is shorter than the 0.35 um that the Metal1
    area rule (M1.d) needs at the bus height of 0.26 um. The switch diffusions start 1.2 um to
    the left of the TRIM0 column, which keeps every bus in the band above that length.
+
+Source rows far from a substrate tie
+   Each source row is one diffusion of 97 um whose only ties were the taps at its ends, so the
+   middle of a row lay about 49 um from a tie, where the kit allows 20 um from any part of N+
+   Activ (LU.b). The kit's KLayout deck passed the cell, because it flags only a diffusion that
+   lies wholly more than 20 um from every tie. Each row now has a p+ tie along its whole length in the
+   channel below it, contacted under every VSS source stripe. Its pSD keeps 0.3 um from the gates
+   (pSD.j), its ends lie within 4.4 um of a contact (LU.d1), so the centre row's tie stops short
+   under its end dummies, and its ends keep 0.4 um from the end taps, because Magic's pSD
+   otherwise bridges a tie and an end tap across the diffusion's corner and puts the end region
+   of the diffusion on VSS.
 
 Unused area under the DAC
    The source array sets the DAC's width at about 99 um, while the switches, the bias band and

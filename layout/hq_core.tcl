@@ -183,6 +183,29 @@ proc tap {name type x} {
     lappend stripes($name) [list $net [expr {$x + 0.25}]]
 }
 
+# substrate tie along the channel below an n band, with a contact under each VSS stripe from x1 to
+# x2 and below that stripe's via, so that no part of a long row lies more than the kit's 20 um from
+# a tie (LU.b). Its pSD keeps 0.3 um from the gates (pSD.j) and its Activ ends 4.4 um beyond its
+# outer contacts (LU.d1, 6 um), and x1 and x2 keep it 0.4 um from an end tap's corner, where
+# Magic's pSD would otherwise bridge the two across the diffusion's corner
+proc tie {name x1 x2} {
+    global band stripes
+    set y0 $band($name,y0)
+    set xs {}
+    foreach stripe $stripes($name) {
+        lassign $stripe net x
+        if {$net eq "VSS" && $x >= $x1 + 0.15 && $x <= $x2 - 0.15} {
+            lappend xs $x
+        }
+    }
+    rect psd [expr {max($x1, [min $xs] - 4.4)}] [expr {$y0 - 0.80}] \
+        [expr {min($x2, [max $xs] + 4.4)}] [expr {$y0 - 0.35}]
+    foreach x $xs {
+        rect m1 [expr {$x - 0.105}] [expr {$y0 - 0.78}] [expr {$x + 0.105}] [expr {$y0 - 0.30}]
+        rect psc [expr {$x - 0.08}] [expr {$y0 - 0.73}] [expr {$x + 0.08}] [expr {$y0 - 0.57}]
+    }
+}
+
 # one diffusion with vertical gates: sd names the nets of the n+1 regions, gates the n gate nets
 proc fet {name type x0 w l sd gates {taps {1 1}}} {
     global band stripes gatepins well SD LEVEL
@@ -561,8 +584,9 @@ foreach pattern $dac(rows) {
     set levels [concat REF [lsearch -all -inline -not [lsort -unique $gates] REF]]
     set nets [concat VSS [lsearch -all -inline -not [lsort -unique $sd] VSS]]
     band row$row $dac(unit_w) $levels $nets
-    fet row$row n 0 $dac(unit_w) $dac(unit_l) $sd $gates
+    set right [fet row$row n 0 $dac(unit_w) $dac(unit_l) $sd $gates]
     route row$row
+    tie row$row 1.0 [expr {$right - 1.6}]
     incr row
 }
 

@@ -119,9 +119,10 @@ bridge runs named in the table above); bench/bridge prints the same terms at eve
 The comparator's four cells and the sense bank are drawn by `layout/hq_core.tcl`: from left to
 right the preamplifier (690 um2), the second stage (413 um2), the trim DAC (8359 um2), the latch
 (405 um2) and the sense bank (1239 um2), DRC clean in the kit's KLayout deck and matched by LVS
-(`signoff run signoff/hq_core.toml`, SIGNOFF PASS). The DAC's 200 unit current sources of 1 um
-by 4 um sit in ten rows with the reference diode in the middle, and its switches' gate level and
-three rows of kit inverters lie below them. The bridge legs are not drawn yet. The testbenches of
+(the drc and lvs checks of `signoff run signoff/hq_core.toml`). The DAC's 200 unit current
+sources of 1 um by 4 um sit in ten rows with the reference diode in the middle, each row with a
+substrate tie along the channel below it, and its switches' gate level and three rows of kit
+inverters lie below them. The bridge legs are not drawn yet. The testbenches of
 hoist_quartz.toml still simulate the schematics, because with the drawn cells extracted its run
 would take well over an hour (design notes, "Extracted cells over the CI budget").
 

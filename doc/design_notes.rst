@@ -1411,10 +1411,10 @@ Source rows far from a substrate tie
    Each source row is one diffusion of 97 um whose only ties were the taps at its ends, so the
    middle of a row lay about 49 um from a tie, where the kit allows 20 um from any part of N+
    Activ (LU.b). The kit's KLayout deck passed the cell, because it flags only a diffusion that
-   lies wholly more than 20 um from every tie. Each row now has a p+ tie along its whole length in the
+   lies wholly more than 20 um from every tie. Each row now has a p+ tie along its length in the
    channel below it, contacted under every VSS source stripe. Its pSD keeps 0.3 um from the gates
    (pSD.j), its ends lie within 4.4 um of a contact (LU.d1), so the centre row's tie stops short
-   under its end dummies, and its ends keep 0.4 um from the end taps, because Magic's pSD
+   under its end dummies, and its ends keep 0.5 um from the end taps, because Magic's pSD
    otherwise bridges a tie and an end tap across the diffusion's corner and puts the end region
    of the diffusion on VSS.
 

@@ -186,7 +186,7 @@ proc tap {name type x} {
 # substrate tie along the channel below an n band, with a contact under each VSS stripe from x1 to
 # x2 and below that stripe's via, so that no part of a long row lies more than the kit's 20 um from
 # a tie (LU.b). Its pSD keeps 0.3 um from the gates (pSD.j) and its Activ ends 4.4 um beyond its
-# outer contacts (LU.d1, 6 um), and x1 and x2 keep it 0.4 um from an end tap's corner, where
+# outer contacts (LU.d1, 6 um), and x1 and x2 keep its Activ 0.5 um from an end tap, where
 # Magic's pSD would otherwise bridge the two across the diffusion's corner
 proc tie {name x1 x2} {
     global band stripes

@@ -102,11 +102,12 @@ trapezoidal at reltol 5e-4, where three seeds had stopped on a time step too sma
 The source is the transistor schematic unless it says model or extracted (hq_core). The
 decision delay runs from CLKC at half supply to DEC at half supply, the worse of both edges,
 with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF.
-The offsets come from the offset testbench's trapezoidal deck, on which two of 30 seeds at
-ff_hot stopped in their calibrated part; it has run on gear integration since. Rows marked (W)
-come instead from the CI run of the commit "Wait for a late decision before a timeout, four
-clocks after a forced edge and one after a decision, so that the decisions take the drive from
-the forced cycles at every corner"; the start-up sequence above is from the same run.
+Rows marked (W) come instead from the CI run of the commit "Wait for a late decision before a
+timeout, four clocks after a forced edge and one after a decision, so that the decisions take
+the drive from the forced cycles at every corner"; the start-up sequence above is from the same
+run. Rows marked (Q) come from the CI run of the commit "Give hq_core a quarter of the cores in
+CI, its share of the CPU time, and the hoist_quartz configuration the rest", the offsets from
+the offset testbench's gear deck.
 
 =============================================== ============ ======= ======= ======= ======= ===========
 Figure                                          Limit        tt      ss_cold ss_hot  ff_hot  Source
@@ -120,19 +121,18 @@ Bridge energy, four steps over direct           0.7          0.671   0.767   0.6
 Model against transistors, bridge energy (%)    10           3.0     1.1     2.5     2.6     agreement
 Pierce supply current (uA)                      120 at tt    98.3                            pierce
 Negative resistance at the motional arm (ohm)   150 or more  356     354     236     306     pierce
-Comparator offset sigma, untrimmed (mV)         1.5          1.09    0.86    1.23    2.34    offset
-Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.22    0.24    0.23    0.30    offset
+Comparator offset sigma, untrimmed (mV)         1.5          1.09    0.86    1.23    2.39    offset (Q)
+Offset after calibration, worst of 30 (mV)      0.35, 0.55   0.18    0.20    0.23    0.30    offset (Q)
 Decision delay at 5 mV (ns)                     1.0          0.55    0.91    0.89    0.39    cmp_delay
 Decision delay at 5 mV, extracted (ns)          1.0          0.66    1.15    1.08    0.45    hq_core
 Missed segments, running clock, extracted       0            0       0       0       0       hq_core
-Drive edges from a decision, start-up (%)       90           100     100     100     93.3    hq_core (W)
+Drive edges from a decision, start-up (%)       90           100     100     100     96.7    hq_core (Q)
 Slicer cycles without one clean edge pair       0            0       0       0       0       slicer
 Loop lag, worst of ten cycles (degrees)         50 at tt, 67 119     145     165     177     loop
-Loop lag with the sequencer, extracted (deg.)   67           50      93      78      none    hq_core (W)
+Loop lag with the sequencer, extracted (deg.)   67           51      93      78      149     hq_core (Q)
 =============================================== ============ ======= ======= ======= ======= ===========
 
-"none" means that the run ended without ten valid periods, or, for the loop lag with the
-sequencer at ff_hot, that the run stopped on a time step too small at 143 ns. The start-up's
+"none" means that the run ended without ten valid periods. The start-up's
 decided edges are the drive edges from ARM to PARK in a start-up from EN at 32 drive cycles (30
 edges), with the drawn comparator and sense bank extracted. The offset limits after calibration
 are the project's, two DAC steps at the corners they name. Rows that miss their limit are

@@ -264,8 +264,9 @@ CI over its hour
    against 24 in an earlier, quieter run. The three testbenches now share one characterisation a
    corner in build/characterise, keyed on the corner's header, the netlists and the sources, so
    the first to ask runs it and the others wait. The offset deck runs trapezoidal at the
-   configuration's tolerances, the comparator deck at 50 ps, and .ci/run starts hq_core.toml at
-   nice 10. On two seeds each at ss_cold and ff_hot the trapezoidal offset moved by up to one
+   configuration's tolerances, the comparator deck at 50 ps, and .ci/run started hq_core.toml at
+   nice 10 (replaced since by a split of the cores, "Simulations sharing cores"). On two seeds
+   each at ss_cold and ff_hot the trapezoidal offset moved by up to one
    clock of the ramp (0.16 mV) and the code by up to two steps. In a later CI run three of the
    120 offset seeds then stopped on a time step too small at IBIAS, which the deck fed from
    10 Mohm with no capacitance, and at ff_hot seed 18 the untrimmed offset came out 0.63 mV from
@@ -290,6 +291,31 @@ CI over its hour
    at 160 mV/us, whose clock of 0.32 mV adds under 0.01 mV to a sigma of 1 mV, and the code-step
    and high-lead loop cases run once, in hq_core.toml on the drawn comparator, where hq_core's
    loop testbenches may take 60 minutes.
+
+Simulations sharing cores (open)
+   Two CI runs of the commits "Tie every source row of the trim DAC to the substrate along its
+   length, so that no part of its N+ Activ lies more than 20 um from a tie" and "State the tie's
+   spacing from the end taps as the 0.5 um of Activ that the layout draws" took 75 minutes each
+   and failed: hq_core's start-up from EN (handoff) at tt had not finished after its 60 minutes.
+   Both configurations ran at -j 8, hq_core.toml at nice 10, so up to 16 simulations shared the
+   8 cores and hq_core's got a core mostly when hoist_quartz's left one idle. Sharing a core also
+   costs CPU time: copies of one offset seed (tt, seed 1, run here outside signoff) took 78.8 s
+   of CPU alone, 89.7 s on average with eight side by side and 126.6 s with sixteen. .ci/run now
+   splits the cores, with both configurations at the same priority: hq_core.toml takes a
+   quarter and starts its testbenches longest first (its rows follow the locked cmp_delay row in
+   order of run time), and hoist_quartz.toml takes the rest. With three eighths for hq_core
+   (commit "Split the cores between the two sign-off configurations in CI, ...") hq_core ended
+   in 42 minutes, with hoist_quartz on its 5 slots short of its offset seeds, whose cores would
+   then have stood idle; that run was stopped at 44 minutes. With a quarter (the CI run of the commit "Give hq_core a quarter of the cores in CI,
+   its share of the CPU time, and the hoist_quartz configuration the rest") CI passed in 86
+   minutes, hq_core ending in 63: hoist_quartz's handover and agreement runs wait without CPU for
+   the characterisation and bridge runs they share, so it ran about 5 simulations on average
+   in its 6 slots for its first 50 minutes. It now takes one slot more. The testbenches took about
+   530 minutes of CPU in that run, so no split brings CI under its 60 minutes on 8 cores; the
+   offset seeds are the largest share (136.6 minutes for 120). At gear reltol 5e-4 they took 58%
+   of the CPU time, but on 30 seeds each at ss_cold and ff_hot the calibrated code moved by one
+   or two steps on 7 seeds, and ff_hot seed 17 left 0.66 mV after calibration, over its limit,
+   against 0.18 mV at 1e-4, so the deck stays at 1e-4.
 
 Sparse solver slow on the whole circuit (open)
    A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse

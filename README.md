@@ -44,17 +44,19 @@ comes from the CI run (`bash .ci/run` on a clean clone) of the commit "Feed the 
 testbench's bias from 5 Mohm and 0.3 pF as the other testbenches do, and integrate it
 trapezoidal at reltol 5e-4, where three seeds had stopped on a time step too small at IBIAS",
 whose hq_core configuration ended in SIGNOFF OPEN and hoist_quartz configuration in SIGNOFF FAIL,
-because two offset seeds at ff_hot stopped on a time step too small. The offset testbench has
-run on gear integration since (design notes, "CI over its hour"), which no CI run has covered
-yet. The decision delay is timed from CLKC at half supply to DEC at half supply on both edges,
-with CLKC from the kit's clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF,
-as in hq_analog. The sequencer's figures come from its RTL in Icarus and from its routed netlist.
+because two offset seeds at ff_hot stopped on a time step too small. The offset rows come from
+the gear deck (design notes, "CI over its hour") in the run marked (Q). The decision delay
+is timed from CLKC at half supply to DEC at half supply on both edges, with CLKC from the kit's
+clock gate with 20 fF and DEC loaded by an and2_1, an inv_1 and 15 fF, as in hq_analog. The
+sequencer's figures come from its RTL in Icarus and from its routed netlist.
 Rows marked (W) come instead from the CI run of the commit "Wait for a late decision before a
 timeout, four clocks after a forced edge and one after a decision, so that the decisions take
 the drive from the forced cycles at every corner", whose two configurations ended in SIGNOFF
 OPEN, with only rows of `signoff/pending` failing; the rows without the mark were not changed
-by that commit's circuits. A row in `signoff/pending` is not met yet, and its reason is given
-there.
+by that commit's circuits. Rows marked (Q) come from the CI run of the commit "Give hq_core a
+quarter of the cores in CI, its share of the CPU time, and the hoist_quartz configuration the
+rest", whose two configurations ended in SIGNOFF OPEN, with only rows of `signoff/pending`
+failing. A row in `signoff/pending` is not met yet, and its reason is given there.
 
 | Figure | Specification's limit | Result | Testbench |
 |---|---|---|---|
@@ -68,9 +70,9 @@ there.
 | Bridge energy over 64 cycles, model against transistors | 10% | 3.0 (tt), 1.1 (ss_cold), 2.5 (ss_hot), 2.6% (ff_hot) | agreement |
 | Lag from the Im zero crossing to the pins crossing, worst of ten cycles from one forced edge | 50 degrees at tt, 67 at every corner (project rows) | 119 (tt, mean 61), 145 (ss_cold, mean 88), 165 (ss_hot, mean 83), 177 (ff_hot, mean -2) degrees | loop |
 | Im gained per drive cycle at 0.1 mA, over the ideal | reported | 1.96 uA, 0.51 (tt); 0.58 uA, 0.17 (ss_cold); 0.80 uA, 0.23 (ss_hot); -0.36 uA, -0.08 (ff_hot) | loop |
-| Lag with the sequencer across the code step from 31 to 32, worst, drawn comparator and sense bank extracted | 67 degrees (project row) | 50 (tt, mean 38), 93 (ss_cold, mean 80), 78 (ss_hot, mean 68) degrees, none at ff_hot (the run stopped on a time step too small at 143 ns) | loop_code in hq_core (W) |
-| Drive edges from ARM to PARK that come from a decision rather than a timeout, start-up from EN at 32 drive cycles, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 93.3% (ff_hot), 30 edges each | handoff in hq_core (W) |
-| Drive edges from a decision rather than a timeout, with the sequencer from drive cycle 28 across the code step, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100% (ss_hot), none at ff_hot (the run stopped on a time step too small at 143 ns) | loop_code in hq_core (W) |
+| Lag with the sequencer across the code step from 31 to 32, worst, drawn comparator and sense bank extracted | 67 degrees (project row) | 51 (tt, mean 39), 92 (ss_cold, mean 80), 78 (ss_hot, mean 68), 149 (ff_hot, mean -78, 17 timeouts) degrees | loop_code in hq_core (Q) |
+| Drive edges from ARM to PARK that come from a decision rather than a timeout, start-up from EN at 32 drive cycles, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100 (ss_hot), 96.7% (ff_hot), 30 edges each | handoff in hq_core (Q) |
+| Drive edges from a decision rather than a timeout, with the sequencer from drive cycle 28 across the code step, drawn comparator and sense bank extracted | 90% (project row) | 100 (tt), 100 (ss_cold), 100% (ss_hot), 29.2% (ff_hot, 7 of 24) | loop_code in hq_core (Q) |
 | Im gained per cycle with the decision of cycle 33 suppressed | 0 or more (project row) | 2.19 (tt), 0.86 uA (ss_cold) | loop_missed (W) |
 | Im gained per cycle with the lead started at 100 steps, above the sense peak, drawn comparator and sense bank extracted | 0 or more (project row) | -0.22 uA (ss_cold), 8 timeouts, the sense switch's kick arming the comparator | loop_lead in hq_core |
 | Im 16 Pierce cycles after handover over Im at handover, from the model's state | 0.9 or more | 0.995 (tt), 1.003 (ss_cold), 1.008 (ss_hot), 1.005 (ff_hot), from 224, 138, 164, 303 uA at handover | handover |
@@ -82,8 +84,8 @@ there.
 | B1, B2, B3 at cycle 40 | reported | 0.027, 0.204, 0.594 V (tt) | bridge |
 | Pierce supply current | 120 uA at tt | 98.3 uA | pierce |
 | Negative resistance at the motional arm | 150 ohm | 356 (tt), 354 (ss_cold), 236 (ss_hot), 306 ohm (ff_hot) | pierce |
-| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.09 (tt), 0.86 (ss_cold), 1.23 (ss_hot), 2.34 mV (ff_hot), trapezoidal deck | offset |
-| Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.22 (tt), 0.24 (ss_cold), 0.23 (ss_hot), 0.30 mV (ff_hot, 28 seeds; two stopped on a time step), trapezoidal deck | offset |
+| Comparator offset sigma, untrimmed, 30 seeds | 1.5 mV | 1.09 (tt), 0.86 (ss_cold), 1.23 (ss_hot), 2.39 mV (ff_hot), gear deck | offset (Q) |
+| Comparator offset after the 7-bit calibration, worst of 30 seeds | 0.35 mV (tt, ss_cold), 0.55 mV (ss_hot, ff_hot) (project rows) | 0.18 (tt), 0.20 (ss_cold), 0.23 (ss_hot), 0.30 mV (ff_hot), gear deck | offset (Q) |
 | Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, schematics | 1.0 ns | 0.55 (tt), 0.91 (ss_cold), 0.89 (ss_hot), 0.39 ns (ff_hot) | cmp_delay |
 | Decision delay at 5 mV, CLKC to DEC at half supply, worse of both edges, extracted comparator | 1.0 ns | 0.66 (tt, rising 0.58), 1.15 (ss_cold, rising 0.99), 1.08 (ss_hot, rising 0.94), 0.45 (ff_hot, rising 0.39) ns | cmp_delay in hq_core |
 | Segments of eight whose decision is on the wrong side, 5 mV either side of the trip level, running 500 MHz clock, extracted comparator | 0 (project row) | 0, 0, 0, 0 (tt, ss_cold, ss_hot, ff_hot) | cmp_follow in hq_core |
@@ -128,28 +130,34 @@ would take well over an hour (design notes, "Extracted cells over the CI budget"
 
 ### Run time
 
-Wall time of one run on one core of this machine, from the CI run above unless noted; each run is
-a single ngspice thread. The start-up and handover testbenches also print their CPU time
-(`cpu_min`), which parallel runs inflate.
+CPU time of the testbenches in the CI run marked (Q), which took 86 minutes of wall time on 8
+cores. The figures were sampled from /proc every 20 s during that run by a throw-away script
+outside the project, so a process shorter than 20 s is missed, and they are summed over the runs
+of each testbench; each run is a single ngspice thread, and no two shared a core.
 
-| Testbench | Simulated | Time |
-|---|---|---|
-| startup, tt | to the tenth valid slicer period | 52.2 min of CPU (its own `cpu_min`, with the other CI runs beside it) |
-| handover, each corner | 1.4 us on transistors from the model's state, after the shared characterisation | 9.6 to 10.2 min of CPU for the transistor run (`deck_cpu_min`, CI run before the one above) |
-| model, each corner | the characterisation decks (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us), shared with handover and agreement, and the model to 10 us | about 12 min of CPU for the characterisation (`signoff sim` of model, handover and agreement at tt took 37.5 min of CPU together) |
-| bridge, each corner (gear) | 2.04 us, the four-step and direct runs side by side, shared with agreement | about 13 min of CPU (`signoff sim` of bridge and agreement at tt took 24 min of CPU together) |
-| loop, each corner | 0.36 us | about 4 min |
-| loop_missed, tt and ss_cold | 0.38 us with the sequencer | about 5 min |
-| offset, each seed | untrimmed ramp, calibration and trimmed ramp | 69 and 85 s on gear at reltol 1e-4 for two ff_hot seeds outside CI |
-| supply_en, each corner | two decks of the whole circuit to the end of the calibration, the second 1.2 us | about 10 min of CPU (`make supply-en`) |
-| flow | the sequencer from RTL to routed and timed layout | about 6 min |
-| pierce, slicer, cmp_delay, logic | | under 2 min each |
-| hq_core sign-off | DRC and LVS of the five drawn cells, then cmp_delay, cmp_follow and loop_code at four corners and loop_lead at ss_cold on the extracted netlists | about 37 min of wall time at nice 10 beside the hoist_quartz configuration |
+| Configuration and testbench | Runs | CPU time | Simulated |
+|---|---|---|---|
+| hoist_quartz offset | 120 seeds | 136.6 min, 0.7 to 1.5 a seed | untrimmed ramp, calibration and trimmed ramp, gear at reltol 1e-4 |
+| hoist_quartz bridge | 4 corners | 75.6 min, 17.3 to 20.9 a corner | 2.04 us, the four-step and direct runs side by side, shared with agreement |
+| hq_core handoff | 4 corners | 69.3 min, 15.7 to 19.0 a corner | start-up from EN to PARK at 32 drive cycles, drawn comparator and sense bank extracted |
+| hoist_quartz model, handover and agreement | 4 corners each | 112.4 min | the shared characterisation a corner (the loop testbench cut to 0.22 us at codes 32 and 16, bridge 0.13 us, pierce 1 us, comparator 0.42 us at two trim codes, slicer 0.65 us), the model to 10 us and 1.4 us of transistors from the model's state; whichever asks first runs the characterisation |
+| hoist_quartz startup | tt | 50.3 min | to the tenth valid slicer period |
+| hq_core loop_code | 4 corners | 22.9 min | the loop with the sequencer from drive cycle 28 |
+| hoist_quartz loop | 4 corners | 18.9 min | 0.36 us |
+| hq_core cmp_delay and cmp_follow | 4 corners each | 21.6 min | |
+| hoist_quartz loop_missed | tt and ss_cold | 9.9 min | 0.38 us with the sequencer |
+| hoist_quartz cmp_delay, pierce, slicer | 4 corners each | 6.7 min | |
+| hq_core loop_lead | ss_cold | 5.6 min | |
 
-CI runs both configurations at once, hq_core.toml at nice 10. The CI run named above took 62
-minutes of wall time on 8 cores, over the 60-minute limit, with two supply_en runs beside it for
-its last 20 minutes; the one before it took 55. The offset testbench's return to gear adds about
-70 minutes of CPU that no CI run has covered yet (`signoff/pending`, ci-time).
+That is about 530 minutes of CPU, so the whole of CI takes at least 66 minutes on 8 cores,
+over the 60-minute limit (`signoff/pending`, ci-time). CI runs both configurations at once and
+splits the cores between them, because simulations that share a core take more CPU time each:
+hq_core.toml takes a quarter of them and hoist_quartz.toml the rest and one slot more, for its
+model, handover and agreement runs that wait without CPU for the runs they share (design notes,
+"Simulations sharing cores").
+The flow's OpenROAD runs (about 6 minutes of wall time) and the logic testbench were not
+sampled. `make supply-en` (two decks of the whole circuit to the end of the calibration, about
+10 min of CPU a corner) is not part of CI.
 
 ## Sequencer
 

@@ -295,27 +295,29 @@ CI over its hour
 Simulations sharing cores (open)
    Two CI runs of the commits "Tie every source row of the trim DAC to the substrate along its
    length, so that no part of its N+ Activ lies more than 20 um from a tie" and "State the tie's
-   spacing from the end taps as the 0.5 um of Activ that the layout draws" took 75 minutes each
-   and failed: hq_core's start-up from EN (handoff) at tt had not finished after its 60 minutes.
-   Both configurations ran at -j 8, hq_core.toml at nice 10, so up to 16 simulations shared the
-   8 cores and hq_core's got a core mostly when hoist_quartz's left one idle. Sharing a core also
-   costs CPU time: copies of one offset seed (tt, seed 1, run here outside signoff) took 78.8 s
-   of CPU alone, 89.7 s on average with eight side by side and 126.6 s with sixteen. .ci/run now
-   splits the cores, with both configurations at the same priority: hq_core.toml takes a
-   quarter and starts its testbenches longest first (its rows follow the locked cmp_delay row in
-   order of run time), and hoist_quartz.toml takes the rest. With three eighths for hq_core
-   (commit "Split the cores between the two sign-off configurations in CI, ...") hq_core ended
-   in 42 minutes, with hoist_quartz on its 5 slots short of its offset seeds, whose cores would
-   then have stood idle; that run was stopped at 44 minutes. With a quarter (the CI run of the commit "Give hq_core a quarter of the cores in CI,
-   its share of the CPU time, and the hoist_quartz configuration the rest") CI passed in 86
-   minutes, hq_core ending in 63: hoist_quartz's handover and agreement runs wait without CPU for
-   the characterisation and bridge runs they share, so it ran about 5 simulations on average
-   in its 6 slots for its first 50 minutes. It now takes one slot more. The testbenches took about
-   530 minutes of CPU in that run, so no split brings CI under its 60 minutes on 8 cores; the
-   offset seeds are the largest share (136.6 minutes for 120). At gear reltol 5e-4 they took 58%
-   of the CPU time, but on 30 seeds each at ss_cold and ff_hot the calibrated code moved by one
-   or two steps on 7 seeds, and ff_hot seed 17 left 0.66 mV after calibration, over its limit,
-   against 0.18 mV at 1e-4, so the deck stays at 1e-4.
+   spacing from the end taps as the 0.5 um of Activ that the layout draws" took 75 minutes each and
+   failed: hq_core's start-up from EN (handoff) at tt had not finished after its 60 minutes. Both
+   configurations ran at -j 8, hq_core.toml at nice 10, so up to 16 simulations shared the 8 cores
+   and hq_core's got a core mostly when hoist_quartz's left one idle. Sharing a core also costs CPU
+   time: copies of one offset seed (tt, seed 1, run here outside signoff) took 78.8 s of CPU alone,
+   89.7 s on average with eight side by side and 126.6 s with sixteen. .ci/run now splits the
+   cores, with both configurations at the same priority: hq_core.toml takes a quarter and starts
+   its testbenches longest first (its rows follow the locked cmp_delay row in order of run time),
+   and hoist_quartz.toml takes the rest. With three eighths for hq_core (commit "Split the cores
+   between the two sign-off configurations in CI, ...") hq_core ended in 42 minutes, with
+   hoist_quartz on its 5 slots short of its offset seeds, whose cores would then have stood idle;
+   that run was stopped at 44 minutes. With a quarter (the CI run of the commit "Give hq_core a
+   quarter of the cores in CI, its share of the CPU time, and the hoist_quartz configuration the
+   rest") CI passed in 86 minutes, hq_core ending in 63: hoist_quartz's handover and agreement runs
+   wait without CPU for the characterisation and bridge runs they share, so it ran about 5
+   simulations on average in its 6 slots for its first 50 minutes. It now takes one slot more, and
+   the CI run of the commit "Give the hoist_quartz configuration one CI slot more than its share of
+   the cores, for its runs that wait without CPU for shared runs" passed in 75 minutes with the
+   same figures. The testbenches took about 530 minutes of CPU in the 86-minute run, so no split
+   brings CI under its 60 minutes on 8 cores; the offset seeds are the largest share (136.6 minutes
+   for 120). At gear reltol 5e-4 they took 58% of the CPU time, but on 30 seeds each at ss_cold and
+   ff_hot the calibrated code moved by one or two steps on 7 seeds, and ff_hot seed 17 left 0.66 mV
+   after calibration, over its limit, against 0.18 mV at 1e-4, so the deck stays at 1e-4.
 
 Sparse solver slow on the whole circuit (open)
    A 60 ns profile of the loop testbench at tt took 127 s of CPU with ngspice's default sparse

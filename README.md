@@ -150,14 +150,16 @@ of each testbench; each run is a single ngspice thread, and no two shared a core
 | hq_core loop_lead | ss_cold | 5.6 min | |
 
 That is about 530 minutes of CPU, so the whole of CI takes at least 66 minutes on 8 cores,
-over the 60-minute limit (`signoff/pending`, ci-time). CI runs both configurations at once and
-splits the cores between them, because simulations that share a core take more CPU time each:
-hq_core.toml takes a quarter of them and hoist_quartz.toml the rest and one slot more, for its
-model, handover and agreement runs that wait without CPU for the runs they share (design notes,
-"Simulations sharing cores").
-The flow's OpenROAD runs (about 6 minutes of wall time) and the logic testbench were not
-sampled. `make supply-en` (two decks of the whole circuit to the end of the calibration, about
-10 min of CPU a corner) is not part of CI.
+over the 60-minute limit (`signoff/pending`, ci-time); the CI run of the commit "Give the
+hoist_quartz configuration one CI slot more than its share of the cores, for its runs that wait
+without CPU for shared runs" passed in 75 minutes, with the same figures as the run marked (Q).
+CI runs both configurations at once and splits the cores between them, because simulations
+that share a core take more CPU time each: hq_core.toml takes a quarter of them and
+hoist_quartz.toml the rest and one slot more, for its model, handover and agreement runs that
+wait without CPU for the runs they share (design notes, "Simulations sharing cores"). The
+flow's OpenROAD runs (about 6 minutes of wall time) and the logic testbench were not sampled.
+`make supply-en` (two decks of the whole circuit to the end of the calibration, about 10 min of
+CPU a corner) is not part of CI.
 
 ## Sequencer
 
